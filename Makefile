@@ -9,9 +9,19 @@ CORNER   ?= tt_27C_1v80
 LEAVES   := $(basename $(notdir $(wildcard xschem/rx_*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
-.PHONY: all netlist channel rtl test lane signoff clean
+.PHONY: all setup netlist channel rtl test lane signoff check clean
 
 all: netlist rtl
+
+# ----------------------------------------------------------------------------
+# Packages (root on a fresh machine)
+# ----------------------------------------------------------------------------
+
+setup:
+	DEBIAN_FRONTEND=noninteractive apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch >/dev/null
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	mkdir -p $(HOME)/.xschem
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -55,6 +65,11 @@ lane: all
 	signoff sim signoff/godar.toml lane --corner $(CORNER)
 
 signoff: all
+	signoff run signoff/godar.toml
+
+check: test
+	@echo "Pending (signoff/pending):"
+	@cat signoff/pending
 	signoff run signoff/godar.toml
 
 clean:

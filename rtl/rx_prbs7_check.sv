@@ -1,0 +1,120 @@
+// ============================================================================
+// rx_prbs7_check.sv    Self-synchronising PRBS7 checker, 32 bits a word
+// ============================================================================
+`timescale 1ns / 1ps
+
+module rx_prbs7_check (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [31:0] word,
+    input  logic        word_valid,
+    output logic        locked,
+    output logic [15:0] bit_errors,
+    output logic [15:0] symbol_errors
+);
+
+    localparam int LOCK_WORDS = 4;
+
+    function automatic logic [5:0] ones(input logic [31:0] bits);
+        ones = '0;
+        for (int k = 0; k < 32; k++) ones += 6'(bits[k]);
+    endfunction
+
+    function automatic logic [15:0] saturating_add(input logic [15:0] count,
+                                                   input logic [5:0]  step);
+        logic [16:0] sum;
+        sum = {1'b0, count} + {11'b0, step};
+        saturating_add = sum[16] ? 16'hFFFF : sum[15:0];
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Prediction from the seven bits before each bit
+    // ------------------------------------------------------------------------
+
+    logic [6:0]  history;
+    logic [38:0] stream;
+    logic [31:0] bit_miss;
+    logic [15:0] symbol_miss;
+
+    assign stream = {history, word};
+
+    always_comb begin
+        for (int k = 0; k < 32; k++)
+            bit_miss[k] = stream[k] ^ stream[k + 6] ^ stream[k + 7];
+        for (int s = 0; s < 16; s++)
+            symbol_miss[s] = bit_miss[2 * s + 1] | bit_miss[2 * s];
+    end
+
+    // Misses are registered, counted and added in three cycles, because the
+    // prediction, a 32-bit popcount and a 16-bit add miss 125 MHz at the slow
+    // corner when taken two at a time.
+    logic [31:0] bit_miss_q;
+    logic [15:0] symbol_miss_q;
+    logic [1:0]  zero_q;
+    logic [1:0]  valid_q;
+    logic [5:0]  bit_count;
+    logic [5:0]  symbol_count;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            history       <= '0;
+            bit_miss_q    <= '0;
+            symbol_miss_q <= '0;
+            bit_count     <= '0;
+            symbol_count  <= '0;
+            zero_q        <= '0;
+            valid_q       <= '0;
+        end else begin
+            valid_q <= {valid_q[0], word_valid};
+            zero_q  <= {zero_q[0], word == '0};
+            if (word_valid) begin
+                history       <= word[6:0];
+                bit_miss_q    <= bit_miss;
+                symbol_miss_q <= symbol_miss;
+            end
+            bit_count    <= ones(bit_miss_q);
+            symbol_count <= ones({16'b0, symbol_miss_q});
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Lock and error counts
+    // ------------------------------------------------------------------------
+
+    // An all-zero word predicts itself (the PRBS7 lock-up state), so it never
+    // counts towards lock and drops it. Without this the idle words before the
+    // stream would lock the checker and the start of the stream would count.
+    logic       clean;
+    logic [1:0] clean_run;
+    logic       counting;
+
+    assign clean = (bit_count == '0) && !zero_q[1];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            clean_run     <= '0;
+            locked        <= 1'b0;
+            counting      <= 1'b0;
+            bit_errors    <= '0;
+            symbol_errors <= '0;
+        end else if (valid_q[1]) begin
+            if (!clean) begin
+                clean_run <= '0;
+                locked    <= 1'b0;
+            end else if (clean_run == 2'(LOCK_WORDS - 1)) begin
+                locked   <= 1'b1;
+                counting <= 1'b1;
+            end else begin
+                clean_run <= clean_run + 2'd1;
+            end
+
+            // Counts start at the first lock and keep running after a loss of
+            // lock, so a burst that breaks lock is counted in full.
+            if (counting) begin
+                bit_errors    <= saturating_add(bit_errors, bit_count);
+                symbol_errors <= saturating_add(symbol_errors, symbol_count);
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,59 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {==================================================
+rx_term.sch    100 ohm line termination with ESD
+==================================================} -400 -700 0 0 0.4 0.4 {}
+C {iopin.sym} -400 -500 0 0 {name=p1 lab=inp}
+C {iopin.sym} -400 -460 0 0 {name=p2 lab=inn}
+C {ipin.sym} -400 -420 0 0 {name=p3 lab=vcm_in}
+C {iopin.sym} -400 -380 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -400 -340 0 0 {name=p5 lab=vss}
+T {termination and common-mode feed} -400 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 0 0 0 {name=R1 L=2.3 model=res_high_po_5p73 spiceprefix=X mult=4}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=inp}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=tap}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
+T {4 x L 2.3u: 50 ohm with heads at tt} 40 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 200 0 0 {name=R2 L=2.3 model=res_high_po_5p73 spiceprefix=X mult=4}
+C {lab_pin.sym} 0 170 0 0 {name=l4 lab=inn}
+C {lab_pin.sym} 0 230 0 0 {name=l5 lab=tap}
+C {lab_pin.sym} -20 200 0 0 {name=l6 lab=vss}
+T {4 x L 2.3u: 50 ohm with heads at tt} 40 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 100 0 0 {name=C1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 70 0 0 {name=l7 lab=tap}
+C {lab_pin.sym} 300 130 0 0 {name=l8 lab=vss}
+T {31.5u x 31.5u: 2 pF common-mode bypass} 340 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 100 0 0 {name=R3 W=1 L=14.55 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 70 0 0 {name=l9 lab=vcm_in}
+C {lab_pin.sym} 600 130 0 0 {name=l10 lab=tap}
+C {lab_pin.sym} 580 100 0 0 {name=l11 lab=vss}
+T {W 1u L 14.55u: 5 kohm feed} 640 80 0 0 0.2 0.2 {}
+T {ESD diodes and pad, each side} -400 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 0 500 0 0 {name=D1 model=diode_pd2nw_05v5_esd area=32.5 perim=30 spiceprefix=X}
+C {lab_pin.sym} 0 530 0 0 {name=l12 lab=inp}
+C {lab_pin.sym} 0 470 0 0 {name=l13 lab=vdd}
+T {ESD model, 32.5 um2: 32 fF at 1.17 V} 40 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 200 500 0 0 {name=D2 model=diode_pw2nd_05v5_esd area=32.5 perim=30 spiceprefix=X}
+C {lab_pin.sym} 200 530 0 0 {name=l14 lab=vss}
+C {lab_pin.sym} 200 470 0 0 {name=l15 lab=inp}
+T {ESD model, 32.5 um2: 45 fF at 1.17 V} 240 480 0 0 0.2 0.2 {}
+C {capa.sym} 400 500 0 0 {name=Cwpadp m=1 value=123f}
+C {lab_pin.sym} 400 470 0 0 {name=l16 lab=inp}
+C {lab_pin.sym} 400 530 0 0 {name=l17 lab=vss}
+T {pad and wire estimate, 123 fF: 200 fF a side with ESD} 440 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 0 800 0 0 {name=D3 model=diode_pd2nw_05v5_esd area=32.5 perim=30 spiceprefix=X}
+C {lab_pin.sym} 0 830 0 0 {name=l18 lab=inn}
+C {lab_pin.sym} 0 770 0 0 {name=l19 lab=vdd}
+T {ESD model, 32.5 um2: 32 fF at 1.17 V} 40 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 200 800 0 0 {name=D4 model=diode_pw2nd_05v5_esd area=32.5 perim=30 spiceprefix=X}
+C {lab_pin.sym} 200 830 0 0 {name=l20 lab=vss}
+C {lab_pin.sym} 200 770 0 0 {name=l21 lab=inn}
+T {ESD model, 32.5 um2: 45 fF at 1.17 V} 240 780 0 0 0.2 0.2 {}
+C {capa.sym} 400 800 0 0 {name=Cwpadn m=1 value=123f}
+C {lab_pin.sym} 400 770 0 0 {name=l22 lab=inn}
+C {lab_pin.sym} 400 830 0 0 {name=l23 lab=vss}
+T {pad and wire estimate, 123 fF: 200 fF a side with ESD} 440 780 0 0 0.2 0.2 {}
