@@ -20,6 +20,7 @@ UI            = tx.UI
 CLOCK_PERIOD  = 2 * UI
 DAC_STEP      = 4e-3
 DAC_CENTRE    = 63.5
+TX_LEAD       = 2e-9        # idle line before the first symbol, a whole number of UI
 PULSE_LEAD    = 16          # level-0 symbols before the front end's test pulse
 PULSE_TAIL    = 16
 FRONT_STOP    = 46e-9
@@ -134,7 +135,7 @@ def front_end(corner, symbols):
     pattern = [0] * PULSE_LEAD + [3] + [0] * PULSE_TAIL + list(symbols)
     pattern = pattern[:int(FRONT_STOP / UI)]
     deck = ["* godar lane: front end with slicer loads", includes(corner, ()), bench_common(corner),
-            tx.spice_sources(pattern, 0.0)]
+            tx.spice_sources(pattern, TX_LEAD)]
     deck.append("xterm padp padn vcm_in vdd 0 rx_term")
     deck.append("xctle padp padn outp outn boost3 boost2 boost1 boost0 ctle_off ibias_ctle vdd 0 rx_ctle")
     deck.append("xbias vref vcm_in vcm_ref ibias_ctle " + " ".join(f"ib{i}" for i in range(8)) + " vdd 0 rx_bias")
@@ -191,8 +192,8 @@ def analyse_front(wave, pattern):
     time = wave["time"]
     diff = wave["v(outp)"] - wave["v(outn)"]
 
-    # pulse response: level-3 symbol launched at PULSE_LEAD * UI on a level-0 line
-    launch = PULSE_LEAD * UI
+    # pulse response: level-3 symbol on a level-0 line
+    launch = TX_LEAD + PULSE_LEAD * UI
     window = (time > launch) & (time < launch + 8e-9)
     baseline = np.median(diff[(time > launch - 4e-9) & (time < launch)])
     peak_index = np.argmax(diff[window] - baseline)
@@ -204,7 +205,7 @@ def analyse_front(wave, pattern):
     # PRBS eye sampled at the pulse peak phase
     first = PULSE_LEAD + 1 + PULSE_TAIL + 8
     indices = np.arange(first, len(pattern))
-    instants = indices * UI + peak_delay
+    instants = TX_LEAD + indices * UI + peak_delay
     keep = (instants > 20e-9) & (instants < time[-1] - 1e-9)
     indices, instants = indices[keep], instants[keep]
     levels = np.asarray(pattern)[indices]
@@ -309,7 +310,7 @@ def main():
     # known expected value: phase 0 at the upper midpoint, phase 180 at the lower.
     codes = [codes_data + [codes_data[2]], codes_data + [codes_data[0]]]
     arrival = clock_arrival(corner)
-    delay = (arrival[0] - chosen["peak_delay"]) % UI
+    delay = TX_LEAD + (arrival[0] - chosen["peak_delay"]) % UI
 
     # whole lane
     deck, save = lane_deck(corner, symbols, delay, boost, codes)

@@ -21,13 +21,17 @@ def differential_pwl(levels, delay, ui=UI, edge=EDGE_10_90):
 
     Symbol k occupies [delay + k ui, delay + (k + 1) ui). A linear ramp whose
     10-90 % time is edge is centred on each boundary, so the ramp lasts
-    edge / 0.8. Before delay the line holds the first symbol.
+    edge / 0.8. Before delay the line idles at zero differential, the mean of
+    the four levels: the operating point then charges the board coupling
+    capacitors to the stream's own average.
     """
     volts = open_circuit_volts(levels)
     ramp = edge / 0.8
     if ramp >= ui:
         raise ValueError("edge longer than a symbol")
-    points = [(0.0, volts[0])]
+    if delay < ramp / 2:
+        raise ValueError("delay shorter than half an edge")
+    points = [(0.0, 0.0), (delay - ramp / 2, 0.0), (delay + ramp / 2, volts[0])]
     for k in range(1, len(volts)):
         if volts[k] == volts[k - 1]:
             continue

@@ -18,9 +18,11 @@ Xbias    vref vcm_in vcm_ref ibias idac idac idac idac idac idac idac idac vdd 0
 * DAC bias pins into one diode bank
 Xdacs    idac idac 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=8 m=8
 
-* PAM4 PRBS7 at 2 GBd, 80 ps edges, 1.6 V open circuit differential behind 50 ohm a side
+* PAM4 PRBS7 at 2 GBd, 80 ps edges, 1.6 V open circuit differential behind 50 ohm a side.
+* The pattern starts from zero: the transient's initial point takes the source's
+* value at t = 0, and the 20 us coupling time constant would hold any offset.
 Vsym     vsym   0  dc 0 ac 1 pwl(
-+ 0p 1.000000 80p 0.333333 500p 0.333333 580p -1.000000 1000p -1.000000 1080p -1.000000
++ 0p 0.000000 80p 0.333333 500p 0.333333 580p -1.000000 1000p -1.000000 1080p -1.000000
 + 1500p -1.000000 1580p -0.333333 2000p -0.333333 2080p -1.000000 2500p -1.000000 2580p -1.000000
 + 3000p -1.000000 3080p -0.333333 3500p -0.333333 3580p 0.333333 4000p 0.333333 4080p -1.000000
 + 4500p -1.000000 4580p -0.333333 5000p -0.333333 5080p -0.333333 5500p -0.333333 5580p -1.000000
@@ -65,7 +67,21 @@ Vsym     vsym   0  dc 0 ac 1 pwl(
 + 58080p -0.333333 58500p -0.333333 58580p 1.000000 59000p 1.000000 59080p -1.000000
 + 59500p -1.000000 59580p 1.000000 60000p 1.000000 60080p -1.000000 60500p -1.000000
 + 60580p 0.333333 61000p 0.333333 61080p 0.333333 61500p 0.333333 61580p 0.333333 62000p 0.333333
-+ 62080p 1.000000 62500p 1.000000 62580p 1.000000 63000p 1.000000 63080p 1.000000 63500p 1.000000 ) r=0
++ 62080p 1.000000 62500p 1.000000 62580p 1.000000 63000p 1.000000 63080p 1.000000 63500p 1.000000
++ 63580p 0.333333 64000p 0.333333 64080p -1.000000 64500p -1.000000 64580p -1.000000
++ 65000p -1.000000 65080p -0.333333 65500p -0.333333 65580p -1.000000 66000p -1.000000
++ 66080p -1.000000 66500p -1.000000 66580p -0.333333 67000p -0.333333 67080p 0.333333
++ 67500p 0.333333 67580p -1.000000 68000p -1.000000 68080p -0.333333 68500p -0.333333
++ 68580p -0.333333 69000p -0.333333 69080p -1.000000 69500p -1.000000 69580p -0.333333
++ 70000p -0.333333 70080p 1.000000 70500p 1.000000 70580p 0.333333 71000p 0.333333 71080p -0.333333
++ 71500p -0.333333 71580p -1.000000 72000p -1.000000 72080p -0.333333 72500p -0.333333
++ 72580p -0.333333 73000p -0.333333 73080p 0.333333 73500p 0.333333 73580p -0.333333
++ 74000p -0.333333 74080p 1.000000 74500p 1.000000 74580p -0.333333 75000p -0.333333
++ 75080p -0.333333 75500p -0.333333 75580p -1.000000 76000p -1.000000 76080p 1.000000
++ 76500p 1.000000 76580p 1.000000 77000p 1.000000 77080p 0.333333 77500p 0.333333 77580p 0.333333
++ 78000p 0.333333 78080p -1.000000 78500p -1.000000 78580p -0.333333 79000p -0.333333
++ 79080p 1.000000 79500p 1.000000 79580p -1.000000 80000p -1.000000 80080p -0.333333
++ 80500p -0.333333 80580p -1.000000 )
 Etxp     txp0   0  vsym 0  0.4
 Etxn     txn0   0  vsym 0 -0.4
 Rtxp     txp0   txp  50
