@@ -105,7 +105,7 @@ def control(save, stop, out, alters=()):
     runs = list(alters) or [("", [])]
     for tag, lines in runs:
         text += lines
-        text += [f"tran {SAVE_STEP} {stop} 0 {STEP_MAX}",
+        text += [f"tran {SAVE_STEP} {stop} 0 {STEP_MAX}", "rusage all",
                  f"linearize " + " ".join(save),
                  f"wrdata {out}{tag}.txt " + " ".join(save),
                  "destroy all"]
@@ -347,6 +347,7 @@ def main():
     figure("symbol_errors", errors)
     figure("symbols", compared)
     figure("checker_symbol_errors", result.symbol_errors)
+    figure("checker_locked", int(result.locked))
     figure("error_bit_mismatches", mismatches)
     figure("error_bits", 2 * len(words))
     figure("eye_height_mv", height * 1e3)
