@@ -71,9 +71,143 @@ network's S21 (0.05 % of the peak apart). No compliance with any standard is cla
 5. Electrical characteristics
 =============================
 
-The figures below come from the sign-off run named in each row. None of them comes from an extracted layout.
+Table 5.1 gives the lane's figures from ``make check`` (``signoff run signoff/godar.toml``, bench ``lane``),
+simulated from the schematics. No error rate is claimed from 376 simulated bits a corner.
 
-CHAR_TABLE
+.. list-table:: Table 5.1, transistor lane
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_100C_1v71
+     - ff_0C_1v89
+     - Limit
+   * - PRBS7 symbol errors over 144 compared symbols
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Smallest eye at the slicer inputs (mV)
+     - 91.7
+     - 95.9
+     - 82.6
+     - at least 40 at ss
+   * - Eye width at the slicer inputs (UI)
+     - 0.81
+     - 0.71
+     - 0.82
+     - 0.30 at ss (stretch)
+   * - Energy per bit (pJ/bit)
+     - 3.34
+     - 2.82
+     - 4.05
+     - at most 10 at tt
+   * - Error bits off their own symbol's decision
+     - 0 of 36
+     - 0 of 36
+     - 0 of 36
+     - 0
+   * - Outer level at the slicer inputs (mV)
+     - 203
+     - 232
+     - 166
+     - plan: 160 to 210
+
+Table 5.2 gives the block benches from ``make sweeps`` (``signoff sim`` at each corner), recorded in
+``runs/blocks.txt``, also simulated from the schematics.
+
+.. list-table:: Table 5.2, block benches
+   :header-rows: 1
+
+   * - Figure (bench)
+     - tt_27C_1v80
+     - ss_100C_1v71
+     - ff_0C_1v89
+     - Plan
+   * - Differential return loss to 1 GHz, dB (term_ac)
+     - 24.7
+     - 19.4
+     - 21.3
+     - at least 15 on the schematic
+   * - CTLE DC gain, linear (ctle_ac)
+     - 0.564
+     - 0.557
+     - 0.555
+     -
+   * - CTLE boost at code 15, dB (ctle_ac)
+     - 8.3
+     - 8.3
+     - 7.5
+     - 7 to 9
+   * - CTLE output common mode, V (ctle_ac)
+     - 1.52
+     - 1.43
+     - 1.60
+     - at least 1.1 at 1.71 V
+   * - CTLE tail headroom at 200 mV excursion, mV (ctle_ac)
+     - 208
+     - 109
+     - 331
+     - at least 50
+   * - Level mismatch ratio (ctle_ac)
+     - 0.998
+     - 0.998
+     - 0.998
+     - at least 0.95
+   * - CTLE power, mW (ctle_ac)
+     - 7.2
+     - 5.8
+     - 9.1
+     - 7.2
+   * - vcm_ref minus CTLE output common mode, mV (bias_op)
+     - 0.9
+     - 1.7
+     - 0.2
+     - within 10
+   * - DAC step, mV (thdac_dc)
+     - 3.99
+     - 3.97
+     - 4.02
+     - 4
+   * - DAC INL, mV (thdac_dc)
+     - 0.04
+     - 0.04
+     - 0.04
+     - within 2
+   * - DAC reference common-mode offset, mV (thdac_dc)
+     - 1.7
+     - 1.2
+     - 2.0
+     - within 10
+   * - Slicer resolve time for 1 mV, ps (slicer_tran)
+     - 381
+     - 515
+     - 287
+     - 300 at ss
+   * - Slicer energy a decision, fJ (slicer_tran)
+     - 89
+     - 82
+     - 99
+     - 60
+   * - Clock buffer duty-cycle distortion and skew, ps (clkbuf_tran)
+     - 1.0
+     - 5.0
+     - 3.4
+     - at most 10
+   * - Divider, demultiplexers and retime power, mW (demux_tran)
+     - 1.17
+     - 1.09
+     - 1.27
+     - 3
+   * - Demultiplexer word errors over 88 words (demux_tran)
+     - 0
+     - 0
+     - 0
+     - 0
+
+The slicer misses its resolve-time and energy shares, and the CTLE exceeds its power share at ff because its
+current follows 1.2 V over a res_high_po resistor. The outer level at ss lies above the plan's window at the boost
+code chosen. Each stands in the pending list.
 
 The eye at the slicer inputs at the typical corner, from the same run, is shown below.
 

@@ -34,7 +34,8 @@ the run that covers it. A run marked "not built" does not exist in this revision
      - high
      - DC gain set by 2 R_L / R_S with gm R_S / 2 of at least 3, outer level 160 to 210 mV. Saturating codes and a
        rail flag in the logic.
-     - Lane bench prints outer_level_mv at every corner. Rail-flag logic case not built.
+     - Lane bench prints outer_level_mv at every corner: 203, 232 and 166 mV at tt, ss and ff, so ss is still
+       22 mV above the window at the boost code chosen (open). Rail-flag logic case not built.
    * - R3
      - In an open eye no sample lands near a midpoint, so data-slicer offset drift after trim is never corrected.
      - medium
@@ -83,7 +84,8 @@ the run that covers it. A run marked "not built" does not exist in this revision
    * - R12
      - A 103.5 ns run ends before the last symbols leave the demux and the 2:1 stage.
      - medium
-     - Continuous PRBS7 from t = 0, 122 ns run, count of compared symbols printed.
+     - Continuous PRBS7 from a 2 ns idle line, a 94 ns run that compares 144 symbols after 16 ns of settling, and
+       the count printed.
      - Lane bench (prbs_typical_count, prbs_corners_count).
    * - R13
      - A models configuration simulates schematics unless a cell has a layout key.
