@@ -111,7 +111,7 @@ simulated from the schematics. No error rate is claimed from 376 simulated bits 
      - 203
      - 232
      - 166
-     - plan: 160 to 210
+     - architecture: 160 to 210
 
 Table 5.2 gives the block benches from ``make sweeps`` (``signoff sim`` at each corner), recorded in
 ``runs/blocks.txt``, also simulated from the schematics.
@@ -123,7 +123,7 @@ Table 5.2 gives the block benches from ``make sweeps`` (``signoff sim`` at each 
      - tt_27C_1v80
      - ss_100C_1v71
      - ff_0C_1v89
-     - Plan
+     - Architecture target
    * - Differential return loss to 1 GHz, dB (term_ac)
      - 24.7
      - 19.4
@@ -206,7 +206,7 @@ Table 5.2 gives the block benches from ``make sweeps`` (``signoff sim`` at each 
      - 0
 
 The slicer misses its resolve-time and energy shares, and the CTLE exceeds its power share at ff because its
-current follows 1.2 V over a res_high_po resistor. The outer level at ss lies above the plan's window at the boost
+current follows 1.2 V over a res_high_po resistor. The outer level at ss lies above the architecture's window at the boost
 code chosen. Each stands in the pending list.
 
 The eye at the slicer inputs at the typical corner, from the same run, is shown below.

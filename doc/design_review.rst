@@ -1,17 +1,18 @@
 .. ===========================================================================
-.. design_review.rst    Findings of the plan's reviews and their cover
+.. design_review.rst    Review findings on the architecture and their cover
 .. ===========================================================================
 
 =====================
 GODAR design review
 =====================
 
-1. Plan review
-==============
+1. Architecture review
+======================
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through
-it at the worst corner and reported the faults they could show. The table below gives each finding with its fix and
-the run that covers it. A run marked "not built" does not exist in this revision and is listed in signoff/pending.
+The GODAR receiver architecture was reviewed before any design work, independently of its authors, by working
+concrete cases through it at the worst corner. The table below gives each fault shown, its fix in the architecture
+and the run that covers it. A run marked "not built" does not exist in this revision and is listed in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -96,8 +97,9 @@ the run that covers it. A run marked "not built" does not exist in this revision
 2. Second review
 ================
 
-A second reading of the plan and the specification raised four cases, none simulated by its authors. Each held for the
-plan as written. The table below gives the project's answer.
+A second reading of the architecture and the specification raised four cases, none of them simulated when raised.
+Each holds for the architecture as written. Only S3 is simulated in this revision, by the lane. The table below
+gives the project's answer.
 
 .. list-table::
    :header-rows: 1
