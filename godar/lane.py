@@ -106,7 +106,7 @@ def control(save, stop, out, alters=()):
     for tag, lines in runs:
         text += lines
         text += [f"tran {SAVE_STEP} {stop} 0 {STEP_MAX}", "rusage all",
-                 f"linearize " + " ".join(save),
+                 "linearize " + " ".join(save),
                  f"wrdata {out}{tag}.txt " + " ".join(save),
                  "destroy all"]
     text += ["quit", ".endc", ".end"]
@@ -115,8 +115,9 @@ def control(save, stop, out, alters=()):
 
 def run_ngspice(deck_text, path, log):
     path.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent,
-                            stdout=open(log, "w"), stderr=subprocess.STDOUT)
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent,
+                                stdout=stream, stderr=subprocess.STDOUT)
     text = Path(log).read_text(errors="replace")
     fatal = [line for line in text.splitlines()
              if "aborted" in line.lower() or "timestep too small" in line.lower()
@@ -264,13 +265,13 @@ def capture_words(wave, vdd):
     return edges, [(int(t), int(e)) for t, e in zip(therm, err)]
 
 
-def slicer_eye(wave, symbols, delay, peak_delay, stop):
+def slicer_eye(wave, symbols, delay, peak_delay, stop, vdd):
     """Eye at the slicer inputs at each phase's own clock crossings."""
     time = wave["time"]
     diff = wave["v(xafe.outp)"] - wave["v(xafe.outn)"]
     instants, levels = [], []
     for name in ("v(xafe.clks0)", "v(xafe.clks1)"):
-        edges = measure.crossings(time, wave[name], max(wave[name]) / 2, True)
+        edges = measure.crossings(time, wave[name], vdd / 2, True)
         edges = edges[(edges > SETTLE) & (edges < stop)]
         index = np.round((edges - delay - peak_delay) / UI).astype(int)
         good = (index >= 0) & (index < len(symbols))
@@ -334,7 +335,8 @@ def main():
         mismatches += int((err & 1) != (decided[6] >= 3)) + int((err >> 1 & 1) != (decided[7] >= 1))
 
     eye_stop = edges[-1] - 1e-9
-    height, width, instants, _ = slicer_eye(wave, symbols, delay, chosen["peak_delay"], eye_stop)
+    height, width, instants, _ = slicer_eye(wave, symbols, delay, chosen["peak_delay"], eye_stop,
+                                            corner.vdd)
     plots.eye_diagram(wave["time"], wave["v(xafe.outp)"] - wave["v(xafe.outn)"], instants, UI,
                       corner.folder / "eye.png",
                       f"GODAR slicer inputs, transistor lane (schematic), {corner.name}, PRBS7")
