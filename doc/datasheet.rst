@@ -71,7 +71,8 @@ network's S21 (0.05 % of the peak apart). No compliance with any standard is cla
 5. Electrical characteristics
 =============================
 
-Table 5.1 gives the lane's figures from ``make check`` (``signoff run signoff/godar.toml``, bench ``lane``),
+Table 5.1 gives the lane's figures from ``make check`` in a clean clone (``signoff run signoff/godar.toml``,
+bench ``lane``),
 simulated from the schematics. No error rate is claimed from 376 simulated bits a corner.
 
 .. list-table:: Table 5.1, transistor lane
@@ -94,7 +95,7 @@ simulated from the schematics. No error rate is claimed from 376 simulated bits 
      - at least 40 at ss
    * - Eye width at the slicer inputs (UI)
      - 0.81
-     - 0.71
+     - 0.72
      - 0.82
      - 0.30 at ss (stretch)
    * - Energy per bit (pJ/bit)

@@ -17,7 +17,8 @@ vref (1.2 V) --> rx_bias --> CTLE tail, DAC unit currents, vcm_in, vcm_ref
 
 ## Results
 
-The figures below come from `signoff run signoff/godar.toml` (run by `make check`) on this revision, bench `lane`,
+The figures below come from `signoff run signoff/godar.toml` (run by `make check` from `.ci/run` in a clean clone)
+on this revision, bench `lane`,
 with every block of the data path as transistors from the schematics (no block is drawn yet). The threshold DAC
 codes, the boost code and the sampling phase come from a block simulation of the front end at the same corner
 (its pulse response and mean levels), because the training logic is not built yet. Bits simulated are few (376 a
@@ -30,18 +31,18 @@ The table lists each figure at each corner. All come from the schematic-level tr
 | PRBS7 symbol errors | 0 | 0 | 0 | 0 (prbs_typical, prbs_corners) |
 | Symbols compared | 144 | 144 | 144 | at least 127 |
 | Smallest eye at the slicer inputs (mV) | 91.7 | 95.9 | 82.6 | at least 40 at ss (eye_height) |
-| Eye width at the slicer inputs (UI) | 0.81 | 0.71 | 0.82 | 0.30 at ss (eye_width, stretch) |
+| Eye width at the slicer inputs (UI) | 0.81 | 0.72 | 0.82 | 0.30 at ss (eye_width, stretch) |
 | Energy per bit, clock buffers included (pJ/bit) | 3.34 | 2.82 | 4.05 | at most 10 at tt (energy) |
 | Error bits off their own symbol's decision | 0 of 36 | 0 of 36 | 0 of 36 | 0 (error_bit_alignment, own row) |
 | Outer level at the slicer inputs, front-end run (mV) | 203 | 232 | 166 | architecture: 160 to 210 |
 | CTLE boost code chosen from 7, 11, 15 | 7 | 7 | 7 | |
 | Bits simulated in the lane | 376 | 376 | 376 | |
-| CPU seconds per simulated bit, lane deck | 2.04 | 1.97 | 2.10 | |
+| CPU seconds per simulated bit, lane deck | 2.19 | 2.08 | 2.29 | |
 
 The eye is measured at each phase's own slicer clock crossing over the compared window. The CPU figures were taken
 with the three corners running side by side on one machine. A second run of the same tt deck outside the bench,
-also beside other runs, took 8.7 CPU minutes (1.39 s a bit), and the clean-clone CI run of this revision took
-2.27 to 2.47 s a bit, so the figure moves with the machine's load. It is above the 1.5 s a bit aimed at. About a
+also beside other runs, took 8.7 CPU minutes (1.39 s a bit), and an earlier revision's sign-off run took 1.97 to
+2.10 s a bit, so the figure moves with the machine's load. It is above the 1.5 s a bit aimed at. About a
 minute of each lane run is ngspice's subcircuit expansion, which grows with the square of the device count. The
 outer level at ss_100C_1v71 lies 22 mV above the architecture's window at the boost code chosen, so the error
 slicers' 7-bit reach above level 3 is not yet confirmed at that corner.
