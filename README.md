@@ -18,8 +18,8 @@ vref (1.2 V) --> rx_bias --> CTLE tail, DAC unit currents, vcm_in, vcm_ref
 ## Results
 
 The figures below come from `signoff run signoff/godar.toml` (run by `make check` from `.ci/run` in a clean clone)
-on this revision, bench `lane`,
-with every block of the data path as transistors from the schematics (no block is drawn yet). The threshold DAC
+on this revision, bench `lane`, with every block of the data path as transistors from the schematics (no block is
+drawn yet). The threshold DAC
 codes, the boost code and the sampling phase come from a block simulation of the front end at the same corner
 (its pulse response and mean levels), because the training logic is not built yet. Bits simulated are few (376 a
 corner), so no error rate is claimed.
