@@ -28,9 +28,12 @@ def read_wrdata(path, names):
                 if len(fields) != len(header):
                     raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
                 try:
-                    rows.append([float(field) for field in fields])
+                    row = [float(field) for field in fields]
                 except ValueError:
                     raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
+                if not all(np.isfinite(row)):
+                    raise MeasureError(f"{path}:{number}: value not finite: {line.strip()[:60]}")
+                rows.append(row)
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from None
 
@@ -95,6 +98,11 @@ def eye_openings(samples, levels):
     levels = np.asarray(levels)
     if samples.shape != levels.shape:
         raise MeasureError("samples and levels differ in length")
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("eye sample not finite")
+    stray = levels[(levels < 0) | (levels > 3) | (levels != np.round(levels))]
+    if stray.size:
+        raise MeasureError(f"level {stray[0]} is not a PAM4 level 0 to 3")
     openings = []
     for lower in range(3):
         below = samples[levels == lower]
@@ -142,7 +150,12 @@ def supply_energy(time, current, volts, start, stop):
         raise MeasureError("energy window outside the waveform")
     grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
     power = volts * np.interp(grid, time, current)
-    return float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(grid)))
+    if not np.all(np.isfinite(power)):
+        raise MeasureError("supply current not finite")
+    energy = float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(grid)))
+    if energy <= 0:
+        raise MeasureError(f"supply delivered {energy:.3g} J, a receiver must draw energy")
+    return energy
 
 
 # ----------------------------------------------------------------------------

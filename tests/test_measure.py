@@ -94,6 +94,18 @@ def test_eye_rejects_missing_level_and_length_mismatch():
         measure.eye_height([0.0, 0.1], [0, 1, 2])
 
 
+@pytest.mark.parametrize("samples, levels", [
+    ([-0.3, -0.1, float("nan"), 0.3], [0, 1, 2, 3]),
+    ([-0.3, -0.1, 0.1, float("inf")], [0, 1, 2, 3]),
+    ([-0.3, -0.1, 0.1, 0.3, 0.5], [0, 1, 2, 3, 4]),
+    ([-0.5, -0.3, -0.1, 0.1, 0.3], [-1, 0, 1, 2, 3]),
+    ([-0.3, -0.1, 0.1, 0.3, 0.0], [0, 1, 2, 3, 1.5]),
+])
+def test_eye_rejects_garbled_samples_and_levels(samples, levels):
+    with pytest.raises(MeasureError):
+        measure.eye_height(samples, levels)
+
+
 # ----------------------------------------------------------------------------
 # Edges, samples and logic levels
 # ----------------------------------------------------------------------------
@@ -136,6 +148,16 @@ def test_supply_energy_window_is_checked():
         measure.supply_energy(time, np.ones(11), 1.8, 0.6e-9, 0.4e-9)
 
 
+def test_supply_energy_rejects_negative_and_garbled_current():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.supply_energy(time, -np.ones(11), 1.8, 0.2e-9, 0.8e-9)
+    current = np.ones(11)
+    current[5] = np.nan
+    with pytest.raises(MeasureError):
+        measure.supply_energy(time, current, 1.8, 0.2e-9, 0.8e-9)
+
+
 # ----------------------------------------------------------------------------
 # Symbol comparison
 # ----------------------------------------------------------------------------
@@ -173,6 +195,8 @@ def test_read_wrdata(tmp_path):
     " time v(a)\n 1e-12 1\n 0 1\n",
     " v(a) time\n 0 1\n 1 2\n",
     " time v(a)\n",
+    " time v(a)\n 0 1\n 1e-12 nan\n",
+    " time v(a)\n 0 inf\n 1e-12 1\n",
 ])
 def test_read_wrdata_rejects_garbled_files(tmp_path, text):
     path = tmp_path / "wave.txt"
