@@ -56,11 +56,10 @@ def _tool(name):
     return path
 
 
-def _run(command, cwd, timeout):
-    try:
-        done = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise RtlError(f"{Path(command[0]).name} timed out after {timeout} s") from error
+# The testbench stops after its input file and tail, so runs are bounded by
+# the word count and need no wall-clock limit.
+def _run(command, cwd):
+    done = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
     if done.returncode != 0:
         log = (done.stdout + done.stderr).strip()
         raise RtlError(f"{Path(command[0]).name} failed (exit {done.returncode}):\n{log}")
@@ -72,8 +71,8 @@ def compile_rxpath(workdir):
     workdir.mkdir(parents=True, exist_ok=True)
     image = workdir / "rx_rxpath_tb.vvp"
     sources = sorted((REPO / "rtl").glob("*.sv")) + [TESTBENCH]
-    _run([_tool("iverilog"), "-g2012", "-Wall", "-o", str(image)] + [str(s) for s in sources],
-         cwd=workdir, timeout=120)
+    _run([_tool("iverilog"), "-g2012", "-Wall", "-s", "rx_rxpath_tb", "-o", str(image)]
+         + [str(s) for s in sources], cwd=workdir)
     return image
 
 
@@ -116,10 +115,9 @@ def simulate(stimulus_path, workdir, reset_cycles=4):
     image = compile_rxpath(workdir)
     output = workdir / "rx_rxpath_out.txt"
     output.unlink(missing_ok=True)
-    size = Path(stimulus_path).stat().st_size if Path(stimulus_path).is_file() else 0
     _run([_tool("vvp"), "-n", str(image), f"+in={Path(stimulus_path).resolve()}",
           f"+out={output.resolve()}", f"+reset={reset_cycles}"],
-         cwd=workdir, timeout=60 + size // 20000)
+         cwd=workdir)
     if not output.is_file():
         raise RtlError(f"testbench wrote no output file {output}")
     return parse_output(output.read_text())

@@ -1,11 +1,12 @@
 # ============================================================================
-# test_rtl.py    Receive-path RTL in Icarus against the PRBS7 definitions
+# test_rtl.py    Receive path and logic reset in Icarus
 # ============================================================================
 
 import random
 
 import pytest
 
+from godar import logic_bench
 from godar.prbs import demux_levels, demux_words, pam4_symbols, therm_index
 from godar.rtl import RtlError, run_rxpath, simulate
 
@@ -170,3 +171,16 @@ def test_no_reset_is_caught(tmp_path):
     _, words = prbs_words(16)
     with pytest.raises(RtlError, match="unknown output"):
         run_rxpath(words, tmp_path, reset_cycles=0)
+
+
+# ----------------------------------------------------------------------------
+# Receiver logic reset
+# ----------------------------------------------------------------------------
+
+def test_logic_reset_bench(tmp_path):
+    # Known outputs after a short reset, register reset values, the generator
+    # locking the checker, and an unknown output caught without a reset
+    case = logic_bench.Case("reset", "reset", kind="reset")
+    checks = logic_bench.reset_checks(case, tmp_path)
+    assert [(name, passed) for name, passed, _ in checks] == [
+        ("reset.known_outputs", True), ("reset.catches_unknown", True)]

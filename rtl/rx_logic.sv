@@ -1,0 +1,216 @@
+// ============================================================================
+// rx_logic.sv    Receiver logic: receive path, training, registers
+// ============================================================================
+`timescale 1ns / 1ps
+
+module rx_logic (
+    input  logic        clk250,
+    input  logic        clk125,
+    input  logic        rst_n,
+
+    input  logic [23:0] th,
+    input  logic [1:0]  err,
+    output logic [55:0] codes,
+    output logic [3:0]  boost,
+    output logic        ctle_off,
+
+    output logic [31:0] word,
+    output logic        word_valid,
+
+    input  logic [5:0]  reg_address,
+    input  logic [31:0] reg_write_data,
+    input  logic        reg_write,
+    output logic [31:0] reg_read_data,
+
+    output logic [2:0]  state,
+    output logic        trained,
+    output logic [5:0]  flags
+);
+
+    // ------------------------------------------------------------------------
+    // Reset release per clock domain
+    // ------------------------------------------------------------------------
+
+    logic [1:0] release250;
+    logic [1:0] release125;
+    logic       rst250_n;
+    logic       rst125_n;
+
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n) release250 <= '0;
+        else        release250 <= {release250[0], 1'b1};
+    end
+
+    always_ff @(posedge clk125 or negedge rst_n) begin
+        if (!rst_n) release125 <= '0;
+        else        release125 <= {release125[0], 1'b1};
+    end
+
+    assign rst250_n = release250[1];
+    assign rst125_n = release125[1];
+
+    // ------------------------------------------------------------------------
+    // 2:1 stage and Gray decode
+    // ------------------------------------------------------------------------
+
+    logic [47:0] pair_therm;
+    logic [3:0]  pair_err;
+    logic        pair_valid;
+    logic [31:0] gray_word;
+
+    rx_gearbox gearbox (
+        .clk250     (clk250),
+        .rst250_n   (rst250_n),
+        .therm      (th),
+        .err        (err),
+        .clk125     (clk125),
+        .rst125_n   (rst125_n),
+        .pair_therm (pair_therm),
+        .pair_err   (pair_err),
+        .pair_valid (pair_valid)
+    );
+
+    for (genvar s = 0; s < 16; s++) begin : symbol
+        localparam int BASE  = (s < 8) ? 24 : 0;
+        localparam int PHASE = (s % 8) % 2;
+        localparam int DEPTH = (s % 8) / 2;
+        localparam int LOW   = BASE + PHASE * 12 + DEPTH;
+
+        rx_gray_decode decode (
+            .therm ({pair_therm[LOW + 8], pair_therm[LOW + 4], pair_therm[LOW]}),
+            .gray  (gray_word[31 - 2 * s -: 2])
+        );
+    end
+
+    // ------------------------------------------------------------------------
+    // Output word, or the generator's stream in pattern mode
+    // ------------------------------------------------------------------------
+
+    logic        pattern;
+    logic [31:0] pattern_word;
+    logic        pattern_valid;
+
+    rx_prbs7_gen generator (
+        .clk        (clk125),
+        .rst_n      (rst125_n),
+        .enable     (pattern),
+        .word       (pattern_word),
+        .word_valid (pattern_valid)
+    );
+
+    always_ff @(posedge clk125 or negedge rst125_n) begin
+        if (!rst125_n) begin
+            word       <= '0;
+            word_valid <= 1'b0;
+        end else if (pattern) begin
+            word       <= pattern_word;
+            word_valid <= pattern_valid;
+        end else begin
+            word       <= gray_word;
+            word_valid <= pair_valid;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // PRBS7 checker
+    // ------------------------------------------------------------------------
+
+    logic        checker_locked;
+    logic [15:0] bit_errors;
+    logic [15:0] symbol_errors;
+
+    rx_prbs7_check prbs_check (
+        .clk           (clk125),
+        .rst_n         (rst125_n),
+        .word          (word),
+        .word_valid    (word_valid),
+        .locked        (checker_locked),
+        .bit_errors    (bit_errors),
+        .symbol_errors (symbol_errors)
+    );
+
+    // ------------------------------------------------------------------------
+    // Registers
+    // ------------------------------------------------------------------------
+
+    logic        restart;
+    logic [17:0] wait_cm;
+    logic [17:0] settle;
+    logic [17:0] trim_timeout;
+    logic [17:0] acquire_timeout;
+    logic [17:0] reacquire_timeout;
+    logic [3:0]  gain_acquire;
+    logic [3:0]  gain_mission;
+    logic [6:0]  swing;
+    logic [11:0] eye_limit;
+    logic [15:0] occupancy_min;
+    logic [5:0]  flag_set;
+    logic [11:0] eye_count;
+    logic [55:0] trims;
+
+    rx_regs registers (
+        .clk               (clk125),
+        .rst_n             (rst125_n),
+        .address           (reg_address),
+        .write_data        (reg_write_data),
+        .write             (reg_write),
+        .read_data         (reg_read_data),
+        .state             (state),
+        .trained           (trained),
+        .checker_locked    (checker_locked),
+        .flag_set          (flag_set),
+        .bit_errors        (bit_errors),
+        .symbol_errors     (symbol_errors),
+        .eye_count         (eye_count),
+        .codes             (codes),
+        .trims             (trims),
+        .restart           (restart),
+        .pattern           (pattern),
+        .boost             (boost),
+        .wait_cm           (wait_cm),
+        .settle            (settle),
+        .trim_timeout      (trim_timeout),
+        .acquire_timeout   (acquire_timeout),
+        .reacquire_timeout (reacquire_timeout),
+        .gain_acquire      (gain_acquire),
+        .gain_mission      (gain_mission),
+        .swing             (swing),
+        .eye_limit         (eye_limit),
+        .occupancy_min     (occupancy_min),
+        .flags             (flags)
+    );
+
+    // ------------------------------------------------------------------------
+    // Training
+    // ------------------------------------------------------------------------
+
+    // Training always sees the received pair, whatever the output word carries
+    rx_train train (
+        .clk               (clk125),
+        .rst_n             (rst125_n),
+        .therm             (pair_therm),
+        .err               (pair_err),
+        .valid             (pair_valid),
+        .symbols           (gray_word),
+        .checker_locked    (checker_locked),
+        .restart           (restart),
+        .wait_cm           (wait_cm),
+        .settle            (settle),
+        .trim_timeout      (trim_timeout),
+        .acquire_timeout   (acquire_timeout),
+        .reacquire_timeout (reacquire_timeout),
+        .gain_acquire      (gain_acquire),
+        .gain_mission      (gain_mission),
+        .swing             (swing),
+        .eye_limit         (eye_limit),
+        .occupancy_min     (occupancy_min),
+        .codes             (codes),
+        .ctle_off          (ctle_off),
+        .state             (state),
+        .trained           (trained),
+        .trims             (trims),
+        .eye_count         (eye_count),
+        .flag_set          (flag_set)
+    );
+
+endmodule

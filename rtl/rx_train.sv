@@ -1,0 +1,580 @@
+// ============================================================================
+// rx_train.sv    Bring-up sequencer, offset trim and level tracking
+// ============================================================================
+`timescale 1ns / 1ps
+
+module rx_train (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    input  logic [47:0] therm,           // older word in the top half
+    input  logic [3:0]  err,             // older word in the top half
+    input  logic        valid,
+    input  logic [31:0] symbols,         // Gray symbols of the same pair
+    input  logic        checker_locked,
+
+    input  logic        restart,
+    input  logic [17:0] wait_cm,
+    input  logic [17:0] settle,
+    input  logic [17:0] trim_timeout,
+    input  logic [17:0] acquire_timeout,
+    input  logic [17:0] reacquire_timeout,
+    input  logic [3:0]  gain_acquire,
+    input  logic [3:0]  gain_mission,
+    input  logic [6:0]  swing,
+    input  logic [11:0] eye_limit,
+    input  logic [15:0] occupancy_min,
+
+    output logic [55:0] codes,           // slicer j = 4 * phase + k in codes[7j +: 7]
+    output logic        ctle_off,
+    output logic [2:0]  state,
+    output logic        trained,
+    output logic [55:0] trims,
+    output logic [11:0] eye_count,
+    output logic [5:0]  flag_set
+);
+
+    // ------------------------------------------------------------------------
+    // States, flags and schedule
+    // ------------------------------------------------------------------------
+
+    localparam logic [2:0] RESET     = 3'd0;
+    localparam logic [2:0] WAIT_CM   = 3'd1;
+    localparam logic [2:0] TRIM      = 3'd2;
+    localparam logic [2:0] SETTLE    = 3'd3;
+    localparam logic [2:0] ACQUIRE   = 3'd4;
+    localparam logic [2:0] MISSION   = 3'd5;
+    localparam logic [2:0] REACQUIRE = 3'd6;
+    localparam logic [2:0] FAIL      = 3'd7;
+
+    localparam int TRIM_TIMED_OUT      = 0;
+    localparam int ACQUIRE_TIMED_OUT   = 1;
+    localparam int REACQUIRE_TIMED_OUT = 2;
+    localparam int RAIL                = 3;
+    localparam int LOCK_LOST           = 4;
+    localparam int TRIM_RAIL           = 5;
+
+    // The first BLANK cycles after any move of a slicer are not used, because
+    // decisions made on the old code are still on their way through the
+    // demultiplexers and the 2:1 stage.
+    localparam int BLANK        = 8;
+    localparam int SLOT         = 64;     // error slicer dwell
+    localparam int SLOTS        = 10;     // four levels, then six eye positions
+    localparam int DATA_CYCLES  = 32;     // 256 data slicer samples
+    localparam int ERROR_CYCLES = 128;    // 256 error slicer samples
+    localparam int COUNT_END    = BLANK + ERROR_CYCLES;
+    localparam int WINDOW       = 4096;   // 65536 symbols
+    localparam int EYE_OFFSET   = 32;     // 8 mV in sixteenths of a code
+    localparam int TRIM_STEPS   = 9;      // seven bits, then codes c and c + 1
+    localparam int SWING_STEPS  = 7;
+
+    // ------------------------------------------------------------------------
+    // Arithmetic on codes and level estimates
+    // ------------------------------------------------------------------------
+
+    // Level estimates and midpoints are signed, in sixteenths of a DAC code
+    function automatic logic [6:0] code_of(input logic [6:0] zero, input logic signed [13:0] target);
+        logic signed [13:0] whole;
+        logic signed [13:0] sum;
+        whole = (target + 14'sd8) >>> 4;
+        sum   = whole + $signed({7'b0, zero});
+        if (sum < 0)          code_of = 7'd0;
+        else if (sum > 127)   code_of = 7'd127;
+        else                  code_of = sum[6:0];
+    endfunction
+
+    function automatic logic signed [11:0] limit(input logic signed [13:0] value,
+                                                 input logic signed [13:0] low,
+                                                 input logic signed [13:0] high);
+        if (value < low)       limit = low[11:0];
+        else if (value > high) limit = high[11:0];
+        else                   limit = value[11:0];
+    endfunction
+
+    function automatic logic signed [13:0] third(input logic signed [13:0] outer);
+        logic signed [27:0] product;
+        product = outer * 28'sd85;
+        third = product[21:8];
+    endfunction
+
+    function automatic logic [3:0] ones8(input logic [7:0] bits);
+        ones8 = '0;
+        for (int k = 0; k < 8; k++) ones8 += 4'(bits[k]);
+    endfunction
+
+    function automatic logic [4:0] ones16(input logic [15:0] bits);
+        ones16 = '0;
+        for (int k = 0; k < 16; k++) ones16 += 5'(bits[k]);
+    endfunction
+
+    function automatic logic [8:0] distance(input logic [8:0] count, input logic [8:0] centre);
+        distance = (count > centre) ? count - centre : centre - count;
+    endfunction
+
+
+    function automatic logic signed [13:0] widen(input logic [11:0] value);
+        widen = {{2{value[11]}}, value};
+    endfunction
+
+    function automatic logic [47:0] seeds(input logic signed [13:0] outer,
+                                          input logic signed [13:0] low,
+                                          input logic signed [13:0] high);
+        seeds = {limit(outer, low, high), limit(third(outer), low, high),
+                 limit(-third(outer), low, high), limit(-outer, low, high)};
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Registers
+    // ------------------------------------------------------------------------
+
+    // Per-slicer fields are packed side by side, slicer j at [width * j],
+    // and level estimates at [12 * (4 * phase + level)].
+    logic [17:0] timer;
+    logic [7:0]  step_cycle;
+    logic [3:0]  step;
+    logic        searching;
+    logic [55:0] trial;
+    logic [71:0] ones;
+    logic [71:0] ones_low;
+    logic [55:0] trim;
+    logic [95:0] estimate;
+    logic [3:0]  slot;
+    logic [5:0]  slot_cycle;
+    logic        sweep_locked;
+    logic [11:0] sweep_eye;
+    logic [11:0] window_cycle;
+    logic [11:0] window_eye;
+    logic        window_rail;
+    logic [63:0] occupancy;
+
+    assign trims = trim;
+
+    // ------------------------------------------------------------------------
+    // Samples of the pair
+    // ------------------------------------------------------------------------
+
+    // Combinational blocks here use always @(*) because Icarus 13 cannot
+    // narrow always_comb sensitivity to constant selects and warns on every
+    // build. Synthesis and Verilator treat both alike.
+
+    // For word w (0 older, 1 newer) and phase p, index 2 w + p: the data
+    // decisions of the newest symbol d3, which the error bit belongs to.
+    logic [11:0] newest;      // thermometer at 3 (2 w + p)
+    logic [7:0]  decided;     // level at 2 (2 w + p)
+    logic [3:0]  error_bit;
+    logic [31:0] ones_now;    // slicer j at 4 j
+
+    always @(*) begin
+        for (int w = 0; w < 2; w++) begin
+            for (int p = 0; p < 2; p++) begin
+                for (int s = 0; s < 3; s++)
+                    newest[3 * (2 * w + p) + s] = therm[(1 - w) * 24 + p * 12 + s * 4 + 3];
+                decided[2 * (2 * w + p) +: 2] = {newest[3 * (2 * w + p) + 1],
+                                                 newest[3 * (2 * w + p) + 1] ^ newest[3 * (2 * w + p)]
+                                                 ^ newest[3 * (2 * w + p) + 2]};
+                error_bit[2 * w + p] = err[(1 - w) * 2 + p];
+            end
+        end
+        for (int p = 0; p < 2; p++) begin
+            for (int k = 0; k < 3; k++)
+                ones_now[4 * (4 * p + k) +: 4] = ones8({therm[24 + p * 12 + k * 4 +: 4],
+                                                        therm[p * 12 + k * 4 +: 4]});
+            ones_now[4 * (4 * p + 3) +: 4] = 4'(err[2 + p]) + 4'(err[p]);
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Level tracking and eye counts
+    // ------------------------------------------------------------------------
+
+    logic        tracking_state;
+    logic        settled_slot;
+    logic        tracking;
+    logic        eye_slot;
+    logic [1:0]  eye_midpoint;
+    logic        eye_below;
+    logic [3:0]  gain;
+    logic [27:0] estimate_low;     // phase p at 14 p
+    logic [27:0] estimate_high;
+    logic [95:0] estimate_next;
+    logic [7:0]  rail_hit;
+    logic [2:0]  eye_hits;
+    logic [83:0] midpoint;         // phase p, midpoint m at 14 (3 p + m)
+
+    assign tracking_state = (state == ACQUIRE) || (state == MISSION) || (state == REACQUIRE && !searching);
+    assign settled_slot   = valid && tracking_state && (slot_cycle >= 6'(BLANK));
+    assign tracking       = settled_slot && (slot < 4'd4);
+    assign eye_slot       = settled_slot && (slot >= 4'd4);
+    assign eye_midpoint   = 2'((slot - 4'd4) >> 1);
+    assign eye_below      = slot[0];
+    assign gain           = (state == MISSION) ? gain_mission : gain_acquire;
+
+    always @(*) begin
+        logic signed [13:0] moved;
+        logic signed [13:0] low;
+        logic signed [13:0] high;
+        logic               between;
+
+        rail_hit = '0;
+        eye_hits = '0;
+        for (int p = 0; p < 2; p++) begin
+            low  = -$signed({3'b0, trim[7 * (4 * p + 3) +: 7], 4'b0});
+            high = $signed({3'b0, 7'd127 - trim[7 * (4 * p + 3) +: 7], 4'b0});
+            estimate_low[14 * p +: 14]  = low;
+            estimate_high[14 * p +: 14] = high;
+            for (int m = 0; m < 3; m++)
+                midpoint[14 * (3 * p + m) +: 14] = (widen(estimate[12 * (4 * p + m) +: 12])
+                                                   + widen(estimate[12 * (4 * p + m + 1) +: 12])) >>> 1;
+
+            for (int k = 0; k < 4; k++) begin
+                moved = widen(estimate[12 * (4 * p + k) +: 12]);
+                for (int w = 0; w < 2; w++) begin
+                    if (tracking && slot[1:0] == 2'(k) && decided[2 * (2 * w + p) +: 2] == 2'(k)) begin
+                        if (error_bit[2 * w + p]) moved = moved + $signed({10'b0, gain});
+                        else                      moved = moved - $signed({10'b0, gain});
+                    end
+                end
+                rail_hit[4 * p + k] = (moved < low) || (moved > high);
+                estimate_next[12 * (4 * p + k) +: 12] = limit(moved, low, high);
+            end
+
+            // A sample lies between the data slicer on the midpoint and the
+            // error slicer 8 mV beside it
+            for (int w = 0; w < 2; w++) begin
+                between = eye_below ? (!newest[3 * (2 * w + p) + int'(eye_midpoint)] && error_bit[2 * w + p])
+                                   : (newest[3 * (2 * w + p) + int'(eye_midpoint)] && !error_bit[2 * w + p]);
+                if (eye_slot && between) eye_hits = eye_hits + 3'd1;
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Level occupancy and lock windows
+    // ------------------------------------------------------------------------
+
+    // Level counts are registered before they are added, and their comparison
+    // with OCCUPANCY_MIN is registered too, because a 16-bit population count,
+    // an add and a compare in one cycle is the kind of path that missed 125 MHz
+    // at the slow corner in the checker. Each window is therefore judged on
+    // the 4094 cycles (65504 symbols) that end three cycles before it.
+    logic [19:0] level_hits_now;   // level l at 5 l
+    logic [19:0] level_hits;
+    logic [63:0] occupancy_next;
+    logic [3:0]  reached;
+    logic [11:0] window_eye_next;
+    logic [11:0] sweep_eye_next;
+    logic        window_end;
+    logic        window_pass;
+    logic        sweep_end;
+    logic        sweep_pass;
+
+    always @(*) begin
+        logic [15:0] hits;
+        logic [16:0] total;
+
+        for (int level = 0; level < 4; level++) begin
+            for (int s = 0; s < 16; s++)
+                hits[s] = ({symbols[2 * s + 1], symbols[2 * s + 1] ^ symbols[2 * s]} == 2'(level));
+            level_hits_now[5 * level +: 5] = valid ? ones16(hits) : 5'd0;
+            total = {1'b0, occupancy[16 * level +: 16]} + 17'(level_hits[5 * level +: 5]);
+            occupancy_next[16 * level +: 16] = total[16] ? 16'hFFFF : total[15:0];
+        end
+        window_eye_next = (window_eye > 12'hFF8) ? 12'hFFF : window_eye + 12'(eye_hits);
+        sweep_eye_next  = (sweep_eye > 12'hFF8)  ? 12'hFFF : sweep_eye + 12'(eye_hits);
+    end
+
+    assign window_end  = (window_cycle == 12'(WINDOW - 1));
+    assign window_pass = (reached == 4'hF) && (window_eye_next <= eye_limit) && !window_rail && (rail_hit == '0);
+    assign sweep_end   = (slot == 4'(SLOTS - 1)) && (slot_cycle == 6'(SLOT - 1));
+    assign sweep_pass  = sweep_locked && checker_locked && (sweep_eye_next <= eye_limit);
+
+    // ------------------------------------------------------------------------
+    // Codes
+    // ------------------------------------------------------------------------
+
+    logic [55:0] codes_next;
+    logic [55:0] tracked;
+    logic [27:0] error_target;     // phase p at 14 p
+
+    always @(*) begin
+        for (int p = 0; p < 2; p++) begin
+            if (slot < 4'd4)
+                error_target[14 * p +: 14] = widen(estimate[12 * (4 * p + int'(slot[1:0])) +: 12]);
+            else if (eye_below)
+                error_target[14 * p +: 14] = midpoint[14 * (3 * p + int'(eye_midpoint)) +: 14] - 14'(EYE_OFFSET);
+            else
+                error_target[14 * p +: 14] = midpoint[14 * (3 * p + int'(eye_midpoint)) +: 14] + 14'(EYE_OFFSET);
+
+            for (int k = 0; k < 3; k++)
+                tracked[7 * (4 * p + k) +: 7] = code_of(trim[7 * (4 * p + k) +: 7], midpoint[14 * (3 * p + k) +: 14]);
+            tracked[7 * (4 * p + 3) +: 7] = (state == REACQUIRE && searching)
+                                          ? trial[7 * (4 * p + 3) +: 7]
+                                          : code_of(trim[7 * (4 * p + 3) +: 7], error_target[14 * p +: 14]);
+        end
+
+        case (state)
+            RESET, WAIT_CM: codes_next = '0;
+            TRIM:           codes_next = trial;
+            FAIL:           codes_next = codes;
+            default:        codes_next = tracked;
+        endcase
+    end
+
+    // ------------------------------------------------------------------------
+    // Seeds of the level estimates
+    // ------------------------------------------------------------------------
+
+    // From the swing register after trim, and in REACQUIRE from the code
+    // that each error slicer found, taken as the present top level.
+    logic [95:0] seeded;
+
+    always @(*) begin
+        logic signed [13:0] found;
+        logic signed [13:0] outer;
+
+        for (int p = 0; p < 2; p++) begin
+            found = $signed({7'b0, trial[7 * (4 * p + 3) +: 7]}) - $signed({7'b0, trim[7 * (4 * p + 3) +: 7]});
+            if (state == REACQUIRE)
+                outer = (found < 14'sd1) ? 14'sd16 : found <<< 4;
+            else
+                outer = $signed({3'b0, swing, 4'b0});
+            seeded[48 * p +: 48] = seeds(outer, estimate_low[14 * p +: 14], estimate_high[14 * p +: 14]);
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Sequencer
+    // ------------------------------------------------------------------------
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= RESET;
+            trained      <= 1'b0;
+            ctle_off     <= 1'b1;
+            codes        <= '0;
+            timer        <= '0;
+            step_cycle   <= '0;
+            step         <= '0;
+            searching    <= 1'b0;
+            trial        <= '0;
+            ones         <= '0;
+            ones_low     <= '0;
+            trim         <= '0;
+            estimate     <= '0;
+            slot         <= '0;
+            slot_cycle   <= '0;
+            sweep_locked <= 1'b0;
+            sweep_eye    <= '0;
+            window_cycle <= '0;
+            window_eye   <= '0;
+            window_rail  <= 1'b0;
+            occupancy    <= '0;
+            level_hits   <= '0;
+            reached      <= '0;
+            eye_count    <= '0;
+            flag_set     <= '0;
+        end else begin
+            codes    <= codes_next;
+            flag_set <= '0;
+            if (timer != 18'h3FFFF) timer <= timer + 18'd1;
+
+            // error slicer schedule
+            slot_cycle <= slot_cycle + 6'd1;
+            if (slot_cycle == 6'(SLOT - 1))
+                slot <= (slot == 4'(SLOTS - 1)) ? 4'd0 : slot + 4'd1;
+
+            // search steps, each counting 256 samples a slicer after the blank
+            step_cycle <= (step_cycle == 8'(COUNT_END)) ? 8'd0 : step_cycle + 8'd1;
+            for (int j = 0; j < 8; j++) begin
+                if (step_cycle == 8'(COUNT_END))
+                    ones[9 * j +: 9] <= '0;
+                else if (valid && step_cycle >= 8'(BLANK)
+                         && step_cycle < 8'(BLANK + ((j % 4 == 3) ? ERROR_CYCLES : DATA_CYCLES)))
+                    ones[9 * j +: 9] <= ones[9 * j +: 9] + 9'(ones_now[4 * j +: 4]);
+            end
+
+            // tracking, monitor windows and sweeps
+            if (tracking_state) begin
+                estimate <= estimate_next;
+                if (rail_hit != '0) flag_set[RAIL] <= 1'b1;
+            end
+            window_cycle <= window_cycle + 12'd1;
+            window_eye   <= window_eye_next;
+            window_rail  <= window_rail || (rail_hit != '0);
+            occupancy    <= occupancy_next;
+            level_hits   <= level_hits_now;
+            for (int level = 0; level < 4; level++)
+                reached[level] <= (occupancy[16 * level +: 16] >= occupancy_min);
+            sweep_eye    <= sweep_eye_next;
+            sweep_locked <= sweep_locked && (checker_locked || !valid);
+            if (window_end) begin
+                window_eye  <= '0;
+                window_rail <= 1'b0;
+                occupancy   <= '0;
+                reached     <= '0;
+                eye_count   <= window_eye_next;
+            end
+            if (sweep_end) begin
+                sweep_eye    <= '0;
+                sweep_locked <= 1'b1;
+            end
+
+            case (state)
+                RESET: begin
+                    state    <= WAIT_CM;
+                    timer    <= '0;
+                    ctle_off <= 1'b1;
+                    trained  <= 1'b0;
+                end
+
+                WAIT_CM: begin
+                    if (timer >= wait_cm) begin
+                        state      <= TRIM;
+                        timer      <= '0;
+                        step       <= '0;
+                        step_cycle <= '0;
+                        ones       <= '0;
+                        for (int j = 0; j < 8; j++) trial[7 * j +: 7] <= 7'h40;
+                    end
+                end
+
+                // Binary search for 50% ones, then the nearer of codes c and c + 1
+                TRIM: begin
+                    if (timer >= trim_timeout) begin
+                        state                    <= FAIL;
+                        flag_set[TRIM_TIMED_OUT] <= 1'b1;
+                    end else if (step_cycle == 8'(COUNT_END)) begin
+                        step <= step + 4'd1;
+                        for (int j = 0; j < 8; j++) begin
+                            if (step < 4'd7) begin
+                                if (ones[9 * j +: 9] <= 9'd128) trial[7 * j + 6 - int'(step)] <= 1'b0;
+                                if (step < 4'd6)                trial[7 * j + 5 - int'(step)] <= 1'b1;
+                            end else if (step == 4'd7) begin
+                                trim[7 * j +: 7]     <= trial[7 * j +: 7];
+                                ones_low[9 * j +: 9] <= ones[9 * j +: 9];
+                                if (trial[7 * j +: 7] != 7'd127) trial[7 * j +: 7] <= trial[7 * j +: 7] + 7'd1;
+                            end else if (trim[7 * j +: 7] != 7'd127
+                                         && distance(ones[9 * j +: 9], 9'd128)
+                                            < distance(ones_low[9 * j +: 9], 9'd128)) begin
+                                trim[7 * j +: 7] <= trial[7 * j +: 7];
+                            end
+                        end
+                        if (step == 4'(TRIM_STEPS - 1)) begin
+                            state <= SETTLE;
+                            timer <= '0;
+                        end
+                    end
+                end
+
+                SETTLE: begin
+                    ctle_off <= 1'b0;
+                    estimate <= seeded;
+                    for (int j = 0; j < 8; j++)
+                        if (trim[7 * j +: 7] == 7'd0 || trim[7 * j +: 7] == 7'd127) flag_set[TRIM_RAIL] <= 1'b1;
+                    if (timer >= settle) begin
+                        state        <= ACQUIRE;
+                        timer        <= '0;
+                        slot         <= '0;
+                        slot_cycle   <= '0;
+                        sweep_eye    <= '0;
+                        sweep_locked <= 1'b1;
+                    end
+                end
+
+                // Lock on zero checker errors over a whole sweep (10240
+                // symbols) and an empty inner eye
+                ACQUIRE: begin
+                    if (timer >= acquire_timeout) begin
+                        state                       <= FAIL;
+                        flag_set[ACQUIRE_TIMED_OUT] <= 1'b1;
+                    end else if (sweep_end) begin
+                        eye_count <= sweep_eye_next;
+                        if (sweep_pass) begin
+                            state        <= MISSION;
+                            trained      <= 1'b1;
+                            window_cycle <= '0;
+                            window_eye   <= '0;
+                            window_rail  <= 1'b0;
+                            occupancy    <= '0;
+                            reached      <= '0;
+                        end
+                    end
+                end
+
+                // The checker is not consulted, because live traffic is not PRBS7
+                MISSION: begin
+                    if (window_end && !window_pass) begin
+                        state               <= REACQUIRE;
+                        trained             <= 1'b0;
+                        timer               <= '0;
+                        searching           <= 1'b1;
+                        step                <= '0;
+                        step_cycle          <= '0;
+                        ones                <= '0;
+                        trial[7 * 3 +: 7]   <= 7'h40;
+                        trial[7 * 7 +: 7]   <= 7'h40;
+                        flag_set[LOCK_LOST] <= 1'b1;
+                    end
+                end
+
+                // The error slicers search for the code with one sample in
+                // eight above it, the median of the top level, and the
+                // estimates are reseeded from it. A failed window or a
+                // time-out starts the search again.
+                REACQUIRE: begin
+                    if (timer >= reacquire_timeout) begin
+                        flag_set[REACQUIRE_TIMED_OUT] <= 1'b1;
+                        timer                         <= '0;
+                        searching                     <= 1'b1;
+                        step                          <= '0;
+                        step_cycle                    <= '0;
+                        ones                          <= '0;
+                        trial[7 * 3 +: 7]             <= 7'h40;
+                        trial[7 * 7 +: 7]             <= 7'h40;
+                    end else if (searching) begin
+                        if (step_cycle == 8'(COUNT_END)) begin
+                            step <= step + 4'd1;
+                            for (int p = 0; p < 2; p++) begin
+                                if (ones[9 * (4 * p + 3) +: 9] <= 9'd32) trial[7 * (4 * p + 3) + 6 - int'(step)] <= 1'b0;
+                                if (step < 4'd6)                         trial[7 * (4 * p + 3) + 5 - int'(step)] <= 1'b1;
+                            end
+                            if (step == 4'(SWING_STEPS - 1)) searching <= 1'b0;
+                        end
+                    end else if (step == 4'(SWING_STEPS)) begin
+                        estimate     <= seeded;
+                        step         <= '0;
+                        slot         <= '0;
+                        slot_cycle   <= '0;
+                        window_cycle <= '0;
+                        window_eye   <= '0;
+                        window_rail  <= 1'b0;
+                        occupancy    <= '0;
+                        reached      <= '0;
+                    end else if (window_end) begin
+                        if (window_pass) begin
+                            state   <= MISSION;
+                            trained <= 1'b1;
+                        end else begin
+                            searching         <= 1'b1;
+                            step              <= '0;
+                            step_cycle        <= '0;
+                            ones              <= '0;
+                            trial[7 * 3 +: 7] <= 7'h40;
+                            trial[7 * 7 +: 7] <= 7'h40;
+                        end
+                    end
+                end
+
+                FAIL: ;
+
+                default: state <= RESET;
+            endcase
+
+            if (restart) begin
+                state   <= RESET;
+                trained <= 1'b0;
+            end
+        end
+    end
+
+endmodule
