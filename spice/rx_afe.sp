@@ -16,10 +16,15 @@ xctle padp padn outp outn boost3 boost2 boost1 boost0 ctle_off ibias_ctle vdd vs
 xbias vref vcm_in vcm_ref ibias_ctle ibias_dac0 ibias_dac1 ibias_dac2 ibias_dac3 ibias_dac4 ibias_dac5 ibias_dac6 ibias_dac7 vdd vss rx_bias
 
 * clock buffers: slicers of each phase, divider and demux, divider's clkn
-xclkbuf_s0 clk0 clks0 vdd vss rx_clkbuf
-xclkbuf_s1 clk180 clks1 vdd vss rx_clkbuf
-xclkbuf_d0 clk0 clkd vdd vss rx_clkbuf
-xclkbuf_d1 clk180 clkdn vdd vss rx_clkbuf
+* Two buffers in parallel drive clkd, so it arrives within about 10 ps of clks0
+* and the phase 0 capture to demux path keeps its hold. clkdn has two as well,
+* so both bench clocks see three equal buffer inputs.
+xclkbuf_s0  clk0   clks0 vdd vss rx_clkbuf
+xclkbuf_s1  clk180 clks1 vdd vss rx_clkbuf
+xclkbuf_d0a clk0   clkd  vdd vss rx_clkbuf
+xclkbuf_d0b clk0   clkd  vdd vss rx_clkbuf
+xclkbuf_d1a clk180 clkdn vdd vss rx_clkbuf
+xclkbuf_d1b clk180 clkdn vdd vss rx_clkbuf
 xclkdiv clkd clkdn clk250 clk125 vdd vss rx_clkdiv
 
 * two sampling phases

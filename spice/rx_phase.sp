@@ -1,5 +1,5 @@
 * ============================================================================
-* rx_phase.sp    One sampling phase: four slicers, DACs, demux
+* rx_phase.sp    One sampling phase: slicers, DACs, capture, demux
 * ============================================================================
 
 .subckt rx_phase inp inn clks clk clk250 vcm_ref ibias0 ibias1 ibias2 ibias3 s0c6 s0c5 s0c4 s0c3
@@ -18,15 +18,28 @@ xslicer1 inp inn refp1 refn1 clks q1 qb1 vdd vss rx_slicer
 xslicer2 inp inn refp2 refn2 clks q2 qb2 vdd vss rx_slicer
 xslicer3 inp inn refp3 refn3 clks q3 qb3 vdd vss rx_slicer
 
-* data to 250 MHz words, error bit once a word
-xdemux0 q0 clk clk250 th0_0 th0_1 th0_2 th0_3 vdd vss rx_demux4
-xdemux1 q1 clk clk250 th1_0 th1_1 th1_2 th1_3 vdd vss rx_demux4
-xdemux2 q2 clk clk250 th2_0 th2_1 th2_2 th2_3 vdd vss rx_demux4
-xretime q3 clk clk250 err vdd vss rx_retime
+* capture on the slicer clock
+* Each decision is taken on the next edge of the slicer's own clock, so q has a
+* whole period to settle. The first demux stage on clk takes it over half a
+* period later on phase 180 and a whole period later on phase 0.
+xcap0 q0 clks c0 cb0 vdd vss rx_tspc_dff
+xcap1 q1 clks c1 cb1 vdd vss rx_tspc_dff
+xcap2 q2 clks c2 cb2 vdd vss rx_tspc_dff
+xcap3 q3 clks c3 cb3 vdd vss rx_tspc_dff
 
-* wire estimates
+* data to 250 MHz words, error bit once a word
+xdemux0 c0 clk clk250 th0_0 th0_1 th0_2 th0_3 vdd vss rx_demux4
+xdemux1 c1 clk clk250 th1_0 th1_1 th1_2 th1_3 vdd vss rx_demux4
+xdemux2 c2 clk clk250 th2_0 th2_1 th2_2 th2_3 vdd vss rx_demux4
+xretime c3 clk clk250 err vdd vss rx_retime
+
+* wire estimates: slicer to its flop, flop to the demux by the clock spine
 cw_q0 q0 vss 5f
 cw_q1 q1 vss 5f
 cw_q2 q2 vss 5f
 cw_q3 q3 vss 5f
+cw_c0 c0 vss 10f
+cw_c1 c1 vss 10f
+cw_c2 c2 vss 10f
+cw_c3 c3 vss 10f
 .ends rx_phase

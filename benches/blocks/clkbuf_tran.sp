@@ -1,17 +1,20 @@
-clkbuf_tran: rx_clkbuf delay, duty cycle, edges and power on both loads
+clkbuf_tran: rx_clkbuf delay, duty cycle, skew and power on the real clock loads
 * ============================================================================
-* clkbuf_tran.sp    Clock buffer bench, slicer and divider loads
+* clkbuf_tran.sp    Clock tree bench, slicer and divider loads
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* Supplies, one for each buffer so that its power is seen alone
+* Supplies, one for each buffer group so that its power is seen alone
 * ----------------------------------------------------------------------------
 
 Vdd      vdd      0 {vdd}
 Vdd_a    vdd_a    0 {vdd}
 Vdd_b    vdd_b    0 {vdd}
 Vdd_c    vdd_c    0 {vdd}
+Vdd_d    vdd_d    0 {vdd}
 Vss      vss      0 0
+Vref     vref_src 0 1.2
+Rref     vref_src vref 1k
 
 * ----------------------------------------------------------------------------
 * Bench clocks, 1 GHz, 50 ps edges, behind 50 ohm
@@ -23,25 +26,47 @@ Rclk0    clk0_src   clk0   50
 Rclk180  clk180_src clk180 50
 
 * ----------------------------------------------------------------------------
-* Buffers: phase 0 and phase 180 slicers, divider and demux, divider clkn
+* Buffers as in rx_afe: slicers of each phase, divider and demux, divider clkn
 * ----------------------------------------------------------------------------
 
 Xbuf_a   clk0     out_a  vdd_a vss rx_clkbuf
 Xbuf_c   clk180   out_c  vdd_c vss rx_clkbuf
-Xbuf_b   clk0     out_b  vdd_b vss rx_clkbuf
-Xbuf_d   clk180   out_d  vdd   vss rx_clkbuf
+Xbuf_b1  clk0     out_b  vdd_b vss rx_clkbuf
+Xbuf_b2  clk0     out_b  vdd_b vss rx_clkbuf
+Xbuf_d1  clk180   out_d  vdd_d vss rx_clkbuf
+Xbuf_d2  clk180   out_d  vdd_d vss rx_clkbuf
 
-* four slicer clock inputs of 10 fF each, and the wire estimate
-Cslicer_a  out_a 0 40f
-Cw_clk_a   out_a 0 20f
-Cslicer_c  out_c 0 40f
-Cw_clk_c   out_c 0 20f
+* ----------------------------------------------------------------------------
+* Slicer clock loads: four slicers and their capture flops a phase, inputs 10 mV
+* apart at a copy of vcm_ref from rx_bias, so that every decision is the same
+* ----------------------------------------------------------------------------
 
-* 27 TSPC clock pins as one toggle of m=27 (24 shift, 2 retime, 1 divider), and the wire estimate
+Xbias    vref vcm_in vcm_ref ibias_ctle ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vdd vss rx_bias
+Xdiode   ibias_ctle ibias_ctle vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=4
+Ecm      cm   0    vcm_ref 0 1
+Voff     cm   vlow 10m
+
+Xsl_a0   cm vlow cm cm out_a qa0 qba0 vdd vss rx_slicer
+Xsl_a1   cm vlow cm cm out_a qa1 qba1 vdd vss rx_slicer
+Xsl_a2   cm vlow cm cm out_a qa2 qba2 vdd vss rx_slicer
+Xsl_a3   cm vlow cm cm out_a qa3 qba3 vdd vss rx_slicer
+Xcap_a   qa0 out_a ca cba vdd vss rx_tspc_dff m=4
+Cw_clk_a out_a 0 20f
+
+Xsl_c0   cm vlow cm cm out_c qc0 qbc0 vdd vss rx_slicer
+Xsl_c1   cm vlow cm cm out_c qc1 qbc1 vdd vss rx_slicer
+Xsl_c2   cm vlow cm cm out_c qc2 qbc2 vdd vss rx_slicer
+Xsl_c3   cm vlow cm cm out_c qc3 qbc3 vdd vss rx_slicer
+Xcap_c   qc0 out_c cc cbc vdd vss rx_tspc_dff m=4
+Cw_clk_c out_c 0 20f
+
+* ----------------------------------------------------------------------------
+* Divider and demux clock: 27 TSPC clock pins as one toggle of m=27 (24 shift,
+* 2 retime, 1 divider); clkn: 11 retime pins
+* ----------------------------------------------------------------------------
+
 Xpins_b  pins_qb out_b pins_q pins_qb vdd vss rx_tspc_dff m=27
 Cw_clk_b out_b 0 100f
-
-* divider clkn: 11 retime clock pins, and the wire estimate
 Xpins_d  pind_qb out_d pind_q pind_qb vdd vss rx_tspc_dff m=11
 Cw_clk_d out_d 0 20f
 
@@ -82,15 +107,16 @@ foreach load a b c d
   let duty_pct_$load = duty_pct
 end
 
-* skew of the two slicer buffers and load skew of the divider buffer
+* phase skew and duty-cycle distortion of the slicer clocks; load skew of the
+* divider clocks against the slicer clock of the same phase
 let skew_ps = floor(abs(tr_c - tr_a - 500e-12) * 1e14 + 0.5) / 100
-let load_skew_ps = (tr_b - tr_a) * 1e12
-let clkn_skew_ps = (tr_d - tr_b - 500e-12) * 1e12
 let dcd_a_ps = abs(duty_pct_a - 50) * 10
 let dcd_c_ps = abs(duty_pct_c - 50) * 10
 let dcd_ps = max(dcd_a_ps, dcd_c_ps)
 let dcd_b_ps = abs(duty_pct_b - 50) * 10
 let dcd_skew_ps = dcd_ps + skew_ps
+let load_skew_ps = (tr_b - tr_a) * 1e12
+let clkn_skew_ps = (tr_d - tr_c) * 1e12
 echo "skew_ps = $&skew_ps"
 echo "dcd_ps = $&dcd_ps"
 echo "dcd_b_ps = $&dcd_b_ps"
@@ -102,12 +128,17 @@ echo "clkn_skew_ps = $&clkn_skew_ps"
 meas tran ia avg i(vdd_a) from=8n to=12n > /dev/null
 meas tran ib avg i(vdd_b) from=8n to=12n > /dev/null
 meas tran ic avg i(vdd_c) from=8n to=12n > /dev/null
+meas tran id avg i(vdd_d) from=8n to=12n > /dev/null
 let power_mw_a = -ia * vdd_v * 1e3
 let power_mw_b = -ib * vdd_v * 1e3
 let power_mw_c = -ic * vdd_v * 1e3
+let power_mw_d = -id * vdd_v * 1e3
+let power_mw = power_mw_a + power_mw_b + power_mw_c + power_mw_d
 echo "power_mw_a = $&power_mw_a"
 echo "power_mw_b = $&power_mw_b"
 echo "power_mw_c = $&power_mw_c"
+echo "power_mw_d = $&power_mw_d"
+echo "power_mw = $&power_mw"
 .endc
 
 .end

@@ -1,4 +1,4 @@
-tspc_tran: rx_tspc_dff capture, divide-by-2 and clock pin charge
+tspc_tran: rx_tspc_dff capture, hand-over, divide-by-2 and clock pin charge
 * ============================================================================
 * tspc_tran.sp    TSPC flip-flop capture and toggle bench
 * ============================================================================
@@ -35,12 +35,13 @@ Vdata din_src 0 PWL(
 Rdata din_src din 1k
 
 * ----------------------------------------------------------------------------
-* Capture flop with two d pins of fanout, the first of them a shift stage
+* Capture flop on the slicer clock, handed over half a period later to the
+* first demux stage on the other clock, with the wire between them
 * ----------------------------------------------------------------------------
 
 Xcap  din   clk  q1  qb1  vdd vss rx_tspc_dff
-Xsh   q1    clk  q2  qb2  vdd vss rx_tspc_dff
-Xld   q1    clk  q3  qb3  vdd vss rx_tspc_dff
+Xsh   q1    clkn q2  qb2  vdd vss rx_tspc_dff
+Cw_q1 q1    0    10f
 
 * ----------------------------------------------------------------------------
 * Toggle loaded by the next toggle's clock and a retime flop on clkn
@@ -134,15 +135,15 @@ let errors = 0
 let shift_errors = 0
 let m = 2
 while m < 64
-  let tsample = 1.025e-9 + m * 1e-9 + 500e-12
+  let tsample = 1.025e-9 + m * 1e-9 + 400e-12
+  let tshift = tsample + 900e-12
   meas tran qcap find v(q1) at=$&tsample > /dev/null
-  meas tran qshift find v(q2) at=$&tsample > /dev/null
+  meas tran qshift find v(q2) at=$&tshift > /dev/null
   let expect = pattern[m - 1]
-  let expect2 = pattern[m - 2]
   if abs(qcap / v(vdd)[0] - expect) > 0.5
     let errors = errors + 1
   end
-  if abs(qshift / v(vdd)[0] - expect2) > 0.5
+  if abs(qshift / v(vdd)[0] - expect) > 0.5
     let shift_errors = shift_errors + 1
   end
   let m = m + 1
