@@ -222,14 +222,66 @@ C {lab_pin.sym} 1200 1130 0 0 {name=l126 lab=cz}
 C {lab_pin.sym} 1200 1190 0 0 {name=l127 lab=o1}
 C {lab_pin.sym} 1180 1160 0 0 {name=l128 lab=vss}
 T {W 1u L 8.5u: 3 kohm nulling zero} 1240 1140 0 0 0.2 0.2 {}
-T {input common mode 0.65 vdd} -400 1260 0 0 0.2 0.2 {}
+T {input common mode 0.65 vdd, divider} -400 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1340 0 0 {name=R5 W=1 L=43.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1310 0 0 {name=l129 lab=vdd}
-C {lab_pin.sym} 0 1370 0 0 {name=l130 lab=vcm_in}
+C {lab_pin.sym} 0 1370 0 0 {name=l130 lab=vdiv}
 C {lab_pin.sym} -20 1340 0 0 {name=l131 lab=vss}
 T {W 1u L 43.1u: 14.4 kohm, 0.35 vdd drop} 40 1320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 1340 0 0 {name=R6 W=1 L=81.3 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 1310 0 0 {name=l132 lab=vcm_in}
+C {lab_pin.sym} 300 1310 0 0 {name=l132 lab=vdiv}
 C {lab_pin.sym} 300 1370 0 0 {name=l133 lab=vss}
 C {lab_pin.sym} 280 1340 0 0 {name=l134 lab=vss}
-T {W 1u L 81.3u: 26.8 kohm, 45 uA divider} 340 1320 0 0 0.2 0.2 {}
+T {W 1u L 81.3u: 26.8 kohm, 45 uA divider, 9 kohm source} 340 1320 0 0 0.2 0.2 {}
+T {vcm_in buffer: low source impedance for the pad common mode} -400 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=M50 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1510 0 0 {name=l200 lab=a3}
+C {lab_pin.sym} -20 1540 0 0 {name=l201 lab=vcm_in}
+C {lab_pin.sym} 20 1570 0 0 {name=l202 lab=t3}
+C {lab_pin.sym} 20 1540 0 0 {name=l203 lab=vss}
+T {W 2u L 1u: matching} 40 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1540 0 0 {name=M51 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1510 0 0 {name=l204 lab=o2}
+C {lab_pin.sym} 280 1540 0 0 {name=l205 lab=vdiv}
+C {lab_pin.sym} 320 1570 0 0 {name=l206 lab=t3}
+C {lab_pin.sym} 320 1540 0 0 {name=l207 lab=vss}
+T {as M50} 340 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1540 0 0 {name=M52 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1510 0 0 {name=l208 lab=t3}
+C {lab_pin.sym} 580 1540 0 0 {name=l209 lab=nb}
+C {lab_pin.sym} 620 1570 0 0 {name=l210 lab=vss}
+C {lab_pin.sym} 620 1540 0 0 {name=l211 lab=vss}
+T {W 2u L 1u: 10 uA tail} 640 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1700 0 0 {name=M53 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1670 0 0 {name=l212 lab=vdd}
+C {lab_pin.sym} -20 1700 0 0 {name=l213 lab=a3}
+C {lab_pin.sym} 20 1730 0 0 {name=l214 lab=a3}
+C {lab_pin.sym} 20 1700 0 0 {name=l215 lab=vdd}
+T {W 2u L 0.5u lvt: mirror load} 40 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1700 0 0 {name=M54 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 1670 0 0 {name=l216 lab=vdd}
+C {lab_pin.sym} 280 1700 0 0 {name=l217 lab=a3}
+C {lab_pin.sym} 320 1730 0 0 {name=l218 lab=o2}
+C {lab_pin.sym} 320 1700 0 0 {name=l219 lab=vdd}
+T {as M53} 340 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1700 0 0 {name=M55 L=0.5 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 1670 0 0 {name=l220 lab=vdd}
+C {lab_pin.sym} 580 1700 0 0 {name=l221 lab=o2}
+C {lab_pin.sym} 620 1730 0 0 {name=l222 lab=vcm_in}
+C {lab_pin.sym} 620 1700 0 0 {name=l223 lab=vdd}
+T {W 32u L 0.5u lvt: sources the 0.5 mA start-up charge} 640 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1700 0 0 {name=M56 L=1 W=2 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1670 0 0 {name=l224 lab=vcm_in}
+C {lab_pin.sym} 880 1700 0 0 {name=l225 lab=nb}
+C {lab_pin.sym} 920 1730 0 0 {name=l226 lab=vss}
+C {lab_pin.sym} 920 1700 0 0 {name=l227 lab=vss}
+T {8 units: 80 uA sink, output gm for 20 dB loop gain at 1 kHz} 940 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1640 0 0 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1610 0 0 {name=l228 lab=vcm_in}
+C {lab_pin.sym} 1200 1670 0 0 {name=l229 lab=cz2}
+T {22u square, 1 pF: Miller, phase margin near 100 degrees into the feed} 1240 1620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1800 0 0 {name=R7 W=1 L=8.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 1770 0 0 {name=l230 lab=cz2}
+C {lab_pin.sym} 1200 1830 0 0 {name=l231 lab=o2}
+C {lab_pin.sym} 1180 1800 0 0 {name=l232 lab=vss}
+T {W 1u L 8.5u: 3 kohm nulling zero} 1240 1780 0 0 0.2 0.2 {}

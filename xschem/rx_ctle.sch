@@ -35,94 +35,94 @@ C {lab_pin.sym} 20 -30 0 0 {name=l7 lab=outn}
 C {lab_pin.sym} -20 0 0 0 {name=l8 lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l9 lab=sp}
 C {lab_pin.sym} 20 0 0 0 {name=l10 lab=vss}
-T {W 144u nf 24: gm 30 mS, gm R_S / 2 near 6, low Vgs for tail room} 40 -20 0 0 0.2 0.2 {}
+T {W 144u nf 24: gm 31 mS, gm R_S / 2 near 7 (6 at ss), low Vgs for tail room} 40 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M2 L=0.15 W=144 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l11 lab=outp}
 C {lab_pin.sym} 280 0 0 0 {name=l12 lab=inn}
 C {lab_pin.sym} 320 30 0 0 {name=l13 lab=sn}
 C {lab_pin.sym} 320 0 0 0 {name=l14 lab=vss}
-T {W 144u nf 24: gm 30 mS, gm R_S / 2 near 6, low Vgs for tail room} 340 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 150 100 0 0 {name=R3 L=13.0 model=res_high_po_5p73 spiceprefix=X mult=2}
+T {W 144u nf 24: gm 31 mS, gm R_S / 2 near 7 (6 at ss), low Vgs for tail room} 340 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 150 100 0 0 {name=R3 L=15.2 model=res_high_po_5p73 spiceprefix=X mult=2}
 C {lab_pin.sym} 150 70 0 0 {name=l15 lab=sp}
 C {lab_pin.sym} 150 130 0 0 {name=l16 lab=sn}
 C {lab_pin.sym} 130 100 0 0 {name=l17 lab=vss}
-T {2 x L 13u: R_S 397 ohm, DC gain near 0.56} 190 80 0 0 0.2 0.2 {}
+T {2 x L 15.2u: R_S 467 ohm, DC gain near 0.51, outer level 140 to 210 mV} 190 80 0 0 0.2 0.2 {}
 T {boost bank, halves in opposite orientation} -400 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1 model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1 model=cap_mim_m3_1 W=4.1 L=4.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l18 lab=sp}
 C {lab_pin.sym} 0 330 0 0 {name=l19 lab=ca0}
-T {4.8u square, 46 fF: half of the unit branch} 40 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -20 390 0 0 {name=M10 L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4.1u square, 34 fF: half of the unit branch, zero kept with the larger R_S} 40 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -20 390 0 0 {name=M10 L=0.15 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 0 360 0 0 {name=l20 lab=ca0}
 C {lab_pin.sym} -40 390 0 0 {name=l21 lab=boost0}
 C {lab_pin.sym} 0 420 0 0 {name=l22 lab=sn}
 C {lab_pin.sym} 0 390 0 0 {name=l23 lab=vss}
-T {1 x W 0.6u: R_on C pole near 2 GHz trims boost spread} 20 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=C2 model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
+T {1 x W 0.7u: R_on C pole sets top-code boost, 9.3 dB at ss and 7.6 dB at ff} 20 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=C2 model=cap_mim_m3_1 W=4.1 L=4.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 470 0 0 {name=l24 lab=sn}
 C {lab_pin.sym} 0 530 0 0 {name=l25 lab=cb0}
 T {other half, reversed} 40 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -20 590 0 0 {name=M11 L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -20 590 0 0 {name=M11 L=0.15 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 0 560 0 0 {name=l26 lab=cb0}
 C {lab_pin.sym} -40 590 0 0 {name=l27 lab=boost0}
 C {lab_pin.sym} 0 620 0 0 {name=l28 lab=sp}
 C {lab_pin.sym} 0 590 0 0 {name=l29 lab=vss}
 T {as above} 20 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 300 0 0 {name=C3 model=cap_mim_m3_1 W=4.8 L=4.8 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 300 0 0 {name=C3 model=cap_mim_m3_1 W=4.1 L=4.1 MF=2 spiceprefix=X}
 C {lab_pin.sym} 300 270 0 0 {name=l30 lab=sp}
 C {lab_pin.sym} 300 330 0 0 {name=l31 lab=ca1}
-T {2 x 4.8u square: half of the 2C branch} 340 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 280 390 0 0 {name=M12 L=0.15 W=0.6 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {2 x 4.1u square: half of the 2C branch} 340 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 280 390 0 0 {name=M12 L=0.15 W=0.7 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 300 360 0 0 {name=l32 lab=ca1}
 C {lab_pin.sym} 260 390 0 0 {name=l33 lab=boost1}
 C {lab_pin.sym} 300 420 0 0 {name=l34 lab=sn}
 C {lab_pin.sym} 300 390 0 0 {name=l35 lab=vss}
-T {2 x W 0.6u: R_on C pole near 2 GHz trims boost spread} 320 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 500 0 0 {name=C4 model=cap_mim_m3_1 W=4.8 L=4.8 MF=2 spiceprefix=X}
+T {2 x W 0.7u: as the unit branch} 320 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 500 0 0 {name=C4 model=cap_mim_m3_1 W=4.1 L=4.1 MF=2 spiceprefix=X}
 C {lab_pin.sym} 300 470 0 0 {name=l36 lab=sn}
 C {lab_pin.sym} 300 530 0 0 {name=l37 lab=cb1}
 T {other half, reversed} 340 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 280 590 0 0 {name=M13 L=0.15 W=0.6 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 280 590 0 0 {name=M13 L=0.15 W=0.7 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 300 560 0 0 {name=l38 lab=cb1}
 C {lab_pin.sym} 260 590 0 0 {name=l39 lab=boost1}
 C {lab_pin.sym} 300 620 0 0 {name=l40 lab=sp}
 C {lab_pin.sym} 300 590 0 0 {name=l41 lab=vss}
 T {as above} 320 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=C5 model=cap_mim_m3_1 W=4.8 L=4.8 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=C5 model=cap_mim_m3_1 W=4.1 L=4.1 MF=4 spiceprefix=X}
 C {lab_pin.sym} 600 270 0 0 {name=l42 lab=sp}
 C {lab_pin.sym} 600 330 0 0 {name=l43 lab=ca2}
-T {4 x 4.8u square: half of the 4C branch} 640 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 580 390 0 0 {name=M14 L=0.15 W=0.6 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4 x 4.1u square: half of the 4C branch} 640 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 580 390 0 0 {name=M14 L=0.15 W=0.7 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 360 0 0 {name=l44 lab=ca2}
 C {lab_pin.sym} 560 390 0 0 {name=l45 lab=boost2}
 C {lab_pin.sym} 600 420 0 0 {name=l46 lab=sn}
 C {lab_pin.sym} 600 390 0 0 {name=l47 lab=vss}
-T {4 x W 0.6u: R_on C pole near 2 GHz trims boost spread} 620 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 500 0 0 {name=C6 model=cap_mim_m3_1 W=4.8 L=4.8 MF=4 spiceprefix=X}
+T {4 x W 0.7u: as the unit branch} 620 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 500 0 0 {name=C6 model=cap_mim_m3_1 W=4.1 L=4.1 MF=4 spiceprefix=X}
 C {lab_pin.sym} 600 470 0 0 {name=l48 lab=sn}
 C {lab_pin.sym} 600 530 0 0 {name=l49 lab=cb2}
 T {other half, reversed} 640 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 580 590 0 0 {name=M15 L=0.15 W=0.6 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 580 590 0 0 {name=M15 L=0.15 W=0.7 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 560 0 0 {name=l50 lab=cb2}
 C {lab_pin.sym} 560 590 0 0 {name=l51 lab=boost2}
 C {lab_pin.sym} 600 620 0 0 {name=l52 lab=sp}
 C {lab_pin.sym} 600 590 0 0 {name=l53 lab=vss}
 T {as above} 620 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=C7 model=cap_mim_m3_1 W=4.8 L=4.8 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=C7 model=cap_mim_m3_1 W=4.1 L=4.1 MF=8 spiceprefix=X}
 C {lab_pin.sym} 900 270 0 0 {name=l54 lab=sp}
 C {lab_pin.sym} 900 330 0 0 {name=l55 lab=ca3}
-T {8 x 4.8u square: half of the 8C branch} 940 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 390 0 0 {name=M16 L=0.15 W=0.6 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {8 x 4.1u square: half of the 8C branch} 940 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 390 0 0 {name=M16 L=0.15 W=0.7 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 360 0 0 {name=l56 lab=ca3}
 C {lab_pin.sym} 860 390 0 0 {name=l57 lab=boost3}
 C {lab_pin.sym} 900 420 0 0 {name=l58 lab=sn}
 C {lab_pin.sym} 900 390 0 0 {name=l59 lab=vss}
-T {8 x W 0.6u: R_on C pole near 2 GHz trims boost spread} 920 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 500 0 0 {name=C8 model=cap_mim_m3_1 W=4.8 L=4.8 MF=8 spiceprefix=X}
+T {8 x W 0.7u: as the unit branch} 920 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 500 0 0 {name=C8 model=cap_mim_m3_1 W=4.1 L=4.1 MF=8 spiceprefix=X}
 C {lab_pin.sym} 900 470 0 0 {name=l60 lab=sn}
 C {lab_pin.sym} 900 530 0 0 {name=l61 lab=cb3}
 T {other half, reversed} 940 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 590 0 0 {name=M17 L=0.15 W=0.6 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 590 0 0 {name=M17 L=0.15 W=0.7 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 560 0 0 {name=l62 lab=cb3}
 C {lab_pin.sym} 860 590 0 0 {name=l63 lab=boost3}
 C {lab_pin.sym} 900 620 0 0 {name=l64 lab=sp}

@@ -27,11 +27,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 100 0 0 {name=C1 model=cap_mim_m3_1 W=31.5
 C {lab_pin.sym} 300 70 0 0 {name=l7 lab=tap}
 C {lab_pin.sym} 300 130 0 0 {name=l8 lab=vss}
 T {31.5u x 31.5u: 2 pF common-mode bypass} 340 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 100 0 0 {name=R3 W=1 L=14.55 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 600 100 0 0 {name=R3 L=6.0 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 70 0 0 {name=l9 lab=vcm_in}
 C {lab_pin.sym} 600 130 0 0 {name=l10 lab=tap}
 C {lab_pin.sym} 580 100 0 0 {name=l11 lab=vss}
-T {W 1u L 14.55u: 5 kohm feed} 640 80 0 0 0.2 0.2 {}
+T {L 6u: 413 ohm feed, so the 200 nF start-up time constant stays near 100 us} 640 80 0 0 0.2 0.2 {}
 T {ESD diodes and pad, each side} -400 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 0 500 0 0 {name=D1 model=diode_pd2nw_05v5_esd area=32.5 perim=30 spiceprefix=X}
 C {lab_pin.sym} 0 530 0 0 {name=l12 lab=inp}

@@ -37,6 +37,9 @@ Cdac     dacnode 0 3.2p
 Cwref    vcm_ref 0 100f
 Iload    dacnode 0 dc 0 pwl(0 0 5u 0 5.01u 20u)
 
+* AC test current into vcm_in for its source impedance
+Ivcm     0 vcm_in dc 0 ac 1
+
 * CTLE with its termination, pads at the input common mode
 Vsctle   ibias_ctle ictle 0
 Xterm    inp inn vcm_in vdd 0 rx_term
@@ -98,6 +101,11 @@ op
 let err = (v(vcm_ref) - $cm0) * 1000
 echo "vcm_ref_error_source20_mv = $&err"
 alter Iload dc = 0
+
+* vcm_in source impedance where the pad common mode settles
+ac lin 1 1k 1k
+let zvcm = mag(v(vcm_in))
+echo "vcm_in_source_ohm = $&zvcm"
 
 * start-up from zero supply, then a 20 uA load step at 5 us and a 50 mV vref step at 7 us
 tran 2n 9u uic

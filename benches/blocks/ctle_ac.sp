@@ -29,9 +29,17 @@ Voff     ctle_off 0 0
 * device under test with termination
 Xterm    inp inn vcm_in vdd 0 rx_term
 Xdut     inp inn outp outn boost3 boost2 boost1 boost0 ctle_off ibias vddc 0 rx_ctle
-* slicer inputs and wire estimate, 8 x 5 fF + 40 fF a side
-Cwslp    outp 0 80f
-Cwsln    outn 0 80f
+* eight idle slicers (clock low, references at vcm_ref) and the wire estimate
+Cwslp    outp 0 40f
+Cwsln    outn 0 40f
+Xslc0    outp outn vcm_ref vcm_ref 0 q0 qb0 vdd 0 rx_slicer
+Xslc1    outp outn vcm_ref vcm_ref 0 q1 qb1 vdd 0 rx_slicer
+Xslc2    outp outn vcm_ref vcm_ref 0 q2 qb2 vdd 0 rx_slicer
+Xslc3    outp outn vcm_ref vcm_ref 0 q3 qb3 vdd 0 rx_slicer
+Xslc4    outp outn vcm_ref vcm_ref 0 q4 qb4 vdd 0 rx_slicer
+Xslc5    outp outn vcm_ref vcm_ref 0 q5 qb5 vdd 0 rx_slicer
+Xslc6    outp outn vcm_ref vcm_ref 0 q6 qb6 vdd 0 rx_slicer
+Xslc7    outp outn vcm_ref vcm_ref 0 q7 qb7 vdd 0 rx_slicer
 
 * ----------------------------------------------------------------------------
 * Measurements
@@ -49,6 +57,14 @@ let tail = @m.xdut.xm21.msky130_fd_pr__nfet_01v8[id] * 1000
 echo "ctle_power_mw = $&power"
 echo "out_cm_v = $&cm_out"
 echo "tail_ma = $&tail"
+let id1 = @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+let gm = @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+let rl = (v(vddc) - v(outn)) / id1
+let gmms = gm * 1000
+echo "load_ohm = $&rl"
+echo "pair_gm_ms = $&gmms"
+set rl = "$&rl"
+set gm = "$&gm"
 
 * headroom at a 200 mV single-ended excursion
 alter Vd dc = 0.8
@@ -57,6 +73,14 @@ let hp1 = (v(outn) - v(xdut.sp) - @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat
 let hp2 = (v(outp) - v(xdut.sn) - @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1000
 let ht1 = (v(xdut.tp) - @m.xdut.xm21.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
 let ht2 = (v(xdut.tn) - @m.xdut.xm22.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+* degeneration from the current that the excursion pushes through it
+let irs = @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xdut.xm23.msky130_fd_pr__nfet_01v8[id]
+let rs = (v(xdut.sp) - v(xdut.sn)) / irs
+let ratio = 2 * $rl / rs
+let gmrs = $gm * rs / 2
+echo "degeneration_ohm = $&rs"
+echo "gain_ratio_lin = $&ratio"
+echo "gm_rs_half = $&gmrs"
 let hpair = hp1
 if hp2 < hp1
   let hpair = hp2

@@ -1,6 +1,6 @@
-ctle_tran: PAM4 through channel, termination and CTLE
+ctle_tran: PAM4 through channel, termination and CTLE into eight slicers
 * ============================================================================
-* ctle_tran.sp    PAM4 through channel, termination and CTLE
+* ctle_tran.sp    PAM4 through channel and CTLE into the slicers
 * ============================================================================
 
 .include spice/channel.sp
@@ -15,8 +15,21 @@ Vddctle  vddc   0  {vdd}
 Vvref    vref_s 0  1.2
 Rvref    vref_s vref 1k
 Xbias    vref vcm_in vcm_ref ibias idac idac idac idac idac idac idac idac vdd 0 rx_bias
-* DAC bias pins into one diode bank
+* DAC bias pins into one diode bank, DAC outputs on vcm_ref
 Xdacs    idac idac 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=8 m=8
+Rdac     vcm_ref dacnode 62.5
+Cdac     dacnode 0 3.2p
+
+* slicer clocks: bench phases behind 50 ohm into the real buffers, timed so
+* that the slicers sample near the eye centre and kick back there
+Vclk0    clk0_s 0  pulse(0 {vdd} 150p 50p 50p 450p 1n)
+Rclk0    clk0_s clk0 50
+Vclk180  clk180_s 0 pulse(0 {vdd} 650p 50p 50p 450p 1n)
+Rclk180  clk180_s clk180 50
+Xcbuf0   clk0 clks0 vdd 0 rx_clkbuf
+Xcbuf1   clk180 clks1 vdd 0 rx_clkbuf
+Cwclk0   clks0 0 20f
+Cwclk1   clks1 0 20f
 
 * PAM4 PRBS7 at 2 GBd, 80 ps edges, 1.6 V open circuit differential behind 50 ohm a side.
 * The pattern starts from zero: the transient's initial point takes the source's
@@ -99,12 +112,25 @@ Vb1      boost1 0  0
 Vb0      boost0 0  0
 Xterm    inp inn vcm_in vdd 0 rx_term
 Xdut     inp inn outp outn boost3 boost2 boost1 boost0 0 ibias vddc 0 rx_ctle
-* slicer inputs and wire estimate, 8 x 5 fF + 40 fF a side
-Cwslp    outp 0 80f
-Cwsln    outn 0 80f
+Cwslp    outp 0 40f
+Cwsln    outn 0 40f
 
+* eight slicers, slicer j = 4 phase + k, references at vcm_ref as in the
+* lane's code search
+Xslc0    outp outn vcm_ref vcm_ref clks0 q0 qb0 vdd 0 rx_slicer
+Xslc1    outp outn vcm_ref vcm_ref clks0 q1 qb1 vdd 0 rx_slicer
+Xslc2    outp outn vcm_ref vcm_ref clks0 q2 qb2 vdd 0 rx_slicer
+Xslc3    outp outn vcm_ref vcm_ref clks0 q3 qb3 vdd 0 rx_slicer
+Xslc4    outp outn vcm_ref vcm_ref clks1 q4 qb4 vdd 0 rx_slicer
+Xslc5    outp outn vcm_ref vcm_ref clks1 q5 qb5 vdd 0 rx_slicer
+Xslc6    outp outn vcm_ref vcm_ref clks1 q6 qb6 vdd 0 rx_slicer
+Xslc7    outp outn vcm_ref vcm_ref clks1 q7 qb7 vdd 0 rx_slicer
+
+.options klu
 .control
 set num_threads=1
+* Bypass skips the static bias and clock buffer devices.
+option bypass=1
 
 * channel loss into the termination, against a matched 100 ohm load
 ac lin 1 10meg 10meg
@@ -117,21 +143,38 @@ echo "channel_loss_1g_db = $&loss1g"
 op
 let vsup = v(vdd)
 set vsup = "$&vsup"
+let power = -i(Vddctle) * vsup * 1000
+echo "ctle_power_mw = $&power"
 
+* Codes 0 to 15 run with the slicer clocks held low, as the lane's own code
+* search does. Run 16 repeats the best code with the slicers clocked, so its
+* eye and levels carry the kickback.
+alter @vclk0[pulse] = [ 0 0 150p 50p 50p 450p 1n ]
+alter @vclk180[pulse] = [ 0 0 650p 50p 50p 450p 1n ]
 set bestcode = -1
 set besteye = -1e3
 
-* eye at each boost code: sampling delay from 1.5 ns to 3 ns, 50 ps steps, then 10 ps
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let b0 = ($code - 2 * floor($code / 2)) * $vsup
-  let b1 = (floor($code / 2) - 2 * floor($code / 4)) * $vsup
-  let b2 = (floor($code / 4) - 2 * floor($code / 8)) * $vsup
-  let b3 = floor($code / 8) * $vsup
+* eye and levels per run: sampling delay from 1.5 ns to 3 ns, 50 ps steps, then 10 ps
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  if $code = 16
+    set select = $bestcode
+    alter @vclk0[pulse] = [ 0 $vsup 150p 50p 50p 450p 1n ]
+    alter @vclk180[pulse] = [ 0 $vsup 650p 50p 50p 450p 1n ]
+    * Gear integration: the trapezoidal rule rings on the CTLE outputs
+    * under slicer kickback.
+    option method=gear maxord=2
+  else
+    set select = $code
+  end
+  let b0 = ($select - 2 * floor($select / 2)) * $vsup
+  let b1 = (floor($select / 2) - 2 * floor($select / 4)) * $vsup
+  let b2 = (floor($select / 4) - 2 * floor($select / 8)) * $vsup
+  let b3 = floor($select / 8) * $vsup
   alter Vb0 dc = $&b0
   alter Vb1 dc = $&b1
   alter Vb2 dc = $&b2
   alter Vb3 dc = $&b3
-  tran 10p 80n 0 5p
+  tran 10p 80n 0 10p
   linearize v(outp) v(outn)
   let y = v(outp) - v(outn)
   compose symbols values 2 0 0 1 0 0 1 2 0 1 1 0 1 3 2 1 0 1 1 2 1 3 1 1 0 3 3 2 2 0 1 3 0 1 0 2 1 2 3 1 1 2 3 3 1 2 0 3 1 0 2 3 2 3 2 1 2 1 1 1 1 3 3 3 0 0 0 2 0 0 3 0 0 2 2 0 3 3 0 2 0 2 3 0 3 2 2 2 1 3 3 1 0 0 3 2 0 2 1 0 3 1 2 2 3 1 3 2 3 0 1 2 2 1 1 3 1 3 0 3 0 2 2 2 3 3 3
@@ -174,53 +217,43 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let last = delaybest + 4
     let step = step - 4
   end
+
+  * mean levels at the best delay
+  let total = vector(4) * 0
+  let count = vector(4) * 0
+  let n = 20
+  while n < 150
+    let s = symbols[n - 127 * floor(n / 127)]
+    let total[s] = total[s] + y[50 * n + delaybest]
+    let count[s] = count[s] + 1
+    let n = n + 1
+  end
+  let level = 1000 * total / count
+  let outer = (level[3] - level[0]) / 2
   let eyemv = eyebest * 1000
-  echo "eye_mv_c$code = $&eyemv"
-  if eyebest > $besteye
-    set besteye = "$&eyebest"
-    set bestcode = $code
-    set bestdelay = "$&delaybest"
+  let phase = delaybest * 10
+  if $code < 16
+    echo "eye_mv_c$code = $&eyemv"
+    echo "outer_level_mv_c$code = $&outer"
+    if eyebest > $besteye
+      set besteye = "$&eyebest"
+      set bestcode = $code
+    end
+  else
+    echo "best_code = $bestcode"
+    echo "best_delay_ps = $&phase"
+    echo "eye_min_mv = $&eyemv"
+    let value = level[0]
+    echo "level0_mv = $&value"
+    let value = level[1]
+    echo "level1_mv = $&value"
+    let value = level[2]
+    echo "level2_mv = $&value"
+    let value = level[3]
+    echo "level3_mv = $&value"
+    echo "outer_level_mv = $&outer"
   end
   destroy all
 end
-
-* levels at the best code and delay
-let b0 = ($bestcode - 2 * floor($bestcode / 2)) * $vsup
-let b1 = (floor($bestcode / 2) - 2 * floor($bestcode / 4)) * $vsup
-let b2 = (floor($bestcode / 4) - 2 * floor($bestcode / 8)) * $vsup
-let b3 = floor($bestcode / 8) * $vsup
-alter Vb0 dc = $&b0
-alter Vb1 dc = $&b1
-alter Vb2 dc = $&b2
-alter Vb3 dc = $&b3
-tran 10p 80n 0 5p
-linearize v(outp) v(outn)
-let y = v(outp) - v(outn)
-compose symbols values 2 0 0 1 0 0 1 2 0 1 1 0 1 3 2 1 0 1 1 2 1 3 1 1 0 3 3 2 2 0 1 3 0 1 0 2 1 2 3 1 1 2 3 3 1 2 0 3 1 0 2 3 2 3 2 1 2 1 1 1 1 3 3 3 0 0 0 2 0 0 3 0 0 2 2 0 3 3 0 2 0 2 3 0 3 2 2 2 1 3 3 1 0 0 3 2 0 2 1 0 3 1 2 2 3 1 3 2 3 0 1 2 2 1 1 3 1 3 0 3 0 2 2 2 3 3 3
-let total = vector(4) * 0
-let count = vector(4) * 0
-let n = 20
-while n < 150
-  let s = symbols[n - 127 * floor(n / 127)]
-  let total[s] = total[s] + y[50 * n + $bestdelay]
-  let count[s] = count[s] + 1
-  let n = n + 1
-end
-let level = 1000 * total / count
-let outer = (level[3] - level[0]) / 2
-let eyemv = $besteye * 1000
-let phase = $bestdelay * 10
-echo "best_code = $bestcode"
-echo "best_delay_ps = $&phase"
-echo "eye_min_mv = $&eyemv"
-let value = level[0]
-echo "level0_mv = $&value"
-let value = level[1]
-echo "level1_mv = $&value"
-let value = level[2]
-echo "level2_mv = $&value"
-let value = level[3]
-echo "level3_mv = $&value"
-echo "outer_level_mv = $&outer"
 .endc
 .end
