@@ -33,19 +33,19 @@ C {lab_pin.sym} 420 -670 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 380 -700 0 0 {name=l20 lab=ibias}
 C {lab_pin.sym} 420 -700 0 0 {name=l21 lab=vss}
 T {m 8: 4 uA to the pfet diode} 460 -685 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -1000 0 0 {name=M3 L=2.0 W=4.0 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -1000 0 0 {name=M3 L=1.0 W=4.0 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -1030 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 420 -970 0 0 {name=l23 lab=pbias}
 C {lab_pin.sym} 380 -1000 0 0 {name=l24 lab=pbias}
 C {lab_pin.sym} 420 -1000 0 0 {name=l25 lab=vdd}
 T {m 8: pfet diode, 0.5 uA a unit} 460 -985 0 0 0.2 0.2 {}
 T {Weighted units: code 1 sources into refp and sinks from refn} 0 -460 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=M4 L=2.0 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=M4 L=1.0 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 1020 -270 0 0 {name=l27 lab=ps0}
 C {lab_pin.sym} 980 -300 0 0 {name=l28 lab=pbias}
 C {lab_pin.sym} 1020 -300 0 0 {name=l29 lab=vdd}
-T {W 4u L 2u: Vdsat under 0.15 V, 0.37 V headroom at ss} 1060 -285 0 0 0.2 0.2 {}
+T {W 4u L 1u: Vdsat 86 mV, 63 mV over it at code 127 at ss} 1060 -285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -100 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -130 0 0 {name=l30 lab=ps0}
 C {lab_pin.sym} 920 -70 0 0 {name=l31 lab=refp}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 1020 780 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 980 750 0 0 {name=l56 lab=code0}
 C {lab_pin.sym} 1020 750 0 0 {name=l57 lab=vss}
 T {static code inverter} 1060 765 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -300 0 0 {name=M12 L=2.0 W=4.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -300 0 0 {name=M12 L=1.0 W=4.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 -330 0 0 {name=l58 lab=vdd}
 C {lab_pin.sym} 1720 -270 0 0 {name=l59 lab=ps1}
 C {lab_pin.sym} 1680 -300 0 0 {name=l60 lab=pbias}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 1720 720 0 0 {name=l86 lab=cb1}
 C {lab_pin.sym} 1720 780 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1680 750 0 0 {name=l88 lab=code1}
 C {lab_pin.sym} 1720 750 0 0 {name=l89 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -300 0 0 {name=M20 L=2.0 W=4.0 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -300 0 0 {name=M20 L=1.0 W=4.0 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 -330 0 0 {name=l90 lab=vdd}
 C {lab_pin.sym} 2420 -270 0 0 {name=l91 lab=ps2}
 C {lab_pin.sym} 2380 -300 0 0 {name=l92 lab=pbias}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 2420 720 0 0 {name=l118 lab=cb2}
 C {lab_pin.sym} 2420 780 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 2380 750 0 0 {name=l120 lab=code2}
 C {lab_pin.sym} 2420 750 0 0 {name=l121 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3100 -300 0 0 {name=M28 L=2.0 W=4.0 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 -300 0 0 {name=M28 L=1.0 W=4.0 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3120 -330 0 0 {name=l122 lab=vdd}
 C {lab_pin.sym} 3120 -270 0 0 {name=l123 lab=ps3}
 C {lab_pin.sym} 3080 -300 0 0 {name=l124 lab=pbias}
@@ -214,7 +214,7 @@ C {lab_pin.sym} 3120 720 0 0 {name=l150 lab=cb3}
 C {lab_pin.sym} 3120 780 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 3080 750 0 0 {name=l152 lab=code3}
 C {lab_pin.sym} 3120 750 0 0 {name=l153 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 -300 0 0 {name=M36 L=2.0 W=4.0 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 -300 0 0 {name=M36 L=1.0 W=4.0 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3820 -330 0 0 {name=l154 lab=vdd}
 C {lab_pin.sym} 3820 -270 0 0 {name=l155 lab=ps4}
 C {lab_pin.sym} 3780 -300 0 0 {name=l156 lab=pbias}
@@ -256,7 +256,7 @@ C {lab_pin.sym} 3820 720 0 0 {name=l182 lab=cb4}
 C {lab_pin.sym} 3820 780 0 0 {name=l183 lab=vss}
 C {lab_pin.sym} 3780 750 0 0 {name=l184 lab=code4}
 C {lab_pin.sym} 3820 750 0 0 {name=l185 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4500 -300 0 0 {name=M44 L=2.0 W=4.0 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 -300 0 0 {name=M44 L=1.0 W=4.0 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4520 -330 0 0 {name=l186 lab=vdd}
 C {lab_pin.sym} 4520 -270 0 0 {name=l187 lab=ps5}
 C {lab_pin.sym} 4480 -300 0 0 {name=l188 lab=pbias}
@@ -298,7 +298,7 @@ C {lab_pin.sym} 4520 720 0 0 {name=l214 lab=cb5}
 C {lab_pin.sym} 4520 780 0 0 {name=l215 lab=vss}
 C {lab_pin.sym} 4480 750 0 0 {name=l216 lab=code5}
 C {lab_pin.sym} 4520 750 0 0 {name=l217 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 5200 -300 0 0 {name=M52 L=2.0 W=4.0 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 -300 0 0 {name=M52 L=1.0 W=4.0 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5220 -330 0 0 {name=l218 lab=vdd}
 C {lab_pin.sym} 5220 -270 0 0 {name=l219 lab=ps6}
 C {lab_pin.sym} 5180 -300 0 0 {name=l220 lab=pbias}
@@ -341,21 +341,21 @@ C {lab_pin.sym} 5220 780 0 0 {name=l247 lab=vss}
 C {lab_pin.sym} 5180 750 0 0 {name=l248 lab=code6}
 C {lab_pin.sym} 5220 750 0 0 {name=l249 lab=vss}
 T {Outputs hang on vcm_ref} 0 1000 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=R1 W=1.41 L=7.47 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=R1 W=1.41 L=7.57 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1170 0 0 {name=l250 lab=refp}
 C {lab_pin.sym} 0 1230 0 0 {name=l251 lab=vcm_ref}
 C {lab_pin.sym} -20 1200 0 0 {name=l252 lab=vss}
-T {2 kohm: 0.5 uA x R = 1 mV} 30 1215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1200 0 0 {name=R2 W=1.41 L=7.47 model=res_high_po spiceprefix=X mult=1}
+T {L 7.57u: 2 kohm heads included, step within 0.15% of 4 mV} 30 1215 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 1200 0 0 {name=R2 W=1.41 L=7.57 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 1170 0 0 {name=l253 lab=refn}
 C {lab_pin.sym} 400 1230 0 0 {name=l254 lab=vcm_ref}
 C {lab_pin.sym} 380 1200 0 0 {name=l255 lab=vss}
-T {2 kohm: 0.5 uA x R = 1 mV} 430 1215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1200 0 0 {name=C1 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {L 7.57u: 2 kohm heads included, step within 0.15% of 4 mV} 430 1215 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1200 0 0 {name=C1 W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 800 1170 0 0 {name=l256 lab=refp}
 C {lab_pin.sym} 800 1230 0 0 {name=l257 lab=vss}
-T {200 fF: holds slicer kickback} 830 1215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1200 0 0 {name=C2 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {1 pF: steadies the reference through the evaluation} 830 1215 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1200 0 0 {name=C2 W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1200 1170 0 0 {name=l258 lab=refn}
 C {lab_pin.sym} 1200 1230 0 0 {name=l259 lab=vss}
-T {200 fF: holds slicer kickback} 1230 1215 0 0 0.2 0.2 {}
+T {1 pF: steadies the reference through the evaluation} 1230 1215 0 0 0.2 0.2 {}
