@@ -220,3 +220,185 @@ The eye at the slicer inputs at the typical corner, from the same run, is shown 
 The supply energy is taken over the compared window of the lane and includes the four clock buffers, the divider,
 the demultiplexers, the slicers, the DACs, the CTLE and the bias. The bench transmitter and bench clock sources are
 not included.
+
+7. Training logic
+=================
+
+``rx_logic`` is synthesisable SystemVerilog in two clock domains. The 2:1 stage pairs the clk250 demultiplexer
+words, and everything after it runs on clk125: the thermometer-to-Gray decode, the PRBS7 checker, a Gray-coded PAM4
+PRBS7 generator, the register block and the training engine, which holds the sequencer, the offset trim, the level
+tracking and the lock monitors. Each domain leaves reset through its own two-flop release. Every DAC code is the
+target plus the trim, saturated to 0 to 127, and every accumulator and counter saturates.
+
+7.1 Ports
+---------
+
+The ports of ``rx_logic`` are listed below.
+
+=========================================  =========  ======  =============================================================
+Port                                       Direction  Width   Function
+=========================================  =========  ======  =============================================================
+clk250, clk125                             in         1       word clocks from rx_clkdiv
+rst_n                                      in         1       asynchronous reset, released in each domain
+th                                         in         24      thermometer word, bit phase x 12 + slicer x 4 + d, d3 newest
+err                                        in         2       error slicer of phase p, belongs to d3 of that phase
+codes                                      out        56      DAC code of slicer j = 4 x phase + k in codes[7j +: 7]
+boost                                      out        4       CTLE boost code from BOOST
+ctle_off                                   out        1       asserted in RESET, WAIT_CM and TRIM
+word, word_valid                           out        32, 1   Gray-decoded symbols at 125 MHz, oldest in word[31:30]
+reg_address, reg_write_data, reg_write     in         6, 32   register port, written on a clk125 edge
+reg_read_data                              out        32      register at reg_address, one clk125 cycle later
+state, trained, flags                      out        3, 1, 6 sequencer state, 1 in MISSION, sticky flags
+=========================================  =========  ======  =============================================================
+
+7.2 Sequencer
+-------------
+
+The sequencer steps through the states below. Every time-out raises a sticky flag. A time-out in TRIM or ACQUIRE
+parks the sequencer in FAIL with the codes and ctle_off held until a restart or a reset, while REACQUIRE flags its
+time-out and searches again, because tracking must never park on live traffic.
+
+=========  ====  ========  =========================================================================  =================
+State      Code  ctle_off  Leaves when                                                                Time-out
+=========  ====  ========  =========================================================================  =================
+RESET      0     1         one cycle after reset release or a restart                                 none
+WAIT_CM    1     1         WAIT_CM cycles have passed (pad common mode settled)                       none
+TRIM       2     1         all eight trims found, 9 steps of 137 cycles                               TRIM_TIMEOUT
+SETTLE     3     0         SETTLE cycles have passed (CTLE settling only)                             none
+ACQUIRE    4     0         a 640-cycle sweep with the checker locked and the inner-eye count within   ACQUIRE_TIMEOUT
+                           EYE_LIMIT
+MISSION    5     0         a 4096-cycle window with a level below OCCUPANCY_MIN, an inner-eye count   none
+                           above EYE_LIMIT or a rail event sets lock_lost and enters REACQUIRE
+REACQUIRE  6     0         a window that passes the MISSION checks returns to MISSION                 REACQUIRE_TIMEOUT
+FAIL       7     held      restart or reset                                                           none
+=========  ====  ========  =========================================================================  =================
+
+The trim is a binary search of each slicer's trim code for 50 % ones over 256 samples a step, with all eight
+slicers in parallel and the CTLE pair off, ending on the nearer of the last two codes. Level tracking places each
+phase's error slicer at its estimate of level k in turn. On each retimed sample whose data decision is k, the
+estimate steps by GAIN sixteenths of a code towards the sample (sign-sign). The data thresholds are the midpoints of
+adjacent level estimates. The inner-eye check places the error slicer 8 mV either side of a midpoint and counts the
+samples that fall between it and the data slicer. MISSION judges lock by inner-eye counts, level occupancy and rail
+flags, never by the PRBS7 checker, because live traffic is not PRBS7. REACQUIRE finds the present swing with the
+error slicer and reseeds the level estimates from it. The data slicers' own offset drift after the trim is not
+tracked, because no sample lands near a midpoint in an open eye, and it is carried by the model's drift row.
+
+7.3 Registers
+-------------
+
+The register port is synchronous on clk125. Read data come one cycle after the address.
+
+=========  =================  ======  =====  ======  =====================================================================
+Address    Name               Access  Width  Reset   Meaning
+=========  =================  ======  =====  ======  =====================================================================
+0x00       CONTROL            RW      2      0       bit 0 restart (self-clearing), bit 1 word and checker take the generator
+0x01       STATUS             R       5      0       state[2:0], trained, checker locked
+0x02       FLAGS              R/W1C   6      0       trim_timeout, acquire_timeout, reacquire_timeout, rail, lock_lost,
+                                                     trim_rail
+0x03       BOOST              RW      4      11      CTLE boost code
+0x04       WAIT_CM            RW      18     120000  clk125 cycles (0.96 ms)
+0x05       SETTLE             RW      18     1024    clk125 cycles
+0x06       TRIM_TIMEOUT       RW      18     16384   clk125 cycles
+0x07       ACQUIRE_TIMEOUT    RW      18     131072  clk125 cycles
+0x08       REACQUIRE_TIMEOUT  RW      18     131072  clk125 cycles
+0x09       GAIN               RW      8      0x11    tracking step in 1/16 code, ACQUIRE and REACQUIRE [3:0], MISSION [7:4]
+0x0A       SWING              RW      7      45      expected outer level in codes, seeds the level estimates
+0x0B       EYE_LIMIT          RW      12     2       inner-eye samples allowed in a sweep or window
+0x0C       OCCUPANCY_MIN      RW      16     655     1 % of 65536 symbols
+0x0D       BIT_ERRORS         R       16     0       checker bit errors, saturating
+0x0E       SYMBOL_ERRORS      R       16     0       checker symbol errors, saturating
+0x0F       LOCK_LOSSES        R       16     0       exits from MISSION, saturating
+0x10       EYE_COUNT          R       12     0       inner-eye count of the last sweep or window
+0x11       CODES_PHASE0       R       32     0       four 7-bit codes of phase 0, one a byte
+0x12       CODES_PHASE1       R       32     0       four 7-bit codes of phase 180
+0x13       TRIMS_PHASE0       R       32     0       four 7-bit trims of phase 0
+0x14       TRIMS_PHASE1       R       32     0       four 7-bit trims of phase 180
+=========  =================  ======  =====  ======  =====================================================================
+
+WAIT_CM's reset value covers seven time constants of the pad common mode charging from discharged 100 nF coupling
+capacitors at ss_100C_1v71, which must therefore be at most 137 us.
+
+8. Model
+========
+
+The model is the Python package ``godar.model``. It builds the pulse response from the bench transmitter to the
+slicer inputs, forms the statistical PAM4 eye from it, and closes the training logic around it through temperature
+and supply ramps. Everything it knows of the circuit comes from block simulations of the corner's own netlists,
+which the model and lane benches run themselves at the corner's process.
+
+8.1 Inputs
+----------
+
+The pulse at temperature T and supply V is the inverse FFT of X(f) T_pad(f) H_ctle(f, code). X is one symbol of
+value 1 from the bench transmitter (0.8 V open circuit differential, 50 ohm a side, 80 ps edges). T_pad is the pad
+voltage over the open-circuit voltage through the channel's ABCD matrix into the simulated pad impedance, and
+H_ctle is the simulated transfer from pad to slicer inputs at the boost code. The sampled level of a symbol is the
+main cursor through the simulated DC transfer curve, which carries the CTLE's compression and offset, and the
+other cursors add linearly. The board capacitors act as a one-pole high-pass of 10 us on symbol sequences. The
+block runs are listed below.
+
+=====================  =========================================================================  ===========================
+Run                    Circuit                                                                    Grid
+=====================  =========================================================================  ===========================
+front end              rx_term, rx_ctle, rx_bias and eight slicer inputs, driven 50 ohm a side   0, 27, 100 °C x 1.71, 1.80,
+                       through 100 nF: AC transfer per boost code, pad impedance, DC curve        1.89 V, bilinear
+DAC                    rx_thdac on rx_bias, loaded by a slicer's reference pair                   three points, plane
+clock tree             rx_afe's clock buffers with their real slicer, flop and wire loads         three points, plane
+=====================  =========================================================================  ===========================
+
+The three points are the training point (27 °C, 1.80 V) and both ramp ends (100 °C, 1.71 V and 0 °C, 1.89 V). The
+model's slicers are ideal in this revision: zero offset and the DAC's own step. A deck that gives the eight slicers
+of a mismatch sample over the grid is not built, so the drift row is open.
+
+8.2 Statistical eye and jitter budget
+-------------------------------------
+
+The ISI distribution of 127 cursors is the product of their characteristic functions, convolved with 2 mV rms
+Gaussian noise. Thresholds stay at the level midpoints found at the trained instant while the sampling instant is
+swept in 2 ps steps. Duty-cycle distortion and phase skew of the two slicer clocks enter linearly as a dual Dirac,
+and random jitter of 2 ps rms as a Gaussian. The jitter-free window is the width over which every one of the three
+eyes stays at or below an estimated 1e-12 symbol error rate. These error rates are estimates from the assumed noise
+and jitter, not measurements. The boost code is the one of the two best by peak distortion with the widest window.
+
+The budget at ss_100C_1v71 from the model bench (``signoff sim signoff/godar.toml model --corner ss_100C_1v71
+--samples 0``, schematic block runs) is given below.
+
+=====================================================  ==========  =================================
+Term                                                   Width (ps)  Treatment
+=====================================================  ==========  =================================
+Data-dependent jitter, channel and CTLE together       144         swept ISI at 1e-12
+Noise, 2 mV rms                                        10          Gaussian on the voltage
+Clock duty-cycle distortion (6.1 ps) and skew (0.1 ps)
+and random jitter (2 ps rms)                           16          dual Dirac and Gaussian
+Jitter-free window left                                330         0.66 UI
+=====================================================  ==========  =================================
+
+8.3 Results
+-----------
+
+The model's figures at ss_100C_1v71 from the same run are listed below. The worst-case pattern of long runs and
+unbalanced levels, carried through the board capacitors, closes the eye far more than PRBS7.
+
+==========================================================  ===========  ==============================
+Figure                                                      Value        Limit
+==========================================================  ===========  ==============================
+Jitter-free window at an estimated 1e-12 symbol error rate  0.66 UI      at least 0.12 UI (row 7)
+Boost code chosen                                           5
+CTLE boost at code 15                                       9.31 dB      9 dB (stretch)
+Outer level at the slicer inputs over the grid              196 to 200   architecture: 140 to 210 mV
+PRBS7 eye, noise and jitter off                             82.0 mV
+Worst-case pattern eye                                      26.5 mV
+Worst-case pattern eye, board capacitors left out           46.3 mV
+DAC step, INL                                               4.00, 1.07   mV
+Drift error with ideal slicers, worst ramp                  3.2 mV       row 6 needs the sample's slicers
+==========================================================  ===========  ==============================
+
+The drift run trains at 27 °C and 1.80 V for 400000 symbols, then ramps over 1 ms to 100 °C at 1.71 V, and
+separately to 0 °C at 1.89 V, with the RTL in Verilator deciding every symbol from the model's samples and the codes
+it holds. The codes of that run are shown below.
+
+.. image:: training_trace.png
+
+The bathtub of the worst eye at ss_100C_1v71 is shown below.
+
+.. image:: bathtub_ss.png

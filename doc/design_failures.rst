@@ -46,13 +46,48 @@ Each entry gives what failed, its cause and the fix now in the design.
 2.3 Reference kickback offset
    The reference nodes take a 3 to 12 mV common-mode kick during evaluation while the 300 ohm signal inputs recover
    at once, which shifts the reference pair's gm against the signal pair's in proportion to the threshold. A larger
-   input pair (W 2u, L 0.3u) made this fail at ff_0C_1v89 with five decision errors, so the first cut keeps the
-   small pair. More DAC output capacitance or a lower DAC resistance must come with the larger pair that the trim
-   range needs.
+   input pair (W 2u, L 0.3u) made this fail at ff_0C_1v89 with five decision errors, so the first cut kept the
+   small pair. The W 4u L 0.5u pairs of this revision have 1 pF on each 2 kohm DAC output and split tails
+   (2.5), which hold the level-dependent error to about 3 mV.
 
 2.4 Slicer bench measures read as figures
    The block bench printed its internal .meas results, which the sign-off tool read as figures. The bench now works
    on a linearised waveform with vector operations and prints only its figures.
+
+2.5 Reference pair out-weighing the signal pair
+   With one tail, the four slicers of a phase pulled the CTLE outputs down by 25 to 50 mV during evaluation while
+   the 2 kohm DAC outputs held, so a +200 mV target read 12 to 20 mV high. More DAC capacitance barely helped,
+   because the signal side is the one that moves. Each pair now has its own weak tail, which fixes its current
+   independently of its gate common mode, and strong tails follow about 50 ps later. The level-dependent error
+   is about 3 mV at ss_100C_1v71.
+
+2.6 Crosstalk between slicers of a phase
+   With W 4u input pairs, the latch swing on dl and dr reached the shared CTLE outputs through the gate-drain
+   capacitance, and the other slicers' decisions moved a threshold by up to 9 mV. Cascodes with their gates at
+   vdd bring it under 1 mV.
+
+2.7 Minimum-size split tails
+   Split tails of W 0.42u L 0.15u set the gm ratio of the two pairs by their own mismatch (13 to 18 mV threshold
+   errors at ss), and the weak integration let the latch offset through (one sample at 149 mV). Tails of W 1u
+   L 0.7u and latch nfets of W 4u fixed both.
+
+2.8 Precharge too weak for the enlarged pairs
+   The precharge pfets kept their first-cut sizes while the pairs, cascodes and tails grew. At the real 1.5 V
+   common mode dl and the tail nodes were still near 0.5 V at the end of the precharge half period, outl stayed
+   at 0.77 V, and every decision repeated the previous one (104 decision errors in slicer_demux at tt). The
+   slicer bench, which reads the regeneration time near a threshold rather than q, did not see it. The precharge
+   pfets are now W 2u on outl and outr and W 3u on dl and dr, which settles 1 mV decisions at tt and 3 mV at ss
+   in a quick transient with a 300 ohm source.
+
+2.9 Unsettled first decisions
+   Decisions on the second clock after an operating point were up to 10 mV off, because the 1 pF DAC outputs had
+   not reached their periodic kickback state. Every search reads the third decision.
+
+2.10 Slicer grid deck for the model
+   A deck with all eight slicers clocked over nine temperature and supply points needed about 48 CPU minutes, and
+   a DC-balance version with the clocks held at a fixed level found no balance point in its trial. Under the
+   sign-off start-up file every operating point falls back to gmin stepping. The model runs on ideal slicers
+   until a faster deck is built.
 
 3. Clocks and demultiplexer
 ===========================
@@ -68,6 +103,27 @@ Each entry gives what failed, its cause and the fix now in the design.
 3.3 Word check that checked nothing
    A node name with an escaped character did not expand inside .meas, so every sample failed and the error count
    stayed at zero. The nets were renamed, and a run with a deliberately shifted alignment reports 63 errors.
+
+3.4 Phase 180 captured too early
+   The first cut fed phase 180 straight into a clk0 demultiplexer flop 533 ps after its evaluation at ss, while q
+   of a 1 mV decision crossed at 486 ps and the flop needed 70 ps of setup, so small inputs were taken as the
+   previous decision. The demultiplexer bench had hidden this, because it took its data from a PWL with the
+   typical slicer delay. Each phase is now captured on its own slicer clock one period after evaluation and
+   handed to clkd half a period later, and slicer_demux runs the real slicers, DACs, bias and clock buffers.
+
+3.5 Bench sources stacked on vcm_ref
+   The first slicer_demux deck put its symbol sources in series with the rx_bias vcm_ref node. The slicers'
+   kickback pulled vcm_ref from 1.43 V to 1.11 V at ss, so every decision went one way. The sources now sit on
+   a copy of vcm_ref, which takes the kickback as the CTLE loads do.
+
+3.6 Word check against the wrong table
+   In the ngspice control language ``pat$p[k]`` reads element k of a list variable, not of the vector pat0, so
+   the first word check failed every bit. The checks now copy the vector for each phase, and the planted capture
+   fault shows that the check sees errors.
+
+3.7 Phase 0 hand-over hold
+   With one rx_clkbuf on clkd, clkd arrived 31 to 36 ps after clks0, against a capture clock-to-q of 86 ps and a
+   hold requirement of 20 ps at ff. Two buffers in parallel bring it to 3 to 8 ps.
 
 4. Receive-path logic
 =====================
@@ -85,6 +141,20 @@ Each entry gives what failed, its cause and the fix now in the design.
    An all-zero word predicts itself under PRBS7, so idle words before the stream locked the checker and the start
    of the stream counted as errors. An all-zero word no longer counts towards lock.
 
+4.4 Packed arrays and reserved words
+   Icarus 13 rejects loop-variable indices into multi-dimensional packed arrays, so the fields of the eight
+   slicers are flat vectors with indexed part selects. The names checker, matches and inside are SystemVerilog
+   keywords and were renamed.
+
+4.5 Latches from loop indices
+   Yosys inferred latches on loop indices that sat inside one branch of the state case. The codes are now formed
+   before the case.
+
+4.6 Slicer offset drift is not tracked
+   With 4 mV of offset drift on all eight slicers, a drift case reached 11.0 mV, because the offset drift of
+   either the data or the error slicer goes straight into a threshold. The logic bench's drift case drifts
+   offsets by 2 mV to test the level tracking, and slicer drift is carried by the model's drift row.
+
 5. Transistor lane
 ==================
 
@@ -95,3 +165,36 @@ Each entry gives what failed, its cause and the fix now in the design.
    when the slicers kicked its outputs. The lane decks use second-order Gear integration, device bypass and a
    10 ps step limit. On a 3 ns stretch of the front end this took the run from 30 to 3 CPU seconds and from 14 to
    7 iterations a time point.
+
+6. Front end
+============
+
+6.1 vcm_in from a bare divider
+   The first cut fed vcm_in from a divider with a Thevenin source of about 9 kohm, which alone gave a 1.8 ms
+   start-up time constant with the two 100 nF coupling capacitors, so no feed value could meet 137 us. A buffer
+   now drives vcm_in and the feed is 413 ohm, which gives 118 us at ss_100C_1v71.
+
+6.2 Ringing in the start-up bench
+   With the trapezoidal rule and a 1 us step the channel ladder rang, and some start-up runs took ten minutes
+   instead of ten seconds. The bench uses Gear integration.
+
+6.3 Outer level at ff
+   The plan's 12 % gain cut would have put the ff outer level about 5 mV above the 140 mV floor at its best code.
+   The cut is 9.5 %, and ctle_tran gives 144.7 mV at ff_0C_1v89, so the ff margin stays thin until the
+   termination spread is narrowed.
+
+7. Model
+========
+
+7.1 Operating points in gmin stepping
+   Under the start-up file that sign-off installs, every operating point and DC sweep point of the front end fell
+   back to gmin stepping, about ten times slower. The DC transfer curve is a transient staircase, and the DAC
+   counts its codes in one transient.
+
+7.2 Sampling instant on the window edge
+   The first sampling instant sat on the edge of the window, found on the numerical floor of the convolution. It
+   is now the middle of the open window, with the thresholds retrained there.
+
+7.3 Drift measured from MISSION
+   Measured from the entry into MISSION, the drift error caught the end of acquisition (8.4 mV). It is measured
+   from the start of the ramp.

@@ -11,25 +11,22 @@ from pathlib import Path
 
 import numpy as np
 
-from godar import measure, plots, prbs, rtl, tx
+from godar import closedloop, measure, plots, prbs, rtl, tx
 from godar.measure import MeasureError
+from godar.model import corner as corner_model
+from godar.model import blocks, drift, pulse, stateye
 
 ROOT = Path(__file__).resolve().parent.parent
 
 UI            = tx.UI
 CLOCK_PERIOD  = 2 * UI
-DAC_STEP      = 4e-3
-DAC_CENTRE    = 63.5
 TX_LEAD       = 2e-9        # idle line before the first symbol, a whole number of UI
-PULSE_LEAD    = 16          # level-0 symbols before the front end's test pulse
-PULSE_TAIL    = 16
-FRONT_STOP    = 46e-9
-CLOCK_STOP    = 8e-9
 LANE_STOP     = 94e-9
 SETTLE        = 16e-9       # from the operating point to the first compared symbol
 STEP_MAX      = 10e-12
 SAVE_STEP     = 2e-12
-BOOST_CODES   = (15, 11, 7)
+# The model has no start-up transient, so the common-mode wait is cut short.
+TRAIN_REGISTERS = {"wait_cm": 1024}
 SPICE_LEVELS  = ("rx_demux4", "rx_retime", "rx_clkdiv", "rx_phase", "rx_afe")
 
 
@@ -127,97 +124,22 @@ def run_ngspice(deck_text, path, log):
 
 
 # ----------------------------------------------------------------------------
-# Front end alone: pulse response, levels and boost code
+# Training on the model
 # ----------------------------------------------------------------------------
 
-def front_end(corner, symbols):
-    """Term, CTLE and bias loaded by eight idle slicers, driven through the
-    channel by a single level-3 pulse and then PRBS7, once per boost code."""
-    pattern = [0] * PULSE_LEAD + [3] + [0] * PULSE_TAIL + list(symbols)
-    pattern = pattern[:int(FRONT_STOP / UI)]
-    deck = ["* godar lane: front end with slicer loads", includes(corner, ()), bench_common(corner),
-            tx.spice_sources(pattern, TX_LEAD)]
-    deck.append("xterm padp padn vcm_in vdd 0 rx_term")
-    deck.append("xctle padp padn outp outn boost3 boost2 boost1 boost0 ctle_off ibias_ctle vdd 0 rx_ctle")
-    deck.append("xbias vref vcm_in vcm_ref ibias_ctle " + " ".join(f"ib{i}" for i in range(8)) + " vdd 0 rx_bias")
-    for i in range(8):
-        deck.append(f"xdiode{i} ib{i} ib{i} 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=2")
-    for slicer in range(8):
-        deck.append(f"xslicer{slicer} outp outn vcm_ref vcm_ref 0 q{slicer} qb{slicer} vdd 0 rx_slicer")
-    deck.append("cw_outp outp 0 40f\ncw_outn outn 0 40f")
-    deck.append(logic_drivers({"ctle_off": 0}))
-    alters = []
-    for code in BOOST_CODES:
-        lines = [f"alter vboost{bit} dc = {corner.vdd if code >> bit & 1 else 0}" for bit in range(4)]
-        alters.append((f"_{code}", lines))
-    for bit in range(4):
-        deck.append(f"vboost{bit} boost{bit}_src 0 0\nr_boost{bit} boost{bit}_src boost{bit} 200")
-    save = ["v(outp)", "v(outn)"]
-    deck.append(control(save, FRONT_STOP, "front", alters))
-    run_ngspice("\n".join(deck), corner.folder / "front.sp", corner.folder / "front.log")
-
-    results = {}
-    for code in BOOST_CODES:
-        wave = measure.read_wrdata(corner.folder / f"front_{code}.txt", save)
-        results[code] = analyse_front(wave, pattern)
-    return results
-
-
-def clock_arrival(corner):
-    """Rising crossing of each slicer clock within the 1 ns period, with the
-    slicer clock buffers loaded by their four slicers each."""
-    deck = ["* godar lane: slicer clock arrival", includes(corner, ()), bench_common(corner, channel=False)]
-    deck.append("vinput_p sp 0 {0}\nvinput_n sn 0 {0}".format(corner.vdd - 0.5))
-    deck.append("xclkbuf0 clk0 clks0 vdd 0 rx_clkbuf")
-    deck.append("xclkbuf1 clk180 clks1 vdd 0 rx_clkbuf")
-    for phase in range(2):
-        for slicer in range(4):
-            deck.append(f"xslicer{phase}{slicer} sp sn sp sn clks{phase} q{phase}{slicer} qb{phase}{slicer} "
-                        f"vdd 0 rx_slicer")
-    deck.append("cw_clks0 clks0 0 20f\ncw_clks1 clks1 0 20f")
-    save = ["v(clks0)", "v(clks1)"]
-    deck.append(control(save, CLOCK_STOP, "clock"))
-    run_ngspice("\n".join(deck), corner.folder / "clock.sp", corner.folder / "clock.log")
-    wave = measure.read_wrdata(corner.folder / "clock.txt", save)
-    arrival = []
-    for name in save:
-        edges = measure.crossings(wave["time"], wave[name], corner.vdd / 2, True)
-        edges = edges[edges > 3e-9]
-        if edges.size < 3:
-            raise LaneError(f"{name} does not toggle in the clock run")
-        arrival.append(float(np.median(edges % CLOCK_PERIOD)))
-    return arrival
-
-
-def analyse_front(wave, pattern):
-    time = wave["time"]
-    diff = wave["v(outp)"] - wave["v(outn)"]
-
-    # pulse response: level-3 symbol on a level-0 line
-    launch = TX_LEAD + PULSE_LEAD * UI
-    window = (time > launch) & (time < launch + 8e-9)
-    baseline = np.median(diff[(time > launch - 4e-9) & (time < launch)])
-    peak_index = np.argmax(diff[window] - baseline)
-    peak_delay = time[window][peak_index] - launch
-    peak_height = (diff[window] - baseline)[peak_index]
-    if peak_height < 0.02:
-        raise LaneError(f"front end pulse response only {peak_height * 1e3:.1f} mV high")
-
-    # PRBS eye sampled at the pulse peak phase
-    first = PULSE_LEAD + 1 + PULSE_TAIL + 8
-    indices = np.arange(first, len(pattern))
-    instants = TX_LEAD + indices * UI + peak_delay
-    keep = (instants > 20e-9) & (instants < time[-1] - 1e-9)
-    indices, instants = indices[keep], instants[keep]
-    levels = np.asarray(pattern)[indices]
-    samples = measure.sample(time, diff, instants)
-    openings = measure.eye_openings(samples, levels)
-    means = [float(samples[levels == level].mean()) for level in range(4)]
-    return {"peak_delay": peak_delay, "peak_height": peak_height, "levels": means, "openings": openings}
-
-
-def dac_code(volts):
-    return int(np.clip(np.round(volts / DAC_STEP + DAC_CENTRE), 0, 127))
+def train(corner):
+    """Corner model from block runs, its boost code and sampling instant, and
+    the codes that the training logic finds on it with this run's slicers."""
+    model = corner_model.build(corner.header, corner.netlist, corner.folder / "blocks", corner.temp, corner.vdd)
+    setting = model.best_setting()
+    grid, simulated = drift.slicer_grid(corner.header, corner.netlist, corner.folder / "slicers", model)
+    figure("slicer_grid_simulated", int(simulated))
+    stimulus = drift.corner_stimulus(model, grid, setting).stimulus
+    training = closedloop.run(stimulus, corner.folder / "training", registers=TRAIN_REGISTERS)
+    if training.trained_symbol < 0 or training.state != "MISSION":
+        raise LaneError(f"training on the model ended in {training.state}, flags "
+                        + " ".join(name for name, raised in training.flags.items() if raised))
+    return model, setting, training
 
 
 # ----------------------------------------------------------------------------
@@ -282,7 +204,7 @@ def slicer_eye(wave, symbols, delay, peak_delay, stop, vdd):
     samples = measure.sample(time, diff, instants)
     height = measure.eye_height(samples, levels)
     width = measure.eye_width(time, diff, instants, levels, UI, 2e-12)
-    return height, width, instants, levels
+    return height, width, instants, levels, samples
 
 
 # ----------------------------------------------------------------------------
@@ -300,21 +222,19 @@ def main():
     total = int(LANE_STOP / UI) + 8
     symbols = prbs.pam4_symbols(max(total, 127 * 2))
 
-    # front end: boost code, levels and sampling phase
-    front = front_end(corner, symbols)
-    boost = max(front, key=lambda code: min(front[code]["openings"]))
-    chosen = front[boost]
-    levels = chosen["levels"]
-    midpoints = [(levels[k] + levels[k + 1]) / 2 for k in range(3)]
-    codes_data = [dac_code(m) for m in midpoints]
-    # Error slicers sit on data midpoints here so that every error bit has a
-    # known expected value: phase 0 at the upper midpoint, phase 180 at the lower.
-    codes = [codes_data + [codes_data[2]], codes_data + [codes_data[0]]]
-    arrival = clock_arrival(corner)
-    delay = TX_LEAD + (arrival[0] - chosen["peak_delay"]) % UI
+    # boost, sampling instant and codes from the logic trained on the model
+    model, setting, training = train(corner)
+    codes = [list(map(int, training.codes[phase])) for phase in range(2)]
+    codes_data = codes
+    # Error slicers sit on trained data midpoints here so that every error bit
+    # has a known value: phase 0 at its upper midpoint, phase 180 at its lower.
+    codes = [codes[0][:3] + [codes[0][2]], codes[1][:3] + [codes[1][0]]]
+    delay = TX_LEAD + setting.transmit_delay
+    # sampling instant after the symbol boundary, channel delay included
+    peak_delay = model.instant_for(setting.transmit_delay) - pulse.BOUNDARY
 
     # whole lane
-    deck, save = lane_deck(corner, symbols, delay, boost, codes)
+    deck, save = lane_deck(corner, symbols, delay, setting.boost, codes)
     lane_start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     run_ngspice(deck, corner.folder / "lane.sp", corner.folder / "lane.log")
     lane_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - lane_start
@@ -335,11 +255,17 @@ def main():
         mismatches += int((err & 1) != (decided[6] >= 3)) + int((err >> 1 & 1) != (decided[7] >= 1))
 
     eye_stop = edges[-1] - 1e-9
-    height, width, instants, _ = slicer_eye(wave, symbols, delay, chosen["peak_delay"], eye_stop,
-                                            corner.vdd)
+    height, width, instants, levels, samples = slicer_eye(wave, symbols, delay, peak_delay, eye_stop,
+                                                          corner.vdd)
     plots.eye_diagram(wave["time"], wave["v(xafe.outp)"] - wave["v(xafe.outn)"], instants, UI,
                       corner.folder / "eye.png",
                       f"GODAR slicer inputs, transistor lane (schematic), {corner.name}, PRBS7")
+    outer = (samples[levels == 3].mean() - samples[levels == 0].mean()) / 2
+
+    # model eye on the same sequence at the lane's instant, noise and jitter off
+    sequence = np.resize(np.array(prbs.pam4_symbols(127)), 127 * 8)
+    model_height = min(model.prbs_eye(sequence, model.instant_for(setting.transmit_delay), setting.boost))
+
     volts = corner.vdd
     energy = measure.supply_energy(wave["time"], -wave["i(vsupply)"], volts, SETTLE, eye_stop)
     bits_in_window = 2 * (eye_stop - SETTLE) / UI
@@ -354,21 +280,28 @@ def main():
     figure("error_bits", 2 * len(words))
     figure("eye_height_mv", height * 1e3)
     figure("eye_width_ui", width)
+    figure("model_eye_height_mv", model_height * 1e3)
+    figure("stat_eye_error_pct", abs(model_height - height) / height * 100)
     figure("energy_pj_per_bit", energy / bits_in_window * 1e12)
-    figure("outer_level_mv", (levels[3] - levels[0]) / 2 * 1e3)
-    figure("boost_code", boost)
+    figure("outer_level_mv", outer * 1e3)
+    figure("model_outer_level_mv", model.outer_level(corner.temp, corner.vdd, setting.boost,
+                                                     model.instant_for(setting.transmit_delay)) * 1e3)
+    figure("boost_code", setting.boost)
     figure("sampling_delay_ps", delay * 1e12)
+    figure("trained_symbol", int(training.trained_symbol))
     figure("bits_simulated", int(round(bits_simulated)))
     figure("cpu_seconds", round(cpu, 1))
     figure("lane_cpu_seconds", round(lane_cpu, 1))
     figure("cpu_s_per_bit", lane_cpu / bits_simulated)
-    for k, code in enumerate(codes_data):
-        figure(f"data_code_{k}", code)
+    for phase in range(2):
+        for slicer in range(4):
+            figure(f"trained_code_p{phase}s{slicer}", codes_data[phase][slicer])
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (LaneError, MeasureError, rtl.RtlError) as error:
+    except (LaneError, MeasureError, rtl.RtlError, closedloop.ClosedLoopError, corner_model.ModelError,
+            blocks.BlockError, stateye.EyeError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)

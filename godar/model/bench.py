@@ -142,9 +142,11 @@ def main():
     for name, (error, _, training) in runs.items():
         figure(f"trained_symbol_{name}", int(training.trained_symbol))
         if error is not None:
-            figure(f"drift_error_{name}_mv", error * 1e3)
+            figure(f"drift_error_{name}_mv" if real else f"drift_error_{name}_ideal_slicers_mv", error * 1e3)
+    # The row needs this sample's own slicers, so ideal ones give another name.
     if all(error is not None for error, _, _ in runs.values()):
-        figure("drift_error_mv", max(error for error, _, _ in runs.values()) * 1e3)
+        worst = max(error for error, _, _ in runs.values()) * 1e3
+        figure("drift_error_mv" if real else "drift_error_ideal_slicers_mv", worst)
 
     source = "slicer deck" if real else "ideal slicers"
     figures.training_trace({name: (ramp, training) for name, (_, ramp, training) in runs.items()},
