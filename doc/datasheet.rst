@@ -15,8 +15,10 @@ phases at 1 GHz each hold three data slicers at the level midpoints and one erro
 7-bit current-steering threshold DAC. TSPC demultiplexers bring the decisions to 250 MHz words, and the logic pairs
 them, decodes the thermometer code to Gray bits and checks PRBS7.
 
-This revision holds the whole data path as transistors from schematics, the channel model and the receive-path
-logic. The training logic, the statistical model, the AMI model and the layouts are not built yet.
+The training logic trims all eight slicers with the CTLE pair off, then tracks the level midpoints through the error
+slicers while traffic runs. The statistical model is built from block simulations at each corner and closes the
+training logic around it. This revision holds the whole data path as transistors from schematics. The AMI model and
+the layouts are not built yet.
 
 2. Operating conditions
 =======================
@@ -71,9 +73,11 @@ network's S21 (0.05 % of the peak apart). No compliance with any standard is cla
 5. Electrical characteristics
 =============================
 
-Table 5.1 gives the lane's figures from ``make check`` in a clean clone (``signoff run signoff/godar.toml``,
-bench ``lane``),
-simulated from the schematics. No error rate is claimed from 376 simulated bits a corner.
+Table 5.1 gives the lane's figures from ``signoff sim signoff/godar.toml lane --corner CORNER`` at each corner,
+simulated from the schematics. The lane runs on the boost code and sampling instant chosen by the model and on the
+DAC codes that the training logic found on the model at that corner. The error slicers are placed on trained data
+midpoints (phase 0 on the upper, phase 180 on the lower) so that every error bit has a known value. No error rate is
+claimed from 376 simulated bits a corner.
 
 .. list-table:: Table 5.1, transistor lane
    :header-rows: 1
@@ -89,33 +93,49 @@ simulated from the schematics. No error rate is claimed from 376 simulated bits 
      - 0
      - 0
    * - Smallest eye at the slicer inputs (mV)
-     - 91.7
-     - 95.9
-     - 82.6
+     - 69.8
+     - 83.3
+     - 64.2
      - at least 40 at ss
    * - Eye width at the slicer inputs (UI)
-     - 0.81
-     - 0.72
      - 0.82
+     - 0.80
+     - 0.80
      - 0.30 at ss (stretch)
    * - Energy per bit (pJ/bit)
-     - 3.34
-     - 2.82
-     - 4.05
+     - 5.09
+     - 4.32
+     - 5.99
      - at most 10 at tt
+   * - Model eye on the same PRBS7 sequence, noise and jitter off (mV)
+     - 67.6
+     - 82.0
+     - 63.4
+     -
+   * - Model eye against transistor eye (%)
+     - 3.2
+     - 1.6
+     - 1.3
+     - at most 20
    * - Error bits off their own symbol's decision
      - 0 of 36
      - 0 of 36
      - 0 of 36
      - 0
    * - Outer level at the slicer inputs (mV)
-     - 203
-     - 232
+     - 183
+     - 197
      - 166
-     - architecture: 160 to 210
+     - architecture: 140 to 210
+   * - Boost code chosen by the model
+     - 7
+     - 5
+     - 12
+     -
 
-Table 5.2 gives the block benches from ``make sweeps`` (``signoff sim`` at each corner), recorded in
-``runs/blocks.txt``, also simulated from the schematics.
+Table 5.2 gives block bench figures of this revision, each from ``signoff sim`` of the bench named at the three
+corners, simulated from the schematics. ``runs/blocks.txt`` still holds the first cut's sweep, because the
+rewritten slicer_tran and thdac_dc decks do not give valid figures yet.
 
 .. list-table:: Table 5.2, block benches
    :header-rows: 1
@@ -126,100 +146,91 @@ Table 5.2 gives the block benches from ``make sweeps`` (``signoff sim`` at each 
      - ff_0C_1v89
      - Architecture target
    * - Differential return loss to 1 GHz, dB (term_ac)
-     - 24.7
-     - 19.4
-     - 21.3
+     - 24.8
+     - 19.3
+     - 21.5
      - at least 15 on the schematic
    * - CTLE DC gain, linear (ctle_ac)
-     - 0.564
-     - 0.557
-     - 0.555
+     - 0.509
+     - 0.504
+     - 0.501
      -
    * - CTLE boost at code 15, dB (ctle_ac)
-     - 8.3
-     - 8.3
-     - 7.5
+     - 8.88
+     - 9.31
+     - 7.56
      - 7 to 9
    * - CTLE output common mode, V (ctle_ac)
-     - 1.52
-     - 1.43
-     - 1.60
+     - 1.520
+     - 1.432
+     - 1.603
      - at least 1.1 at 1.71 V
-   * - CTLE tail headroom at 200 mV excursion, mV (ctle_ac)
-     - 208
-     - 109
-     - 331
+   * - CTLE pair and tail Vds - Vdsat at 200 mV excursion, mV (ctle_ac)
+     - 670, 203
+     - 607, 104
+     - 683, 326
      - at least 50
    * - Level mismatch ratio (ctle_ac)
-     - 0.998
-     - 0.998
-     - 0.998
+     - 0.999
+     - 1.000
+     - 0.999
      - at least 0.95
    * - CTLE power, mW (ctle_ac)
-     - 7.2
-     - 5.8
-     - 9.1
-     - 7.2
-   * - vcm_ref minus CTLE output common mode, mV (bias_op)
-     - 0.9
-     - 1.7
-     - 0.2
-     - within 10
-   * - DAC step, mV (thdac_dc)
-     - 3.99
-     - 3.97
-     - 4.02
-     - 4
-   * - DAC INL, mV (thdac_dc)
-     - 0.04
-     - 0.04
-     - 0.04
-     - within 2
-   * - DAC reference common-mode offset, mV (thdac_dc)
-     - 1.7
-     - 1.2
-     - 2.0
-     - within 10
-   * - Slicer resolve time for 1 mV, ps (slicer_tran)
-     - 381
-     - 515
-     - 287
-     - 300 at ss
-   * - Slicer energy a decision, fJ (slicer_tran)
-     - 89
-     - 82
-     - 99
-     - 60
-   * - Clock buffer duty-cycle distortion and skew, ps (clkbuf_tran)
-     - 1.0
-     - 5.0
-     - 3.4
+     - 7.21
+     - 5.81
+     - 9.14
+     - 7.2 at tt
+   * - Pad common mode settled within 10 mV, us (startup)
+     - 337
+     - 378
+     - 305
+     - at most 960 (WAIT_CM)
+   * - Pad common-mode time constant, us (startup)
+     - 100
+     - 118
+     - 86
+     - at most 137
+   * - Capture setup and hold margin, ps (slicer_demux)
+     - 583, 226
+     - 32, 464
+     - 616, 187
+     - at least 0
+   * - Hand-over setup and hold margin, ps (slicer_demux)
+     - 287, 68
+     - 212, 118
+     - 335, 61
+     - at least 0
+   * - Slicer clock duty-cycle distortion and skew, ps (clkbuf_tran)
+     - 3.6
+     - 1.4
+     - 5.3
      - at most 10
-   * - Divider, demultiplexers and retime power, mW (demux_tran)
-     - 1.17
-     - 1.09
-     - 1.27
-     - 3
-   * - Demultiplexer word errors over 88 words (demux_tran)
-     - 0
-     - 0
-     - 0
-     - 0
 
-The slicer misses its resolve-time and energy shares, and the CTLE exceeds its power share at ff because its
-current follows 1.2 V over a res_high_po resistor. The outer level at ss lies above the architecture's window at the boost
-code chosen. Each stands in the pending list.
+The slicer_demux figures at ss_100C_1v71 come from the final slicer. Those at tt and ff come from an earlier slicer
+with weaker precharge devices, and the clock buffer figures from the slicer before the precharge change. At ss the
+final slicer resolves a 1 mV input in 679 ps, above the architecture's 450 ps, and the capture setup margin is
+32 ps. The CTLE's current follows 1.2 V over a res_high_po resistor, so it draws 9.14 mW at ff_0C_1v89, above its
+7.2 mW share, while the energy row is judged at the typical corner.
 
-The eye at the slicer inputs at the typical corner, from the same run, is shown below.
+5.1 Slicer and threshold DAC
+----------------------------
+
+The slicer bench trims each slicer with the logic's own search at the trim-mode common mode, with the real
+rx_bias, rx_term, rx_ctle (pair off), rx_clkbuf and rx_thdac, then finds the thresholds at -200, 0 and +200 mV with
+the CTLE on. Its figures over 16 mismatch samples a corner are given in section 9. The input pairs are W 4u L
+0.5u, with split tails and cascodes, and the DAC outputs carry 1 pF at about 2 kohm a side.
+
+The eye at the slicer inputs at the typical corner, from the lane run of Table 5.1, is shown below.
 
 .. image:: eye_typical.png
 
 6. Power
 ========
 
-The supply energy is taken over the compared window of the lane and includes the four clock buffers, the divider,
-the demultiplexers, the slicers, the DACs, the CTLE and the bias. The bench transmitter and bench clock sources are
-not included.
+The supply energy is taken over the compared window of the lane and includes the six clock buffers, the divider,
+the capture flops, the demultiplexers, the slicers, the DACs, the CTLE and the bias. The bench transmitter and bench
+clock sources are not included. The energy rose from 3.34 to 5.09 pJ/bit at tt_27C_1v80 against the first cut, with
+the larger slicers and their precharge devices, the buffered vcm_in, two more clock buffers and the capture flops.
 
 7. Training logic
 =================
@@ -318,6 +329,27 @@ Address    Name               Access  Width  Reset   Meaning
 WAIT_CM's reset value covers seven time constants of the pad common mode charging from discharged 100 nF coupling
 capacitors at ss_100C_1v71, which must therefore be at most 137 us.
 
+7.4 Logic bench
+---------------
+
+The logic bench (``signoff sim signoff/godar.toml logic``) closes the RTL in Verilator around the model's nominal
+front end at boost code 11 with seeded 2 mV rms noise, and runs the reset test in Icarus. Its cases and results are
+listed below. A threshold is judged against the level midpoint within 10 mV once settled.
+
+===============  ===================================================================  ==============================================
+Case             Stimulus                                                             Result
+===============  ===================================================================  ==============================================
+nominal          25 cm channel, 209 mV outer level                                    MISSION at symbol 62464, thresholds within 6.9 mV
+lossy            1 m channel, 49 mV outer level                                       acquire_timeout, FAIL, never MISSION
+marginal         65.5 cm channel, about 1.2e-2 symbol error rate                      acquire_timeout, FAIL, never MISSION
+rail             300 mV outer level                                                   rail flag raised
+interruption     traffic that is not PRBS7 after training, 20 us gap                  lock lost, REACQUIRE, back in MISSION, 9.3 mV
+amplitude_step   traffic 40 % smaller after training                                  lock lost, REACQUIRE, back in MISSION, 6.4 mV
+cold_start       WAIT_CM at its reset value, input settling with 137 us               TRIM after 120000 cycles, MISSION at 983 us
+drift            levels -10 %, offsets 2 mV, steps +1 %                               MISSION throughout, thresholds within 7.4 mV
+reset            Icarus, every output checked for unknown values                      outputs known, register reset values correct
+===============  ===================================================================  ==============================================
+
 8. Model
 ========
 
@@ -402,3 +434,75 @@ it holds. The codes of that run are shown below.
 The bathtub of the worst eye at ss_100C_1v71 is shown below.
 
 .. image:: bathtub_ss.png
+
+9. Verification
+===============
+
+``signoff run signoff/godar.toml`` is the project's sign-off, run by ``make check`` from ``.ci/run``. It runs every
+bench below at tt_27C_1v80, ss_100C_1v71 and ff_0C_1v89, with 16 mismatch samples a corner for the slicer rows and
+4 for the drift row, and holds each figure to its row. Only a last line of SIGNOFF PASS is signed off. Rows not yet
+met or parts not yet built stand in ``signoff/pending`` with their reason and best figure.
+
+9.1 Benches
+-----------
+
+The benches of the sign-off configuration are listed below.
+
+=============  ========  ============================================================================================
+Bench          Kind      What it runs
+=============  ========  ============================================================================================
+lane           command   model block runs, the RTL trained on the model, the transistor lane through channel and
+                         pads, the RTL receive path, and the model eye against the transistor eye
+model          command   model block runs, statistical eye and jitter-free window, drift run with the RTL
+slicer         deck      trim with the logic's search, thresholds at -200, 0 and +200 mV, 16 samples a corner
+slicer_demux   deck      each phase's slicer at 1 mV and 10 mV into its capture flop and the demultiplexer on the
+                         real buffered clocks, setup and hold margins
+startup        deck      pad common mode from discharged 100 nF coupling capacitors
+logic          command   the RTL closed around the model in Verilator, nine cases, and the Icarus reset test
+=============  ========  ============================================================================================
+
+9.2 Slicer bench
+----------------
+
+The slicer bench's figures over 16 mismatch samples a corner (``signoff sim signoff/godar.toml slicer --corner
+CORNER``, schematic) are listed below. The threshold error row is missed in 4 to 6 samples a corner. In the
+failing samples the error is a gain error of 4 to 8 % at 200 mV, from the spread of the DAC step and from vcm_ref
+missing the CTLE output common mode under mismatch, not an offset.
+
+================================================  ================  ================  ================  ==============
+Figure                                            tt_27C_1v80       ss_100C_1v71      ff_0C_1v89        Limit
+================================================  ================  ================  ================  ==============
+Raw offset, sigma (mV)                            6.5               7.8               6.2               architecture: 8
+Threshold error, worst sample (mV)                14.5              14.8              14.8              at most 12
+Samples with the threshold error above 12 mV      5 of 16           6 of 16           4 of 16
+DAC step over the samples (mV)                    3.82 to 4.26      3.83 to 4.27      3.83 to 4.24      4
+Reference minus signal common mode (mV)           -80 to 77         -72 to 70         -82 to 79         architecture: 10
+DAC reach left above a 210 mV outer level (mV)    24.7              24.8              24.9              at least 0
+================================================  ================  ================  ================  ==============
+
+9.3 Planted faults
+------------------
+
+Each fault is a patch that sign-off applies to a copy of the project, and each must turn a passing row into a
+failing one.
+
+===================================  ==========================================================  ======================
+Patch                                Slip                                                        Row that catches it
+===================================  ==========================================================  ======================
+logic_tracking_sign.patch            level tracking steps away from the sample                   logic_failures
+model_phase_clock_swap.patch         phase-180 slicer clock buffer fed from clk0                 jitter_free_window
+capture_handover_clock.patch         capture flops clocked by the divider clock, as the first    capture_errors
+                                     cut handed phase 180 over
+frontend_feed_first_cut.patch        common-mode feed drawn as the first cut's 5.1 kohm          startup_settle_us
+===================================  ==========================================================  ======================
+
+9.4 Not run or not met
+----------------------
+
+The slicer grid deck that gives the model the eight slicers of a mismatch sample over temperature and supply is
+not built, so the model and the lane use ideal slicers and the drift row is open. The AMI model, the layouts, the
+return-loss bench and the flow script are not built. The rewritten slicer_tran and thdac_dc block decks give no
+valid figures, and demux_tran with real slicers reported 3 of 64 words wrong at ss_100C_1v71 while slicer_demux
+checks the same path without errors. The slicer resolves 1 mV in 679 ps at ss_100C_1v71, above the architecture's
+450 ps. The crossed corners were run by ``make crossings`` before the last slicer change (``runs/crossings.txt``).
+Every block runs from its schematic, and no figure here comes from an extracted layout.

@@ -84,7 +84,7 @@ signoff/pending.
      - medium
      - Trim ends on the nearer of codes c and c + 1.
      - slicer bench threshold_error, with the logic's own search ending on the nearer code. Open: the row is
-       missed by up to 3.9 mV in the worst samples.
+       missed by up to 2.8 mV in the worst samples.
    * - R12
      - A 103.5 ns run ends before the last symbols leave the demux and the 2:1 stage.
      - medium

@@ -2,11 +2,9 @@
 # lane.py    Transistor lane bench: PRBS7 through channel to RTL
 # ============================================================================
 
-import os
 import resource
 import subprocess
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +13,7 @@ from godar import closedloop, measure, plots, prbs, rtl, tx
 from godar.measure import MeasureError
 from godar.model import corner as corner_model
 from godar.model import blocks, drift, pulse, stateye
+from godar.model.bench import Corner
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -32,26 +31,6 @@ SPICE_LEVELS  = ("rx_demux4", "rx_retime", "rx_clkdiv", "rx_phase", "rx_afe")
 
 class LaneError(RuntimeError):
     pass
-
-
-@dataclass
-class Corner:
-    name: str
-    vdd: float
-    temp: float
-    header: Path
-    netlist: Path
-    folder: Path
-
-    @classmethod
-    def from_environment(cls):
-        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
-                                   "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(key)]
-        if missing:
-            raise LaneError("not started by signoff: " + " ".join(missing) + " unset")
-        return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                   float(os.environ["SIGNOFF_TEMP"]), Path(os.environ["SIGNOFF_HEADER"]),
-                   Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
 
 
 # ----------------------------------------------------------------------------

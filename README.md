@@ -17,35 +17,34 @@ vref (1.2 V) --> rx_bias --> CTLE tail, DAC unit currents, vcm_in, vcm_ref
 
 ## Results
 
-The figures below come from `signoff run signoff/godar.toml` (run by `make check` from `.ci/run` in a clean clone)
-on this revision, bench `lane`, with every block of the data path as transistors from the schematics (no block is
-drawn yet). The threshold DAC
-codes, the boost code and the sampling phase come from a block simulation of the front end at the same corner
-(its pulse response and mean levels), because the training logic is not built yet. Bits simulated are few (376 a
-corner), so no error rate is claimed.
+The lane figures below come from `signoff sim signoff/godar.toml lane --corner CORNER` on this revision, with
+every block of the data path as transistors from the schematics (no block is drawn yet). At each corner the bench
+first runs the block simulations of the model, chooses the boost code and sampling instant from the model's
+statistical eye, trains the real RTL (Verilator) on the model's slicer-input samples, and then runs the transistor
+lane on the codes that the RTL found. The model's slicers are ideal in this revision (the slicer grid deck is not
+built), so the trim found no offsets to remove. Bits simulated are few (376 a corner), so no error rate is claimed.
 
-The table lists each figure at each corner. All come from the schematic-level transistor lane.
+| Figure | tt_27C_1v80 | ss_100C_1v71 | ff_0C_1v89 | Limit (row) | Source |
+|---|---|---|---|---|---|
+| PRBS7 symbol errors | 0 | 0 | 0 | 0 (prbs_typical, prbs_corners) | schematic |
+| Symbols compared | 144 | 144 | 144 | at least 127 | schematic |
+| Smallest eye at the slicer inputs (mV) | 69.8 | 83.3 | 64.2 | at least 40 at ss (eye_height) | schematic |
+| Eye width at the slicer inputs (UI) | 0.82 | 0.80 | 0.80 | 0.30 at ss (eye_width, stretch) | schematic |
+| Energy per bit, clock buffers included (pJ/bit) | 5.09 | 4.32 | 5.99 | at most 10 at tt (energy) | schematic |
+| Model eye on the same PRBS7 sequence (mV) | 67.6 | 82.0 | 63.4 | | model |
+| Model eye against transistor eye (%) | 3.2 | 1.6 | 1.3 | at most 20 (stat_eye_agreement) | model, schematic |
+| Error bits off their own symbol's decision | 0 of 36 | 0 of 36 | 0 of 36 | 0 (error_bit_alignment, own row) | schematic |
+| Outer level at the slicer inputs (mV) | 183 | 197 | 166 | architecture: 140 to 210 | schematic |
+| Boost code chosen by the model | 7 | 5 | 12 | | model |
+| Trained data codes, phase 0 (low, middle, high) | 33, 64, 94 | 31, 64, 96 | 37, 64, 91 | | RTL on the model |
+| CPU seconds per simulated bit, lane deck | 2.53 | 2.50 | 2.89 | | |
 
-| Figure | tt_27C_1v80 | ss_100C_1v71 | ff_0C_1v89 | Limit (row) |
-|---|---|---|---|---|
-| PRBS7 symbol errors | 0 | 0 | 0 | 0 (prbs_typical, prbs_corners) |
-| Symbols compared | 144 | 144 | 144 | at least 127 |
-| Smallest eye at the slicer inputs (mV) | 91.7 | 95.9 | 82.6 | at least 40 at ss (eye_height) |
-| Eye width at the slicer inputs (UI) | 0.81 | 0.72 | 0.82 | 0.30 at ss (eye_width, stretch) |
-| Energy per bit, clock buffers included (pJ/bit) | 3.34 | 2.82 | 4.05 | at most 10 at tt (energy) |
-| Error bits off their own symbol's decision | 0 of 36 | 0 of 36 | 0 of 36 | 0 (error_bit_alignment, own row) |
-| Outer level at the slicer inputs, front-end run (mV) | 203 | 232 | 166 | architecture: 160 to 210 |
-| CTLE boost code chosen from 7, 11, 15 | 7 | 7 | 7 | |
-| Bits simulated in the lane | 376 | 376 | 376 | |
-| CPU seconds per simulated bit, lane deck | 2.19 | 2.08 | 2.29 | |
-
-The eye is measured at each phase's own slicer clock crossing over the compared window. The CPU figures were taken
-with the three corners running side by side on one machine. A second run of the same tt deck outside the bench,
-also beside other runs, took 8.7 CPU minutes (1.39 s a bit), and an earlier revision's sign-off run took 1.97 to
-2.10 s a bit, so the figure moves with the machine's load. It is above the 1.5 s a bit aimed at. About a
-minute of each lane run is ngspice's subcircuit expansion, which grows with the square of the device count. The
-outer level at ss_100C_1v71 lies 22 mV above the architecture's window at the boost code chosen, so the error
-slicers' 7-bit reach above level 3 is not yet confirmed at that corner.
+The three lanes ran side by side with other simulations on one machine, so the CPU figures are high. The model
+rows at ss_100C_1v71 come from `signoff sim signoff/godar.toml model --corner ss_100C_1v71 --samples 0`: a
+jitter-free window of 0.66 UI at an estimated 1e-12 symbol error rate with 2 mV rms noise and 2 ps rms random
+jitter (row jitter_free_window, at least 0.12), and 9.31 dB of CTLE boost at code 15 (stretch row ctle_boost). The
+logic bench (`signoff sim signoff/godar.toml logic`) runs nine cases with no failed check. The slicer bench and the
+drift row are open, as `signoff/pending` says.
 
 Rows that are not yet met or not yet built are listed in `signoff/pending`, which CI prints.
 
@@ -59,9 +58,14 @@ make setup lane
 make setup check
 ```
 
-The project needs `signoff`, the sign-off command of this machine, besides ngspice, xschem, Icarus Verilog, yosys
-and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last
-line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command of this machine, besides ngspice, xschem, Icarus Verilog,
+Verilator, yosys and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is
+signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+Longer runs stay outside CI and record their results, failures too: `make sweeps` runs the block benches at the
+three corners into `runs/blocks.txt`, `make crossings` runs them at the crossed corners (slow and cold, fast and hot
+at low supply, resistors and capacitors against the transistors) into `runs/crossings.txt`, and `make figures`
+redraws the model's bathtub and training trace in `doc/`.
 
 ## Layout of the repository
 
@@ -69,9 +73,9 @@ line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
 |---|---|
 | `xschem/` | leaf cells as xschem schematics |
 | `spice/` | SPICE levels above the leaves, and the channel subcircuit generated by `make channel` |
-| `rtl/` | receive-path logic in SystemVerilog |
-| `godar/` | Python: channel model, bench transmitter, PRBS7, lane bench, measurements |
-| `benches/blocks/` | ngspice block benches, run with `signoff sim signoff/godar.toml BENCH` |
-| `signoff/` | sign-off configuration, locked limits, pending list |
-| `tests/` | pytest tests and the RTL testbench |
+| `rtl/` | receive-path and training logic in SystemVerilog |
+| `godar/` | Python: channel, bench transmitter, PRBS7, measurements, the model (`godar/model/`), the closed-loop logic bench and the lane bench |
+| `benches/` | ngspice benches (slicer, slicer_demux, startup) and block benches in `benches/blocks/`, run with `signoff sim signoff/godar.toml BENCH` |
+| `signoff/` | sign-off configuration, locked limits, the parts it includes, pending list |
+| `tests/` | pytest tests, RTL testbenches, logic cases (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `doc/` | datasheet, design review, design failures, figures |
