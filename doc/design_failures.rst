@@ -155,6 +155,11 @@ Each entry gives what failed, its cause and the fix now in the design.
    either the data or the error slicer goes straight into a threshold. The logic bench's drift case drifts
    offsets by 2 mV to test the level tracking, and slicer drift is carried by the model's drift row.
 
+4.7 Stale precompiled header in Verilator
+   After an RTL edit, an incremental rebuild of the closed-loop testbench failed because Verilator's precompiled
+   header in the build folder was no longer valid. The build folder is now emptied before each build, which
+   costs about 30 seconds.
+
 5. Transistor lane
 ==================
 

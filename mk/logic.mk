@@ -18,7 +18,10 @@ rtl: logic
 
 logic: $(CLOSEDLOOP_BIN) $(RESET_IMAGE)
 
+# An incremental rebuild failed on a stale precompiled header, so the
+# folder is built afresh each time.
 $(CLOSEDLOOP_BIN): $(LOGIC_RTL) $(CLOSEDLOOP_TB)
+	@rm -rf $(CLOSEDLOOP_DIR)
 	@mkdir -p $(CLOSEDLOOP_DIR)
 	verilator --binary --timing -j 1 --top-module rx_logic_closedloop_tb \
 	    -Mdir $(CLOSEDLOOP_DIR) -o rx_logic_closedloop -CFLAGS -O2 -MAKEFLAGS "$(VERILATOR_OPT)" \
