@@ -66,6 +66,9 @@ Xs3    outp outn rp1 rn1 clk0 q3 qb3 vdd 0 rx_slicer
 Cop    outp   0 40f
 Con    outn   0 40f
 
+* The KLU solver gives the same figures about a tenth faster.
+.options klu
+
 .control
 set num_threads=1
 option noinit

@@ -215,10 +215,20 @@ final slicer resolves a 1 mV input in 679 ps, above the architecture's 450 ps, a
 5.1 Slicer and threshold DAC
 ----------------------------
 
+The slicer is a StrongARM with equal signal and reference pairs of W 4u L 0.5u, a weak tail for each pair that
+sets its current during integration, strong tails about 50 ps later, and cascodes that keep the latch swing off
+the inputs. Its output stage is three inverters a side that set a small internal latch from full-swing signals,
+with an inverter on q, so outl and outr carry the same load at every decision. The DAC's complementary units
+hang its two outputs on vcm_ref through 2 kohm with 1 pF each. rx_bias copies one 20 uA reference into the CTLE
+and into each DAC through W 48u L 6u devices, and its replica of the CTLE half-circuit takes its tail gate from
+rx_ctle's own tail-diode node (ibias_ctle), so rx_ctle's bias input must stay the gate of its W 4u L 0.25u tail
+mirror.
+
 The slicer bench trims each slicer with the logic's own search at the trim-mode common mode, with the real
 rx_bias, rx_term, rx_ctle (pair off), rx_clkbuf and rx_thdac, then finds the thresholds at -200, 0 and +200 mV with
-the CTLE on. Its figures over 16 mismatch samples a corner are given in section 9. The input pairs are W 4u L
-0.5u, with split tails and cascodes, and the DAC outputs carry 1 pF at about 2 kohm a side.
+the CTLE on. Its trim ends on the nearer whole code as the search does, and the thresholds are taken 50 codes
+either side of it, so each carries one rounding of up to half a code, as a mission code does once the logic adds
+its fraction to the trim. The bench's figures over 16 mismatch samples a corner are given in section 9.
 
 The eye at the slicer inputs at the typical corner, from the lane run of Table 5.1, is shown below.
 
@@ -239,7 +249,8 @@ the larger slicers and their precharge devices, the buffered vcm_in, two more cl
 words, and everything after it runs on clk125: the thermometer-to-Gray decode, the PRBS7 checker, a Gray-coded PAM4
 PRBS7 generator, the register block and the training engine, which holds the sequencer, the offset trim, the level
 tracking and the lock monitors. Each domain leaves reset through its own two-flop release. Every DAC code is the
-target plus the trim, saturated to 0 to 127, and every accumulator and counter saturates.
+target plus the trim and its fraction, rounded once and saturated to 0 to 127, and every accumulator and counter
+saturates.
 
 7.1 Ports
 ---------
@@ -274,7 +285,7 @@ State      Code  ctle_off  Leaves when                                          
 =========  ====  ========  =========================================================================  =================
 RESET      0     1         one cycle after reset release or a restart                                 none
 WAIT_CM    1     1         WAIT_CM cycles have passed (pad common mode settled)                       none
-TRIM       2     1         all eight trims found, 9 steps of 137 cycles                               TRIM_TIMEOUT
+TRIM       2     1         all eight trims found, 9 steps of 137 cycles and 5 cycles of division      TRIM_TIMEOUT
 SETTLE     3     0         SETTLE cycles have passed (CTLE settling only)                             none
 ACQUIRE    4     0         a 640-cycle sweep with the checker locked and the inner-eye count within   ACQUIRE_TIMEOUT
                            EYE_LIMIT
@@ -285,7 +296,10 @@ FAIL       7     held      restart or reset                                     
 =========  ====  ========  =========================================================================  =================
 
 The trim is a binary search of each slicer's trim code for 50 % ones over 256 samples a step, with all eight
-slicers in parallel and the CTLE pair off, ending on the nearer of the last two codes. Level tracking places each
+slicers in parallel and the CTLE pair off, ending on the nearer of the last two codes. The counts at those two
+codes are then interpolated to the code of 50 % ones, to a sixteenth of a code, by a five-cycle restoring division,
+so a slicer's zero is its trim plus a fraction of -8 to +8 sixteenths and each mission code is rounded only once.
+Level tracking places each
 phase's error slicer at its estimate of level k in turn. On each retimed sample whose data decision is k, the
 estimate steps by GAIN sixteenths of a code towards the sample (sign-sign). The data thresholds are the midpoints of
 adjacent level estimates. The inner-eye check places the error slicer 8 mV either side of a midpoint and counts the
@@ -324,6 +338,8 @@ Address    Name               Access  Width  Reset   Meaning
 0x12       CODES_PHASE1       R       32     0       four 7-bit codes of phase 180
 0x13       TRIMS_PHASE0       R       32     0       four 7-bit trims of phase 0
 0x14       TRIMS_PHASE1       R       32     0       four 7-bit trims of phase 180
+0x15       FRACTIONS_PHASE0   R       32     0       four trim fractions of phase 0, one a byte, signed sixteenths of a code
+0x16       FRACTIONS_PHASE1   R       32     0       four trim fractions of phase 180
 =========  =================  ======  =====  ======  =====================================================================
 
 WAIT_CM's reset value covers seven time constants of the pad common mode charging from discharged 100 nF coupling
@@ -334,19 +350,20 @@ capacitors at ss_100C_1v71, which must therefore be at most 137 us.
 
 The logic bench (``signoff sim signoff/godar.toml logic``) closes the RTL in Verilator around the model's nominal
 front end at boost code 11 with seeded 2 mV rms noise, and runs the reset test in Icarus. Its cases and results are
-listed below. A threshold is judged against the level midpoint within 10 mV once settled.
+listed below. A threshold is judged against the level midpoint within 10 mV once settled, and the worst one of a
+case is given.
 
 ===============  ===================================================================  ==============================================
 Case             Stimulus                                                             Result
 ===============  ===================================================================  ==============================================
-nominal          25 cm channel, 209 mV outer level                                    MISSION at symbol 62464, thresholds within 6.9 mV
+nominal          25 cm channel, 209 mV outer level                                    MISSION at symbol 62544, thresholds within 5.1 mV
 lossy            1 m channel, 49 mV outer level                                       acquire_timeout, FAIL, never MISSION
 marginal         65.5 cm channel, about 1.2e-2 symbol error rate                      acquire_timeout, FAIL, never MISSION
 rail             300 mV outer level                                                   rail flag raised
-interruption     traffic that is not PRBS7 after training, 20 us gap                  lock lost, REACQUIRE, back in MISSION, 9.3 mV
-amplitude_step   traffic 40 % smaller after training                                  lock lost, REACQUIRE, back in MISSION, 6.4 mV
+interruption     traffic that is not PRBS7 after training, 20 us gap                  lock lost, REACQUIRE, back in MISSION, 5.6 mV
+amplitude_step   traffic 40 % smaller after training                                  lock lost, REACQUIRE, back in MISSION, 3.8 mV
 cold_start       WAIT_CM at its reset value, input settling with 137 us               TRIM after 120000 cycles, MISSION at 983 us
-drift            levels -10 %, offsets 2 mV, steps +1 %                               MISSION throughout, thresholds within 7.4 mV
+drift            levels -10 %, offsets 2 mV, steps +1 %                               MISSION throughout, thresholds within 6.7 mV
 reset            Icarus, every output checked for unknown values                      outputs known, register reset values correct
 ===============  ===================================================================  ==============================================
 
@@ -370,17 +387,32 @@ other cursors add linearly. The board capacitors act as a one-pole high-pass of 
 block runs are listed below.
 
 =====================  =========================================================================  ===========================
-Run                    Circuit                                                                    Grid
+Run                    Circuit                                                                    Points
 =====================  =========================================================================  ===========================
-front end              rx_term, rx_ctle, rx_bias and eight slicer inputs, driven 50 ohm a side   0, 27, 100 °C x 1.71, 1.80,
-                       through 100 nF: AC transfer per boost code, pad impedance, DC curve        1.89 V, bilinear
-DAC                    rx_thdac on rx_bias, loaded by a slicer's reference pair                   three points, plane
-clock tree             rx_afe's clock buffers with their real slicer, flop and wire loads         three points, plane
+front end              rx_term, rx_ctle, rx_bias and eight slicer inputs, driven 50 ohm a side   every boost code at the
+                       through 100 nF: AC transfer per boost code, pad impedance, DC curve        corner's own point, the
+                                                                                                  chosen code at the others
+DAC                    rx_thdac on rx_bias, loaded by a slicer's reference pair                   three points
+clock tree             rx_afe's clock buffers with their real slicer, flop and wire loads         three points
+slicers                rx_bias, rx_term, rx_ctle, both clock buffers and all eight slicers with   three points, mismatch
+                       their DACs: threshold against code at -200, 0 and +200 mV, and in trim    samples only
+                       mode
 =====================  =========================================================================  ===========================
 
-The three points are the training point (27 °C, 1.80 V) and both ramp ends (100 °C, 1.71 V and 0 °C, 1.89 V). The
-model's slicers are ideal in this revision: zero offset and the DAC's own step. A deck that gives the eight slicers
-of a mismatch sample over the grid is not built, so the drift row is open.
+The three points are the training point (27 °C, 1.80 V) and both ramp ends (100 °C, 1.71 V and 0 °C, 1.89 V),
+which are also the three corners. The ramps run straight between them, so the model fills the rest of the 0, 27 and
+100 °C by 1.71, 1.80 and 1.89 V grid from the plane through the three points and interpolates bilinearly on it. A
+corner's own point is simulated with every boost code, so the jitter-free window and the eyes at the corner use no
+filled value.
+
+The slicer deck holds each input level for one clock period on a staircase through the real termination and CTLE,
+and finds each slicer's threshold from its decisions and from the latch imbalance of the periods on either side.
+A first deck runs every slicer at the codes of -200, 0 and +200 mV at the training point. A second deck, with the
+same devices in the same order and so the same mismatch draw, runs both ramp ends with each slicer's code chosen to
+put its threshold near a level that all eight share, and steps the codes about the trim point with ctle_off
+asserted. A quadratic in the code through the three thresholds of each slicer and point, and the trim-mode shift at
+the training point, go to the closed loop. The lane's circuit has no mismatch sample, so the lane trains on ideal
+slicers with the DAC's own step.
 
 8.2 Statistical eye and jitter budget
 -------------------------------------
@@ -408,30 +440,44 @@ Jitter-free window left                                330         0.66 UI
 8.3 Results
 -----------
 
-The model's figures at ss_100C_1v71 from the same run are listed below. The worst-case pattern of long runs and
-unbalanced levels, carried through the board capacitors, closes the eye far more than PRBS7.
+The model's figures at ss_100C_1v71 are listed below, from ``make figures``, which runs ``signoff sim
+signoff/godar.toml model --corner ss_100C_1v71 --samples 2``: the run without a mismatch sample and the first two
+samples, all from schematic block runs. The worst-case pattern of long runs and unbalanced levels, carried through
+the board capacitors, closes the eye far more than PRBS7.
 
-==========================================================  ===========  ==============================
-Figure                                                      Value        Limit
-==========================================================  ===========  ==============================
-Jitter-free window at an estimated 1e-12 symbol error rate  0.66 UI      at least 0.12 UI (row 7)
+==========================================================  ===================  ==============================
+Figure                                                      Value                Limit
+==========================================================  ===================  ==============================
+Jitter-free window at an estimated 1e-12 symbol error rate  0.66 UI              at least 0.12 UI (row 7)
+Jitter-free window, samples 1 and 2                         0.664, 0.636 UI
 Boost code chosen                                           5
-CTLE boost at code 15                                       9.31 dB      9 dB (stretch)
-Outer level at the slicer inputs over the grid              196 to 200   architecture: 140 to 210 mV
-PRBS7 eye, noise and jitter off                             82.0 mV
+CTLE boost at code 15                                       9.32 dB              9 dB (stretch)
+Outer level at the slicer inputs over the grid              197 to 199 mV        architecture: 140 to 210 mV
+PRBS7 eye, noise and jitter off                             82.1 mV
 Worst-case pattern eye                                      26.5 mV
 Worst-case pattern eye, board capacitors left out           46.3 mV
-DAC step, INL                                               4.00, 1.07   mV
-Drift error with ideal slicers, worst ramp                  3.2 mV       row 6 needs the sample's slicers
-==========================================================  ===========  ==============================
+DAC step, INL                                               3.99, 0.60 mV
+Clock duty-cycle distortion, samples 1 and 2                1.7, 13.3 ps         architecture: 10 ps with skew
+Drift error, worst ramp, samples 1 and 2                    10.2, 8.8 mV         at most 10 mV (row 6)
+Largest raw slicer offset, sample 1                         14.2 mV
+Largest offset drift to a ramp end, sample 1                2.1 mV
+Step of the eight slicers, sample 1                         3.95 to 4.13 mV
+==========================================================  ===================  ==============================
+
+The drift error is set mostly right after training. In sample 1 the upper data slicer of phase 180 sits 9.1 mV
+above its midpoint at the training point, because its threshold rises 4.13 mV a code against 3.95 mV for the error
+slicer that measured the levels, about 30 codes from the DAC's centre. Offset drift to the ramp ends is about 2 mV.
+At tt_27C_1v80 the first two samples read 8.8 and 8.5 mV. An earlier run of those samples, before the fractional
+trim and with an earlier slicer output stage, read 10.3 and 12.3 mV. The second sample's clock buffers show 13.3 ps of duty-cycle distortion under
+mismatch, above the architecture's 10 ps, and still leave a 0.636 UI window.
 
 The drift run trains at 27 °C and 1.80 V for 400000 symbols, then ramps over 1 ms to 100 °C at 1.71 V, and
-separately to 0 °C at 1.89 V, with the RTL in Verilator deciding every symbol from the model's samples and the codes
-it holds. The codes of that run are shown below.
+separately to 0 °C at 1.89 V, with the RTL in Verilator deciding every symbol from the model's samples, the
+slicers of sample 1 and the codes it holds. The codes of that run are shown below.
 
 .. image:: training_trace.png
 
-The bathtub of the worst eye at ss_100C_1v71 is shown below.
+The bathtub of the worst eye at ss_100C_1v71 in sample 1 is shown below.
 
 .. image:: bathtub_ss.png
 
@@ -453,7 +499,8 @@ Bench          Kind      What it runs
 =============  ========  ============================================================================================
 lane           command   model block runs, the RTL trained on the model, the transistor lane through channel and
                          pads, the RTL receive path, and the model eye against the transistor eye
-model          command   model block runs, statistical eye and jitter-free window, drift run with the RTL
+model          command   model block runs, statistical eye and jitter-free window, and in each mismatch sample the
+                         slicer decks and the drift run with the RTL
 slicer         deck      trim with the logic's search, thresholds at -200, 0 and +200 mV, 16 samples a corner
 slicer_demux   deck      each phase's slicer at 1 mV and 10 mV into its capture flop and the demultiplexer on the
                          real buffered clocks, setup and hold margins
@@ -499,10 +546,11 @@ frontend_feed_first_cut.patch        common-mode feed drawn as the first cut's 5
 9.4 Not run or not met
 ----------------------
 
-The slicer grid deck that gives the model the eight slicers of a mismatch sample over temperature and supply is
-not built, so the model and the lane use ideal slicers and the drift row is open. The AMI model, the layouts, the
-return-loss bench and the flow script are not built. The rewritten slicer_tran and thdac_dc block decks give no
-valid figures, and demux_tran with real slicers reported 3 of 64 words wrong at ss_100C_1v71 while slicer_demux
-checks the same path without errors. The slicer resolves 1 mV in 679 ps at ss_100C_1v71, above the architecture's
-450 ps. The crossed corners were run by ``make crossings`` before the last slicer change (``runs/crossings.txt``).
-Every block runs from its schematic, and no figure here comes from an extracted layout.
+The threshold row is missed in 1 of 16 samples at ff_0C_1v89 after three recorded attempts, and the drift row in
+some samples at ss_100C_1v71 after two (section 8.3), both by the spread of the slicers' own reference-to-signal
+pair gain. Larger weak tails in the slicer met the threshold row but made the transistor lane decide symbols wrong
+at ss and ff, so they were not taken (design failure 2.17). The slicer resolves 1 mV in 666 ps at ss_100C_1v71,
+above the architecture's 450 ps, and its aperture there reaches the next symbol for inputs of about 1 mV. The
+slicer bench puts 40 fF in place of the other phase's four slicers. The AMI model, the layouts, the return-loss
+bench and the flow script are not built. Every block runs from its schematic, and no figure here comes from an
+extracted layout.

@@ -35,8 +35,8 @@ Each entry gives what failed, its cause and the fix now in the design.
 
 2.1 SR latch hysteresis
    With a NAND SR latch on the StrongARM outputs, 1 mV decisions followed the previous decision, because the NAND
-   pull-up loaded the side about to flip differently. Equal inverters now buffer both outputs and a single small
-   pfet sets q.
+   pull-up loaded the side about to flip differently. outl and outr now drive only inverter inputs whose outputs
+   start low in every cycle (2.13).
 
 2.2 Precharge memory
    The winning output recharged slowly while the other side overshot through the cross-coupled gate-drain
@@ -86,8 +86,61 @@ Each entry gives what failed, its cause and the fix now in the design.
 2.10 Slicer grid deck for the model
    A deck with all eight slicers clocked over nine temperature and supply points needed about 48 CPU minutes, and
    a DC-balance version with the clocks held at a fixed level found no balance point in its trial. Under the
-   sign-off start-up file every operating point falls back to gmin stepping. The model runs on ideal slicers
-   until a faster deck is built.
+   sign-off start-up file every operating point falls back to gmin stepping. The deck in ``godar.model.slicers``
+   runs the training point and both ramp ends only, which the drift ramps join by straight lines, holds each
+   input level for one clock period on a staircase, and reads a threshold from the latch imbalance of the
+   periods on either side of it.
+
+2.11 Interpolation next to balance
+   A period a few tenths of a millivolt above its threshold kept a common latch imbalance of about 16 mV of the
+   wrong sign until 300 ps into the evaluation, so a plain interpolation at the latest linear delay put the
+   threshold 1 mV outside the bracket that the decisions gave. Only periods whose imbalance already has the sign
+   of their decision are used now, and the result is held inside that bracket.
+
+2.12 Device bypass in the slicer deck
+   With ngspice's device bypass the slicer deck ran 21 % faster but moved thresholds at +200 mV by up to 3.7 mV
+   against the same deck without it, so the deck runs without bypass.
+
+2.13 Slow rising q
+   The output stage pulled q up through one W 0.42u pfet gated by outl and then only through the keeper, so a
+   rising q crossed mid-rail up to 889 ps after the slicer clock at ss_100C_1v71 and capture setup fell to 32 ps.
+   Three inverters a side now set and reset a small latch on internal nodes from full-swing signals, and an
+   inverter drives q. Reset devices gated by the first inverter saw only a 1.0 to 1.2 V pulse when the precharge
+   cut a late decision short, and a weak keeper on q itself let a near-metastable q cross at 816 ps, so both
+   moved to the internal latch. Capture setup at ss is now 254 ps.
+
+2.14 Slicer aperture and resolve time at ss
+   The core brings outl or outr to mid-rail 365 to 472 ps after the clock for a 1 mV input at ss_100C_1v71, while
+   the clock is high for about 470 ps, so the output stage alone cannot give the architecture's 450 ps (q at
+   666 ps). In slicer_tran a 1 mV decision followed by a 200 mV symbol of opposite sign 250 ps later was taken
+   from the later symbol in 7 of 10 cases at ss. Both need a faster core and stay open.
+
+2.15 Reference common mode from a replica on its own diode
+   The vcm_ref replica's two tail units were mirrored from their own one-unit diode fed by a separate bias copy,
+   so they shared neither the CTLE tail diode's mismatch nor the ibias_ctle copy's. The reference minus signal
+   common mode spread by 40 mV sigma (-78 to +77 mV over 16 samples at tt_27C_1v80), which changed the reference
+   pair's gm against the signal pair's. The replica tail now takes its gate from ibias_ctle, the CTLE's own tail
+   diode node, with eight units (160 uA), and the vcm_ref buffer has a W 8u L 4u pair with W 4u L 2u loads. Two
+   units still left 13.6 mV sigma, a four-high stack missed its current by 15 % and moved over corners, and a
+   W 16u L 8u buffer pair rang with 7 mV of overshoot. The spread is now 7 to 8.5 mV sigma.
+
+2.16 Short bias copies and a small DAC feed
+   The W 8u L 1u lvt ibias_dac copies matched their master to 3.6 % (pair sigma), and a 4 uA pfet feed inside
+   rx_thdac added 1.8 % to the source units, which gave a DAC step spread of 3 % between samples. The copies are
+   now W 48u L 6u (0.5 %), the feed carries 20 uA, and the DAC step sigma is 0.48 %. The 20 uA had relied on the
+   short copies' channel-length modulation, so the bias resistor was shortened with the longer copies. With ten
+   large gates on the bias node the Miller capacitor put the second pole under unity gain (23 % overshoot on a
+   vref step), and it was removed (5.2 %). A single wider DAC resistor halved its mismatch but moved the step by
+   0.55 % over corners against the bias resistor, so the original strip is kept as a 3 x 3 array.
+
+2.17 Larger weak tails
+   The weak tails' mismatch sets the signal pair's current against the reference pair's during integration, and
+   with it about two thirds of the 2 % sigma of their gain ratio. Tails of W 2u L 1.4u (four times the area)
+   brought the gain sigma to 1.5 to 1.7 % and the slicer bench within 12 mV at every corner (worst 11.56, 11.90
+   and 11.56 mV), but they carried 16 % more current, loaded the slicer clock with about 140 fF more and slowed the
+   1 mV resolve by 20 to 55 ps. The transistor lane with them decided 18 of 144 symbols wrong at ss_100C_1v71 and 7
+   at ff_0C_1v89 with open eyes of 89 and 67 mV, and with the W 1u L 0.7u tails it decides none wrong. The tails
+   stay at W 1u L 0.7u.
 
 3. Clocks and demultiplexer
 ===========================
@@ -124,6 +177,12 @@ Each entry gives what failed, its cause and the fix now in the design.
 3.7 Phase 0 hand-over hold
    With one rx_clkbuf on clkd, clkd arrived 31 to 36 ps after clks0, against a capture clock-to-q of 86 ps and a
    hold requirement of 20 ps at ff. Two buffers in parallel bring it to 3 to 8 ps.
+
+3.8 First decision after an operating point
+   demux_tran reported 3 of 64 words wrong at ss_100C_1v71 while slicer_demux saw none. The wrong words all held
+   phase 0's first decision after the operating point, whose evaluation starts fully precharged, resolves about
+   100 ps late and decides on the next symbol. The bench now checks from the second decision and runs 4 ns
+   longer, so it still checks 64 words.
 
 4. Receive-path logic
 =====================
@@ -187,6 +246,13 @@ Each entry gives what failed, its cause and the fix now in the design.
    The plan's 12 % gain cut would have put the ff outer level about 5 mV above the 140 mV floor at its best code.
    The cut is 9.5 %, and ctle_tran gives 144.7 mV at ff_0C_1v89, so the ff margin stays thin until the
    termination spread is narrowed.
+
+6.4 Tail mirror shared with the replica
+   A trial current step-up in rx_ctle fed a ten-unit tail diode from a long W 8u L 4u input diode, to average the
+   tail mirror's offset. rx_bias's replica of the CTLE takes its tail gate from the same ibias_ctle node, so the
+   longer input diode raised that node and vcm_ref fell from 1.47 V to 1.11 V. The trial was dropped. The replica
+   now relies on that node on purpose (2.15), so rx_ctle's bias input must stay the gate of its W 4u L 0.25u tail
+   mirror.
 
 7. Model
 ========

@@ -28,8 +28,8 @@ signoff/pending.
        so a +200 mV target lands at 150 to 180 mV.
      - high
      - Complementary source and sink units in rx_thdac, vcm_ref buffered in rx_bias.
-     - slicer bench (reference minus signal common mode at codes 0, 64 and 127, 1 to 4 mV without mismatch, up
-       to 82 mV with it, which is part of the open threshold_error row).
+     - slicer bench (reference minus signal common mode at codes 0, 64 and 127, 1 to 4 mV without mismatch and 7
+       to 8.5 mV sigma over 16 samples with it, once the replica shares the CTLE's tail diode node).
    * - R2
      - A wide DC-gain window lets the outer level reach 318 mV, beyond the error slicer's 7-bit reach, and
        accumulators may wrap.
@@ -42,8 +42,7 @@ signoff/pending.
      - In an open eye no sample lands near a midpoint, so data-slicer offset drift after trim is never corrected.
      - medium
      - Matching dropped. Offset drift budgeted and carried into the model from mismatch samples.
-     - drift_tracking with 4 samples a corner. Open: the model's slicer grid deck is not built, so the samples
-       carry no slicer offsets yet.
+     - drift_tracking with 4 samples a corner, each with its own slicers from the model bench's slicer deck.
    * - R4
      - DC coupling leaves the pad at the transmitter's common mode.
      - high
@@ -78,7 +77,8 @@ signoff/pending.
      - A bias of (1.2 V - V_GS) / R moves the DAC step by 8 % over corners.
      - high
      - rx_bias forces vref across a res_high_po resistor with a one-stage loop.
-     - bias_op block bench, slicer bench dac_step_mv in every sample.
+     - bias_op block bench, slicer bench dac_step_mv in every sample (0.48 % sigma over 16 samples after the
+       bias copies grew to W 48u L 6u).
    * - R11
      - A binary search brackets the offset between two codes, so the trim residual was under-budgeted.
      - medium
@@ -140,7 +140,8 @@ gives the project's answer.
      - medium
      - Budget rewritten with drift, trim residual and gm mismatch of both slicers. A finer offset trim and a slicer
        drift limit follow with the trim logic.
-     - drift_tracking with mismatch samples. Open: the model's slicer grid deck is not built.
+     - drift_tracking with 4 mismatch samples a corner, each with the thresholds of all eight slicers at the
+       training point and both ramp ends from the model bench's slicer deck.
 
 3. Review of the first lane
 ===========================
@@ -214,7 +215,8 @@ the run that covers it. Figures are from the runs named in the datasheet.
    * - V2
      - The drift budget sat at the limit and missed the level-dependent errors and the common-mode shift.
      - high
-     - The model takes each sample's offsets, steps and curvatures of all eight slicers over its grid.
+     - The model takes each sample's offsets, steps and curvatures of all eight slicers at the training point and
+       both ramp ends, and the trim-mode shift, from one pair of decks with the same devices.
      - model bench, drift_tracking with 4 samples a corner.
    * - V3
      - A faster output latch alone would not fix L2.
@@ -231,3 +233,25 @@ the run that covers it. Figures are from the runs named in the datasheet.
      - low
      - WAIT_CM from a register with a reset value that covers ss, SETTLE for the CTLE only.
      - logic bench, cold_start case at the reset value.
+   * - L9
+     - The slicer bench puts 40 fF in place of the other phase's four slicers. In the model's slicer deck, with all
+       eight slicers clocked, phase 180's activity moved phase-0 thresholds at +200 mV by about 1.6 mV.
+     - low
+     - None in this revision.
+     - Listed in signoff/pending (slicer-bench-other-phase). The model's slicer deck carries the effect.
+   * - L10
+     - The trim ended on a whole code and every mission code was rounded again, so quantisation alone put a data
+       threshold up to 1.5 codes (6 mV) from its midpoint, more than half of the drift row.
+     - medium
+     - The trim interpolates the ones counts at its last two codes to a sixteenth of a code, and each mission code
+       is rounded once.
+     - logic bench (worst thresholds 3.8 to 6.7 mV in the trained cases) and the model's drift row.
+   * - L11
+     - The vcm_ref replica mirrored its own one-unit diode, so the reference minus signal common mode spread by 40 mV
+       sigma over mismatch samples, and the short bias copies spread the DAC step by 3 %. Together they put 5 of 16
+       slicer samples above 12 mV at tt_27C_1v80.
+     - high
+     - Replica tail on the CTLE's own tail-diode node with eight units, larger vcm_ref buffer, bias copies of W 48u
+       L 6u and a 20 uA feed in the DAC.
+     - slicer bench (threshold_error, DAC step and common mode in every sample). The row is still missed in 1 of
+       16 samples at ff_0C_1v89, from the slicer's own pair gain.

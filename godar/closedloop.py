@@ -13,6 +13,7 @@ REPO = Path(__file__).resolve().parent.parent
 BINARY = Path("build/logic/closedloop/rx_logic_closedloop")
 
 SLICERS = 8
+DAC_CENTRE = 63.5     # code at which the DAC output is zero, as in the testbench
 STATES = ("RESET", "WAIT_CM", "TRIM", "SETTLE", "ACQUIRE", "MISSION", "REACQUIRE", "FAIL")
 FLAGS = ("trim_timeout", "acquire_timeout", "reacquire_timeout", "rail", "lock_lost", "trim_rail")
 
@@ -47,6 +48,14 @@ class SlicerTable:
     offset: np.ndarray       # (rows, 8) V
     step: np.ndarray         # (rows, 8) V per code
     curvature: np.ndarray    # (rows, 8) V per code squared
+    trim_shift: np.ndarray = None   # (rows, 8) V added while ctle_off is asserted; None is zero
+
+
+def held_thresholds(table, rows, codes):
+    """(rows, 8) mission thresholds in V of the codes held at the given table
+    rows, as the testbench forms them with ctle_off released."""
+    centred = np.asarray(codes, dtype=float) - DAC_CENTRE
+    return table.offset[rows] + table.step[rows] * centred + table.curvature[rows] * centred ** 2
 
 
 @dataclass
@@ -100,9 +109,10 @@ def _check_stimulus(stimulus):
     every = table.every
     if not isinstance(every, (int, np.integer)) or every < 1:
         raise ClosedLoopError(f"SlicerTable.every must be a positive number of symbols, got {every!r}")
-    arrays = [np.asarray(a, dtype=float) for a in (table.offset, table.step, table.curvature)]
+    shift = np.zeros_like(np.asarray(table.offset, dtype=float)) if table.trim_shift is None else table.trim_shift
+    arrays = [np.asarray(a, dtype=float) for a in (table.offset, table.step, table.curvature, shift)]
     rows = arrays[0].shape[0] if arrays[0].ndim == 2 else -1
-    for name, array in zip(("offset", "step", "curvature"), arrays):
+    for name, array in zip(("offset", "step", "curvature", "trim_shift"), arrays):
         if array.shape != (rows, SLICERS) or rows < 1:
             raise ClosedLoopError(f"SlicerTable.{name} must be (rows, 8), got {array.shape}")
         if not np.all(np.isfinite(array)):

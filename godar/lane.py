@@ -75,8 +75,8 @@ def control(save, stop, out, alters=()):
     """Transient runs, one per alter set, each linearised and written out."""
     # Gear integration: the trapezoidal rule rang on the CTLE under slicer
     # kickback and took three times the iterations. Bypass skips the static
-    # DAC devices.
-    text = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    # DAC devices, and the KLU solver takes about a sixth off the run.
+    text = [".options klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
             "option numdgt=7 method=gear maxord=2 bypass=1", "save " + " ".join(save)]
     runs = list(alters) or [("", [])]
     for tag, lines in runs:
@@ -108,11 +108,15 @@ def run_ngspice(deck_text, path, log):
 
 def train(corner):
     """Corner model from block runs, its boost code and sampling instant, and
-    the codes that the training logic finds on it with this run's slicers."""
-    model = corner_model.build(corner.header, corner.netlist, corner.folder / "blocks", corner.temp, corner.vdd)
+    the codes that the training logic finds on it."""
+    model = corner_model.build(corner.header, corner.netlist, corner.folder / "blocks", corner.temp, corner.vdd,
+                               ramps=False)
     setting = model.best_setting()
-    grid, simulated = drift.slicer_grid(corner.header, corner.netlist, corner.folder / "slicers", model)
-    figure("slicer_grid_simulated", int(simulated))
+    # The lane's circuit carries no mismatch sample, so its eight slicers are
+    # alike and a gain they share is taken up by the level tracking. The
+    # model takes them as ideal here, and the slicer decks are left to the
+    # model bench, whose samples need them.
+    grid = drift.ideal_slicers(model)
     stimulus = drift.corner_stimulus(model, grid, setting).stimulus
     training = closedloop.run(stimulus, corner.folder / "training", registers=TRAIN_REGISTERS)
     if training.trained_symbol < 0 or training.state != "MISSION":

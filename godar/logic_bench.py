@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from godar import closedloop, prbs, tx
-from godar.closedloop import ClosedLoopError, SlicerTable, Stimulus
+from godar.closedloop import ClosedLoopError, SlicerTable, Stimulus, held_thresholds
 from godar.model.pulse import nominal_cursors
 
 REPO = Path(__file__).resolve().parent.parent
@@ -24,7 +24,6 @@ RESET_IMAGE = Path("build/logic/rx_logic_reset_tb.vvp")
 UI            = tx.UI
 NOISE_RMS     = 2e-3        # V at the slicer input
 DAC_STEP      = 4e-3
-DAC_CENTRE    = 63.5
 OFFSET_SIGMA  = 8e-3        # raw slicer offset before trim
 STEP_SPREAD   = 0.01        # DAC step, relative sigma
 CURVATURE     = 0.3e-6      # V per code squared, sigma
@@ -69,12 +68,6 @@ def slicer_table(rows, every, rng, offset_drift=0.0, step_drift=0.0):
     curvature = np.broadcast_to(rng.normal(0.0, CURVATURE, SLICERS_SHAPE), (rows, 8)).copy()
     return SlicerTable(every=every, offset=np.broadcast_to(offset, (rows, 8)).copy(),
                        step=np.broadcast_to(step, (rows, 8)).copy(), curvature=curvature)
-
-
-def thresholds(table, codes, rows):
-    """(rows, 8) thresholds in V of the codes held at each trace row."""
-    x = np.asarray(codes, dtype=float) - DAC_CENTRE
-    return table.offset[rows] + table.step[rows] * x + table.curvature[rows] * x * x
 
 
 # ----------------------------------------------------------------------------
@@ -247,7 +240,7 @@ def closedloop_checks(case, stimulus, result):
         if "threshold_mv" in expect and rows.size:
             means = level_means(stimulus.signal, stimulus.symbols, stimulus.slicers.every)
             midpoints = (means[:, :, :-1] + means[:, :, 1:]) / 2
-            held = thresholds(stimulus.slicers, training.trace_codes[rows], rows)
+            held = held_thresholds(stimulus.slicers, rows, training.trace_codes[rows])
             data = np.stack([held[:, 4 * p:4 * p + 3] for p in range(2)], axis=1)
             worst = float(np.nanmax(np.abs(data - midpoints[rows]))) * 1e3
             check("thresholds", worst <= expect["threshold_mv"],

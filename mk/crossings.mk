@@ -4,10 +4,12 @@
 
 # Slow process cold and fast process hot at low supply come from the locked
 # corners with --at. Resistors and capacitors crossed against the transistors
-# need corners of their own, in benches/crossings.toml.
+# need corners of their own, in benches/crossings.toml. CROSS_RUN picks the
+# benches to run again; the record lists every bench's last run.
 
 CROSS_BENCHES := term_ac bias_op ctle_ac startup slicer_tran thdac_dc clkbuf_tran tspc_tran demux_tran
-CROSS_JOBS    := 2
+CROSS_RUN     := $(CROSS_BENCHES)
+CROSS_JOBS    := 4
 
 # label, configuration, corner, --at settings (+ separates them)
 CROSSINGS := ss_0C_1v71:signoff/godar.toml:ss_100C_1v71:temp=0 \
@@ -19,7 +21,7 @@ CROSSINGS := ss_0C_1v71:signoff/godar.toml:ss_100C_1v71:temp=0 \
 
 crossings: netlist
 	@mkdir -p runs build/crossings
-	@for bench in $(CROSS_BENCHES); do for crossing in $(CROSSINGS); do echo "$$bench $$crossing"; done; done | \
+	@for bench in $(CROSS_RUN); do for crossing in $(CROSSINGS); do echo "$$bench $$crossing"; done; done | \
 	    xargs -P $(CROSS_JOBS) -n 2 sh -c 'label=$${1%%:*}; rest=$${1#*:}; config=$${rest%%:*}; rest=$${rest#*:}; \
 	        corner=$${rest%%:*}; at=$${rest#*:}; options=""; \
 	        for setting in $$(echo $$at | tr "+" " "); do options="$$options --at $$setting"; done; \

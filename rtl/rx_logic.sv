@@ -115,6 +115,7 @@ module rx_logic (
     logic [5:0]  flag_set;
     logic [11:0] eye_count;
     logic [55:0] trims;
+    logic [39:0] fractions;
 
     rx_regs registers (
         .clk               (clk125),
@@ -132,6 +133,7 @@ module rx_logic (
         .eye_count         (eye_count),
         .codes             (codes),
         .trims             (trims),
+        .fractions         (fractions),
         .restart           (restart),
         .pattern           (pattern),
         .boost             (boost),
@@ -177,6 +179,7 @@ module rx_logic (
         .state             (state),
         .trained           (trained),
         .trims             (trims),
+        .fractions         (fractions),
         .eye_count         (eye_count),
         .flag_set          (flag_set)
     );

@@ -21,6 +21,7 @@ module rx_regs (
     input  logic [11:0] eye_count,
     input  logic [55:0] codes,
     input  logic [55:0] trims,
+    input  logic [39:0] fractions,
 
     output logic        restart,
     output logic        pattern,
@@ -63,12 +64,22 @@ module rx_regs (
     localparam logic [5:0] CODES_PHASE1      = 6'h12;
     localparam logic [5:0] TRIMS_PHASE0      = 6'h13;
     localparam logic [5:0] TRIMS_PHASE1      = 6'h14;
+    localparam logic [5:0] FRACTIONS_PHASE0  = 6'h15;
+    localparam logic [5:0] FRACTIONS_PHASE1  = 6'h16;
 
     localparam int LOCK_LOST = 4;
 
     function automatic logic [31:0] four_codes(input logic [27:0] packed_codes);
         four_codes = {1'b0, packed_codes[27:21], 1'b0, packed_codes[20:14],
                       1'b0, packed_codes[13:7],  1'b0, packed_codes[6:0]};
+    endfunction
+
+    // Signed sixteenths of a code, sign-extended to a byte
+    function automatic logic [31:0] four_fractions(input logic [19:0] packed_fractions);
+        four_fractions = {{3{packed_fractions[19]}}, packed_fractions[19:15],
+                          {3{packed_fractions[14]}}, packed_fractions[14:10],
+                          {3{packed_fractions[9]}},  packed_fractions[9:5],
+                          {3{packed_fractions[4]}},  packed_fractions[4:0]};
     endfunction
 
     // ------------------------------------------------------------------------
@@ -152,6 +163,8 @@ module rx_regs (
                 CODES_PHASE1:      read_data <= four_codes(codes[55:28]);
                 TRIMS_PHASE0:      read_data <= four_codes(trims[27:0]);
                 TRIMS_PHASE1:      read_data <= four_codes(trims[55:28]);
+                FRACTIONS_PHASE0:  read_data <= four_fractions(fractions[19:0]);
+                FRACTIONS_PHASE1:  read_data <= four_fractions(fractions[39:20]);
                 default:           read_data <= '0;
             endcase
         end

@@ -30,6 +30,7 @@ module rx_train (
     output logic [2:0]  state,
     output logic        trained,
     output logic [55:0] trims,
+    output logic [39:0] fractions,       // signed sixteenths of a code beside trims, slicer j at 5 j
     output logic [11:0] eye_count,
     output logic [5:0]  flag_set
 );
@@ -66,18 +67,26 @@ module rx_train (
     localparam int WINDOW       = 4096;   // 65536 symbols
     localparam int EYE_OFFSET   = 32;     // 8 mV in sixteenths of a code
     localparam int TRIM_STEPS   = 9;      // seven bits, then codes c and c + 1
+    localparam int DIVIDE_STEPS = 5;      // quotient bits of the trim fraction
     localparam int SWING_STEPS  = 7;
+    localparam logic signed [13:0] CODE_TOP = 14'sd2032;   // code 127 in sixteenths
 
     // ------------------------------------------------------------------------
     // Arithmetic on codes and level estimates
     // ------------------------------------------------------------------------
 
-    // Level estimates and midpoints are signed, in sixteenths of a DAC code
-    function automatic logic [6:0] code_of(input logic [6:0] zero, input logic signed [13:0] target);
-        logic signed [13:0] whole;
+    // Level estimates, midpoints and slicer zeros are signed, in sixteenths
+    // of a DAC code. A zero is the integer trim and a fraction of -8 to 8.
+    function automatic logic signed [13:0] zero_of(input logic [6:0] whole, input logic [4:0] part);
+        zero_of = $signed({3'b0, whole, 4'b0}) + $signed({{9{part[4]}}, part});
+    endfunction
+
+    // The fraction and the rounding half enter below the binary point as one
+    // bias of 0 to 16, so every code is rounded once
+    function automatic logic [6:0] code_of(input logic [6:0] whole, input logic [4:0] bias,
+                                           input logic signed [13:0] target);
         logic signed [13:0] sum;
-        whole = (target + 14'sd8) >>> 4;
-        sum   = whole + $signed({7'b0, zero});
+        sum = ((target + $signed({9'b0, bias})) >>> 4) + $signed({7'b0, whole});
         if (sum < 0)          code_of = 7'd0;
         else if (sum > 127)   code_of = 7'd127;
         else                  code_of = sum[6:0];
@@ -137,6 +146,7 @@ module rx_train (
     logic [71:0] ones;
     logic [71:0] ones_low;
     logic [55:0] trim;
+    logic [39:0] fraction;
     logic [95:0] estimate;
     logic [3:0]  slot;
     logic [5:0]  slot_cycle;
@@ -147,7 +157,75 @@ module rx_train (
     logic        window_rail;
     logic [63:0] occupancy;
 
-    assign trims = trim;
+    assign trims     = trim;
+    assign fractions = fraction;
+
+    // ------------------------------------------------------------------------
+    // Trim fraction and slicer zeros
+    // ------------------------------------------------------------------------
+
+    // The last two search steps leave the counts at codes c and c + 1 in
+    // ones_low and ones. The code at which the count would cross 128 is
+    // interpolated between them by a restoring division, one quotient bit a
+    // cycle, with ones_low holding the remainder and ones the divisor. Counts
+    // that do not bracket 128 are loaded as 0 / 1 or 1 / 1, which divide to c
+    // and c + 1 exactly, and counts that do not fall with the code (or c at
+    // 127) leave the integer trim as it is.
+    logic         dividing;
+    logic [7:0]   closer;            // c + 1 nearer to 128 ones than c
+    logic [71:0]  remainder_start;
+    logic [71:0]  divisor_start;
+    logic [71:0]  remainder_next;
+    logic [39:0]  quotient_next;
+    logic [39:0]  fraction_done;
+    logic [39:0]  bias;              // fraction plus 8, slicer j at 5 j
+    logic [27:0]  error_zero;        // phase p at 14 p
+
+    assign dividing = (state == TRIM) && (step == 4'(TRIM_STEPS));
+
+    always @(*) begin
+        logic signed [9:0] falling;
+        logic              upper;
+        logic [10:0]       difference;
+        logic              taken;
+        logic [5:0]        rounded;
+
+        for (int j = 0; j < 8; j++) begin
+            closer[j] = (trim[7 * j +: 7] != 7'd127)
+                        && (distance(ones[9 * j +: 9], 9'd128) < distance(ones_low[9 * j +: 9], 9'd128));
+
+            // division set-up, at the end of the last count
+            falling = $signed({1'b0, ones_low[9 * j +: 9]}) - $signed({1'b0, ones[9 * j +: 9]});
+            upper   = closer[j] || (trial[7 * j +: 7] == trim[7 * j +: 7]);
+            remainder_start[9 * j +: 9] = ones_low[9 * j +: 9] - 9'd128;
+            divisor_start[9 * j +: 9]   = 9'(falling);
+            if (trial[7 * j +: 7] == trim[7 * j +: 7] || falling <= 10'sd0) begin
+                remainder_start[9 * j +: 9] = 9'(upper);
+                divisor_start[9 * j +: 9]   = 9'd1;
+            end else if (ones_low[9 * j +: 9] <= 9'd128) begin
+                remainder_start[9 * j +: 9] = 9'd0;
+                divisor_start[9 * j +: 9]   = 9'd1;
+            end else if (ones[9 * j +: 9] >= 9'd128) begin
+                remainder_start[9 * j +: 9] = 9'd1;
+                divisor_start[9 * j +: 9]   = 9'd1;
+            end
+
+            // restoring step, the remainder below the divisor throughout
+            difference = {1'b0, ones_low[9 * j +: 9], 1'b0} - {2'b0, ones[9 * j +: 9]};
+            taken      = !difference[10];
+            remainder_next[9 * j +: 9] = taken ? difference[8:0] : {ones_low[9 * j +: 8], 1'b0};
+            quotient_next[5 * j +: 5]  = {fraction[5 * j +: 4], taken};
+
+            // 32nds rounded to 16ths, then taken relative to the integer trim
+            rounded = (6'(quotient_next[5 * j +: 5]) + 6'd1) >> 1;
+            if (trim[7 * j +: 7] == trial[7 * j +: 7]) rounded = rounded - 6'd16;
+            fraction_done[5 * j +: 5] = rounded[4:0];
+
+            bias[5 * j +: 5] = fraction[5 * j +: 5] + 5'd8;
+        end
+        for (int p = 0; p < 2; p++)
+            error_zero[14 * p +: 14] = zero_of(trim[7 * (4 * p + 3) +: 7], fraction[5 * (4 * p + 3) +: 5]);
+    end
 
     // ------------------------------------------------------------------------
     // Samples of the pair
@@ -218,8 +296,8 @@ module rx_train (
         rail_hit = '0;
         eye_hits = '0;
         for (int p = 0; p < 2; p++) begin
-            low  = -$signed({3'b0, trim[7 * (4 * p + 3) +: 7], 4'b0});
-            high = $signed({3'b0, 7'd127 - trim[7 * (4 * p + 3) +: 7], 4'b0});
+            low  = -$signed(error_zero[14 * p +: 14]);
+            high = CODE_TOP - $signed(error_zero[14 * p +: 14]);
             estimate_low[14 * p +: 14]  = low;
             estimate_high[14 * p +: 14] = high;
             for (int m = 0; m < 3; m++)
@@ -306,10 +384,12 @@ module rx_train (
                 error_target[14 * p +: 14] = midpoint[14 * (3 * p + int'(eye_midpoint)) +: 14] + 14'(EYE_OFFSET);
 
             for (int k = 0; k < 3; k++)
-                tracked[7 * (4 * p + k) +: 7] = code_of(trim[7 * (4 * p + k) +: 7], midpoint[14 * (3 * p + k) +: 14]);
+                tracked[7 * (4 * p + k) +: 7] = code_of(trim[7 * (4 * p + k) +: 7], bias[5 * (4 * p + k) +: 5],
+                                                        midpoint[14 * (3 * p + k) +: 14]);
             tracked[7 * (4 * p + 3) +: 7] = (state == REACQUIRE && searching)
                                           ? trial[7 * (4 * p + 3) +: 7]
-                                          : code_of(trim[7 * (4 * p + 3) +: 7], error_target[14 * p +: 14]);
+                                          : code_of(trim[7 * (4 * p + 3) +: 7], bias[5 * (4 * p + 3) +: 5],
+                                                    error_target[14 * p +: 14]);
         end
 
         case (state)
@@ -333,9 +413,9 @@ module rx_train (
         logic signed [13:0] outer;
 
         for (int p = 0; p < 2; p++) begin
-            found = $signed({7'b0, trial[7 * (4 * p + 3) +: 7]}) - $signed({7'b0, trim[7 * (4 * p + 3) +: 7]});
+            found = $signed({3'b0, trial[7 * (4 * p + 3) +: 7], 4'b0}) - $signed(error_zero[14 * p +: 14]);
             if (state == REACQUIRE)
-                outer = (found < 14'sd1) ? 14'sd16 : found <<< 4;
+                outer = (found < 14'sd16) ? 14'sd16 : found;
             else
                 outer = $signed({3'b0, swing, 4'b0});
             seeded[48 * p +: 48] = seeds(outer, estimate_low[14 * p +: 14], estimate_high[14 * p +: 14]);
@@ -360,6 +440,7 @@ module rx_train (
             ones         <= '0;
             ones_low     <= '0;
             trim         <= '0;
+            fraction     <= '0;
             estimate     <= '0;
             slot         <= '0;
             slot_cycle   <= '0;
@@ -388,7 +469,7 @@ module rx_train (
             for (int j = 0; j < 8; j++) begin
                 if (step_cycle == 8'(COUNT_END))
                     ones[9 * j +: 9] <= '0;
-                else if (valid && step_cycle >= 8'(BLANK)
+                else if (valid && !dividing && step_cycle >= 8'(BLANK)
                          && step_cycle < 8'(BLANK + ((j % 4 == 3) ? ERROR_CYCLES : DATA_CYCLES)))
                     ones[9 * j +: 9] <= ones[9 * j +: 9] + 9'(ones_now[4 * j +: 4]);
             end
@@ -438,11 +519,20 @@ module rx_train (
                     end
                 end
 
-                // Binary search for 50% ones, then the nearer of codes c and c + 1
+                // Binary search for 50% ones, then the nearer of codes c and
+                // c + 1, then the fraction of a code at which the count
+                // crosses 128
                 TRIM: begin
                     if (timer >= trim_timeout) begin
                         state                    <= FAIL;
                         flag_set[TRIM_TIMED_OUT] <= 1'b1;
+                    end else if (dividing) begin
+                        ones_low <= remainder_next;
+                        fraction <= (step_cycle == 8'(DIVIDE_STEPS - 1)) ? fraction_done : quotient_next;
+                        if (step_cycle == 8'(DIVIDE_STEPS - 1)) begin
+                            state <= SETTLE;
+                            timer <= '0;
+                        end
                     end else if (step_cycle == 8'(COUNT_END)) begin
                         step <= step + 4'd1;
                         for (int j = 0; j < 8; j++) begin
@@ -453,15 +543,11 @@ module rx_train (
                                 trim[7 * j +: 7]     <= trial[7 * j +: 7];
                                 ones_low[9 * j +: 9] <= ones[9 * j +: 9];
                                 if (trial[7 * j +: 7] != 7'd127) trial[7 * j +: 7] <= trial[7 * j +: 7] + 7'd1;
-                            end else if (trim[7 * j +: 7] != 7'd127
-                                         && distance(ones[9 * j +: 9], 9'd128)
-                                            < distance(ones_low[9 * j +: 9], 9'd128)) begin
-                                trim[7 * j +: 7] <= trial[7 * j +: 7];
+                            end else begin
+                                if (closer[j]) trim[7 * j +: 7] <= trial[7 * j +: 7];
+                                ones_low[9 * j +: 9] <= remainder_start[9 * j +: 9];
+                                ones[9 * j +: 9]     <= divisor_start[9 * j +: 9];
                             end
-                        end
-                        if (step == 4'(TRIM_STEPS - 1)) begin
-                            state <= SETTLE;
-                            timer <= '0;
                         end
                     end
                 end

@@ -208,9 +208,9 @@ def test_level_means_per_phase_and_row():
 
 def test_thresholds_of_held_codes():
     table = SlicerTable(8, np.full((2, 8), 1e-3), np.full((2, 8), 4e-3), np.full((2, 8), 1e-6))
-    held = logic_bench.thresholds(table, np.full((1, 8), 73.5), np.array([1]))
+    held = closedloop.held_thresholds(table, np.array([1]), np.full((1, 8), 73.5))
     assert np.allclose(held, 1e-3 + 4e-2 + 1e-4)
-    low = logic_bench.thresholds(table, np.full((1, 8), 53.5), np.array([0]))
+    low = closedloop.held_thresholds(table, np.array([0]), np.full((1, 8), 53.5))
     assert np.allclose(low, 1e-3 - 4e-2 + 1e-4)
 
 

@@ -142,3 +142,24 @@ def test_staircase_holds_every_drive_until_its_sample():
     assert samples == pytest.approx(blocks.dc_drives())
     with pytest.raises(blocks.BlockError):
         blocks.staircase_samples(times[:-4], values[:-4])
+
+
+def test_front_end_off_the_diagonal_comes_from_the_plane():
+    freqs = 4
+    ctle = np.full((3, 3, 16, freqs), np.nan, complex)
+    dc = np.full((3, 3, 5, 3), np.nan)
+    trim = np.full((3, 3), np.nan)
+    for temp, vdd in blocks.DIAGONAL:
+        i, j = divmod(blocks.grid_index(temp, vdd), 3)
+        ctle[i, j, 7] = (1 + 0.01 * temp) * np.exp(1j * vdd) * np.arange(1, freqs + 1)
+        dc[i, j] = temp + vdd
+        trim[i, j] = 0.5 * vdd
+    front = {"freqs": np.arange(freqs), "ctle": ctle, "z_in": ctle.copy(), "dc": dc, "trim_cm": trim}
+    filled = blocks.fill_front(front)
+    # at (27 degC, 1.71 V) the plane through the three points
+    expected = blocks.plane_fill([ctle[divmod(blocks.grid_index(t, v), 3)][7] for t, v in blocks.DIAGONAL])[1, 0]
+    assert filled["ctle"][1, 0, 7] == pytest.approx(expected)
+    assert np.iscomplexobj(filled["ctle"]) and abs(filled["ctle"][1, 0, 7, 0].imag) > 0.1
+    assert np.all(np.isnan(filled["ctle"][:, :, 3]))
+    assert filled["dc"][1, 0, 0, 0] == pytest.approx(27 + 1.71)
+    assert filled["trim_cm"][2, 2] == pytest.approx(0.5 * 1.89)

@@ -34,13 +34,6 @@ def codes_for(volts, step=4e-3):
     return np.round(np.asarray(volts) / step + drift.DAC_CENTRE)
 
 
-def test_thresholds_follow_offset_step_and_curvature():
-    table = drift.SlicerTable(every=4, offset=np.full((2, 8), 0.01), step=np.full((2, 8), 4e-3),
-                              curvature=np.full((2, 8), 1e-6))
-    held = drift.thresholds(table, np.array([1]), np.full((1, 8), 73.5))
-    assert held[0] == pytest.approx(np.full(8, 0.01 + 0.04 + 1e-4))
-
-
 def test_drift_error_of_exact_codes_is_half_a_step():
     ramp = flat_ramp()
     codes = np.tile(np.concatenate([codes_for([-0.12, 0.0, 0.12, 0.2])] * 2), (8, 1))
@@ -113,9 +106,11 @@ def test_slicer_table_interpolates_the_grid():
     grid.offset[2, 0] = 0.01
     grid.step = np.full(shape, 4e-3)
     grid.curvature = np.zeros(shape)
+    grid.trim_shift = np.arange(8) * 1e-3
     temps, vdds = drift.ramp((100.0, 1.71), train_symbols=16, ramp_symbols=64)
     table = drift.slicer_table(grid, temps, vdds, every=16)
     assert table.offset.shape == (5, 8)
+    assert table.trim_shift[3] == pytest.approx(np.arange(8) * 1e-3)
     assert table.offset[0] == pytest.approx(np.zeros(8))
     assert table.offset[-1, 0] == pytest.approx(0.01 * (48 / 64) ** 2, rel=1e-6)
 

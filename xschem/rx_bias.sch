@@ -34,13 +34,13 @@ C {lab_pin.sym} 320 -170 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 320 -200 0 0 {name=l7 lab=vss}
 T {W 2u L 1u: tail reference} 340 -220 0 0 0.2 0.2 {}
 T {vref forced across R2} -400 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M2 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l8 lab=a1}
 C {lab_pin.sym} -20 100 0 0 {name=l9 lab=x}
 C {lab_pin.sym} 20 130 0 0 {name=l10 lab=t1}
 C {lab_pin.sym} 20 100 0 0 {name=l11 lab=vss}
-T {W 2u L 1u: matching} 40 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M3 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 8u L 4u: 1.4 mV pair offset, 0.1% of the current} 40 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M3 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l12 lab=pg}
 C {lab_pin.sym} 280 100 0 0 {name=l13 lab=vref}
 C {lab_pin.sym} 320 130 0 0 {name=l14 lab=t1}
@@ -52,132 +52,118 @@ C {lab_pin.sym} 580 100 0 0 {name=l17 lab=nb}
 C {lab_pin.sym} 620 130 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 620 100 0 0 {name=l19 lab=vss}
 T {W 2u L 1u: 10 uA tail} 640 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -60 0 0 {name=M5 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -60 0 0 {name=M5 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 0 {name=l20 lab=vdd}
 C {lab_pin.sym} -20 -60 0 0 {name=l21 lab=a1}
 C {lab_pin.sym} 20 -30 0 0 {name=l22 lab=a1}
 C {lab_pin.sym} 20 -60 0 0 {name=l23 lab=vdd}
-T {W 2u L 1u lvt: mirror load} 40 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -60 0 0 {name=M6 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {W 4u L 4u lvt: low gm load, small offset share} 40 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -60 0 0 {name=M6 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -90 0 0 {name=l24 lab=vdd}
 C {lab_pin.sym} 280 -60 0 0 {name=l25 lab=a1}
 C {lab_pin.sym} 320 -30 0 0 {name=l26 lab=pg}
 C {lab_pin.sym} 320 -60 0 0 {name=l27 lab=vdd}
 T {as M5} 340 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -60 0 0 {name=M7 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -60 0 0 {name=M7 L=6 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -90 0 0 {name=l28 lab=vdd}
 C {lab_pin.sym} 880 -60 0 0 {name=l29 lab=pg}
 C {lab_pin.sym} 920 -30 0 0 {name=l30 lab=x}
 C {lab_pin.sym} 920 -60 0 0 {name=l31 lab=vdd}
-T {W 8u L 1u lvt: 20 uA master, room at 1.71 V} 940 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 100 0 0 {name=R2 W=1 L=191.9 model=res_high_po spiceprefix=X mult=1}
+T {W 48u L 6u lvt: W/L 8 keeps Vdsat 0.3 V in 0.51 V at 1.71 V} 940 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 100 0 0 {name=R2 W=1 L=183.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 70 0 0 {name=l32 lab=x}
 C {lab_pin.sym} 900 130 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 880 100 0 0 {name=l34 lab=vss}
-T {W 1u L 191.9u: 62.7 kohm, 20 uA out at 1.2 V} 940 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 40 0 0 {name=C1 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 10 0 0 {name=l35 lab=x}
-C {lab_pin.sym} 1200 70 0 0 {name=l36 lab=pg}
-T {15.8u square, 0.5 pF: Miller pole splitting} 1240 20 0 0 0.2 0.2 {}
+T {W 1u L 183.3u: 60 kohm, 20 uA at 1.2 V} 940 80 0 0 0.2 0.2 {}
+T {no Miller capacitor: 10 gates on pg set the dominant pole} 1240 20 0 0 0.2 0.2 {}
 T {current outputs} -400 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 340 0 0 {name=M10 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 340 0 0 {name=M10 L=6 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 310 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} -20 340 0 0 {name=l38 lab=pg}
 C {lab_pin.sym} 20 370 0 0 {name=l39 lab=ibias_ctle}
 C {lab_pin.sym} 20 340 0 0 {name=l40 lab=vdd}
-T {W 8u L 1u: copy of M7} 40 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 340 0 0 {name=M11 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {copy of M7: 0.5% sigma against it} 40 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 340 0 0 {name=M11 L=6 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 310 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 280 340 0 0 {name=l42 lab=pg}
 C {lab_pin.sym} 320 370 0 0 {name=l43 lab=ibias_dac0}
 C {lab_pin.sym} 320 340 0 0 {name=l44 lab=vdd}
-T {W 8u L 1u: copy of M7} 340 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 340 0 0 {name=M12 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {copy of M7: 0.5% sigma against it} 340 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 340 0 0 {name=M12 L=6 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 310 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 580 340 0 0 {name=l46 lab=pg}
 C {lab_pin.sym} 620 370 0 0 {name=l47 lab=ibias_dac1}
 C {lab_pin.sym} 620 340 0 0 {name=l48 lab=vdd}
-T {W 8u L 1u: copy of M7} 640 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 340 0 0 {name=M13 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {copy of M7: 0.5% sigma against it} 640 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 340 0 0 {name=M13 L=6 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 310 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 880 340 0 0 {name=l50 lab=pg}
 C {lab_pin.sym} 920 370 0 0 {name=l51 lab=ibias_dac2}
 C {lab_pin.sym} 920 340 0 0 {name=l52 lab=vdd}
-T {W 8u L 1u: copy of M7} 940 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 340 0 0 {name=M14 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {copy of M7: 0.5% sigma against it} 940 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 340 0 0 {name=M14 L=6 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 310 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 1180 340 0 0 {name=l54 lab=pg}
 C {lab_pin.sym} 1220 370 0 0 {name=l55 lab=ibias_dac3}
 C {lab_pin.sym} 1220 340 0 0 {name=l56 lab=vdd}
-T {W 8u L 1u: copy of M7} 1240 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 340 0 0 {name=M15 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {copy of M7: 0.5% sigma against it} 1240 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 340 0 0 {name=M15 L=6 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 310 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1480 340 0 0 {name=l58 lab=pg}
 C {lab_pin.sym} 1520 370 0 0 {name=l59 lab=ibias_dac4}
 C {lab_pin.sym} 1520 340 0 0 {name=l60 lab=vdd}
-T {W 8u L 1u: copy of M7} 1540 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 460 0 0 {name=M16 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {copy of M7: 0.5% sigma against it} 1540 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 460 0 0 {name=M16 L=6 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} -20 460 0 0 {name=l62 lab=pg}
 C {lab_pin.sym} 20 490 0 0 {name=l63 lab=ibias_dac5}
 C {lab_pin.sym} 20 460 0 0 {name=l64 lab=vdd}
-T {W 8u L 1u: copy of M7} 40 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 460 0 0 {name=M17 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {copy of M7: 0.5% sigma against it} 40 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 460 0 0 {name=M17 L=6 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 430 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 280 460 0 0 {name=l66 lab=pg}
 C {lab_pin.sym} 320 490 0 0 {name=l67 lab=ibias_dac6}
 C {lab_pin.sym} 320 460 0 0 {name=l68 lab=vdd}
-T {W 8u L 1u: copy of M7} 340 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 460 0 0 {name=M18 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {copy of M7: 0.5% sigma against it} 340 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 460 0 0 {name=M18 L=6 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 430 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 580 460 0 0 {name=l70 lab=pg}
 C {lab_pin.sym} 620 490 0 0 {name=l71 lab=ibias_dac7}
 C {lab_pin.sym} 620 460 0 0 {name=l72 lab=vdd}
-T {W 8u L 1u: copy of M7} 640 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 460 0 0 {name=M19 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 430 0 0 {name=l73 lab=vdd}
-C {lab_pin.sym} 880 460 0 0 {name=l74 lab=pg}
-C {lab_pin.sym} 920 490 0 0 {name=l75 lab=rdio}
-C {lab_pin.sym} 920 460 0 0 {name=l76 lab=vdd}
-T {W 8u L 1u: copy of M7} 940 440 0 0 0.2 0.2 {}
-T {half-circuit replica of the CTLE, scaled 1:55} -400 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=M30 L=0.25 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 670 0 0 {name=l77 lab=rdio}
-C {lab_pin.sym} -20 700 0 0 {name=l78 lab=rdio}
-C {lab_pin.sym} 20 730 0 0 {name=l79 lab=vss}
-C {lab_pin.sym} 20 700 0 0 {name=l80 lab=vss}
-T {copy of the CTLE tail diode} 40 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=M31 L=0.25 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {copy of M7: 0.5% sigma against it} 640 440 0 0 0.2 0.2 {}
+T {half-circuit replica of the CTLE, scaled 1:13.75} -400 620 0 0 0.2 0.2 {}
+T {gate on ibias_ctle: shares the CTLE diode} 40 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=M31 L=0.25 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 670 0 0 {name=l81 lab=rt}
-C {lab_pin.sym} 280 700 0 0 {name=l82 lab=rdio}
+C {lab_pin.sym} 280 700 0 0 {name=l82 lab=ibias_ctle}
 C {lab_pin.sym} 320 730 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 320 700 0 0 {name=l84 lab=vss}
-T {2 units: 40 uA tail} 340 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 0 {name=M32 L=0.15 W=1.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {8 CTLE tail units: 160 uA, 6 mV replica sigma} 340 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 0 {name=M32 L=0.15 W=5.82 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 670 0 0 {name=l85 lab=rs}
 C {lab_pin.sym} 580 700 0 0 {name=l86 lab=vdd}
 C {lab_pin.sym} 620 730 0 0 {name=l87 lab=rt}
 C {lab_pin.sym} 620 700 0 0 {name=l88 lab=vss}
-T {W 1.45u: steering switch / 55} 640 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 700 0 0 {name=M33 L=0.15 W=2.62 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {W 5.82u: steering switch / 13.75} 640 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 700 0 0 {name=M33 L=0.15 W=10.47 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 670 0 0 {name=l89 lab=vrep}
 C {lab_pin.sym} 880 700 0 0 {name=l90 lab=vcm_in}
 C {lab_pin.sym} 920 730 0 0 {name=l91 lab=rs}
 C {lab_pin.sym} 920 700 0 0 {name=l92 lab=vss}
-T {W 2.62u: input device / 55} 940 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 700 0 0 {name=R3 W=1 L=22.6 model=res_high_po spiceprefix=X mult=1}
+T {W 10.47u: input device / 13.75} 940 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 700 0 0 {name=R3 W=1 L=22.6 model=res_high_po spiceprefix=X mult=4}
 C {lab_pin.sym} 1200 670 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 1200 730 0 0 {name=l94 lab=vrep}
 C {lab_pin.sym} 1180 700 0 0 {name=l95 lab=vss}
-T {W 1u L 22.6u: 7.56 kohm, 55 R_L} 1240 680 0 0 0.2 0.2 {}
+T {4 x W 1u L 22.6u: 1.89 kohm, 13.75 R_L} 1240 680 0 0 0.2 0.2 {}
 T {vcm_ref buffer} -400 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M40 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M40 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l96 lab=a2}
 C {lab_pin.sym} -20 900 0 0 {name=l97 lab=vcm_ref}
 C {lab_pin.sym} 20 930 0 0 {name=l98 lab=t2}
 C {lab_pin.sym} 20 900 0 0 {name=l99 lab=vss}
-T {W 2u L 1u: matching} 40 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M41 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 8u L 4u: 1.4 mV pair offset} 40 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M41 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 870 0 0 {name=l100 lab=o1}
 C {lab_pin.sym} 280 900 0 0 {name=l101 lab=vrep}
 C {lab_pin.sym} 320 930 0 0 {name=l102 lab=t2}
@@ -189,13 +175,13 @@ C {lab_pin.sym} 580 900 0 0 {name=l105 lab=nb}
 C {lab_pin.sym} 620 930 0 0 {name=l106 lab=vss}
 C {lab_pin.sym} 620 900 0 0 {name=l107 lab=vss}
 T {W 2u L 1u: 10 uA tail} 640 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1060 0 0 {name=M43 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1060 0 0 {name=M43 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 0 {name=l108 lab=vdd}
 C {lab_pin.sym} -20 1060 0 0 {name=l109 lab=a2}
 C {lab_pin.sym} 20 1090 0 0 {name=l110 lab=a2}
 C {lab_pin.sym} 20 1060 0 0 {name=l111 lab=vdd}
-T {W 2u L 0.5u lvt: load fits a 1.5 V input} 40 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1060 0 0 {name=M44 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {W 4u L 2u lvt: fits a 1.43 V input, mirror pole above 20 MHz} 40 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1060 0 0 {name=M44 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 1030 0 0 {name=l112 lab=vdd}
 C {lab_pin.sym} 280 1060 0 0 {name=l113 lab=a2}
 C {lab_pin.sym} 320 1090 0 0 {name=l114 lab=o1}

@@ -179,76 +179,149 @@ C {lab_pin.sym} 1380 2350 0 0 {name=l112 lab=clk}
 C {lab_pin.sym} 1420 2350 0 0 {name=l113 lab=vdd}
 T {W 1u: equalizer, no memory of last decision} 1460 2365 0 0 0.2 0.2 {}
 T {Output buffers} 2400 950 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 1100 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 1100 0 0 {name=M27 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 1130 0 0 {name=l114 lab=sl}
 C {lab_pin.sym} 2620 1070 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} 2580 1100 0 0 {name=l116 lab=outl}
 C {lab_pin.sym} 2620 1100 0 0 {name=l117 lab=vdd}
-T {W 0.42u: small load on outl, outr} 2660 1115 0 0 0.2 0.2 {}
+T {W 1.26u: trips at 0.54 vdd, sl rises fast} 2660 1115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 1350 0 0 {name=M28 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 1320 0 0 {name=l118 lab=sl}
 C {lab_pin.sym} 2620 1380 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 2580 1350 0 0 {name=l120 lab=outl}
 C {lab_pin.sym} 2620 1350 0 0 {name=l121 lab=vss}
-T {W 0.42u: small load on outl, outr} 2660 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 1600 0 0 {name=M29 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W 0.42u: sl starts low every cycle, so outl sees no state} 2660 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 1600 0 0 {name=M29 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 1630 0 0 {name=l122 lab=sr}
 C {lab_pin.sym} 2620 1570 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 2580 1600 0 0 {name=l124 lab=outr}
 C {lab_pin.sym} 2620 1600 0 0 {name=l125 lab=vdd}
-T {W 0.42u: small load on outl, outr} 2660 1615 0 0 0.2 0.2 {}
+T {W 1.26u: trips at 0.54 vdd, sr rises fast} 2660 1615 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 1850 0 0 {name=M30 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 1820 0 0 {name=l126 lab=sr}
 C {lab_pin.sym} 2620 1880 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 2580 1850 0 0 {name=l128 lab=outr}
 C {lab_pin.sym} 2620 1850 0 0 {name=l129 lab=vss}
-T {W 0.42u: small load on outl, outr} 2660 1865 0 0 0.2 0.2 {}
-T {SR latch} 3600 950 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 1100 0 0 {name=M31 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 1130 0 0 {name=l130 lab=q}
-C {lab_pin.sym} 3820 1070 0 0 {name=l131 lab=vdd}
-C {lab_pin.sym} 3780 1100 0 0 {name=l132 lab=outl}
-C {lab_pin.sym} 3820 1100 0 0 {name=l133 lab=vdd}
-T {W 0.42u: sets q, more gives hysteresis} 3860 1115 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3800 1350 0 0 {name=M32 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 1320 0 0 {name=l134 lab=q}
-C {lab_pin.sym} 3820 1380 0 0 {name=l135 lab=vss}
-C {lab_pin.sym} 3780 1350 0 0 {name=l136 lab=sr}
-C {lab_pin.sym} 3820 1350 0 0 {name=l137 lab=vss}
-T {W 0.84u: resets q over the keeper} 3860 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 1600 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 1630 0 0 {name=l138 lab=qb}
-C {lab_pin.sym} 3820 1570 0 0 {name=l139 lab=vdd}
-C {lab_pin.sym} 3780 1600 0 0 {name=l140 lab=outr}
-C {lab_pin.sym} 3820 1600 0 0 {name=l141 lab=vdd}
-T {W 0.42u: sets qb, more gives hysteresis} 3860 1615 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3800 1850 0 0 {name=M34 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 1820 0 0 {name=l142 lab=qb}
-C {lab_pin.sym} 3820 1880 0 0 {name=l143 lab=vss}
-C {lab_pin.sym} 3780 1850 0 0 {name=l144 lab=sl}
-C {lab_pin.sym} 3820 1850 0 0 {name=l145 lab=vss}
-T {W 0.84u: resets qb over the keeper} 3860 1865 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 2100 0 0 {name=M35 L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 2130 0 0 {name=l146 lab=q}
-C {lab_pin.sym} 3820 2070 0 0 {name=l147 lab=vdd}
-C {lab_pin.sym} 3780 2100 0 0 {name=l148 lab=qb}
-C {lab_pin.sym} 3820 2100 0 0 {name=l149 lab=vdd}
-T {L 0.3u: weak keeper} 3860 2115 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3800 2350 0 0 {name=M36 L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 2320 0 0 {name=l150 lab=q}
-C {lab_pin.sym} 3820 2380 0 0 {name=l151 lab=vss}
-C {lab_pin.sym} 3780 2350 0 0 {name=l152 lab=qb}
-C {lab_pin.sym} 3820 2350 0 0 {name=l153 lab=vss}
-T {L 0.3u: weak keeper} 3860 2365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 2600 0 0 {name=M37 L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 2630 0 0 {name=l154 lab=qb}
-C {lab_pin.sym} 3820 2570 0 0 {name=l155 lab=vdd}
-C {lab_pin.sym} 3780 2600 0 0 {name=l156 lab=q}
-C {lab_pin.sym} 3820 2600 0 0 {name=l157 lab=vdd}
-T {L 0.3u: weak keeper} 3860 2615 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3800 2850 0 0 {name=M38 L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 2820 0 0 {name=l158 lab=qb}
-C {lab_pin.sym} 3820 2880 0 0 {name=l159 lab=vss}
-C {lab_pin.sym} 3780 2850 0 0 {name=l160 lab=q}
-C {lab_pin.sym} 3820 2850 0 0 {name=l161 lab=vss}
-T {L 0.3u: weak keeper} 3860 2865 0 0 0.2 0.2 {}
+T {W 0.42u: sr starts low every cycle, so outr sees no state} 2660 1865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1100 0 0 {name=M39 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1130 0 0 {name=l130 lab=nl}
+C {lab_pin.sym} 3020 1070 0 0 {name=l131 lab=vdd}
+C {lab_pin.sym} 2980 1100 0 0 {name=l132 lab=sl}
+C {lab_pin.sym} 3020 1100 0 0 {name=l133 lab=vdd}
+T {W 0.42u: nl back high within the precharge} 3060 1115 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1350 0 0 {name=M40 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1320 0 0 {name=l134 lab=nl}
+C {lab_pin.sym} 3020 1380 0 0 {name=l135 lab=vss}
+C {lab_pin.sym} 2980 1350 0 0 {name=l136 lab=sl}
+C {lab_pin.sym} 3020 1350 0 0 {name=l137 lab=vss}
+T {W 0.84u: nl falls fast to set lq} 3060 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1600 0 0 {name=M41 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1630 0 0 {name=l138 lab=nr}
+C {lab_pin.sym} 3020 1570 0 0 {name=l139 lab=vdd}
+C {lab_pin.sym} 2980 1600 0 0 {name=l140 lab=sr}
+C {lab_pin.sym} 3020 1600 0 0 {name=l141 lab=vdd}
+T {W 0.42u: nr back high within the precharge} 3060 1615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1850 0 0 {name=M42 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1820 0 0 {name=l142 lab=nr}
+C {lab_pin.sym} 3020 1880 0 0 {name=l143 lab=vss}
+C {lab_pin.sym} 2980 1850 0 0 {name=l144 lab=sr}
+C {lab_pin.sym} 3020 1850 0 0 {name=l145 lab=vss}
+T {W 0.84u: nr falls fast to set lqb} 3060 1865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 1100 0 0 {name=M43 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 1130 0 0 {name=l146 lab=hl}
+C {lab_pin.sym} 3420 1070 0 0 {name=l147 lab=vdd}
+C {lab_pin.sym} 3380 1100 0 0 {name=l148 lab=nl}
+C {lab_pin.sym} 3420 1100 0 0 {name=l149 lab=vdd}
+T {W 0.84u: hl rises fast to reset lqb} 3460 1115 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 1350 0 0 {name=M44 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 1320 0 0 {name=l150 lab=hl}
+C {lab_pin.sym} 3420 1380 0 0 {name=l151 lab=vss}
+C {lab_pin.sym} 3380 1350 0 0 {name=l152 lab=nl}
+C {lab_pin.sym} 3420 1350 0 0 {name=l153 lab=vss}
+T {W 0.42u: hl back low within the precharge} 3460 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 1600 0 0 {name=M45 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 1630 0 0 {name=l154 lab=hr}
+C {lab_pin.sym} 3420 1570 0 0 {name=l155 lab=vdd}
+C {lab_pin.sym} 3380 1600 0 0 {name=l156 lab=nr}
+C {lab_pin.sym} 3420 1600 0 0 {name=l157 lab=vdd}
+T {W 0.84u: hr rises fast to reset lq} 3460 1615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 1850 0 0 {name=M46 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 1820 0 0 {name=l158 lab=hr}
+C {lab_pin.sym} 3420 1880 0 0 {name=l159 lab=vss}
+C {lab_pin.sym} 3380 1850 0 0 {name=l160 lab=nr}
+C {lab_pin.sym} 3420 1850 0 0 {name=l161 lab=vss}
+T {W 0.42u: hr back low within the precharge} 3460 1865 0 0 0.2 0.2 {}
+T {SR latch} 4000 950 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 1100 0 0 {name=M31 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 1130 0 0 {name=l162 lab=lq}
+C {lab_pin.sym} 4220 1070 0 0 {name=l163 lab=vdd}
+C {lab_pin.sym} 4180 1100 0 0 {name=l164 lab=nl}
+C {lab_pin.sym} 4220 1100 0 0 {name=l165 lab=vdd}
+T {W 1.26u: sets lq, full-swing gate} 4260 1115 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 1350 0 0 {name=M32 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 1320 0 0 {name=l166 lab=lq}
+C {lab_pin.sym} 4220 1380 0 0 {name=l167 lab=vss}
+C {lab_pin.sym} 4180 1350 0 0 {name=l168 lab=hr}
+C {lab_pin.sym} 4220 1350 0 0 {name=l169 lab=vss}
+T {W 0.84u: resets lq, full-swing gate} 4260 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 1600 0 0 {name=M33 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 1630 0 0 {name=l170 lab=lqb}
+C {lab_pin.sym} 4220 1570 0 0 {name=l171 lab=vdd}
+C {lab_pin.sym} 4180 1600 0 0 {name=l172 lab=nr}
+C {lab_pin.sym} 4220 1600 0 0 {name=l173 lab=vdd}
+T {W 1.26u: sets lqb, full-swing gate} 4260 1615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 1850 0 0 {name=M34 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 1820 0 0 {name=l174 lab=lqb}
+C {lab_pin.sym} 4220 1880 0 0 {name=l175 lab=vss}
+C {lab_pin.sym} 4180 1850 0 0 {name=l176 lab=hl}
+C {lab_pin.sym} 4220 1850 0 0 {name=l177 lab=vss}
+T {W 0.84u: resets lqb, full-swing gate} 4260 1865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 2100 0 0 {name=M35 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 2130 0 0 {name=l178 lab=lq}
+C {lab_pin.sym} 4220 2070 0 0 {name=l179 lab=vdd}
+C {lab_pin.sym} 4180 2100 0 0 {name=l180 lab=lqb}
+C {lab_pin.sym} 4220 2100 0 0 {name=l181 lab=vdd}
+T {L 0.15u: keeper on light nodes, quick out of metastability} 4260 2115 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 2350 0 0 {name=M36 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 2320 0 0 {name=l182 lab=lq}
+C {lab_pin.sym} 4220 2380 0 0 {name=l183 lab=vss}
+C {lab_pin.sym} 4180 2350 0 0 {name=l184 lab=lqb}
+C {lab_pin.sym} 4220 2350 0 0 {name=l185 lab=vss}
+T {L 0.15u: keeper on light nodes, quick out of metastability} 4260 2365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 2600 0 0 {name=M37 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 2630 0 0 {name=l186 lab=lqb}
+C {lab_pin.sym} 4220 2570 0 0 {name=l187 lab=vdd}
+C {lab_pin.sym} 4180 2600 0 0 {name=l188 lab=lq}
+C {lab_pin.sym} 4220 2600 0 0 {name=l189 lab=vdd}
+T {L 0.15u: keeper on light nodes, quick out of metastability} 4260 2615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 2850 0 0 {name=M38 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 2820 0 0 {name=l190 lab=lqb}
+C {lab_pin.sym} 4220 2880 0 0 {name=l191 lab=vss}
+C {lab_pin.sym} 4180 2850 0 0 {name=l192 lab=lq}
+C {lab_pin.sym} 4220 2850 0 0 {name=l193 lab=vss}
+T {L 0.15u: keeper on light nodes, quick out of metastability} 4260 2865 0 0 0.2 0.2 {}
+T {Output drivers} 4800 950 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 1100 0 0 {name=M47 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 1130 0 0 {name=l194 lab=q}
+C {lab_pin.sym} 5020 1070 0 0 {name=l195 lab=vdd}
+C {lab_pin.sym} 4980 1100 0 0 {name=l196 lab=lqb}
+C {lab_pin.sym} 5020 1100 0 0 {name=l197 lab=vdd}
+T {W 1.26u: drives the capture flop and the wire} 5060 1115 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 1350 0 0 {name=M48 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 1320 0 0 {name=l198 lab=q}
+C {lab_pin.sym} 5020 1380 0 0 {name=l199 lab=vss}
+C {lab_pin.sym} 4980 1350 0 0 {name=l200 lab=lqb}
+C {lab_pin.sym} 5020 1350 0 0 {name=l201 lab=vss}
+T {W 0.84u: drives the capture flop and the wire} 5060 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 1600 0 0 {name=M49 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 1630 0 0 {name=l202 lab=qb}
+C {lab_pin.sym} 5020 1570 0 0 {name=l203 lab=vdd}
+C {lab_pin.sym} 4980 1600 0 0 {name=l204 lab=lq}
+C {lab_pin.sym} 5020 1600 0 0 {name=l205 lab=vdd}
+T {W 0.42u: qb has no load in the lane} 5060 1615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 1850 0 0 {name=M50 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 1820 0 0 {name=l206 lab=qb}
+C {lab_pin.sym} 5020 1880 0 0 {name=l207 lab=vss}
+C {lab_pin.sym} 4980 1850 0 0 {name=l208 lab=lq}
+C {lab_pin.sym} 5020 1850 0 0 {name=l209 lab=vss}
+T {W 0.42u: qb has no load in the lane} 5060 1865 0 0 0.2 0.2 {}

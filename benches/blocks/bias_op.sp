@@ -115,6 +115,8 @@ meas tran vcm_ref_start_v find v(vcm_ref) at=4.9u
 meas tran vcm_in_start_v find v(vcm_in) at=4.9u
 meas tran vcm_ref_before find v(vcm_ref) at=4.9u
 meas tran vcm_ref_dip min v(vcm_ref) from=5u to=7u
+meas tran vcm_ref_recovered max v(vcm_ref) from=5.05u to=6.9u
+meas tran vcm_ref_settled find v(vcm_ref) at=6.9u
 meas tran ibias_before find ist at=6.9u
 meas tran ibias_peak max ist from=7u to=9u
 meas tran ibias_after find ist at=9u
@@ -124,6 +126,8 @@ meas tran vforce_after find v(xdut.x) at=9u
 let dip = (vcm_ref_before - vcm_ref_dip) * 1000
 let overshoot = 100 * (ibias_peak - ibias_after) / (ibias_after - ibias_before)
 echo "vcm_ref_step_dip_mv = $&dip"
+let ring = (vcm_ref_recovered - vcm_ref_settled) * 1000
+echo "vcm_ref_step_overshoot_mv = $&ring"
 echo "ibias_step_overshoot_pct = $&overshoot"
 let overshoot = 100 * (vforce_peak - vforce_after) / (vforce_after - vforce_before)
 echo "vref_loop_overshoot_pct = $&overshoot"

@@ -42,7 +42,8 @@ Vsrcp    srcp cm PWL(
 + 21475p 25m  21525p -25m  21975p -25m  22025p 25m  23475p 25m  23525p -25m  24475p -25m  24525p 25m
 + 25475p 25m  25525p -25m  26975p -25m  27025p 25m  27975p 25m  28025p -25m  28475p -25m  28525p 25m
 + 28975p 25m  29025p -25m  29475p -25m  29525p 25m  32475p 25m  32525p -25m  32975p -25m  33025p 25m
-+ 34475p 25m  34525p -25m  35975p -25m  36025p 25m  36475p 25m  36525p -25m  38475p -25m  38525p 25m)
++ 34475p 25m  34525p -25m  35975p -25m  36025p 25m  36475p 25m  36525p -25m  38475p -25m  38525p 25m
++ 39475p 25m  39525p -25m  40475p -25m  40525p 25m  42475p 25m  42525p -25m)
 Vsrcn    srcn cm PWL(
 + 0p -25m  1475p -25m  1525p 25m  2475p 25m  2525p -25m  2975p -25m  3025p 25m  3475p 25m
 + 3525p -25m  3975p -25m  4025p 25m  4475p 25m  4525p -25m  6475p -25m  6525p 25m  6975p 25m
@@ -54,7 +55,7 @@ Vsrcn    srcn cm PWL(
 + 24525p -25m  25475p -25m  25525p 25m  26975p 25m  27025p -25m  27975p -25m  28025p 25m  28475p 25m
 + 28525p -25m  28975p -25m  29025p 25m  29475p 25m  29525p -25m  32475p -25m  32525p 25m  32975p 25m
 + 33025p -25m  34475p -25m  34525p 25m  35975p 25m  36025p -25m  36475p -25m  36525p 25m  38475p 25m
-+ 38525p -25m)
++ 38525p -25m  39475p -25m  39525p 25m  40475p 25m  40525p -25m  42475p -25m  42525p 25m)
 XRLp     srcp outp 0 sky130_fd_pr__res_high_po_5p73 L=3.65 mult=2 m=2
 XRLn     srcn outn 0 sky130_fd_pr__res_high_po_5p73 L=3.65 mult=2 m=2
 Cw_outp  outp 0 40f
@@ -180,21 +181,21 @@ save v(vdd) v(clkd) v(clkdn) v(clk250) v(clk125) v(xdm00.s1) v(e0) v(e1)
 save v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(w8) v(w9) v(w10) v(w11)
 save v(w12) v(w13) v(w14) v(w15) v(w16) v(w17) v(w18) v(w19) v(w20) v(w21) v(w22) v(w23)
 save i(vdd_clk) i(vdd_cap) i(vdd_dmx) i(vdd_div)
-tran 2p 40n 0 10p
+tran 2p 44n 0 10p
 let vd = v(vdd)[0]
 let vh = 0.5 * vd
-let tstop = 40e-9
-let ndec = 38
-compose pat0 values 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0
-compose pat1 values 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1
+let tstop = 44e-9
+let ndec = 42
+compose pat0 values 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 1 0 1 1
+compose pat1 values 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 0 1 1 0
 
 * ----------------------------------------------------------------------------
 * Divider clock edges, clk250 and clk125 counts
 * ----------------------------------------------------------------------------
 
-let ed = vector(39)
+let ed = vector(43)
 let n = 0
-while n < 39
+while n < 43
   let rise = n + 1
   meas tran trd when v(clkd)=vh rise=$&rise > /dev/null
   let ed[n] = trd
@@ -219,6 +220,11 @@ echo "clk250_first_ns = $&clk250_first_ns"
 * last divider clock edge before the load, less two; the error bit is d3's
 * ----------------------------------------------------------------------------
 
+* Words start at the second decision, as in slicer_demux. The first evaluation
+* after the operating point starts from fully precharged slicer nodes and
+* resolves about 100 ps later than in steady state, after the next symbol has
+* arrived at ss_100C_1v71, so it is a start-up decision and not a capture one.
+
 let words = 0
 let word_errors = 0
 let clock_errors = 0
@@ -235,7 +241,7 @@ while w <= count250
   end
   let t250_last = t250
   let m = 0
-  while ed[m + 1] < t250 & m < 37
+  while ed[m + 1] < t250 & m < 41
     let m = m + 1
   end
   if t250 > ed[1]
@@ -245,7 +251,7 @@ while w <= count250
   let newest = m - 2
   let oldest = m - 5
   let tword = t250 + 2e-9
-  if oldest >= 0 & newest < ndec & tword < tstop
+  if oldest >= 1 & newest < ndec & tword < tstop
     foreach p 0 1
       if $p = 0
         let pat = pat0

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from godar import closedloop, prbs
-from godar.model import drift, figures, stateye
+from godar.model import drift, figures, slicers, stateye
 from godar.model.corner import BOOST_TOP, ModelError, build, interpolate
 
 
@@ -132,30 +132,36 @@ def main():
     figure("dac_step_mv", step * 1e3)
     figure("dac_inl_mv", float(np.max(np.abs(inl))) * 1e3)
 
+    # The drift row is judged on mismatch samples only, so a run without a
+    # sample stops here and spends no time on the slicer decks and ramps.
+    if not os.environ.get("SIGNOFF_SEED"):
+        print("no mismatch sample: slicer decks and drift run left out", file=sys.stderr)
+        figure("cpu_seconds", cpu_seconds())
+        return 0
+
     # slicers of this sample and the drift run
-    grid, real = drift.slicer_grid(corner.header, corner.netlist, corner.folder / "slicers", model)
-    if not real:
-        print("slicer grid: godar.model.slicers is missing, ideal slicers stand in", file=sys.stderr)
-    figure("slicer_grid_simulated", int(real))
-    figure("slicer0_offset_mv", float(grid.offset[1, 1, 0]) * 1e3)
+    grid = slicers.simulate(corner.header, corner.netlist, corner.folder / "slicers", corner.vdd)
+    for name, value in slicers.summary(grid).items():
+        figure(name, value)
     runs = drift_run(corner, model, grid, setting)
     for name, (error, _, training) in runs.items():
         figure(f"trained_symbol_{name}", int(training.trained_symbol))
         if error is not None:
-            figure(f"drift_error_{name}_mv" if real else f"drift_error_{name}_ideal_slicers_mv", error * 1e3)
-    # The row needs this sample's own slicers, so ideal ones give another name.
+            figure(f"drift_error_{name}_mv", error * 1e3)
     if all(error is not None for error, _, _ in runs.values()):
-        worst = max(error for error, _, _ in runs.values()) * 1e3
-        figure("drift_error_mv" if real else "drift_error_ideal_slicers_mv", worst)
+        figure("drift_error_mv", max(error for error, _, _ in runs.values()) * 1e3)
 
-    source = "slicer deck" if real else "ideal slicers"
     figures.training_trace({name: (ramp, training) for name, (_, ramp, training) in runs.items()},
-                           f"Model and RTL, trained at 27 degC, 1.80 V ({corner.name}, {source})",
+                           f"Model and RTL, trained at 27 degC, 1.80 V ({corner.name}, sample {os.environ['SIGNOFF_SEED']})",
                            corner.folder / "training_trace.png")
 
-    figure("cpu_seconds", round(resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-                                + resource.getrusage(resource.RUSAGE_SELF).ru_utime, 1))
+    figure("cpu_seconds", cpu_seconds())
     return 0
+
+
+def cpu_seconds():
+    return round(resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+                 + resource.getrusage(resource.RUSAGE_SELF).ru_utime, 1)
 
 
 if __name__ == "__main__":

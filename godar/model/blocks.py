@@ -53,7 +53,8 @@ def diagonal_points():
 def plane_fill(values):
     """Grid values (3, 3, ...) from values at the three diagonal points,
     on the plane a + b temp + c vdd through them."""
-    values = np.asarray(values, float)
+    values = np.asarray(values)
+    values = values.astype(complex if np.iscomplexobj(values) else float)
     matrix = np.array([[1.0, temp, vdd] for temp, vdd in DIAGONAL])
     coefficients = np.linalg.solve(matrix, values.reshape(3, -1))
     grid = (coefficients[0][None, None] + coefficients[1][None, None] * TEMPS[:, None, None]
@@ -280,7 +281,7 @@ def dac_deck(header, netlist, vdd):
         deck.append(f"v{name} {name}_src 0 {counter_pulse(bit, vdd)}")
         deck.append(f"r{name} {name}_src {name} {LOGIC_OHMS}")
     save = ["v(refp)", "v(refn)", "v(vcm_ref)"]
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    control = [".options klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                "option method=gear maxord=2", "save " + " ".join(save)]
     for index, temp, volts in diagonal_points():
         control += [f"* grid point {index}: {temp:g} degC, {volts:g} V",
@@ -401,7 +402,7 @@ def clock_deck(header, netlist, vdd):
     deck += ["cload_err0 err0 0 5f", "cload_err1 err1 0 5f",
              "cload_clk250 clk250 0 20f", "cload_clk125 clk125 0 20f"]
     save = ["v(clks0)", "v(clks1)"]
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    control = [".options klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                "option method=gear maxord=2 bypass=1", "save " + " ".join(save)]
     for index, temp, volts in diagonal_points():
         control += [f"* grid point {index}: {temp:g} degC, {volts:g} V",
@@ -486,13 +487,43 @@ def simulate(header, netlist, folder, temp, vdd):
 
 
 def complete(header, netlist, folder, temp, vdd, codes):
-    """Front end at the other grid points with the given boost codes. The
-    deck holds the same devices in the same order, so a mismatch sample
-    keeps its draw."""
+    """Front end at the other two diagonal points with the given boost
+    codes, and the rest of the grid filled from the plane through the three.
+    The drift ramps run along that plane, and every corner is one of its
+    points. The deck holds the same devices in the same order, so a mismatch
+    sample keeps its draw."""
     own = grid_index(temp, vdd)
-    plan = [(index, t, v, tuple(codes)) for index, t, v in grid_points() if index != own]
+    on_diagonal = [grid_index(t, v) for t, v in DIAGONAL]
+    plan = [(index, t, v, tuple(codes)) for index, t, v in grid_points() if index in on_diagonal and index != own]
     run_ngspice(front_end_deck(header, netlist, vdd, plan), Path(folder) / "front_grid.sp")
-    return load(folder)
+    data = load(folder)
+    data.front = fill_front(data.front)
+    return data
+
+
+def fill_front(front):
+    """Grid points off the diagonal from the plane through the diagonal
+    points, for every boost code that all three of them hold."""
+    rows = [divmod(grid_index(t, v), 3) for t, v in DIAGONAL]
+    filled = dict(front)
+    for key in ("ctle", "z_in"):
+        table = front[key].copy()
+        for code in range(table.shape[2]):
+            diagonal = np.array([table[i, j, code] for i, j in rows])
+            if np.all(np.isfinite(diagonal)):
+                plane = plane_fill(diagonal)
+                missing = ~np.isfinite(table[:, :, code, 0])
+                table[missing, code] = plane[missing]
+        filled[key] = table
+    for key in ("dc", "trim_cm"):
+        table = front[key].copy()
+        diagonal = np.array([table[i, j] for i, j in rows])
+        if np.all(np.isfinite(diagonal)):
+            plane = plane_fill(diagonal)
+            missing = ~np.isfinite(table.reshape(3, 3, -1)[:, :, 0])
+            table[missing] = plane[missing]
+        filled[key] = table
+    return filled
 
 
 @dataclasses.dataclass

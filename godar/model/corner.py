@@ -276,13 +276,17 @@ class CornerModel:
                                     coupled)
 
 
-def build(header, netlist, folder, temp, vdd, channel=None):
+def build(header, netlist, folder, temp, vdd, channel=None, ramps=True):
     """Runs the block decks of one corner in folder and returns its model.
 
     The front end is run with every boost code at the corner's own grid
-    point, and with the chosen code alone at the other eight."""
+    point. For the ramps it is run with the chosen code alone at the other
+    two diagonal points, which leaves a model that serves the corner's own
+    temperature and supply only when ramps is false."""
     blocks.simulate(header, netlist, folder, temp, vdd)
     first = CornerModel(blocks.load(folder), temp, vdd, channel)
+    if not ramps:
+        return first
     setting = first.best_setting()
     data = blocks.complete(header, netlist, folder, temp, vdd, [setting.boost])
     model = CornerModel(data, temp, vdd, channel)

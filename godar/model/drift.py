@@ -8,7 +8,7 @@ import numpy as np
 import scipy.signal
 
 from godar import prbs
-from godar.closedloop import SlicerTable, Stimulus
+from godar.closedloop import DAC_CENTRE, SlicerTable, Stimulus, held_thresholds
 from godar.model import corner as corner_model
 from godar.model import pulse, stateye
 
@@ -18,7 +18,6 @@ RAMP_SYMBOLS   = 2_000_000      # 1 ms at 2 GBd
 TRAIN_SYMBOLS  = 400_000
 TABLE_EVERY    = 4096
 NOISE_SEED     = 20261219
-DAC_CENTRE     = 63.5
 DATA_SLICERS   = [4 * phase + k for phase in range(2) for k in range(3)]
 # The model has no start-up transient, so the common-mode wait is cut short
 # to keep the run near the 1 ms ramp.
@@ -104,7 +103,8 @@ def slicer_table(grid, temps, vdds, every=TABLE_EVERY):
         offset[row] = corner_model.interpolate(grid.offset, weights)
         step[row] = corner_model.interpolate(grid.step, weights)
         curvature[row] = corner_model.interpolate(grid.curvature, weights)
-    return SlicerTable(every=every, offset=offset, step=step, curvature=curvature)
+    trim_shift = np.broadcast_to(np.asarray(grid.trim_shift, float), (rows, 8)).copy()
+    return SlicerTable(every=every, offset=offset, step=step, curvature=curvature, trim_shift=trim_shift)
 
 
 def build_ramp(model, grid, boost, instant, end, train_symbols=TRAIN_SYMBOLS, ramp_symbols=RAMP_SYMBOLS,
@@ -133,12 +133,6 @@ def build_ramp(model, grid, boost, instant, end, train_symbols=TRAIN_SYMBOLS, ra
 # Threshold error after training
 # ----------------------------------------------------------------------------
 
-def thresholds(table, rows, codes):
-    """Threshold of every slicer at the given table rows and held codes."""
-    centred = np.asarray(codes, float) - DAC_CENTRE
-    return (table.offset[rows] + table.step[rows] * centred + table.curvature[rows] * centred ** 2)
-
-
 def drift_error(ramp_run, training):
     """Worst distance of a data threshold from its level midpoint, over the
     trace rows from the start of the ramp on. Training must have reached
@@ -158,7 +152,7 @@ def drift_error(ramp_run, training):
         raise DriftError("trace runs past the stimulus")
     codes = np.asarray(training.trace_codes)[keep]
     rows = symbols // table.every
-    held = thresholds(table, rows, codes)
+    held = held_thresholds(table, rows, codes)
     worst = 0.0
     for j in DATA_SLICERS:
         distance = np.abs(held[:, j] - ramp_run.midpoints[symbols, j % 4])
@@ -182,7 +176,7 @@ def ideal_slicers(model):
     steps = np.array([[model.dac(t, v)[0] for v in model.data.vdds] for t in model.data.temps])
     shape = (len(model.data.temps), len(model.data.vdds), 8)
     return IdealSlicers(model.data.temps, model.data.vdds, np.zeros(shape),
-                        np.repeat(steps[:, :, None], 8, axis=2), np.zeros(shape))
+                        np.repeat(steps[:, :, None], 8, axis=2), np.zeros(shape), np.zeros(8))
 
 
 @dataclasses.dataclass
@@ -192,14 +186,4 @@ class IdealSlicers:
     offset: np.ndarray
     step: np.ndarray
     curvature: np.ndarray
-    cm_shift: float = 0.0
-
-
-def slicer_grid(header, netlist, folder, model):
-    """The slicer grid of this mismatch sample from the slicer deck, or ideal
-    slicers where that deck is not in the tree. Returns (grid, simulated)."""
-    try:
-        from godar.model import slicers
-    except ImportError:
-        return ideal_slicers(model), False
-    return slicers.simulate(header, netlist, folder), True
+    trim_shift: np.ndarray

@@ -63,6 +63,7 @@ module rx_logic_closedloop_tb;
     real   offset    [int][8];
     real   step      [int][8];
     real   curvature [int][8];
+    real   trim_shift[int][8];
     int    write_address [$];
     int    write_value   [$];
 
@@ -86,6 +87,10 @@ module rx_logic_closedloop_tb;
             for (int j = 0; j < 8; j++) begin
                 got = $fscanf(fd, " %f", curvature[r][j]);
                 if (got != 1) $fatal(1, "closed loop: %s: row %0d curvature %0d unreadable", slicers_path, r, j);
+            end
+            for (int j = 0; j < 8; j++) begin
+                got = $fscanf(fd, " %f", trim_shift[r][j]);
+                if (got != 1) $fatal(1, "closed loop: %s: row %0d trim shift %0d unreadable", slicers_path, r, j);
             end
         end
         begin
@@ -139,10 +144,12 @@ module rx_logic_closedloop_tb;
     // Slicer decisions on the codes held now
     // ------------------------------------------------------------------------
 
+    // The slicer inputs sit at another common mode while ctle_off is
+    // asserted, which moves each threshold by its own trim shift.
     function automatic real threshold(int row, int j, int code);
         real x;
         x = real'(code) - DAC_CENTRE;
-        return offset[row][j] + step[row][j] * x + curvature[row][j] * x * x;
+        return offset[row][j] + step[row][j] * x + curvature[row][j] * x * x + (ctle_off ? trim_shift[row][j] : 0.0);
     endfunction
 
     function automatic int gray_level(logic [2:0] t);

@@ -21,8 +21,10 @@ The lane figures below come from `signoff sim signoff/godar.toml lane --corner C
 every block of the data path as transistors from the schematics (no block is drawn yet). At each corner the bench
 first runs the block simulations of the model, chooses the boost code and sampling instant from the model's
 statistical eye, trains the real RTL (Verilator) on the model's slicer-input samples, and then runs the transistor
-lane on the codes that the RTL found. The model's slicers are ideal in this revision (the slicer grid deck is not
-built), so the trim found no offsets to remove. Bits simulated are few (376 a corner), so no error rate is claimed.
+lane on the codes that the RTL found. The lane's circuit carries no mismatch sample, so the model's slicers are
+ideal there and the trim finds no offsets to remove. The model bench's mismatch samples run the slicer deck, which
+gives the model the eight slicers of each sample. Bits simulated are few (376 a corner), so no error rate is
+claimed.
 
 | Figure | tt_27C_1v80 | ss_100C_1v71 | ff_0C_1v89 | Limit (row) | Source |
 |---|---|---|---|---|---|
