@@ -73,8 +73,8 @@ network's S21 (0.05 % of the peak apart). No compliance with any standard is cla
 5. Electrical characteristics
 =============================
 
-Table 5.1 gives the lane's figures from ``signoff sim signoff/godar.toml lane --corner CORNER`` at each corner,
-simulated from the schematics. The lane runs on the boost code and sampling instant chosen by the model and on the
+Table 5.1 gives the lane's figures from the sign-off run (``signoff run signoff/godar.toml``, the same as ``signoff
+sim signoff/godar.toml lane --corner CORNER``) at each corner, simulated from the schematics. The lane runs on the boost code and sampling instant chosen by the model and on the
 DAC codes that the training logic found on the model at that corner. The error slicers are placed on trained data
 midpoints (phase 0 on the upper, phase 180 on the lower) so that every error bit has a known value. No error rate is
 claimed from 376 simulated bits a corner.
@@ -93,9 +93,9 @@ claimed from 376 simulated bits a corner.
      - 0
      - 0
    * - Smallest eye at the slicer inputs (mV)
-     - 69.8
-     - 83.3
-     - 64.2
+     - 69.9
+     - 83.2
+     - 64.3
      - at least 40 at ss
    * - Eye width at the slicer inputs (UI)
      - 0.82
@@ -103,19 +103,19 @@ claimed from 376 simulated bits a corner.
      - 0.80
      - 0.30 at ss (stretch)
    * - Energy per bit (pJ/bit)
-     - 5.09
-     - 4.32
-     - 5.99
+     - 5.26
+     - 4.46
+     - 6.21
      - at most 10 at tt
    * - Model eye on the same PRBS7 sequence, noise and jitter off (mV)
-     - 67.6
-     - 82.0
-     - 63.4
+     - 67.7
+     - 82.1
+     - 63.6
      -
    * - Model eye against transistor eye (%)
-     - 3.2
-     - 1.6
-     - 1.3
+     - 3.0
+     - 1.4
+     - 1.1
      - at most 20
    * - Error bits off their own symbol's decision
      - 0 of 36
@@ -124,7 +124,7 @@ claimed from 376 simulated bits a corner.
      - 0
    * - Outer level at the slicer inputs (mV)
      - 183
-     - 197
+     - 198
      - 166
      - architecture: 140 to 210
    * - Boost code chosen by the model
@@ -132,10 +132,17 @@ claimed from 376 simulated bits a corner.
      - 5
      - 12
      -
+   * - CPU seconds per simulated bit, lane deck
+     - 1.42
+     - 1.34
+     - 1.53
+     -
 
 Table 5.2 gives block bench figures of this revision, each from ``signoff sim`` of the bench named at the three
-corners, simulated from the schematics. ``runs/blocks.txt`` still holds the first cut's sweep, because the
-rewritten slicer_tran and thdac_dc decks do not give valid figures yet.
+corners, simulated from the schematics. ``make sweeps`` runs the block benches into ``runs/blocks.txt``. Its
+ctle_tran runs, which step every boost code through the lane's channel, did not finish within their 30-minute
+limit while the machine ran other simulations, and are recorded as such. The start-up and slicer_demux figures
+come from the sign-off run.
 
 .. list-table:: Table 5.2, block benches
    :header-rows: 1
@@ -151,24 +158,24 @@ rewritten slicer_tran and thdac_dc decks do not give valid figures yet.
      - 21.5
      - at least 15 on the schematic
    * - CTLE DC gain, linear (ctle_ac)
-     - 0.509
-     - 0.504
-     - 0.501
+     - 0.510
+     - 0.505
+     - 0.502
      -
    * - CTLE boost at code 15, dB (ctle_ac)
      - 8.88
-     - 9.31
+     - 9.32
      - 7.56
      - 7 to 9
    * - CTLE output common mode, V (ctle_ac)
-     - 1.520
-     - 1.432
-     - 1.603
+     - 1.518
+     - 1.430
+     - 1.600
      - at least 1.1 at 1.71 V
    * - CTLE pair and tail Vds - Vdsat at 200 mV excursion, mV (ctle_ac)
-     - 670, 203
-     - 607, 104
-     - 683, 326
+     - 668, 202
+     - 606, 103
+     - 681, 325
      - at least 50
    * - Level mismatch ratio (ctle_ac)
      - 0.999
@@ -176,41 +183,74 @@ rewritten slicer_tran and thdac_dc decks do not give valid figures yet.
      - 0.999
      - at least 0.95
    * - CTLE power, mW (ctle_ac)
-     - 7.21
-     - 5.81
-     - 9.14
+     - 7.27
+     - 5.84
+     - 9.24
      - 7.2 at tt
+   * - DAC step, mV, and gain error, % (thdac_dc)
+     - 3.995, -0.13
+     - 3.995, -0.13
+     - 4.003, 0.08
+     - 4, at most 1 %
+   * - DAC INL, mV (thdac_dc)
+     - 0.32
+     - 0.42
+     - 0.25
+     - at most 2
+   * - DAC unit source Vds - Vdsat at code 127, mV (thdac_dc)
+     - 91
+     - 78
+     - 103
+     - at least 50
+   * - Slicer energy a decision, fJ (slicer_tran)
+     - 776
+     - 634
+     - 854
+     - 100
+   * - Slicer q for a 1 mV input after the clock, ps (slicer_tran)
+     - 529
+     - 825
+     - 396
+     - 450 at ss
+   * - Slicer errors at 1 mV, held and before a 200 mV symbol (slicer_tran)
+     - 0 of 12, 0 of 10
+     - 3 of 12, 7 of 10
+     - 0 of 12, 0 of 10
+     -
+   * - Demultiplexer words wrong (demux_tran)
+     - 0 of 64
+     - 0 of 64
+     - 0 of 64
+     - 0
    * - Pad common mode settled within 10 mV, us (startup)
      - 337
      - 378
      - 305
      - at most 960 (WAIT_CM)
-   * - Pad common-mode time constant, us (startup)
-     - 100
-     - 118
-     - 86
-     - at most 137
    * - Capture setup and hold margin, ps (slicer_demux)
-     - 583, 226
-     - 32, 464
-     - 616, 187
+     - 367, 380
+     - 254, 515
+     - 543, 296
      - at least 0
    * - Hand-over setup and hold margin, ps (slicer_demux)
-     - 287, 68
+     - 270, 88
      - 212, 118
-     - 335, 61
+     - 321, 77
      - at least 0
    * - Slicer clock duty-cycle distortion and skew, ps (clkbuf_tran)
-     - 3.6
-     - 1.4
-     - 5.3
+     - 0.5
+     - 5.7
+     - 2.2
      - at most 10
 
-The slicer_demux figures at ss_100C_1v71 come from the final slicer. Those at tt and ff come from an earlier slicer
-with weaker precharge devices, and the clock buffer figures from the slicer before the precharge change. At ss the
-final slicer resolves a 1 mV input in 679 ps, above the architecture's 450 ps, and the capture setup margin is
-32 ps. The CTLE's current follows 1.2 V over a res_high_po resistor, so it draws 9.14 mW at ff_0C_1v89, above its
-7.2 mW share, while the energy row is judged at the typical corner.
+At ss_100C_1v71 the slicer's q crosses mid-rail 825 ps after the clock for a held 1 mV input in slicer_tran and
+666 ps in slicer_demux, against the architecture's 450 ps. Its core alone takes up to 472 ps while the clock is high
+for about 470 ps, so three held 1 mV decisions were cut short by the precharge, and seven 1 mV decisions followed by a
+200 mV symbol of opposite sign 250 ps later were taken from the later symbol. The lane's eyes keep every input tens
+of millivolts from a threshold, and the lane decides every symbol right at each corner. The energy a decision is
+about eight times the plan's share, and the lane's energy row is met with it. The CTLE's current follows 1.2 V over
+a res_high_po resistor, so it draws 9.24 mW at ff_0C_1v89, above its 7.2 mW share, while the energy row is judged at
+the typical corner.
 
 5.1 Slicer and threshold DAC
 ----------------------------
@@ -239,8 +279,22 @@ The eye at the slicer inputs at the typical corner, from the lane run of Table 5
 
 The supply energy is taken over the compared window of the lane and includes the six clock buffers, the divider,
 the capture flops, the demultiplexers, the slicers, the DACs, the CTLE and the bias. The bench transmitter and bench
-clock sources are not included. The energy rose from 3.34 to 5.09 pJ/bit at tt_27C_1v80 against the first cut, with
-the larger slicers and their precharge devices, the buffered vcm_in, two more clock buffers and the capture flops.
+clock sources are not included. The lane at tt_27C_1v80 takes 5.26 pJ/bit (Table 5.1).
+
+The block benches of Table 5.2 at tt_27C_1v80 split the power as listed below, against the plan's shares. The
+slicers take about four times their share, which the energy row's margin carries.
+
+====================================================  ==========  ===========  ======================
+Block                                                 Power (mW)  Share (mW)   Bench
+====================================================  ==========  ===========  ======================
+rx_ctle                                               7.27        7.2          ctle_ac
+rx_bias and vcm_ref buffer                            0.66        0.7          bias_op
+rx_thdac x 8                                          1.18        2.2          thdac_dc
+rx_slicer x 8 (776 fJ a decision at 1 GHz)            6.21        1.5          slicer_tran
+Clock buffers                                         4.26        5.0          demux_tran
+Divider, capture flops, demultiplexers, retime        1.40        3.0          demux_tran
+Total                                                 20.98       19.6
+====================================================  ==========  ===========  ======================
 
 7. Training logic
 =================
@@ -487,7 +541,10 @@ The bathtub of the worst eye at ss_100C_1v71 in sample 1 is shown below.
 ``signoff run signoff/godar.toml`` is the project's sign-off, run by ``make check`` from ``.ci/run``. It runs every
 bench below at tt_27C_1v80, ss_100C_1v71 and ff_0C_1v89, with 16 mismatch samples a corner for the slicer rows and
 4 for the drift row, and holds each figure to its row. Only a last line of SIGNOFF PASS is signed off. Rows not yet
-met or parts not yet built stand in ``signoff/pending`` with their reason and best figure.
+met or parts not yet built stand in ``signoff/pending`` with their reason and best figure. ``.ci/run`` on a fresh
+clone of this revision took 43 minutes on 8 cores, above the 30 minutes aimed at. Its largest shares are the slicer
+bench (48 runs of about 1.7 CPU minutes) and the model bench's 12 mismatch samples (about 7.5 CPU minutes each, two
+thirds of it in the slicer decks).
 
 9.1 Benches
 -----------
@@ -511,20 +568,19 @@ logic          command   the RTL closed around the model in Verilator, nine case
 9.2 Slicer bench
 ----------------
 
-The slicer bench's figures over 16 mismatch samples a corner (``signoff sim signoff/godar.toml slicer --corner
-CORNER``, schematic) are listed below. The threshold error row is missed in 4 to 6 samples a corner. In the
-failing samples the error is a gain error of 4 to 8 % at 200 mV, from the spread of the DAC step and from vcm_ref
-missing the CTLE output common mode under mismatch, not an offset.
+The slicer bench's figures over 16 mismatch samples a corner, from the sign-off run of this revision (schematic),
+are listed below. The threshold row is missed in one sample at ff_0C_1v89, where the slicer's reference pair has
+4.6 % more gain than its signal pair. The DAC step and the reference common mode no longer set the error.
 
 ================================================  ================  ================  ================  ==============
 Figure                                            tt_27C_1v80       ss_100C_1v71      ff_0C_1v89        Limit
 ================================================  ================  ================  ================  ==============
-Raw offset, sigma (mV)                            6.5               7.8               6.2               architecture: 8
-Threshold error, worst sample (mV)                14.5              14.8              14.8              at most 12
-Samples with the threshold error above 12 mV      5 of 16           6 of 16           4 of 16
-DAC step over the samples (mV)                    3.82 to 4.26      3.83 to 4.27      3.83 to 4.24      4
-Reference minus signal common mode (mV)           -80 to 77         -72 to 70         -82 to 79         architecture: 10
-DAC reach left above a 210 mV outer level (mV)    24.7              24.8              24.9              at least 0
+Raw offset, sigma (mV)                            6.65              6.96              6.62              architecture: 8
+Threshold error, worst sample (mV)                11.99             11.90             13.34             at most 12
+Samples with the threshold error above 12 mV      0 of 16           0 of 16           1 of 16
+DAC step over the samples (mV)                    3.97 to 4.04      3.97 to 4.04      3.97 to 4.04      4
+Reference minus signal common mode (mV)           -14.0 to 15.3     -12.2 to 14.4     -15.8 to 14.7     architecture: 10
+DAC reach left above a 210 mV outer level (mV)    20.4              20.2              23.6              at least 0
 ================================================  ================  ================  ================  ==============
 
 9.3 Planted faults
@@ -546,9 +602,9 @@ frontend_feed_first_cut.patch        common-mode feed drawn as the first cut's 5
 9.4 Not run or not met
 ----------------------
 
-The threshold row is missed in 1 of 16 samples at ff_0C_1v89 after three recorded attempts, and the drift row in
-some samples at ss_100C_1v71 after two (section 8.3), both by the spread of the slicers' own reference-to-signal
-pair gain. Larger weak tails in the slicer met the threshold row but made the transistor lane decide symbols wrong
+The threshold row is missed in 1 of 16 samples at ff_0C_1v89 (13.3 mV) after three recorded attempts, and the drift
+row in 1 of 4 samples at ss_100C_1v71 (10.2 mV, section 8.3) after two, both by the spread of the slicers' own
+reference-to-signal pair gain. The drift row's worst samples read 8.8 mV at tt_27C_1v80 and ff_0C_1v89. Larger weak tails in the slicer met the threshold row but made the transistor lane decide symbols wrong
 at ss and ff, so they were not taken (design failure 2.17). The slicer resolves 1 mV in 666 ps at ss_100C_1v71,
 above the architecture's 450 ps, and its aperture there reaches the next symbol for inputs of about 1 mV. The
 slicer bench puts 40 fF in place of the other phase's four slicers. The AMI model, the layouts, the return-loss

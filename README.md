@@ -30,23 +30,25 @@ claimed.
 |---|---|---|---|---|---|
 | PRBS7 symbol errors | 0 | 0 | 0 | 0 (prbs_typical, prbs_corners) | schematic |
 | Symbols compared | 144 | 144 | 144 | at least 127 | schematic |
-| Smallest eye at the slicer inputs (mV) | 69.8 | 83.3 | 64.2 | at least 40 at ss (eye_height) | schematic |
+| Smallest eye at the slicer inputs (mV) | 69.9 | 83.2 | 64.3 | at least 40 at ss (eye_height) | schematic |
 | Eye width at the slicer inputs (UI) | 0.82 | 0.80 | 0.80 | 0.30 at ss (eye_width, stretch) | schematic |
-| Energy per bit, clock buffers included (pJ/bit) | 5.09 | 4.32 | 5.99 | at most 10 at tt (energy) | schematic |
-| Model eye on the same PRBS7 sequence (mV) | 67.6 | 82.0 | 63.4 | | model |
-| Model eye against transistor eye (%) | 3.2 | 1.6 | 1.3 | at most 20 (stat_eye_agreement) | model, schematic |
+| Energy per bit, clock buffers included (pJ/bit) | 5.26 | 4.46 | 6.21 | at most 10 at tt (energy) | schematic |
+| Model eye on the same PRBS7 sequence (mV) | 67.7 | 82.1 | 63.6 | | model |
+| Model eye against transistor eye (%) | 3.0 | 1.4 | 1.1 | at most 20 (stat_eye_agreement) | model, schematic |
 | Error bits off their own symbol's decision | 0 of 36 | 0 of 36 | 0 of 36 | 0 (error_bit_alignment, own row) | schematic |
-| Outer level at the slicer inputs (mV) | 183 | 197 | 166 | architecture: 140 to 210 | schematic |
+| Slicer threshold error, worst of 16 samples (mV) | 11.99 | 11.90 | 13.34 | at most 12 (threshold_error, open) | schematic |
+| Drift error, worst of 4 samples (mV) | 8.8 | 10.2 | 8.8 | at most 10 (drift_tracking, open) | model |
+| Outer level at the slicer inputs (mV) | 183 | 198 | 166 | architecture: 140 to 210 | schematic |
 | Boost code chosen by the model | 7 | 5 | 12 | | model |
-| Trained data codes, phase 0 (low, middle, high) | 33, 64, 94 | 31, 64, 96 | 37, 64, 91 | | RTL on the model |
-| CPU seconds per simulated bit, lane deck | 2.53 | 2.50 | 2.89 | | |
+| Trained data codes, phase 0 (low, middle, high) | 33, 64, 94 | 30, 64, 97 | 36, 64, 91 | | RTL on the model |
+| CPU seconds per simulated bit, lane deck | 1.42 | 1.34 | 1.53 | | |
 
-The three lanes ran side by side with other simulations on one machine, so the CPU figures are high. The model
-rows at ss_100C_1v71 come from `signoff sim signoff/godar.toml model --corner ss_100C_1v71 --samples 0`: a
-jitter-free window of 0.66 UI at an estimated 1e-12 symbol error rate with 2 mV rms noise and 2 ps rms random
-jitter (row jitter_free_window, at least 0.12), and 9.31 dB of CTLE boost at code 15 (stretch row ctle_boost). The
-logic bench (`signoff sim signoff/godar.toml logic`) runs nine cases with no failed check. The slicer bench and the
-drift row are open, as `signoff/pending` says.
+The figures come from the sign-off run of this revision (`signoff run signoff/godar.toml`, as `.ci/run` runs it),
+whose benches give the same figures one at a time with `signoff sim`. The model rows at ss_100C_1v71 come from the
+run without a mismatch sample: a jitter-free window of 0.66 UI at an estimated 1e-12 symbol error rate with 2 mV rms
+noise and 2 ps rms random jitter (row jitter_free_window, at least 0.12), and 9.32 dB of CTLE boost at code 15
+(stretch row ctle_boost). The logic bench (`signoff sim signoff/godar.toml logic`) runs nine cases with no failed
+check. The threshold and drift rows are open, as `signoff/pending` says.
 
 Rows that are not yet met or not yet built are listed in `signoff/pending`, which CI prints.
 
