@@ -7,6 +7,7 @@ import dataclasses
 import numpy as np
 import pytest
 
+from godar import closedloop
 from godar.channel import Channel
 from godar.model import corner, drift
 
@@ -31,7 +32,7 @@ def flat_ramp(symbols=64, every=8, offset=0.0, step=4e-3, start=0):
 
 
 def codes_for(volts, step=4e-3):
-    return np.round(np.asarray(volts) / step + drift.DAC_CENTRE)
+    return np.round(np.asarray(volts) / step + closedloop.DAC_CENTRE)
 
 
 def test_drift_error_of_exact_codes_is_half_a_step():

@@ -8,7 +8,7 @@ import numpy as np
 import scipy.signal
 
 from godar import prbs
-from godar.closedloop import DAC_CENTRE, SlicerTable, Stimulus, held_thresholds
+from godar.closedloop import SlicerTable, Stimulus, held_thresholds
 from godar.model import corner as corner_model
 from godar.model import pulse, stateye
 

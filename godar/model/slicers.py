@@ -27,7 +27,6 @@ Y_LINEAR      = 0.15         # V of latch imbalance that still grows in proporti
 SAMPLE_STEP   = 5e-12
 LEVEL         = 0.2
 LEVELS        = {"low": 14, "mid": 64, "high": 114}
-DAC_STEP      = 4e-3
 # The first deck knows neither raw offsets nor gains, so its staircases span
 # four sigma of the slicer offset, and the gain spread too at +-200 mV. The
 # second one puts every slicer's threshold near a shared level by its own
@@ -38,7 +37,6 @@ WIDE          = {"low": np.arange(-50, 51, 10) * 1e-3,
 NARROW        = np.array([-8, 0, 8]) * 1e-3
 TRIM_STEPS    = (-1, 0, 1)
 DRIVE_OHMS    = 25.0         # first guess of slicer input over pad Norton current
-LOGIC_OHMS    = 200
 START_TOLERANCE = 2e-3
 TRAIN, HOT, COLD = 1, 2, 0   # indices of blocks.DIAGONAL
 
@@ -64,7 +62,6 @@ class SlicerGrid:
     step: np.ndarray            # (3, 3, 8) V per code
     curvature: np.ndarray       # (3, 3, 8) V per code squared
     trim_shift: np.ndarray      # (8,) V, trim-mode threshold less the mission one at the same code
-    points: dict                # raw thresholds: name -> (codes, thresholds)
 
 
 # ----------------------------------------------------------------------------
@@ -72,12 +69,8 @@ class SlicerGrid:
 # ----------------------------------------------------------------------------
 
 def code_lines(index, code, vdd):
-    lines = []
-    for bit in range(7):
-        level = vdd if code >> bit & 1 else 0
-        lines += [f"vcode{index}_{bit} code{index}_{bit}_src 0 {level}",
-                  f"rcode{index}_{bit} code{index}_{bit}_src code{index}_{bit} {LOGIC_OHMS}"]
-    return lines
+    return [blocks.logic_source(f"code{index}_{bit}", f"code{index}_{bit}", vdd if code >> bit & 1 else 0)
+            for bit in range(7)]
 
 
 def circuit(header, netlist, vdd):
@@ -95,8 +88,7 @@ def circuit(header, netlist, vdd):
              "itx padn padp pwl(0 0 1 0)",
              "rtx padp padn 100",
              "xterm padp padn vcm_in vdd 0 rx_term",
-             "vctle_off ctle_off_src 0 0",
-             f"rctle_off ctle_off_src ctle_off {LOGIC_OHMS}",
+             blocks.logic_source("ctle_off", "ctle_off", 0),
              "xctle padp padn outp outn 0 0 0 0 ctle_off ibias_ctle vdd 0 rx_ctle",
              "cw_outp outp 0 40f",
              "cw_outn outn 0 40f",
@@ -503,11 +495,8 @@ def assemble(found, trim):
         raise SlicerError("a slicer threshold does not rise with its code")
 
     trim_shift = trim_shifts(trim, offset[TRAIN], step[TRAIN], curvature[TRAIN])
-
-    points = {f"{level}_{point}": (np.asarray(found[(point, level)][0]), found[(point, level)][1][0])
-              for point in (COLD, TRAIN, HOT) for level in LEVELS}
     return SlicerGrid(blocks.TEMPS.copy(), blocks.VDDS.copy(), blocks.plane_fill(offset),
-                      blocks.plane_fill(step), blocks.plane_fill(curvature), trim_shift, points)
+                      blocks.plane_fill(step), blocks.plane_fill(curvature), trim_shift)
 
 
 def trim_shifts(trim, offset, step, curvature):
