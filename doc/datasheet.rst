@@ -342,10 +342,11 @@ WAIT_CM    1     1         WAIT_CM cycles have passed (pad common mode settled) 
 TRIM       2     1         all eight trims found, 9 steps of 137 cycles and 5 cycles of division      TRIM_TIMEOUT
 SETTLE     3     0         SETTLE cycles have passed (CTLE settling only)                             none
 ACQUIRE    4     0         a 640-cycle sweep with the checker locked and the inner-eye count within   ACQUIRE_TIMEOUT
-                           EYE_LIMIT
+                           EYE_LIMIT, followed by the 1600-cycle alignment
 MISSION    5     0         a 4096-cycle window with a level below OCCUPANCY_MIN, an inner-eye count   none
                            above EYE_LIMIT or a rail event sets lock_lost and enters REACQUIRE
-REACQUIRE  6     0         a window that passes the MISSION checks returns to MISSION                 REACQUIRE_TIMEOUT
+REACQUIRE  6     0         a window that passes the MISSION checks, followed by the alignment,        REACQUIRE_TIMEOUT
+                           returns to MISSION
 FAIL       7     held      restart or reset                                                           none
 =========  ====  ========  =========================================================================  =================
 
@@ -353,14 +354,23 @@ The trim is a binary search of each slicer's trim code for 50 % ones over 256 sa
 slicers in parallel and the CTLE pair off, ending on the nearer of the last two codes. The counts at those two
 codes are then interpolated to the code of 50 % ones, to a sixteenth of a code, by a five-cycle restoring division,
 so a slicer's zero is its trim plus a fraction of -8 to +8 sixteenths and each mission code is rounded only once.
-Level tracking places each
-phase's error slicer at its estimate of level k in turn. On each retimed sample whose data decision is k, the
-estimate steps by GAIN sixteenths of a code towards the sample (sign-sign). The data thresholds are the midpoints of
-adjacent level estimates. The inner-eye check places the error slicer 8 mV either side of a midpoint and counts the
-samples that fall between it and the data slicer. MISSION judges lock by inner-eye counts, level occupancy and rail
-flags, never by the PRBS7 checker, because live traffic is not PRBS7. REACQUIRE finds the present swing with the
-error slicer and reseeds the level estimates from it. The data slicers' own offset drift after the trim is not
-tracked, because no sample lands near a midpoint in an open eye, and it is carried by the model's drift row.
+
+Level tracking places each phase's error slicer at its estimate of level k in turn. On each retimed sample whose
+data decision is k, the estimate steps by GAIN sixteenths of a code towards the sample (sign-sign). The estimates
+are therefore in the error slicer's own scale, and a data slicer whose reference-to-signal gain differs from the
+error slicer's by 4 % would sit about 5 mV off a 126 mV midpoint. An alignment of ten 160-cycle slots corrects
+this before every entry into MISSION. In the first four slots the error slicer settles each level estimate, at a
+step of 4 sixteenths for 80 cycles and then at the ACQUIRE step. In the other six it takes the place of each data
+slicer in turn, at that slicer's midpoint, while the data slicer tracks the two levels beside its midpoint on its
+own codes in the same way. Half the sum of the data slicer's distances from the two level estimates is kept as its
+correction, and its threshold is the midpoint of the adjacent level estimates plus its correction from then on.
+Decisions made during the alignment are not valid data.
+
+The inner-eye check places the error slicer 8 mV either side of a midpoint and counts the samples that fall between
+it and the data slicer. MISSION judges lock by inner-eye counts, level occupancy and rail flags, never by the PRBS7
+checker, because live traffic is not PRBS7. REACQUIRE finds the present swing with the error slicer and reseeds the
+level estimates from it. The data slicers' own offset drift after the alignment is not tracked, because no sample
+lands near a midpoint in an open eye, and it is carried by the model's drift row.
 
 7.3 Registers
 -------------
@@ -410,14 +420,14 @@ case is given.
 ===============  ===================================================================  ==============================================
 Case             Stimulus                                                             Result
 ===============  ===================================================================  ==============================================
-nominal          25 cm channel, 209 mV outer level                                    MISSION at symbol 62544, thresholds within 5.1 mV
+nominal          25 cm channel, 209 mV outer level                                    MISSION at symbol 88144, thresholds within 5.3 mV
 lossy            1 m channel, 49 mV outer level                                       acquire_timeout, FAIL, never MISSION
 marginal         65.5 cm channel, about 1.2e-2 symbol error rate                      acquire_timeout, FAIL, never MISSION
 rail             300 mV outer level                                                   rail flag raised
-interruption     traffic that is not PRBS7 after training, 20 us gap                  lock lost, REACQUIRE, back in MISSION, 5.6 mV
-amplitude_step   traffic 40 % smaller after training                                  lock lost, REACQUIRE, back in MISSION, 3.8 mV
-cold_start       WAIT_CM at its reset value, input settling with 137 us               TRIM after 120000 cycles, MISSION at 983 us
-drift            levels -10 %, offsets 2 mV, steps +1 %                               MISSION throughout, thresholds within 6.7 mV
+interruption     traffic that is not PRBS7 after training, 20 us gap                  lock lost, REACQUIRE, back in MISSION, 8.2 mV
+amplitude_step   traffic 40 % smaller after training                                  lock lost, REACQUIRE, back in MISSION, 6.9 mV
+cold_start       WAIT_CM at its reset value, input settling with 137 us               TRIM after 120000 cycles, MISSION at 996 us
+drift            levels -10 %, offsets 2 mV, steps +1 %                               MISSION throughout, thresholds within 7.5 mV
 reset            Icarus, every output checked for unknown values                      outputs known, register reset values correct
 ===============  ===================================================================  ==============================================
 

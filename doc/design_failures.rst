@@ -219,6 +219,19 @@ Each entry gives what failed, its cause and the fix now in the design.
    header in the build folder was no longer valid. The build folder is now emptied before each build, which
    costs about 30 seconds.
 
+4.8 Data slicers placed in the error slicer's scale
+   The data thresholds were the midpoints of the error slicer's level estimates, so a data slicer whose
+   reference-to-signal gain differed from its error slicer's missed its midpoint by that share of it. In the model
+   bench's drift run at ss_100C_1v71, sample 1, a 4.4 % difference put an upper data slicer 5.4 to 10.2 mV off.
+   The alignment before MISSION now lets each data slicer find the two levels beside its midpoint on its own codes.
+
+4.9 Alignment against unsettled estimates
+   The first alignment ran right after the ACQUIRE sweep, whose one pass at a sixteenth of a code a sample leaves
+   the level estimates up to two codes from the seeds of the SWING register. The estimates then moved on in
+   MISSION, the corrections no longer matched them, and the same drift run read 10.2 mV with two more slicers 6 to
+   9.6 mV off. The alignment now first settles the four estimates, each for 160 cycles at a coarse and then a fine
+   step, and the run reads 6.0 mV.
+
 5. Transistor lane
 ==================
 

@@ -245,7 +245,7 @@ the run that covers it. Figures are from the runs named in the datasheet.
      - medium
      - The trim interpolates the ones counts at its last two codes to a sixteenth of a code, and each mission code
        is rounded once.
-     - logic bench (worst thresholds 3.8 to 6.7 mV in the trained cases) and the model's drift row.
+     - logic bench (worst thresholds 5.3 to 8.2 mV in the trained cases) and the model's drift row.
    * - L11
      - The vcm_ref replica mirrored its own one-unit diode, so the reference minus signal common mode spread by 40 mV
        sigma over mismatch samples, and the short bias copies spread the DAC step by 3 %. Together they put 5 of 16
@@ -255,3 +255,11 @@ the run that covers it. Figures are from the runs named in the datasheet.
        L 6u and a 20 uA feed in the DAC.
      - slicer bench (threshold_error, DAC step and common mode in every sample). The row is still missed in 1 of
        16 samples at ff_0C_1v89, from the slicer's own pair gain.
+   * - L12
+     - The data thresholds were midpoints of the error slicer's level estimates, in its own scale. A data slicer
+       with 4.4 % more reference-to-signal gain than its error slicer sat 5.4 to 10.2 mV off its midpoint in the
+       drift run of ss_100C_1v71, sample 1.
+     - high
+     - An alignment before every entry into MISSION settles the level estimates, then lets each data slicer track
+       the two levels beside its midpoint on its own codes while the error slicer takes its place.
+     - model bench, drift_tracking in every mismatch sample, and the logic bench's trained cases.

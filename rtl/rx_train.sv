@@ -69,6 +69,10 @@ module rx_train (
     localparam int TRIM_STEPS   = 9;      // seven bits, then codes c and c + 1
     localparam int DIVIDE_STEPS = 5;      // quotient bits of the trim fraction
     localparam int SWING_STEPS  = 7;
+    localparam int ALIGN_CYCLES = 160;    // alignment slot
+    localparam int ALIGN_SLOTS  = 10;     // four levels, then three data slicers at two levels
+    localparam int COARSE_END   = 80;     // first half of a slot at the coarse step
+    localparam int COARSE_GAIN  = 4;      // 1/4 code
     localparam logic signed [13:0] CODE_TOP = 14'sd2032;   // code 127 in sixteenths
 
     // ------------------------------------------------------------------------
@@ -125,6 +129,10 @@ module rx_train (
         widen = {{2{value[11]}}, value};
     endfunction
 
+    function automatic logic signed [13:0] widen_delta(input logic [8:0] value);
+        widen_delta = {{5{value[8]}}, value};
+    endfunction
+
     function automatic logic [47:0] seeds(input logic signed [13:0] outer,
                                           input logic signed [13:0] low,
                                           input logic signed [13:0] high);
@@ -156,8 +164,27 @@ module rx_train (
     logic [11:0] window_eye;
     logic        window_rail;
     logic [63:0] occupancy;
+    logic        aligning;
+    logic [3:0]  align_slot;
+    logic [7:0]  align_cycle;
+    logic        settling;        // error slicer on the levels
+    logic        owning;          // data slicer on its own levels
+    logic        align_sample;
+    logic [3:0]  align_gain;
+    logic [2:0]  own_slot;
+    logic [1:0]  align_slicer;
+    logic        align_side;
+    logic [1:0]  align_level;
 
-    assign trims     = trim;
+    assign trims        = trim;
+    assign settling     = aligning && (align_slot < 4'd4);
+    assign owning       = aligning && (align_slot >= 4'd4);
+    assign align_sample = aligning && valid && (align_cycle >= 8'(BLANK));
+    assign align_gain   = (align_cycle < 8'(COARSE_END)) ? 4'(COARSE_GAIN) : gain_acquire;
+    assign own_slot     = 3'(align_slot - 4'd4);
+    assign align_slicer = 2'(own_slot >> 1);
+    assign align_side   = own_slot[0];
+    assign align_level  = align_slicer + 2'(align_side);
     assign fractions = fraction;
 
     // ------------------------------------------------------------------------
@@ -238,6 +265,7 @@ module rx_train (
     // For word w (0 older, 1 newer) and phase p, index 2 w + p: the data
     // decisions of the newest symbol d3, which the error bit belongs to.
     logic [11:0] newest;      // thermometer at 3 (2 w + p)
+    logic [11:0] standing;    // the same, error bit in place of the slicer being aligned
     logic [7:0]  decided;     // level at 2 (2 w + p)
     logic [3:0]  error_bit;
     logic [31:0] ones_now;    // slicer j at 4 j
@@ -245,11 +273,14 @@ module rx_train (
     always @(*) begin
         for (int w = 0; w < 2; w++) begin
             for (int p = 0; p < 2; p++) begin
-                for (int s = 0; s < 3; s++)
-                    newest[3 * (2 * w + p) + s] = therm[(1 - w) * 24 + p * 12 + s * 4 + 3];
-                decided[2 * (2 * w + p) +: 2] = {newest[3 * (2 * w + p) + 1],
-                                                 newest[3 * (2 * w + p) + 1] ^ newest[3 * (2 * w + p)]
-                                                 ^ newest[3 * (2 * w + p) + 2]};
+                for (int s = 0; s < 3; s++) begin
+                    newest[3 * (2 * w + p) + s]   = therm[(1 - w) * 24 + p * 12 + s * 4 + 3];
+                    standing[3 * (2 * w + p) + s] = (owning && align_slicer == 2'(s))
+                                                  ? err[(1 - w) * 2 + p] : newest[3 * (2 * w + p) + s];
+                end
+                decided[2 * (2 * w + p) +: 2] = {standing[3 * (2 * w + p) + 1],
+                                                 standing[3 * (2 * w + p) + 1] ^ standing[3 * (2 * w + p)]
+                                                 ^ standing[3 * (2 * w + p) + 2]};
                 error_bit[2 * w + p] = err[(1 - w) * 2 + p];
             end
         end
@@ -272,6 +303,7 @@ module rx_train (
     logic [1:0]  eye_midpoint;
     logic        eye_below;
     logic [3:0]  gain;
+    logic [3:0]  step_size;
     logic [27:0] estimate_low;     // phase p at 14 p
     logic [27:0] estimate_high;
     logic [95:0] estimate_next;
@@ -279,13 +311,15 @@ module rx_train (
     logic [2:0]  eye_hits;
     logic [83:0] midpoint;         // phase p, midpoint m at 14 (3 p + m)
 
-    assign tracking_state = (state == ACQUIRE) || (state == MISSION) || (state == REACQUIRE && !searching);
+    assign tracking_state = ((state == ACQUIRE) || (state == MISSION) || (state == REACQUIRE && !searching))
+                            && !aligning;
     assign settled_slot   = valid && tracking_state && (slot_cycle >= 6'(BLANK));
     assign tracking       = settled_slot && (slot < 4'd4);
     assign eye_slot       = settled_slot && (slot >= 4'd4);
     assign eye_midpoint   = 2'((slot - 4'd4) >> 1);
     assign eye_below      = slot[0];
     assign gain           = (state == MISSION) ? gain_mission : gain_acquire;
+    assign step_size      = settling ? align_gain : gain;
 
     always @(*) begin
         logic signed [13:0] moved;
@@ -307,9 +341,10 @@ module rx_train (
             for (int k = 0; k < 4; k++) begin
                 moved = widen(estimate[12 * (4 * p + k) +: 12]);
                 for (int w = 0; w < 2; w++) begin
-                    if (tracking && slot[1:0] == 2'(k) && decided[2 * (2 * w + p) +: 2] == 2'(k)) begin
-                        if (error_bit[2 * w + p]) moved = moved + $signed({10'b0, gain});
-                        else                      moved = moved - $signed({10'b0, gain});
+                    if (((tracking && slot[1:0] == 2'(k)) || (settling && align_sample && align_slot[1:0] == 2'(k)))
+                        && decided[2 * (2 * w + p) +: 2] == 2'(k)) begin
+                        if (error_bit[2 * w + p]) moved = moved + $signed({10'b0, step_size});
+                        else                      moved = moved - $signed({10'b0, step_size});
                     end
                 end
                 rail_hit[4 * p + k] = (moved < low) || (moved > high);
@@ -367,6 +402,48 @@ module rx_train (
     assign sweep_pass  = sweep_locked && checker_locked && (sweep_eye_next <= eye_limit);
 
     // ------------------------------------------------------------------------
+    // Alignment of the data slicers to the error slicer
+    // ------------------------------------------------------------------------
+
+    // The level estimates are in the error slicer's scale, and a data slicer
+    // whose gain differs by a few percent sits several mV off its midpoint.
+    // Before MISSION the error slicer first settles the four estimates, each
+    // slot at the coarse step and then the ACQUIRE step. It then stands in
+    // for each data slicer in turn while that slicer tracks the two levels
+    // beside its midpoint on its own codes. Half the sum of its two distances
+    // from the estimates is added to its midpoint from then on.
+    logic [107:0] delta;          // phase p, slicer k, level k + s at 9 (6 p + 2 k + s)
+    logic [107:0] delta_next;
+    logic [83:0]  correction;     // phase p, slicer k at 14 (3 p + k)
+    logic [27:0]  own_target;     // phase p at 14 p
+
+    always @(*) begin
+        logic [3:0]         index;
+        logic signed [13:0] moved;
+
+        delta_next = delta;
+        for (int p = 0; p < 2; p++) begin
+            for (int k = 0; k < 3; k++)
+                correction[14 * (3 * p + k) +: 14] = (widen_delta(delta[9 * (6 * p + 2 * k) +: 9])
+                                                     + widen_delta(delta[9 * (6 * p + 2 * k + 1) +: 9])) >>> 1;
+
+            index = 4'(6 * p) + {1'b0, align_slicer, 1'b0} + 4'(align_side);
+            own_target[14 * p +: 14] = widen(estimate[12 * (4 * p + int'(align_level)) +: 12])
+                                     + widen_delta(delta[9 * index +: 9]);
+            moved = widen_delta(delta[9 * index +: 9]);
+            for (int w = 0; w < 2; w++) begin
+                if (owning && align_sample && decided[2 * (2 * w + p) +: 2] == align_level) begin
+                    if (newest[3 * (2 * w + p) + int'(align_slicer)]) moved = moved + $signed({10'b0, align_gain});
+                    else                                              moved = moved - $signed({10'b0, align_gain});
+                end
+            end
+            if (moved > 14'sd255)       moved = 14'sd255;
+            else if (moved < -14'sd255) moved = -14'sd255;
+            delta_next[9 * index +: 9] = moved[8:0];
+        end
+    end
+
+    // ------------------------------------------------------------------------
     // Codes
     // ------------------------------------------------------------------------
 
@@ -385,11 +462,21 @@ module rx_train (
 
             for (int k = 0; k < 3; k++)
                 tracked[7 * (4 * p + k) +: 7] = code_of(trim[7 * (4 * p + k) +: 7], bias[5 * (4 * p + k) +: 5],
-                                                        midpoint[14 * (3 * p + k) +: 14]);
-            tracked[7 * (4 * p + 3) +: 7] = (state == REACQUIRE && searching)
-                                          ? trial[7 * (4 * p + 3) +: 7]
-                                          : code_of(trim[7 * (4 * p + 3) +: 7], bias[5 * (4 * p + 3) +: 5],
-                                                    error_target[14 * p +: 14]);
+                                                        (owning && align_slicer == 2'(k))
+                                                        ? own_target[14 * p +: 14]
+                                                        : midpoint[14 * (3 * p + k) +: 14]
+                                                          + correction[14 * (3 * p + k) +: 14]);
+            if (state == REACQUIRE && searching)
+                tracked[7 * (4 * p + 3) +: 7] = trial[7 * (4 * p + 3) +: 7];
+            else if (settling)
+                tracked[7 * (4 * p + 3) +: 7] = code_of(trim[7 * (4 * p + 3) +: 7], bias[5 * (4 * p + 3) +: 5],
+                                                        widen(estimate[12 * (4 * p + int'(align_slot[1:0])) +: 12]));
+            else if (owning)
+                tracked[7 * (4 * p + 3) +: 7] = code_of(trim[7 * (4 * p + 3) +: 7], bias[5 * (4 * p + 3) +: 5],
+                                                        midpoint[14 * (3 * p + int'(align_slicer)) +: 14]);
+            else
+                tracked[7 * (4 * p + 3) +: 7] = code_of(trim[7 * (4 * p + 3) +: 7], bias[5 * (4 * p + 3) +: 5],
+                                                        error_target[14 * p +: 14]);
         end
 
         case (state)
@@ -454,6 +541,10 @@ module rx_train (
             reached      <= '0;
             eye_count    <= '0;
             flag_set     <= '0;
+            aligning     <= 1'b0;
+            align_slot   <= '0;
+            align_cycle  <= '0;
+            delta        <= '0;
         end else begin
             codes    <= codes_next;
             flag_set <= '0;
@@ -475,7 +566,8 @@ module rx_train (
             end
 
             // tracking, monitor windows and sweeps
-            if (tracking_state) begin
+            delta <= delta_next;
+            if (tracking_state || settling) begin
                 estimate <= estimate_next;
                 if (rail_hit != '0) flag_set[RAIL] <= 1'b1;
             end
@@ -500,7 +592,23 @@ module rx_train (
                 sweep_locked <= 1'b1;
             end
 
-            case (state)
+            // alignment before MISSION, with no time-out as it has a fixed length
+            if (aligning) begin
+                align_cycle <= (align_cycle == 8'(ALIGN_CYCLES - 1)) ? 8'd0 : align_cycle + 8'd1;
+                if (align_cycle == 8'(ALIGN_CYCLES - 1)) begin
+                    align_slot <= align_slot + 4'd1;
+                    if (align_slot == 4'(ALIGN_SLOTS - 1)) begin
+                        aligning     <= 1'b0;
+                        state        <= MISSION;
+                        trained      <= 1'b1;
+                        window_cycle <= '0;
+                        window_eye   <= '0;
+                        window_rail  <= 1'b0;
+                        occupancy    <= '0;
+                        reached      <= '0;
+                    end
+                end
+            end else case (state)
                 RESET: begin
                     state    <= WAIT_CM;
                     timer    <= '0;
@@ -568,7 +676,7 @@ module rx_train (
                 end
 
                 // Lock on zero checker errors over a whole sweep (10240
-                // symbols) and an empty inner eye
+                // symbols) and an empty inner eye, then alignment
                 ACQUIRE: begin
                     if (timer >= acquire_timeout) begin
                         state                       <= FAIL;
@@ -576,13 +684,9 @@ module rx_train (
                     end else if (sweep_end) begin
                         eye_count <= sweep_eye_next;
                         if (sweep_pass) begin
-                            state        <= MISSION;
-                            trained      <= 1'b1;
-                            window_cycle <= '0;
-                            window_eye   <= '0;
-                            window_rail  <= 1'b0;
-                            occupancy    <= '0;
-                            reached      <= '0;
+                            aligning    <= 1'b1;
+                            align_slot  <= '0;
+                            align_cycle <= '0;
                         end
                     end
                 end
@@ -605,8 +709,9 @@ module rx_train (
 
                 // The error slicers search for the code with one sample in
                 // eight above it, the median of the top level, and the
-                // estimates are reseeded from it. A failed window or a
-                // time-out starts the search again.
+                // estimates are reseeded from it. A passed window leads to
+                // alignment, and a failed window or a time-out starts the
+                // search again.
                 REACQUIRE: begin
                     if (timer >= reacquire_timeout) begin
                         flag_set[REACQUIRE_TIMED_OUT] <= 1'b1;
@@ -638,8 +743,9 @@ module rx_train (
                         reached      <= '0;
                     end else if (window_end) begin
                         if (window_pass) begin
-                            state   <= MISSION;
-                            trained <= 1'b1;
+                            aligning    <= 1'b1;
+                            align_slot  <= '0;
+                            align_cycle <= '0;
                         end else begin
                             searching         <= 1'b1;
                             step              <= '0;
@@ -657,8 +763,9 @@ module rx_train (
             endcase
 
             if (restart) begin
-                state   <= RESET;
-                trained <= 1'b0;
+                state    <= RESET;
+                trained  <= 1'b0;
+                aligning <= 1'b0;
             end
         end
     end
