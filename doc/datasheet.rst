@@ -522,18 +522,18 @@ Worst-case pattern eye                                      26.5 mV
 Worst-case pattern eye, board capacitors left out           46.3 mV
 DAC step, INL                                               3.99, 0.60 mV
 Clock duty-cycle distortion, samples 1 and 2                1.7, 13.3 ps         architecture: 10 ps with skew
-Drift error, worst ramp, samples 1 and 2                    10.2, 8.8 mV         at most 10 mV (row 6)
+Drift error, worst ramp, samples 1 and 2                    6.0, 8.2 mV          at most 10 mV (row 6)
 Largest raw slicer offset, sample 1                         14.2 mV
 Largest offset drift to a ramp end, sample 1                2.1 mV
 Step of the eight slicers, sample 1                         3.95 to 4.13 mV
 ==========================================================  ===================  ==============================
 
-The drift error is set mostly right after training. In sample 1 the upper data slicer of phase 180 sits 9.1 mV
-above its midpoint at the training point, because its threshold rises 4.13 mV a code against 3.95 mV for the error
-slicer that measured the levels, about 30 codes from the DAC's centre. Offset drift to the ramp ends is about 2 mV.
-At tt_27C_1v80 the first two samples read 8.8 and 8.5 mV. An earlier run of those samples, before the fractional
-trim and with an earlier slicer output stage, read 10.3 and 12.3 mV. The second sample's clock buffers show 13.3 ps of duty-cycle distortion under
-mismatch, above the architecture's 10 ps, and still leave a 0.636 UI window.
+After the alignment every data threshold of sample 2 is within 2.2 mV of its midpoint at the training point. On
+the ramp to 0 °C the slicers' offset drift adds about 2 mV, and the upper data slicer of phase 0 reaches 8.2 mV
+when its code steps once between 96 and 97, as the level estimates dither by a sixteenth of a code. Without the
+alignment, sample 1 read 10.2 mV, because the upper data slicer of phase 180 rises 4.13 mV a code against 3.95 mV
+for the error slicer that measured the levels. The second sample's clock buffers show 13.3 ps of duty-cycle
+distortion under mismatch, above the architecture's 10 ps, and still leave a 0.636 UI window.
 
 The drift run trains at 27 °C and 1.80 V for 400000 symbols, then ramps over 1 ms to 100 °C at 1.71 V, and
 separately to 0 °C at 1.89 V, with the RTL in Verilator deciding every symbol from the model's samples, the
@@ -612,10 +612,12 @@ frontend_feed_first_cut.patch        common-mode feed drawn as the first cut's 5
 9.4 Not run or not met
 ----------------------
 
-The threshold row is missed in 1 of 16 samples at ff_0C_1v89 (13.3 mV) after three recorded attempts, and the drift
-row in 1 of 4 samples at ss_100C_1v71 (10.2 mV, section 8.3) after two, both by the spread of the slicers' own
-reference-to-signal pair gain. The drift row's worst samples read 8.8 mV at tt_27C_1v80 and ff_0C_1v89. Larger weak tails in the slicer met the threshold row but made the transistor lane decide symbols wrong
-at ss and ff, so they were not taken (design failure 2.17). The slicer resolves 1 mV in 666 ps at ss_100C_1v71,
+The threshold row is missed in 1 of 16 samples at ff_0C_1v89 (13.3 mV) after three recorded attempts, by the
+spread of the slicers' own reference-to-signal pair gain. Larger weak tails in the slicer met the row but made the
+transistor lane decide symbols wrong at ss and ff, so they were not taken (design failure 2.17). The same gain
+spread had put the drift row at 10.2 mV in one sample, and the alignment of section 7.2 now keeps it within 8.2 mV.
+CI took 42 minutes, above the 30 minutes aimed at, because the locked sample counts alone need about 15000 CPU
+seconds of simulation, over 31 minutes on 8 cores. The slicer resolves 1 mV in 666 ps at ss_100C_1v71,
 above the architecture's 450 ps, and its aperture there reaches the next symbol for inputs of about 1 mV. The
 slicer bench puts 40 fF in place of the other phase's four slicers. The AMI model, the layouts, the return-loss
 bench and the flow script are not built. Every block runs from its schematic, and no figure here comes from an

@@ -217,7 +217,8 @@ the run that covers it. Figures are from the runs named in the datasheet.
      - high
      - The model takes each sample's offsets, steps and curvatures of all eight slicers at the training point and
        both ramp ends, and the trim-mode shift, from one pair of decks with the same devices.
-     - model bench, drift_tracking with 4 samples a corner: worst 8.8, 10.2 and 8.8 mV at tt, ss and ff, open.
+     - model bench, drift_tracking with 4 samples a corner: worst 6.3, 8.2 and 5.6 mV at tt, ss and ff with the
+       alignment of L12 (8.8, 10.2 and 8.8 mV before it).
    * - V3
      - A faster output latch alone would not fix L2.
      - medium

@@ -37,7 +37,7 @@ claimed.
 | Model eye against transistor eye (%) | 3.0 | 1.4 | 1.1 | at most 20 (stat_eye_agreement) | model, schematic |
 | Error bits off their own symbol's decision | 0 of 36 | 0 of 36 | 0 of 36 | 0 (error_bit_alignment, own row) | schematic |
 | Slicer threshold error, worst of 16 samples (mV) | 11.99 | 11.90 | 13.34 | at most 12 (threshold_error, open) | schematic |
-| Drift error, worst of 4 samples (mV) | 8.8 | 10.2 | 8.8 | at most 10 (drift_tracking, open) | model |
+| Drift error, worst of 4 samples (mV) | 6.3 | 8.2 | 5.6 | at most 10 (drift_tracking) | model |
 | Outer level at the slicer inputs (mV) | 183 | 198 | 166 | architecture: 140 to 210 | schematic |
 | Boost code chosen by the model | 7 | 5 | 12 | | model |
 | Trained data codes, phase 0 (low, middle, high) | 33, 64, 94 | 30, 64, 97 | 36, 64, 91 | | RTL on the model |
@@ -48,7 +48,7 @@ whose benches give the same figures one at a time with `signoff sim`. The model 
 run without a mismatch sample: a jitter-free window of 0.66 UI at an estimated 1e-12 symbol error rate with 2 mV rms
 noise and 2 ps rms random jitter (row jitter_free_window, at least 0.12), and 9.32 dB of CTLE boost at code 15
 (stretch row ctle_boost). The logic bench (`signoff sim signoff/godar.toml logic`) runs nine cases with no failed
-check. The threshold and drift rows are open, as `signoff/pending` says.
+check. The threshold row is open, as `signoff/pending` says.
 
 Rows that are not yet met or not yet built are listed in `signoff/pending`, which CI prints.
 
