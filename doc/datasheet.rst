@@ -94,7 +94,7 @@ claimed from 376 simulated bits a corner.
      - 0
    * - Smallest eye at the slicer inputs (mV)
      - 69.9
-     - 83.2
+     - 83.4
      - 64.3
      - at least 40 at ss
    * - Eye width at the slicer inputs (UI)
@@ -114,7 +114,7 @@ claimed from 376 simulated bits a corner.
      -
    * - Model eye against transistor eye (%)
      - 3.0
-     - 1.4
+     - 1.5
      - 1.1
      - at most 20
    * - Error bits off their own symbol's decision
@@ -133,9 +133,9 @@ claimed from 376 simulated bits a corner.
      - 12
      -
    * - CPU seconds per simulated bit, lane deck
-     - 1.42
-     - 1.34
      - 1.53
+     - 1.42
+     - 1.54
      -
 
 Table 5.2 gives block bench figures of this revision, each from ``signoff sim`` of the bench named at the three
@@ -552,9 +552,10 @@ The bathtub of the worst eye at ss_100C_1v71 in sample 1 is shown below.
 bench below at tt_27C_1v80, ss_100C_1v71 and ff_0C_1v89, with 16 mismatch samples a corner for the slicer rows and
 4 for the drift row, and holds each figure to its row. Only a last line of SIGNOFF PASS is signed off. Rows not yet
 met or parts not yet built stand in ``signoff/pending`` with their reason and best figure. ``.ci/run`` on a fresh
-clone of this revision took 43 minutes on 8 cores, above the 30 minutes aimed at. Its largest shares are the slicer
-bench (48 runs of about 1.7 CPU minutes) and the model bench's 12 mismatch samples (about 7.5 CPU minutes each, two
-thirds of it in the slicer decks).
+clone of this revision took 42 minutes on 8 cores, above the 30 minutes aimed at. The sign-off run's simulations
+take about 14900 CPU seconds, so they need at least 31 minutes on 8 cores, and the planted faults add 7 minutes.
+The largest shares are the slicer bench (48 runs of about 2 CPU minutes) and the model bench's 12 mismatch samples
+(about 8.5 CPU minutes each, half of it in the slicer decks).
 
 9.1 Benches
 -----------
@@ -616,8 +617,7 @@ The threshold row is missed in 1 of 16 samples at ff_0C_1v89 (13.3 mV) after thr
 spread of the slicers' own reference-to-signal pair gain. Larger weak tails in the slicer met the row but made the
 transistor lane decide symbols wrong at ss and ff, so they were not taken (design failure 2.17). The same gain
 spread had put the drift row at 10.2 mV in one sample, and the alignment of section 7.2 now keeps it within 8.2 mV.
-CI took 42 minutes, above the 30 minutes aimed at, because the locked sample counts alone need about 15000 CPU
-seconds of simulation, over 31 minutes on 8 cores. The slicer resolves 1 mV in 666 ps at ss_100C_1v71,
+CI takes 42 minutes, above the 30 minutes aimed at (section 9). The slicer resolves 1 mV in 666 ps at ss_100C_1v71,
 above the architecture's 450 ps, and its aperture there reaches the next symbol for inputs of about 1 mV. The
 slicer bench puts 40 fF in place of the other phase's four slicers. The AMI model, the layouts, the return-loss
 bench and the flow script are not built. Every block runs from its schematic, and no figure here comes from an
