@@ -428,6 +428,8 @@ interruption     traffic that is not PRBS7 after training, 20 us gap            
 amplitude_step   traffic 40 % smaller after training                                  lock lost, REACQUIRE, back in MISSION, 6.9 mV
 cold_start       WAIT_CM at its reset value, input settling with 137 us               TRIM after 120000 cycles, MISSION at 996 us
 drift            levels -10 %, offsets 2 mV, steps +1 %                               MISSION throughout, thresholds within 7.5 mV
+gain_spread      slicer threshold gains spread by 3 % sigma                           MISSION, thresholds within 6.5 mV (12.5 mV
+                                                                                      without the alignment)
 reset            Icarus, every output checked for unknown values                      outputs known, register reset values correct
 ===============  ===================================================================  ==============================================
 

@@ -263,4 +263,5 @@ the run that covers it. Figures are from the runs named in the datasheet.
      - high
      - An alignment before every entry into MISSION settles the level estimates, then lets each data slicer track
        the two levels beside its midpoint on its own codes while the error slicer takes its place.
-     - model bench, drift_tracking in every mismatch sample, and the logic bench's trained cases.
+     - model bench, drift_tracking in every mismatch sample (worst 8.2 mV), and the logic bench's gain_spread case
+       (6.5 mV, and 12.5 mV with the logic of the previous revision).

@@ -60,11 +60,11 @@ def level_means(signal, levels, every):
 # Slicer table
 # ----------------------------------------------------------------------------
 
-def slicer_table(rows, every, rng, offset_drift=0.0, step_drift=0.0):
+def slicer_table(rows, every, rng, offset_drift=0.0, step_drift=0.0, step_spread=STEP_SPREAD):
     """Seeded offsets, DAC steps and curvature, drifting linearly over the rows."""
     ramp = np.linspace(0.0, 1.0, rows)[:, None]
     offset = rng.normal(0.0, OFFSET_SIGMA, SLICERS_SHAPE) + offset_drift * ramp * rng.choice((-1, 1), SLICERS_SHAPE)
-    step = DAC_STEP * (1 + rng.normal(0.0, STEP_SPREAD, SLICERS_SHAPE)) * (1 + step_drift * ramp)
+    step = DAC_STEP * (1 + rng.normal(0.0, step_spread, SLICERS_SHAPE)) * (1 + step_drift * ramp)
     curvature = np.broadcast_to(rng.normal(0.0, CURVATURE, SLICERS_SHAPE), (rows, 8)).copy()
     return SlicerTable(every=every, offset=np.broadcast_to(offset, (rows, 8)).copy(),
                        step=np.broadcast_to(step, (rows, 8)).copy(), curvature=curvature)
@@ -75,7 +75,7 @@ def slicer_table(rows, every, rng, offset_drift=0.0, step_drift=0.0):
 # ----------------------------------------------------------------------------
 
 CASE_KEYS   = {"about", "kind", "symbols", "seed", "length_m", "boost", "outer_mv", "cm_offset",
-               "registers", "segment", "drift", "expect"}
+               "step_spread", "registers", "segment", "drift", "expect"}
 EXPECT_KEYS = {"state", "flags_set", "flags_clear", "trained_before", "never", "settled_after",
                "threshold_mv", "trim_after", "ser_min"}
 PATTERNS    = ("prbs7", "random")
@@ -96,6 +96,7 @@ class Case:
     boost: int = 11
     outer_mv: float | None = None
     cm_offset: float = 0.0
+    step_spread: float = STEP_SPREAD
     registers: dict = field(default_factory=dict)
     segments: list = field(default_factory=list)
     drift: dict = field(default_factory=dict)
@@ -127,6 +128,9 @@ def load_case(path):
     case.boost = data.get("boost", 11)
     case.outer_mv = data.get("outer_mv")
     case.cm_offset = float(data.get("cm_offset", 0.0))
+    case.step_spread = float(data.get("step_spread", STEP_SPREAD))
+    if not 0.0 <= case.step_spread < 0.2:
+        raise CaseError(f"{path.name}: step_spread must be a relative sigma of 0 to 0.2")
     case.registers = dict(data.get("registers", {}))
     case.drift = dict(data.get("drift", {}))
     if set(case.drift) - {"level", "offset", "step"}:
@@ -184,7 +188,8 @@ def case_stimulus(case):
     noise += case.cm_offset * np.exp(-index * UI / TAU_CM)
 
     rows = -(-count // EVERY)
-    table = slicer_table(rows, EVERY, rng, case.drift.get("offset", 0.0), case.drift.get("step", 0.0))
+    table = slicer_table(rows, EVERY, rng, case.drift.get("offset", 0.0), case.drift.get("step", 0.0),
+                         case.step_spread)
     return Stimulus(symbols=levels, signal=signal, noise=noise, slicers=table, boost=case.boost)
 
 

@@ -255,6 +255,16 @@ def test_state_and_flag_checks():
     assert failed == ["known.state", "known.flag_rail", "known.never_mission"]
 
 
+def test_step_spread_sets_the_slicer_steps():
+    rows = 2
+    narrow = logic_bench.slicer_table(rows, 8, np.random.default_rng(5), step_spread=0.001)
+    wide = logic_bench.slicer_table(rows, 8, np.random.default_rng(5), step_spread=0.03)
+    spread_narrow = np.std(narrow.step[0]) / logic_bench.DAC_STEP
+    spread_wide = np.std(wide.step[0]) / logic_bench.DAC_STEP
+    assert spread_narrow < 0.002
+    assert 0.01 < spread_wide < 0.06
+
+
 def test_every_case_file_loads():
     paths = logic_bench.load_cases()
     assert len(paths) >= 9
@@ -268,6 +278,7 @@ def test_every_case_file_loads():
     ("about = \n", "line"),
     ("about = 'x'\nsymbols = 400000\n[[segment]]\npattern = 'noise'\n", "segment"),
     ("symbols = 400000\n", "about"),
+    ("about = 'x'\nsymbols = 400000\nstep_spread = -0.03\n[[segment]]\npattern = 'prbs7'\n", "step_spread"),
 ])
 def test_garbled_case_fails(tmp_path, text, message):
     path = tmp_path / "broken.toml"

@@ -47,7 +47,7 @@ The figures come from the sign-off run of this revision (`signoff run signoff/go
 whose benches give the same figures one at a time with `signoff sim`. The model rows at ss_100C_1v71 come from the
 run without a mismatch sample: a jitter-free window of 0.66 UI at an estimated 1e-12 symbol error rate with 2 mV rms
 noise and 2 ps rms random jitter (row jitter_free_window, at least 0.12), and 9.32 dB of CTLE boost at code 15
-(stretch row ctle_boost). The logic bench (`signoff sim signoff/godar.toml logic`) runs nine cases with no failed
+(stretch row ctle_boost). The logic bench (`signoff sim signoff/godar.toml logic`) runs ten cases with no failed
 check. The threshold row is open, as `signoff/pending` says.
 
 Rows that are not yet met or not yet built are listed in `signoff/pending`, which CI prints.
