@@ -93,10 +93,16 @@ let trim = 0
 let gain = 0
 let vplus = 0
 let vot = 0
-let lo = 0
-let hi = 0
-let mid = 0
 let n = 0
+let m = 0
+let runs = 0
+let near = 0
+let last = 0
+let pick = 0
+let slope = 0
+let estimate = 0
+let spacing = 0
+let usable = 0
 let k = 0
 let target = 0
 let worst = 0
@@ -112,6 +118,10 @@ let thresholds = vector(3)
 let regen = vector(128) * 0
 let refdiffs = vector(3)
 let cmdiff = vector(3)
+* latch imbalance outl - outr of each threshold run at 2.55 to 3.35 ns
+let marks = 2550 + vector(33) * 25
+let inputs = vector(6)
+let imbalance = vector(198)
 
 * ----------------------------------------------------------------------------
 * Trim with ctle_off asserted: binary search, then the nearer of c and c + 1
@@ -137,7 +147,7 @@ while bit >= 1
   end
   tran 1p 3.4n 0 10p
   let qv = v(q)[length(v(q)) - 1]
-  linearize
+  linearize xdut.outl xdut.outr
   let idx = 2500
   while abs(v(xdut.outl)[idx] - v(xdut.outr)[idx]) < vd / 2 & idx < 3390
     let idx = idx + 1
@@ -163,7 +173,7 @@ while k < 2
         let b = b - 1
       end
       tran 1p 3.4n 0 10p
-      linearize
+      linearize xdut.outl xdut.outr
       let idx = 2500
       while abs(v(xdut.outl)[idx] - v(xdut.outr)[idx]) < vd / 2 & idx < 3390
         let idx = idx + 1
@@ -183,7 +193,8 @@ end
 let vot_mv = vot * 1e3
 
 * ----------------------------------------------------------------------------
-* Mission common mode: CTLE gain, then each threshold by bisection of the input
+* Mission common mode: CTLE gain, then each threshold by secant on the latch
+* imbalance
 * ----------------------------------------------------------------------------
 
 alter voff dc = 0
@@ -196,6 +207,13 @@ op
 let gain = (vplus - v(outp) + v(outn)) / 2e-3
 destroy all
 
+* While the latch is still linear its imbalance is proportional to the input
+* less the threshold, so two runs give the threshold by a secant. Each run
+* keeps the imbalance at 25 ps marks, and the secant takes the latest mark at
+* which both runs are within 150 mV, where the latch's own offset has been
+* outgrown. The first run is at the expected threshold, the second 4 mV
+* towards its decision, and runs go on from the newest estimate until the
+* last two lie within 3 mV, six at most.
 let k = 0
 while k < 3
   let target = targets[k] * 4e-3
@@ -213,24 +231,65 @@ while k < 3
     alter vc$&b dc = $&level
     let b = b - 1
   end
-  let lo = (vot + target - 12e-3) / gain
-  let hi = (vot + target + 12e-3) / gain
-  let n = 0
-  while n < 5
-    let mid = (lo + hi) / 2
-    alter itx dc = $&mid
+  let estimate = (vot + target) / gain
+  let runs = 0
+  let spacing = 1
+  while runs < 6 & spacing > 3e-3
+    alter itx dc = $&estimate
     tran 1p 3.4n 0 10p
     let qv = v(q)[length(v(q)) - 1]
-    if qv > vd / 2
-      let hi = mid
-    else
-      let lo = mid
+    linearize xdut.outl xdut.outr
+    let m = 0
+    while m < 33
+      let imbalance[33 * runs + m] = v(xdut.outl)[marks[m]] - v(xdut.outr)[marks[m]]
+      let m = m + 1
     end
     destroy all
-    let n = n + 1
+    let inputs[runs] = estimate
+    if runs = 0
+      if qv > vd / 2
+        let estimate = estimate - 4e-3 / gain
+      else
+        let estimate = estimate + 4e-3 / gain
+      end
+    else
+      let last = runs
+      let near = runs - 1
+      let n = 0
+      while n < runs - 1
+        if abs(inputs[n] - inputs[last]) < abs(inputs[near] - inputs[last])
+          let near = n
+        end
+        let n = n + 1
+      end
+      let usable = 0
+      let m = 0
+      while m < 33
+        if abs(imbalance[33 * last + m]) <= 0.15 & abs(imbalance[33 * near + m]) <= 0.15
+          let usable = 1
+          let pick = m
+        end
+        let m = m + 1
+      end
+      if usable = 0
+        echo "slicer: no common linear mark for target $&target"
+        quit 1
+      end
+      let slope = (imbalance[33 * last + pick] - imbalance[33 * near + pick]) / (inputs[last] - inputs[near])
+      if slope = 0
+        echo "slicer: flat latch imbalance for target $&target"
+        quit 1
+      end
+      let spacing = abs(inputs[last] - inputs[near]) * gain
+      let estimate = inputs[last] - imbalance[33 * last + pick] / slope
+    end
+    let runs = runs + 1
   end
-  let mid = (lo + hi) / 2
-  alter itx dc = $&mid
+  if spacing > 3e-3
+    echo "slicer: no threshold within six runs for target $&target"
+    quit 1
+  end
+  alter itx dc = $&estimate
   op
   let thresholds[k] = v(outp) - v(outn) - vot
   let refdiffs[k] = v(refp) - v(refn)

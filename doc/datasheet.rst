@@ -268,7 +268,9 @@ The slicer bench trims each slicer with the logic's own search at the trim-mode 
 rx_bias, rx_term, rx_ctle (pair off), rx_clkbuf and rx_thdac, then finds the thresholds at -200, 0 and +200 mV with
 the CTLE on. Its trim ends on the nearer whole code as the search does, and the thresholds are taken 50 codes
 either side of it, so each carries one rounding of up to half a code, as a mission code does once the logic adds
-its fraction to the trim. The bench's figures over 16 mismatch samples a corner are given in section 9.
+its fraction to the trim. Each threshold is found by secant steps on the latch imbalance while the latch is still
+linear, from the expected input outwards, so an error of any size is measured. The bench's figures over 16
+mismatch samples a corner are given in section 9.
 
 The eye at the slicer inputs at the typical corner, from the lane run of Table 5.1, is shown below.
 

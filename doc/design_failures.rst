@@ -142,6 +142,15 @@ Each entry gives what failed, its cause and the fix now in the design.
    at ff_0C_1v89 with open eyes of 89 and 67 mV, and with the W 1u L 0.7u tails it decides none wrong. The tails
    stay at W 1u L 0.7u.
 
+2.18 Threshold search that could not see past 12 mV
+   The slicer bench found each threshold by five halvings of a window of 12 mV either side of its target, so a
+   threshold further out was reported at the window's edge, just under the 12 mV of the threshold row. At
+   ff_0C_1v89, sample 5, the bench read 11.56 mV where the threshold at -200 mV lay 21.5 mV from its target. The
+   search is now a secant on the latch imbalance at the latest 25 ps mark at which two runs are both within 150 mV,
+   repeated until the last two runs lie within 3 mV. It agrees with the halvings within 0.6 mV wherever they were
+   inside their window, and with only the two latch outputs interpolated to the 1 ps grid the bench takes about
+   half the CPU time.
+
 3. Clocks and demultiplexer
 ===========================
 
