@@ -556,10 +556,11 @@ The bathtub of the worst eye at ss_100C_1v71 in sample 1 is shown below.
 bench below at tt_27C_1v80, ss_100C_1v71 and ff_0C_1v89, with 16 mismatch samples a corner for the slicer rows and
 4 for the drift row, and holds each figure to its row. Only a last line of SIGNOFF PASS is signed off. Rows not yet
 met or parts not yet built stand in ``signoff/pending`` with their reason and best figure. ``.ci/run`` on a fresh
-clone of this revision took 42 minutes on 8 cores, above the 30 minutes aimed at. The sign-off run's simulations
-take about 14900 CPU seconds, so they need at least 31 minutes on 8 cores, and the planted faults add 7 minutes.
-The largest shares are the slicer bench (48 runs of about 2 CPU minutes) and the model bench's 12 mismatch samples
-(about 8.5 CPU minutes each, half of it in the slicer decks).
+clone of this revision took 40 minutes on 8 cores, above the 30 minutes aimed at. The sign-off run's simulations
+take about 13800 CPU seconds, so they need at least 29 minutes on 8 cores, and the planted faults add 7.5 minutes,
+most of it in three slicer_demux runs on two cores. The largest share is the model bench's 12 mismatch samples
+(about 8.8 CPU minutes each, half of it in the slicer decks), then the slicer bench (48 runs of about 1.5 CPU
+minutes) and the three lanes.
 
 9.1 Benches
 -----------
@@ -584,18 +585,21 @@ logic          command   the RTL closed around the model in Verilator, nine case
 ----------------
 
 The slicer bench's figures over 16 mismatch samples a corner, from the sign-off run of this revision (schematic),
-are listed below. The threshold row is missed in one sample at ff_0C_1v89, where the slicer's reference pair has
-4.6 % more gain than its signal pair. The DAC step and the reference common mode no longer set the error.
+are listed below. The threshold row is missed in samples 5 and 7. Sample 5 is the worst at every corner, with
+its threshold at -200 mV 17 to 22 mV beyond the target and the one at +200 mV 6 to 13 mV beyond, so its
+reference pair has about 7 % more gain than its signal pair and that gain is not the same on both sides. The DAC
+step and the reference common mode do not set the error.
 
 ================================================  ================  ================  ================  ==============
 Figure                                            tt_27C_1v80       ss_100C_1v71      ff_0C_1v89        Limit
 ================================================  ================  ================  ================  ==============
-Raw offset, sigma (mV)                            6.65              6.96              6.62              architecture: 8
-Threshold error, worst sample (mV)                11.99             11.90             13.34             at most 12
-Samples with the threshold error above 12 mV      0 of 16           0 of 16           1 of 16
+Raw offset, sigma (mV)                            6.64              6.99              6.53              architecture: 8
+Threshold error, worst sample (mV)                17.25             18.54             21.54             at most 12
+Threshold error, second worst sample (mV)         12.10             11.49             13.45
+Samples with the threshold error above 12 mV      2 of 16           1 of 16           2 of 16
 DAC step over the samples (mV)                    3.97 to 4.04      3.97 to 4.04      3.97 to 4.04      4
 Reference minus signal common mode (mV)           -14.0 to 15.3     -12.2 to 14.4     -15.8 to 14.7     architecture: 10
-DAC reach left above a 210 mV outer level (mV)    20.4              20.2              23.6              at least 0
+DAC reach left above a 210 mV outer level (mV)    20.9              19.8              24.2              at least 0
 ================================================  ================  ================  ================  ==============
 
 9.3 Planted faults
@@ -617,11 +621,12 @@ frontend_feed_first_cut.patch        common-mode feed drawn as the first cut's 5
 9.4 Not run or not met
 ----------------------
 
-The threshold row is missed in 1 of 16 samples at ff_0C_1v89 (13.3 mV) after three recorded attempts, by the
-spread of the slicers' own reference-to-signal pair gain. Larger weak tails in the slicer met the row but made the
+The threshold row is missed in up to 2 of 16 samples a corner (worst 21.5 mV at ff_0C_1v89) after three recorded
+attempts, by the spread of the slicers' own reference-to-signal pair gain. The attempts read 11.9 to 13.3 mV at
+best with an earlier threshold search that could not report much more than 12 mV (design failure 2.18). Larger weak tails in the slicer met the row but made the
 transistor lane decide symbols wrong at ss and ff, so they were not taken (design failure 2.17). The same gain
 spread had put the drift row at 10.2 mV in one sample, and the alignment of section 7.2 now keeps it within 8.2 mV.
-CI takes 42 minutes, above the 30 minutes aimed at (section 9). The slicer resolves 1 mV in 666 ps at ss_100C_1v71,
+CI takes 40 minutes, above the 30 minutes aimed at (section 9). The slicer resolves 1 mV in 666 ps at ss_100C_1v71,
 above the architecture's 450 ps, and its aperture there reaches the next symbol for inputs of about 1 mV. The
 slicer bench puts 40 fF in place of the other phase's four slicers. The AMI model, the layouts, the return-loss
 bench and the flow script are not built. Every block runs from its schematic, and no figure here comes from an

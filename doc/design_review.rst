@@ -84,7 +84,7 @@ signoff/pending.
      - medium
      - Trim ends on the nearer of codes c and c + 1.
      - slicer bench threshold_error, with the logic's own search ending on the nearer code. Open: the row is
-       missed by up to 2.8 mV in the worst samples.
+       missed by up to 9.5 mV in the worst sample, by pair gain rather than trim residual.
    * - R12
      - A 103.5 ns run ends before the last symbols leave the demux and the 2:1 stage.
      - medium
@@ -254,8 +254,9 @@ the run that covers it. Figures are from the runs named in the datasheet.
      - high
      - Replica tail on the CTLE's own tail-diode node with eight units, larger vcm_ref buffer, bias copies of W 48u
        L 6u and a 20 uA feed in the DAC.
-     - slicer bench (threshold_error, DAC step and common mode in every sample). The row is still missed in 1 of
-       16 samples at ff_0C_1v89, from the slicer's own pair gain.
+     - slicer bench (threshold_error, DAC step and common mode in every sample). The row is still missed in up
+       to 2 of 16 samples a corner (worst 17.3, 18.5 and 21.5 mV at tt, ss and ff), from the slicer's own pair
+       gain.
    * - L12
      - The data thresholds were midpoints of the error slicer's level estimates, in its own scale. A data slicer
        with 4.4 % more reference-to-signal gain than its error slicer sat 5.4 to 10.2 mV off its midpoint in the

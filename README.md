@@ -36,7 +36,7 @@ claimed.
 | Model eye on the same PRBS7 sequence (mV) | 67.7 | 82.1 | 63.6 | | model |
 | Model eye against transistor eye (%) | 3.0 | 1.5 | 1.1 | at most 20 (stat_eye_agreement) | model, schematic |
 | Error bits off their own symbol's decision | 0 of 36 | 0 of 36 | 0 of 36 | 0 (error_bit_alignment, own row) | schematic |
-| Slicer threshold error, worst of 16 samples (mV) | 11.99 | 11.90 | 13.34 | at most 12 (threshold_error, open) | schematic |
+| Slicer threshold error, worst of 16 samples (mV) | 17.25 | 18.54 | 21.54 | at most 12 (threshold_error, open) | schematic |
 | Drift error, worst of 4 samples (mV) | 6.3 | 8.2 | 5.6 | at most 10 (drift_tracking) | model |
 | Outer level at the slicer inputs (mV) | 183 | 198 | 166 | architecture: 140 to 210 | schematic |
 | Boost code chosen by the model | 7 | 5 | 12 | | model |
