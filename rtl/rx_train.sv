@@ -185,7 +185,7 @@ module rx_train (
     assign align_slicer = 2'(own_slot >> 1);
     assign align_side   = own_slot[0];
     assign align_level  = align_slicer + 2'(align_side);
-    assign fractions = fraction;
+    assign fractions    = fraction;
 
     // ------------------------------------------------------------------------
     // Trim fraction and slicer zeros
@@ -303,7 +303,6 @@ module rx_train (
     logic [1:0]  eye_midpoint;
     logic        eye_below;
     logic [3:0]  gain;
-    logic [3:0]  step_size;
     logic [27:0] estimate_low;     // phase p at 14 p
     logic [27:0] estimate_high;
     logic [95:0] estimate_next;
@@ -318,8 +317,7 @@ module rx_train (
     assign eye_slot       = settled_slot && (slot >= 4'd4);
     assign eye_midpoint   = 2'((slot - 4'd4) >> 1);
     assign eye_below      = slot[0];
-    assign gain           = (state == MISSION) ? gain_mission : gain_acquire;
-    assign step_size      = settling ? align_gain : gain;
+    assign gain           = settling ? align_gain : (state == MISSION) ? gain_mission : gain_acquire;
 
     always @(*) begin
         logic signed [13:0] moved;
@@ -343,8 +341,8 @@ module rx_train (
                 for (int w = 0; w < 2; w++) begin
                     if (((tracking && slot[1:0] == 2'(k)) || (settling && align_sample && align_slot[1:0] == 2'(k)))
                         && decided[2 * (2 * w + p) +: 2] == 2'(k)) begin
-                        if (error_bit[2 * w + p]) moved = moved + $signed({10'b0, step_size});
-                        else                      moved = moved - $signed({10'b0, step_size});
+                        if (error_bit[2 * w + p]) moved = moved + $signed({10'b0, gain});
+                        else                      moved = moved - $signed({10'b0, gain});
                     end
                 end
                 rail_hit[4 * p + k] = (moved < low) || (moved > high);
@@ -453,7 +451,11 @@ module rx_train (
 
     always @(*) begin
         for (int p = 0; p < 2; p++) begin
-            if (slot < 4'd4)
+            if (settling)
+                error_target[14 * p +: 14] = widen(estimate[12 * (4 * p + int'(align_slot[1:0])) +: 12]);
+            else if (owning)
+                error_target[14 * p +: 14] = midpoint[14 * (3 * p + int'(align_slicer)) +: 14];
+            else if (slot < 4'd4)
                 error_target[14 * p +: 14] = widen(estimate[12 * (4 * p + int'(slot[1:0])) +: 12]);
             else if (eye_below)
                 error_target[14 * p +: 14] = midpoint[14 * (3 * p + int'(eye_midpoint)) +: 14] - 14'(EYE_OFFSET);
@@ -466,17 +468,10 @@ module rx_train (
                                                         ? own_target[14 * p +: 14]
                                                         : midpoint[14 * (3 * p + k) +: 14]
                                                           + correction[14 * (3 * p + k) +: 14]);
-            if (state == REACQUIRE && searching)
-                tracked[7 * (4 * p + 3) +: 7] = trial[7 * (4 * p + 3) +: 7];
-            else if (settling)
-                tracked[7 * (4 * p + 3) +: 7] = code_of(trim[7 * (4 * p + 3) +: 7], bias[5 * (4 * p + 3) +: 5],
-                                                        widen(estimate[12 * (4 * p + int'(align_slot[1:0])) +: 12]));
-            else if (owning)
-                tracked[7 * (4 * p + 3) +: 7] = code_of(trim[7 * (4 * p + 3) +: 7], bias[5 * (4 * p + 3) +: 5],
-                                                        midpoint[14 * (3 * p + int'(align_slicer)) +: 14]);
-            else
-                tracked[7 * (4 * p + 3) +: 7] = code_of(trim[7 * (4 * p + 3) +: 7], bias[5 * (4 * p + 3) +: 5],
-                                                        error_target[14 * p +: 14]);
+            tracked[7 * (4 * p + 3) +: 7] = (state == REACQUIRE && searching)
+                                          ? trial[7 * (4 * p + 3) +: 7]
+                                          : code_of(trim[7 * (4 * p + 3) +: 7], bias[5 * (4 * p + 3) +: 5],
+                                                    error_target[14 * p +: 14]);
         end
 
         case (state)
