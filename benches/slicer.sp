@@ -71,7 +71,10 @@ Con    outn   0 40f
 
 .control
 set num_threads=1
-option noinit
+* Under the HSPICE-compatible mode of the sign-off start-up file the first
+* Newton solve of every operating point here fails, and gmin stepping starts
+* again from zero: noopiter skips the failed solve, with the same figures.
+option noinit noopiter
 
 * Each step below stands for the 256 samples that the logic counts. Without
 * noise, 256 samples of one DC input give the same decision, so one decision
@@ -118,8 +121,8 @@ let thresholds = vector(3)
 let regen = vector(128) * 0
 let refdiffs = vector(3)
 let cmdiff = vector(3)
-* latch imbalance outl - outr of each threshold run at 2.55 to 3.35 ns
-let marks = 2550 + vector(33) * 25
+* latch imbalance outl - outr of each threshold run at 1.55 to 2.35 ns
+let marks = 1550 + vector(33) * 25
 let inputs = vector(6)
 let imbalance = vector(198)
 
@@ -213,7 +216,12 @@ destroy all
 * which both runs are within 150 mV, where the latch's own offset has been
 * outgrown. The first run is at the expected threshold, the second 4 mV
 * towards its decision, and runs go on from the newest estimate until the
-* last two lie within 3 mV, six at most.
+* last two lie within 3 mV, six at most. These runs end after the second
+* clock, whose evaluation already follows one with its kickback: at the same
+* code its thresholds lay within 0.2 mV of the third clock's in five samples
+* at ss_100C_1v71. The trim keeps the third clock, because at the second one
+* the regeneration times chose the farther of the two codes in two of those
+* five samples.
 let k = 0
 while k < 3
   let target = targets[k] * 4e-3
@@ -236,7 +244,7 @@ while k < 3
   let spacing = 1
   while runs < 6 & spacing > 3e-3
     alter itx dc = $&estimate
-    tran 1p 3.4n 0 10p
+    tran 1p 2.4n 0 10p
     let qv = v(q)[length(v(q)) - 1]
     linearize xdut.outl xdut.outr
     let m = 0

@@ -30,6 +30,14 @@ CLOCK_SETTLE  = 1.1e-9
 LOGIC_OHMS    = 200
 DAC_HOLD      = 15e-9
 DAC_EDGE      = 100e-12
+# Under the HSPICE-compatible mode that the sign-off start-up file sets, the
+# first Newton solve of every operating point in these decks fails after its
+# full iteration count, and dynamic gmin stepping, which starts again from
+# zero, finds the solution. Skipping the failed solve saves about a quarter
+# of the work of each point. In a tt mismatch sample the slicer, DAC and
+# clock decks gave the same waveforms bit for bit, and the front-end deck
+# the same within 1.4e-6 of each value.
+NO_OP_ITERATION = "noopiter"
 
 
 DIAGONAL      = ((0.0, 1.89), (27.0, 1.80), (100.0, 1.71))
@@ -185,7 +193,7 @@ def front_end_deck(header, netlist, vdd, plan):
              logic_source("ctle_off", "ctle_off", 0)]
     deck += [logic_source(name, name, 0) for name in bits]
 
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"option {NO_OP_ITERATION}"]
     for index, temp, volts, codes in plan:
         control += [f"* grid point {index}: {temp:g} degC, {volts:g} V",
                     f"option temp={temp:g}", f"alter vsupply dc={volts}"]
@@ -282,7 +290,7 @@ def dac_deck(header, netlist, vdd):
         deck.append(f"r{name} {name}_src {name} {LOGIC_OHMS}")
     save = ["v(refp)", "v(refn)", "v(vcm_ref)"]
     control = [".options klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               "option method=gear maxord=2", "save " + " ".join(save)]
+               f"option method=gear maxord=2 {NO_OP_ITERATION}", "save " + " ".join(save)]
     for index, temp, volts in diagonal_points():
         control += [f"* grid point {index}: {temp:g} degC, {volts:g} V",
                     f"option temp={temp:g}", f"alter vsupply dc={volts}"]
@@ -403,7 +411,7 @@ def clock_deck(header, netlist, vdd):
              "cload_clk250 clk250 0 20f", "cload_clk125 clk125 0 20f"]
     save = ["v(clks0)", "v(clks1)"]
     control = [".options klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               "option method=gear maxord=2 bypass=1", "save " + " ".join(save)]
+               f"option method=gear maxord=2 bypass=1 {NO_OP_ITERATION}", "save " + " ".join(save)]
     for index, temp, volts in diagonal_points():
         control += [f"* grid point {index}: {temp:g} degC, {volts:g} V",
                     f"option temp={temp:g}", f"alter vsupply dc={volts}",

@@ -195,7 +195,7 @@ def run_lines(index, run, drives):
 def deck(header, netlist, vdd, calibrations, runs):
     """calibrations: (point, drives); runs: (run, drives)."""
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               "option method=gear maxord=2"]
+               f"option method=gear maxord=2 {blocks.NO_OP_ITERATION}"]
     control += fingerprint_lines()
     for point, drives in calibrations:
         control += calibration_lines(point, drives)
