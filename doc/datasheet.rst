@@ -94,7 +94,7 @@ claimed from 376 simulated bits a corner.
      - 0
    * - Smallest eye at the slicer inputs (mV)
      - 69.9
-     - 83.4
+     - 83.3
      - 64.3
      - at least 40 at ss
    * - Eye width at the slicer inputs (UI)
@@ -114,7 +114,7 @@ claimed from 376 simulated bits a corner.
      -
    * - Model eye against transistor eye (%)
      - 3.0
-     - 1.5
+     - 1.4
      - 1.1
      - at most 20
    * - Error bits off their own symbol's decision
@@ -133,9 +133,9 @@ claimed from 376 simulated bits a corner.
      - 12
      -
    * - CPU seconds per simulated bit, lane deck
-     - 1.53
-     - 1.42
-     - 1.54
+     - 1.43
+     - 1.25
+     - 1.49
      -
 
 Table 5.2 gives block bench figures of this revision, each from ``signoff sim`` of the bench named at the three
@@ -269,7 +269,9 @@ rx_bias, rx_term, rx_ctle (pair off), rx_clkbuf and rx_thdac, then finds the thr
 the CTLE on. Its trim ends on the nearer whole code as the search does, and the thresholds are taken 50 codes
 either side of it, so each carries one rounding of up to half a code, as a mission code does once the logic adds
 its fraction to the trim. Each threshold is found by secant steps on the latch imbalance while the latch is still
-linear, from the expected input outwards, so an error of any size is measured. The bench's figures over 16
+linear, from the expected input outwards, so an error of any size is measured. The trim decides on the third clock
+of each run and the threshold runs on the second, which already follows one evaluation and its kickback: at the same
+code the second clock's thresholds lay within 0.2 mV of the third's in five samples at ss_100C_1v71. The bench's figures over 16
 mismatch samples a corner are given in section 9.
 
 The eye at the slicer inputs at the typical corner, from the lane run of Table 5.1, is shown below.
@@ -326,7 +328,7 @@ ctle_off                                   out        1       asserted in RESET,
 word, word_valid                           out        32, 1   Gray-decoded symbols at 125 MHz, oldest in word[31:30]
 reg_address, reg_write_data, reg_write     in         6, 32   register port, written on a clk125 edge
 reg_read_data                              out        32      register at reg_address, one clk125 cycle later
-state, trained, flags                      out        3, 1, 6 sequencer state, 1 in MISSION, sticky flags
+state, trained, flags                      out        3,1,6   sequencer state, 1 in MISSION, sticky flags
 =========================================  =========  ======  =============================================================
 
 7.2 Sequencer
@@ -457,14 +459,14 @@ block runs are listed below.
 =====================  =========================================================================  ===========================
 Run                    Circuit                                                                    Points
 =====================  =========================================================================  ===========================
-front end              rx_term, rx_ctle, rx_bias and eight slicer inputs, driven 50 ohm a side   every boost code at the
+front end              rx_term, rx_ctle, rx_bias and eight slicer inputs, driven 50 ohm a side    every boost code at the
                        through 100 nF: AC transfer per boost code, pad impedance, DC curve        corner's own point, the
                                                                                                   chosen code at the others
 DAC                    rx_thdac on rx_bias, loaded by a slicer's reference pair                   three points
 clock tree             rx_afe's clock buffers with their real slicer, flop and wire loads         three points
 slicers                rx_bias, rx_term, rx_ctle, both clock buffers and all eight slicers with   three points, mismatch
-                       their DACs: threshold against code at -200, 0 and +200 mV, and in trim    samples only
-                       mode
+                       their DACs: threshold against code at -200, 0 and +200 mV, and in          samples only
+                       trim mode
 =====================  =========================================================================  ===========================
 
 The three points are the training point (27 °C, 1.80 V) and both ramp ends (100 °C, 1.71 V and 0 °C, 1.89 V),
@@ -495,15 +497,15 @@ and jitter, not measurements. The boost code is the one of the two best by peak 
 The budget at ss_100C_1v71 from the model bench (``signoff sim signoff/godar.toml model --corner ss_100C_1v71
 --samples 0``, schematic block runs) is given below.
 
-=====================================================  ==========  =================================
-Term                                                   Width (ps)  Treatment
-=====================================================  ==========  =================================
-Data-dependent jitter, channel and CTLE together       144         swept ISI at 1e-12
-Noise, 2 mV rms                                        10          Gaussian on the voltage
-Clock duty-cycle distortion (6.1 ps) and skew (0.1 ps)
-and random jitter (2 ps rms)                           16          dual Dirac and Gaussian
-Jitter-free window left                                330         0.66 UI
-=====================================================  ==========  =================================
+============================================================  ==========  =================================
+Term                                                          Width (ps)  Treatment
+============================================================  ==========  =================================
+Data-dependent jitter, channel and CTLE together              144         swept ISI at 1e-12
+Noise, 2 mV rms                                               10          Gaussian on the voltage
+Clock duty-cycle distortion (6.1 ps), skew (0.1 ps) and
+random jitter (2 ps rms)                                      16          dual Dirac and Gaussian
+Jitter-free window left                                       330         0.66 UI
+============================================================  ==========  =================================
 
 8.3 Results
 -----------
@@ -556,11 +558,20 @@ The bathtub of the worst eye at ss_100C_1v71 in sample 1 is shown below.
 bench below at tt_27C_1v80, ss_100C_1v71 and ff_0C_1v89, with 16 mismatch samples a corner for the slicer rows and
 4 for the drift row, and holds each figure to its row. Only a last line of SIGNOFF PASS is signed off. Rows not yet
 met or parts not yet built stand in ``signoff/pending`` with their reason and best figure. ``.ci/run`` on a fresh
-clone of this revision took 40 minutes on 8 cores, above the 30 minutes aimed at. The sign-off run's simulations
-take about 13800 CPU seconds, so they need at least 29 minutes on 8 cores, and the planted faults add 7.5 minutes,
-most of it in three slicer_demux runs on two cores. The largest share is the model bench's 12 mismatch samples
-(about 8.8 CPU minutes each, half of it in the slicer decks), then the slicer bench (48 runs of about 1.5 CPU
-minutes) and the three lanes.
+clone of this revision took 35 minutes on 8 cores (2108 s), above the 30 minutes aimed at: 27 minutes of sign-off
+simulation, 6.3 minutes of planted faults and under 2 minutes of set-up and tests. The simulations add up to about
+12200 run seconds, 25 minutes on 8 cores if they packed perfectly. Sign-off starts its runs in the order of the
+specification's rows, so the three lanes (about 10 minutes each) and the slicer bench's 48 runs (about a minute
+each) fill the first 10 minutes, and the model bench's 12 mismatch samples (about 7.6 minutes each, 4.7 of them in
+the slicer decks) then run in two rounds of eight and four. The faults take as long as the longest, the hand-over
+fault, whose three slicer_demux runs (3.5 minutes each) share two cores. So even perfect packing would leave about 33
+minutes. Three attempts are recorded. The KLU solver and a lane that trains on ideal slicers took the lane from about
+18 to 10 CPU minutes a corner. Coarser time steps, device bypass and Gear integration were tried and not taken: a 20
+ps step moved the slicer bench's figures in 5 of 8 samples at ff, a 25 ps step moved the model's slicer offsets by up
+to 2.5 mV where the 10 ps and 5 ps steps agree within 0.5 mV, bypass moved them by 5.5 mV, and Gear made the slicer
+bench slower. This revision skips the first Newton solve of each operating point, which fails under the sign-off
+start-up file, and ends the slicer bench's threshold runs after the second clock: 39 to 35 minutes, with the model's
+slicer, DAC and clock waveforms unchanged bit for bit.
 
 9.1 Benches
 -----------
@@ -593,13 +604,13 @@ step and the reference common mode do not set the error.
 ================================================  ================  ================  ================  ==============
 Figure                                            tt_27C_1v80       ss_100C_1v71      ff_0C_1v89        Limit
 ================================================  ================  ================  ================  ==============
-Raw offset, sigma (mV)                            6.64              6.99              6.53              architecture: 8
-Threshold error, worst sample (mV)                17.25             18.54             21.54             at most 12
-Threshold error, second worst sample (mV)         12.10             11.49             13.45
+Raw offset, sigma (mV)                            6.64              6.99              6.52              architecture: 8
+Threshold error, worst sample (mV)                17.26             18.37             21.86             at most 12
+Threshold error, second worst sample (mV)         12.06             11.59             13.72
 Samples with the threshold error above 12 mV      2 of 16           1 of 16           2 of 16
 DAC step over the samples (mV)                    3.97 to 4.04      3.97 to 4.04      3.97 to 4.04      4
 Reference minus signal common mode (mV)           -14.0 to 15.3     -12.2 to 14.4     -15.8 to 14.7     architecture: 10
-DAC reach left above a 210 mV outer level (mV)    20.9              19.8              24.2              at least 0
+DAC reach left above a 210 mV outer level (mV)    20.9              19.7              24.4              at least 0
 ================================================  ================  ================  ================  ==============
 
 9.3 Planted faults
@@ -618,15 +629,48 @@ capture_handover_clock.patch         capture flops clocked by the divider clock,
 frontend_feed_first_cut.patch        common-mode feed drawn as the first cut's 5.1 kohm          startup_settle_us
 ===================================  ==========================================================  ======================
 
-9.4 Not run or not met
+9.4 Crossed corners
+-------------------
+
+``make crossings`` runs each block's shortest bench once, outside CI, on the schematics at four crossings that the
+specification's ranges allow: slow and cold (ss_0C_1v71), fast and hot at low supply (ff_100C_1v71), high resistors
+and capacitors against fast transistors (ff_rchigh_0C_1v89) and low ones against slow transistors
+(ss_rclow_100C_1v71). ``runs/crossings.txt`` records every result of the last run; the figures below come from it.
+
+=====================================  ============  ============  =================  ==================
+Figure (bench)                         ss_0C_1v71    ff_100C_1v71  ff_rchigh_0C_1v89  ss_rclow_100C_1v71
+=====================================  ============  ============  =================  ==================
+Return loss (term_ac, dB)              20.6          23.0          20.6               22.5
+Termination (term_ac, ohm)             113.3         89.6          113.8              89.3
+vcm_ref error (bias_op, mV)            2.8           1.1           -3.3               3.2
+DC outer level (ctle_ac, mV)           224           182           216                190
+CTLE tail headroom (ctle_ac, mV)       101           201           333                85
+Common-mode settling (startup, us)     344           307           394                294
+1 mV decisions wrong (slicer_tran)     0 of 12       0 of 12       0 of 12            1 of 12
+Wrong before 200 mV (slicer_tran)      0 of 10       0 of 10       0 of 10            7 of 10
+1 mV resolve time (slicer_tran, ps)    654           529           398                720
+DAC gain error (thdac_dc, %)           -0.41         -0.02         0.03               -0.03
+DAC source headroom (thdac_dc, mV)     84            80            111                68
+Clock duty-cycle distortion (ps)       4.0           1.2           2.2                5.7
+Capture and demux errors               0             0             0                  0
+=====================================  ============  ============  =================  ==================
+
+Only slicer_tran fails, at ss_rclow_100C_1v71, with the slow resolution that it also shows at ss_100C_1v71: one held
+1 mV decision is wrong, and 7 of the 10 decisions that a 200 mV symbol of the opposite sign follows 250 ps later
+are taken from the later symbol. It is listed with that corner's figures as slicer-resolve-time. The DC outer level of ctle_ac has no channel loss and no
+sampling phase; the outer level at the slicer inputs that the architecture's 140 to 210 mV window holds comes from
+the model and the lane (section 8.3). The crossings have no mismatch samples, and the slicer, slicer_demux, model
+and lane benches are not run at them.
+
+9.5 Not run or not met
 ----------------------
 
-The threshold row is missed in up to 2 of 16 samples a corner (worst 21.5 mV at ff_0C_1v89) after three recorded
+The threshold row is missed in up to 2 of 16 samples a corner (worst 21.9 mV at ff_0C_1v89) after three recorded
 attempts, by the spread of the slicers' own reference-to-signal pair gain. The attempts read 11.9 to 13.3 mV at
 best with an earlier threshold search that could not report much more than 12 mV (design failure 2.18). Larger weak tails in the slicer met the row but made the
 transistor lane decide symbols wrong at ss and ff, so they were not taken (design failure 2.17). The same gain
 spread had put the drift row at 10.2 mV in one sample, and the alignment of section 7.2 now keeps it within 8.2 mV.
-CI takes 40 minutes, above the 30 minutes aimed at (section 9). The slicer resolves 1 mV in 666 ps at ss_100C_1v71,
+CI takes 35 minutes, above the 30 minutes aimed at, for the reasons given in section 9. The slicer resolves 1 mV in 666 ps at ss_100C_1v71,
 above the architecture's 450 ps, and its aperture there reaches the next symbol for inputs of about 1 mV. The
 slicer bench puts 40 fF in place of the other phase's four slicers. The AMI model, the layouts, the return-loss
 bench and the flow script are not built. Every block runs from its schematic, and no figure here comes from an

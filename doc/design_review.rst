@@ -255,7 +255,7 @@ the run that covers it. Figures are from the runs named in the datasheet.
      - Replica tail on the CTLE's own tail-diode node with eight units, larger vcm_ref buffer, bias copies of W 48u
        L 6u and a 20 uA feed in the DAC.
      - slicer bench (threshold_error, DAC step and common mode in every sample). The row is still missed in up
-       to 2 of 16 samples a corner (worst 17.3, 18.5 and 21.5 mV at tt, ss and ff), from the slicer's own pair
+       to 2 of 16 samples a corner (worst 17.3, 18.4 and 21.9 mV at tt, ss and ff), from the slicer's own pair
        gain.
    * - L12
      - The data thresholds were midpoints of the error slicer's level estimates, in its own scale. A data slicer

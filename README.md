@@ -30,18 +30,18 @@ claimed.
 |---|---|---|---|---|---|
 | PRBS7 symbol errors | 0 | 0 | 0 | 0 (prbs_typical, prbs_corners) | schematic |
 | Symbols compared | 144 | 144 | 144 | at least 127 | schematic |
-| Smallest eye at the slicer inputs (mV) | 69.9 | 83.4 | 64.3 | at least 40 at ss (eye_height) | schematic |
+| Smallest eye at the slicer inputs (mV) | 69.9 | 83.3 | 64.3 | at least 40 at ss (eye_height) | schematic |
 | Eye width at the slicer inputs (UI) | 0.82 | 0.80 | 0.80 | 0.30 at ss (eye_width, stretch) | schematic |
 | Energy per bit, clock buffers included (pJ/bit) | 5.26 | 4.46 | 6.21 | at most 10 at tt (energy) | schematic |
 | Model eye on the same PRBS7 sequence (mV) | 67.7 | 82.1 | 63.6 | | model |
-| Model eye against transistor eye (%) | 3.0 | 1.5 | 1.1 | at most 20 (stat_eye_agreement) | model, schematic |
+| Model eye against transistor eye (%) | 3.0 | 1.4 | 1.1 | at most 20 (stat_eye_agreement) | model, schematic |
 | Error bits off their own symbol's decision | 0 of 36 | 0 of 36 | 0 of 36 | 0 (error_bit_alignment, own row) | schematic |
-| Slicer threshold error, worst of 16 samples (mV) | 17.25 | 18.54 | 21.54 | at most 12 (threshold_error, open) | schematic |
+| Slicer threshold error, worst of 16 samples (mV) | 17.26 | 18.37 | 21.86 | at most 12 (threshold_error, open) | schematic |
 | Drift error, worst of 4 samples (mV) | 6.3 | 8.2 | 5.6 | at most 10 (drift_tracking) | model |
 | Outer level at the slicer inputs (mV) | 183 | 198 | 166 | architecture: 140 to 210 | schematic |
 | Boost code chosen by the model | 7 | 5 | 12 | | model |
 | Trained data codes, phase 0 (low, middle, high) | 33, 64, 94 | 30, 63, 97 | 36, 63, 90 | | RTL on the model |
-| CPU seconds per simulated bit, lane deck | 1.53 | 1.42 | 1.54 | | |
+| CPU seconds per simulated bit, lane deck | 1.43 | 1.25 | 1.49 | | |
 
 The figures come from the sign-off run of this revision (`signoff run signoff/godar.toml`, as `.ci/run` runs it),
 whose benches give the same figures one at a time with `signoff sim`. The model rows at ss_100C_1v71 come from the
