@@ -137,10 +137,10 @@ Each entry gives what failed, its cause and the fix now in the design.
    The weak tails' mismatch sets the signal pair's current against the reference pair's during integration, and
    with it about two thirds of the 2 % sigma of their gain ratio. Tails of W 2u L 1.4u (four times the area)
    brought the gain sigma to 1.5 to 1.7 % and the slicer bench to worst figures of 11.56, 11.90 and 11.56 mV,
-   read with the search of 2.18 that could not report much more than 12 mV, but they carried 16 % more current, loaded the slicer clock with about 140 fF more and slowed the
-   1 mV resolve by 20 to 55 ps. The transistor lane with them decided 18 of 144 symbols wrong at ss_100C_1v71 and 7
-   at ff_0C_1v89 with open eyes of 89 and 67 mV, and with the W 1u L 0.7u tails it decides none wrong. The tails
-   stay at W 1u L 0.7u.
+   read with the search of 2.18 that could not report much more than 12 mV, but they carried 16 % more current,
+   loaded the slicer clock with about 140 fF more and slowed the 1 mV resolve by 20 to 55 ps. The transistor lane
+   with them decided 18 of 144 symbols wrong at ss_100C_1v71 and 7 at ff_0C_1v89 with open eyes of 89 and 67 mV,
+   and with the W 1u L 0.7u tails it decides none wrong. The tails stay at W 1u L 0.7u.
 
 2.18 Threshold search that could not see past 12 mV
    The slicer bench found each threshold by five halvings of a window of 12 mV either side of its target, so a

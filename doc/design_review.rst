@@ -84,7 +84,7 @@ signoff/pending.
      - medium
      - Trim ends on the nearer of codes c and c + 1.
      - slicer bench threshold_error, with the logic's own search ending on the nearer code. Open: the row is
-       missed by up to 9.5 mV in the worst sample, by pair gain rather than trim residual.
+       missed by up to 9.9 mV in the worst sample, by pair gain rather than trim residual.
    * - R12
      - A 103.5 ns run ends before the last symbols leave the demux and the 2:1 stage.
      - medium
