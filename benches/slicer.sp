@@ -7,6 +7,8 @@ slicer: rx_slicer trim and thresholds on the real bias, CTLE, DAC and clock
 * Supply, bandgap reference and bias
 * ----------------------------------------------------------------------------
 
+.include spice/rx_pad.sp
+
 Vdd    vdd    0 {vdd}
 Vref   vrefsrc 0 1.2
 Rref   vrefsrc vref 1k
@@ -21,6 +23,8 @@ Xbias  vref vcm_in vcm_ref ibias_ctle ibias0 ibias1 ibias2 ibias3 ibias4 ibias5 
 Itx    padn   padp dc 0
 Rtx    padp   padn 100
 Xterm  padp padn vcm_in vdd 0 rx_term
+Xpadp  padp   0 rx_pad
+Xpadn  padn   0 rx_pad
 Voff   ctle_off 0 {vdd}
 Xctle  padp padn outp outn 0 0 0 0 ctle_off ibias_ctle vdd 0 rx_ctle
 Cwp    outp   0 40f

@@ -3,6 +3,7 @@ startup: pad common mode from discharged coupling capacitors at power-up
 * startup.sp    Pad common mode after power-up
 * ============================================================================
 
+.include spice/rx_pad.sp
 .include spice/channel.sp
 
 * supply and bandgap voltage, both ramped from zero at power-up
@@ -29,6 +30,8 @@ Ccn      chn    inn  100n
 
 * termination and CTLE input, logic pins held low through 200 ohm
 Xterm    inp inn vcm_in vdd 0 rx_term
+Xpadp    inp 0 rx_pad
+Xpadn    inn 0 rx_pad
 Xctle    inp inn outp outn boost3 boost2 boost1 boost0 ctle_off ibias vdd 0 rx_ctle
 Rb3      boost3 0  200
 Rb2      boost2 0  200

@@ -26,7 +26,7 @@ STEP_MAX      = 10e-12
 SAVE_STEP     = 2e-12
 # The model has no start-up transient, so the common-mode wait is cut short.
 TRAIN_REGISTERS = {"wait_cm": 1024}
-SPICE_LEVELS  = ("rx_demux4", "rx_retime", "rx_clkdiv", "rx_phase", "rx_afe")
+SPICE_LEVELS  = ("rx_pad", "rx_demux4", "rx_retime", "rx_clkdiv", "rx_phase", "rx_afe")
 
 
 class LaneError(RuntimeError):

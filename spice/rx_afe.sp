@@ -10,7 +10,9 @@
 + th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 err0
 + err1 clk250 clk125 vdd vss
 
-* termination, CTLE, bias
+* pads, termination, CTLE, bias
+xpadp padp vss rx_pad
+xpadn padn vss rx_pad
 xterm padp padn vcm_in vdd vss rx_term
 xctle padp padn outp outn boost3 boost2 boost1 boost0 ctle_off ibias_ctle vdd vss rx_ctle
 xbias vref vcm_in vcm_ref ibias_ctle ibias_dac0 ibias_dac1 ibias_dac2 ibias_dac3 ibias_dac4 ibias_dac5 ibias_dac6 ibias_dac7 vdd vss rx_bias

@@ -101,7 +101,7 @@ def test_clock_circuit_keeps_the_real_loads_and_drops_the_analog_blocks():
     phase, top = blocks.clock_circuit()
     assert "rx_thdac" not in phase
     assert phase.count("rx_slicer") == 4
-    assert "rx_ctle" not in top and "rx_term" not in top and "rx_bias" not in top
+    assert "rx_ctle" not in top and "rx_term" not in top and "rx_bias" not in top and "rx_pad" not in top
     assert top.count("rx_clkbuf") >= 4
     assert top.count("rx_phase") == 2
     assert "xclkbuf_s1" in top and "clk180" in top

@@ -32,7 +32,7 @@ C {lab_pin.sym} 600 70 0 0 {name=l9 lab=vcm_in}
 C {lab_pin.sym} 600 130 0 0 {name=l10 lab=tap}
 C {lab_pin.sym} 580 100 0 0 {name=l11 lab=vss}
 T {L 6u: 413 ohm feed, so the 200 nF start-up time constant stays near 100 us} 640 80 0 0 0.2 0.2 {}
-T {ESD diodes and pad, each side} -400 380 0 0 0.2 0.2 {}
+T {ESD diodes, each side; the pad is an estimate at the level above} -400 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 0 500 0 0 {name=D1 model=diode_pd2nw_05v5_esd area=32.5 perim=30 spiceprefix=X}
 C {lab_pin.sym} 0 530 0 0 {name=l12 lab=inp}
 C {lab_pin.sym} 0 470 0 0 {name=l13 lab=vdd}
@@ -41,10 +41,6 @@ C {sky130_fd_pr/diode.sym} 200 500 0 0 {name=D2 model=diode_pw2nd_05v5_esd area=
 C {lab_pin.sym} 200 530 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 200 470 0 0 {name=l15 lab=inp}
 T {ESD model, 32.5 um2: 45 fF at 1.17 V} 240 480 0 0 0.2 0.2 {}
-C {capa.sym} 400 500 0 0 {name=Cwpadp m=1 value=123f}
-C {lab_pin.sym} 400 470 0 0 {name=l16 lab=inp}
-C {lab_pin.sym} 400 530 0 0 {name=l17 lab=vss}
-T {pad and wire estimate, 123 fF: 200 fF a side with ESD} 440 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 0 800 0 0 {name=D3 model=diode_pd2nw_05v5_esd area=32.5 perim=30 spiceprefix=X}
 C {lab_pin.sym} 0 830 0 0 {name=l18 lab=inn}
 C {lab_pin.sym} 0 770 0 0 {name=l19 lab=vdd}
@@ -53,7 +49,3 @@ C {sky130_fd_pr/diode.sym} 200 800 0 0 {name=D4 model=diode_pw2nd_05v5_esd area=
 C {lab_pin.sym} 200 830 0 0 {name=l20 lab=vss}
 C {lab_pin.sym} 200 770 0 0 {name=l21 lab=inn}
 T {ESD model, 32.5 um2: 45 fF at 1.17 V} 240 780 0 0 0.2 0.2 {}
-C {capa.sym} 400 800 0 0 {name=Cwpadn m=1 value=123f}
-C {lab_pin.sym} 400 770 0 0 {name=l22 lab=inn}
-C {lab_pin.sym} 400 830 0 0 {name=l23 lab=vss}
-T {pad and wire estimate, 123 fF: 200 fF a side with ESD} 440 780 0 0 0.2 0.2 {}

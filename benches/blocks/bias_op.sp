@@ -3,6 +3,8 @@ bias_op: rx_bias currents, common modes, start-up and steps
 * bias_op.sp    Bias currents, common modes and start-up
 * ============================================================================
 
+.include spice/rx_pad.sp
+
 * supplies and reference
 Vdd      vdd    0  dc {vdd} pwl(0 0 1u {vdd})
 Vddb     vddb   0  dc {vdd} pwl(0 0 1u {vdd})
@@ -43,6 +45,8 @@ Ivcm     0 vcm_in dc 0 ac 1
 * CTLE with its termination, pads at the input common mode
 Vsctle   ibias_ctle ictle 0
 Xterm    inp inn vcm_in vdd 0 rx_term
+Xpadp    inp 0 rx_pad
+Xpadn    inn 0 rx_pad
 Xctle    inp inn outp outn 0 0 0 0 0 ictle vdd 0 rx_ctle
 * slicer inputs and wire estimate, 8 x 5 fF + 40 fF a side
 Cwslp    outp 0 80f

@@ -3,6 +3,8 @@ ctle_ac: rx_ctle gain, boost per code, headroom, level spacing
 * ctle_ac.sp    CTLE gain, boost, headroom and level spacing
 * ============================================================================
 
+.include spice/rx_pad.sp
+
 * supplies and bias
 Vdd      vdd    0  {vdd}
 Vddctle  vddc   0  {vdd}
@@ -28,6 +30,8 @@ Voff     ctle_off 0 0
 
 * device under test with termination
 Xterm    inp inn vcm_in vdd 0 rx_term
+Xpadp    inp 0 rx_pad
+Xpadn    inn 0 rx_pad
 Xdut     inp inn outp outn boost3 boost2 boost1 boost0 ctle_off ibias vddc 0 rx_ctle
 * eight idle slicers (clock low, references at vcm_ref) and the wire estimate
 Cwslp    outp 0 40f

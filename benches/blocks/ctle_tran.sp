@@ -3,6 +3,7 @@ ctle_tran: PAM4 through channel, termination and CTLE into eight slicers
 * ctle_tran.sp    PAM4 through channel and CTLE into the slicers
 * ============================================================================
 
+.include spice/rx_pad.sp
 .include spice/channel.sp
 
 * ----------------------------------------------------------------------------
@@ -111,6 +112,8 @@ Vb2      boost2 0  0
 Vb1      boost1 0  0
 Vb0      boost0 0  0
 Xterm    inp inn vcm_in vdd 0 rx_term
+Xpadp    inp 0 rx_pad
+Xpadn    inn 0 rx_pad
 Xdut     inp inn outp outn boost3 boost2 boost1 boost0 0 ibias vddc 0 rx_ctle
 Cwslp    outp 0 40f
 Cwsln    outn 0 40f

@@ -3,6 +3,8 @@ term_ac: differential return loss of rx_term with the CTLE input
 * term_ac.sp    Return loss of termination and CTLE input
 * ============================================================================
 
+.include spice/rx_pad.sp
+
 * supplies and bias
 Vdd      vdd    0  {vdd}
 Vvref    vref_s 0  1.2
@@ -20,6 +22,8 @@ Rsn      sn0    inn  50
 
 * termination loaded by the CTLE at the top boost code
 Xterm    inp inn vcm_in vdd 0 rx_term
+Xpadp    inp 0 rx_pad
+Xpadn    inn 0 rx_pad
 Xctle    inp inn outp outn vdd vdd vdd vdd 0 ibias vdd 0 rx_ctle
 * slicer inputs and wire estimate, 8 x 5 fF + 40 fF a side
 Cwslp    outp 0 80f

@@ -3,6 +3,8 @@ thdac_dc: rx_thdac transfer over all codes at the real reference common mode
 * thdac_dc.sp    rx_thdac DC sweep of all 128 codes on the real bias
 * ============================================================================
 
+.include spice/rx_pad.sp
+
 .param code = 0
 .param bit6 = {floor(code / 64) - 2 * floor(code / 128)}
 .param bit5 = {floor(code / 32) - 2 * floor(code / 64)}
@@ -21,6 +23,8 @@ Vref   vrefsrc 0 1.2
 Rref   vrefsrc vref 1k
 Xbias  vref vcm_in vcm_ref ibias_ctle ibias0 ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7 vdd 0 rx_bias
 Xterm  padp padn vcm_in vdd 0 rx_term
+Xpadp  padp   0 rx_pad
+Xpadn  padn   0 rx_pad
 Xctle  padp padn outp outn 0 0 0 0 0 ibias_ctle vdd 0 rx_ctle
 
 * ----------------------------------------------------------------------------

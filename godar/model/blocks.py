@@ -167,7 +167,7 @@ def front_end_deck(header, netlist, vdd, plan):
     """plan lists (index, temp, vdd, boost codes) of the grid points to run."""
     bits = [f"boost{bit}" for bit in range(4)]
     deck = ["* godar model: front end AC and DC transfer over temperature and supply",
-            includes(header, netlist),
+            includes(header, netlist, ("rx_pad",)),
             f"vsupply vdd 0 {vdd}",
             "vbandgap vref_src 0 1.2",
             "rbandgap vref_src vref 1k",
@@ -183,6 +183,8 @@ def front_end_deck(header, netlist, vdd, plan):
             "rdcp dcp padp 1e9",
             "rdcn dcn padn 1e9",
             "xterm padp padn vcm_in vdd 0 rx_term",
+            "xpadp padp 0 rx_pad",
+            "xpadn padn 0 rx_pad",
             "xctle padp padn outp outn boost3 boost2 boost1 boost0 ctle_off ibias_ctle vdd 0 rx_ctle",
             "xbias vref vcm_in vcm_ref ibias_ctle " + " ".join(f"ib{i}" for i in range(8)) + " vdd 0 rx_bias"]
     for i in range(8):
@@ -382,7 +384,7 @@ def clock_circuit():
     phase.append(".ends rx_phase")
     top = []
     for line in subckt_body(afe, "rx_afe"):
-        if line.split()[-1] in ("rx_term", "rx_ctle", "rx_bias"):
+        if line.split()[-1] in ("rx_pad", "rx_term", "rx_ctle", "rx_bias"):
             continue
         top.append(line)
     return "\n".join(phase), "\n".join(top)

@@ -79,7 +79,7 @@ def circuit(header, netlist, vdd):
     Norton source of 100 ohm across the pads, so the termination sets the
     common mode."""
     lines = ["* godar model: eight slicers of one sample at the ramp points",
-             blocks.includes(header, netlist),
+             blocks.includes(header, netlist, ("rx_pad",)),
              f"vsupply vdd 0 {vdd}",
              "vbandgap vref_src 0 1.2",
              "rbandgap vref_src vref 1k",
@@ -88,6 +88,8 @@ def circuit(header, netlist, vdd):
              "itx padn padp pwl(0 0 1 0)",
              "rtx padp padn 100",
              "xterm padp padn vcm_in vdd 0 rx_term",
+             "xpadp padp 0 rx_pad",
+             "xpadn padn 0 rx_pad",
              blocks.logic_source("ctle_off", "ctle_off", 0),
              "xctle padp padn outp outn 0 0 0 0 ctle_off ibias_ctle vdd 0 rx_ctle",
              "cw_outp outp 0 40f",

@@ -1,0 +1,20 @@
+# ============================================================================
+# layout.mk    Magic layouts of the drawn cells
+# ============================================================================
+
+MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/rx_*.tcl)))
+LAYOUT_GDS   := $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
+
+.PHONY: layout
+
+all: layout
+
+layout: $(LAYOUT_GDS)
+
+# Each script draws its cell and writes build/layout/CELL.mag and CELL.gds.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null \
+	    || { tail -n 30 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "$< wrote no $@"; tail -n 30 build/layout/$*.log; exit 1; }
