@@ -1,0 +1,475 @@
+# ============================================================================
+# rx_ctle.tcl    CTLE layout from the kit's device generators
+# ============================================================================
+
+drc off
+snap internal
+load rx_ctle_work
+set out build/layout
+
+# ----------------------------------------------------------------------------
+# Drawing helpers (um)
+# ----------------------------------------------------------------------------
+
+proc snapped {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [snapped [expr {min($x1, $x2)}]]
+    set xb [snapped [expr {max($x1, $x2)}]]
+    set ya [snapped [expr {min($y1, $y2)}]]
+    set yb [snapped [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+# Each via gets 0.06 um of its lower metal along y and of its upper metal
+# along x, which meets the directional enclosure rules on columns and bands.
+proc via1 {x1 y1 x2 y2} {
+    rect metal1 $x1 [expr {$y1 - 0.06}] $x2 [expr {$y2 + 0.06}]
+    rect metal2 [expr {$x1 - 0.06}] $y1 [expr {$x2 + 0.06}] $y2
+    rect via1 $x1 $y1 $x2 $y2
+}
+
+proc via2 {x1 y1 x2 y2} {
+    rect metal2 [expr {$x1 - 0.06}] $y1 [expr {$x2 + 0.06}] $y2
+    rect metal3 [expr {$x1 - 0.04}] [expr {$y1 - 0.04}] [expr {$x2 + 0.04}] [expr {$y2 + 0.04}]
+    rect via2 $x1 $y1 $x2 $y2
+}
+
+proc via3 {x1 y1 x2 y2} {
+    rect metal3 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+    rect metal4 [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
+    rect via3 $x1 $y1 $x2 $y2
+}
+
+# tap (li) to metal2
+proc tapvia {x1 y1 x2 y2} {
+    rect psubdiffcont $x1 $y1 $x2 $y2
+    rect mcon [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+    rect metal1 $x1 $y1 $x2 $y2
+    via1 [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+}
+
+set count 0
+proc place {device x y args} {
+    global count
+    incr count
+    set name d$count
+    box values [snapped $x]um [snapped $y]um [snapped $x]um [snapped $y]um
+    magic::gencell sky130::$device $name {*}$args
+    select cell $name
+    set bbox [box values]
+    select clear
+    return [lmap v $bbox {expr {$v / 200.0}}]
+}
+
+# ----------------------------------------------------------------------------
+# Trunks in metal3 and the metal2 bands that tie to them
+# ----------------------------------------------------------------------------
+
+proc trunk {net x width y1 y2} {
+    global trunks
+    lappend trunks($net) [list $x $width]
+    rect metal3 [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+# A band runs from xl to xr and on to the trunks of its net on the chosen
+# side (left channel below x = 60 um, right channel above), with a via2 at
+# each trunk.
+proc band {net y1 y2 xl xr {side both}} {
+    global trunks
+    foreach t $trunks($net) {
+        lassign $t x width
+        if {($side eq "left" && $x > 60.0) || ($side eq "right" && $x < 60.0)} { continue }
+        set xl [expr {min($xl, $x - $width / 2.0)}]
+        set xr [expr {max($xr, $x + $width / 2.0)}]
+        via2 [expr {$x - $width / 2.0 + 0.08}] $y1 [expr {$x + $width / 2.0 - 0.08}] $y2
+    }
+    rect metal2 $xl $y1 $xr $y2
+}
+
+# ----------------------------------------------------------------------------
+# Transistor rows
+# ----------------------------------------------------------------------------
+
+# pitch of the source and drain columns, and gate pad offsets above the
+# diffusion edge (m1 pad bottom, poly head top)
+proc pitch {l} { return [expr {$l < 0.2 ? 0.48 : 0.54}] }
+
+# One row of devices at centre height y. Each entry of devices is
+# {nf source drain gate}. Bands are {net low high} relative to y, inside the
+# diffusion for sources and drains and above it for gates.
+proc mosrow {device y w l x0 gap devices bands gates xl xr} {
+    set p [pitch $l]
+    set x $x0
+    foreach entry $devices {
+        lassign $entry nf source drain gate
+        set bbox [place $device $x [expr {$y - $w / 2.0 - 0.44}] w $w l $l nf $nf guard 0]
+        set cx [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}]
+        set x [expr {[lindex $bbox 2] + $gap}]
+
+        # source and drain columns
+        for {set i 0} {$i <= $nf} {incr i} {
+            set xc [expr {$cx + ($i - $nf / 2.0) * $p}]
+            set net [expr {$i % 2 ? $drain : $source}]
+            set hit 0
+            foreach b $bands {
+                lassign $b bnet lo hi
+                if {$bnet eq $net} {
+                    via1 [expr {$xc - 0.13}] [expr {$y + $lo}] [expr {$xc + 0.13}] [expr {$y + $hi}]
+                    set hit 1
+                }
+            }
+            if {!$hit} { error "no band for $net" }
+        }
+
+        # gates joined in poly at both ends, then a metal1 plate up to the band
+        set g0 [expr {$cx - ($nf - 1) / 2.0 * $p}]
+        set g1 [expr {$cx + ($nf - 1) / 2.0 * $p}]
+        if {$nf > 1} {
+            rect poly [expr {$g0 - 0.165}] [expr {$y + $w / 2.0 + 0.11}] [expr {$g1 + 0.165}] [expr {$y + $w / 2.0 + 0.44}]
+            rect poly [expr {$g0 - 0.165}] [expr {$y - $w / 2.0 - 0.11}] [expr {$g1 + 0.165}] [expr {$y - $w / 2.0 - 0.44}]
+            set t0 [expr {$g0 + $p}]
+        } else {
+            set t0 $g0
+        }
+        # the bottom pads are left over and need metal1 area of their own
+        set b1 [expr {$nf > 1 ? $g1 - $p : $g1}]
+        rect metal1 [expr {$g0 - 0.145}] [expr {$y - $w / 2.0 - 0.16}] [expr {$b1 + 0.145}] [expr {$y - $w / 2.0 - 0.55}]
+        foreach b $gates {
+            lassign $b bnet lo hi
+            if {$bnet eq $gate} {
+                rect metal1 [expr {$t0 - 0.145}] [expr {$y + $w / 2.0 + 0.16}] [expr {$g1 + 0.145}] [expr {$y + $hi}]
+                via1 [expr {$t0 - 0.13}] [expr {$y + $lo}] [expr {$g1 + 0.13}] [expr {$y + $hi}]
+            }
+        }
+    }
+    foreach b [concat $bands $gates] {
+        lassign $b net lo hi
+        band $net [expr {$y + $lo}] [expr {$y + $hi}] $xl $xr
+    }
+    return [expr {$x - $gap}]
+}
+
+# Dummy devices: source, drain and gate tied to the tap column in local
+# interconnect laid over the whole device.
+proc dummy {device y w l x nf tapx} {
+    set bbox [place $device $x [expr {$y - $w / 2.0 - 0.44}] w $w l $l nf $nf guard 0]
+    lassign $bbox x1 y1 x2 y2
+    set p [pitch $l]
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set g0 [expr {$cx - ($nf - 1) / 2.0 * $p}]
+    set g1 [expr {$cx + ($nf - 1) / 2.0 * $p}]
+    rect poly [expr {$g0 - 0.165}] [expr {$y + $w / 2.0 + 0.11}] [expr {$g1 + 0.165}] [expr {$y + $w / 2.0 + 0.44}]
+    rect poly [expr {$g0 - 0.165}] [expr {$y - $w / 2.0 - 0.11}] [expr {$g1 + 0.165}] [expr {$y - $w / 2.0 - 0.44}]
+    rect locali [expr {min($x1, $tapx)}] $y1 [expr {max($x2, $tapx)}] $y2
+    rect metal1 [expr {$g0 - 0.145}] [expr {$y + $w / 2.0 + 0.16}] [expr {$g1 + 0.145}] [expr {$y + $w / 2.0 + 0.39}]
+    rect metal1 [expr {$g0 - 0.145}] [expr {$y - $w / 2.0 - 0.16}] [expr {$g1 + 0.145}] [expr {$y - $w / 2.0 - 0.39}]
+    return $x2
+}
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+
+set rowx    36.0
+set tapl    34.8
+set tapr    71.6
+set top     103.0
+
+# left channel: net, centre, width
+foreach {net x width} {
+    vss      2.4  2.8
+    vdd      5.6  2.4
+    tp       8.4  2.0
+    tn      11.0  2.0
+    dsrc    13.8  2.4
+    sp      16.6  2.0
+    sn      19.2  2.0
+    outp    21.8  2.0
+    outn    24.4  2.0
+    ibias   26.4  0.8
+    ctle_on 27.8  0.8
+    ctle_off 29.2 0.8
+    inp     30.6  0.8
+    inn     32.0  0.8
+    vcm_c   33.4  0.8
+} {
+    trunk $net $x $width 0.0 $top
+}
+
+# right channel, between the rows and the boost bank
+foreach {net x width} {
+    sp      80.0  1.2
+    sn      81.8  1.2
+    boost0  83.4  0.6
+    boost1  84.4  0.6
+    boost2  85.4  0.6
+    boost3  86.4  0.6
+} {
+    trunk $net $x $width 0.0 52.0
+}
+
+# ----------------------------------------------------------------------------
+# Tails: 110 units of W 4u L 0.25u a side in five rows, the 20 uA unit in
+# the middle row
+# ----------------------------------------------------------------------------
+
+set tailbands {{tp 1.1 1.85} {tn 0.2 0.95} {ibias -0.6 0.05} {vss -1.85 -0.75}}
+set tailgates {{ibias 2.6 3.2}}
+set sidea {22 vss tp ibias}
+set sideb {22 vss tn ibias}
+set unit  {1 vss ibias ibias}
+set tailrows [list \
+    [list  4.0 [list $sidea $sideb]] \
+    [list 11.0 [list $sideb $sidea]] \
+    [list 18.0 [list $sidea $unit $sideb]] \
+    [list 25.0 [list $sideb $sidea]] \
+    [list 32.0 [list $sidea $sideb]]]
+foreach row $tailrows {
+    lassign $row y devices
+    mosrow sky130_fd_pr__nfet_01v8 $y 4.0 0.25 $rowx 0.6 $devices $tailbands $tailgates $rowx $tapr
+    tapvia $tapl [expr {$y - 1.85}] [expr {$tapl + 0.52}] [expr {$y - 0.75}]
+}
+
+# ----------------------------------------------------------------------------
+# Tail steering: W 80u as 16 fingers of 5u
+# ----------------------------------------------------------------------------
+
+mosrow sky130_fd_pr__nfet_01v8 40.0 5.0 0.15 $rowx 0.5 {
+    {16 tp sp ctle_on} {16 tp dsrc ctle_off} {16 tn dsrc ctle_off} {16 tn sn ctle_on}
+} {{tp 1.55 2.4} {tn 0.6 1.4} {sp -0.35 0.45} {sn -1.3 -0.5} {dsrc -2.4 -1.45}} \
+  {{ctle_on 3.2 3.7} {ctle_off 3.95 4.45}} $rowx $tapr
+
+# ----------------------------------------------------------------------------
+# Input pair: 12 units of 4 fingers in ABBA order, dummies at both ends
+# ----------------------------------------------------------------------------
+
+set a {4 sp outn inp}
+set b {4 sn outp inn}
+set x [dummy sky130_fd_pr__nfet_01v8_lvt 49.0 6.0 0.15 $rowx 2 $tapl]
+set x [mosrow sky130_fd_pr__nfet_01v8_lvt 49.0 6.0 0.15 [expr {$x + 0.5}] 0.4 \
+    [list $a $b $b $a $a $b $b $a $a $b $b $a] \
+    {{outn 1.65 2.9} {outp 0.25 1.5} {sp -1.5 -0.25} {sn -2.9 -1.65}} \
+    {{inp 3.6 4.1} {inn 4.35 4.85}} $rowx $tapr]
+dummy sky130_fd_pr__nfet_01v8_lvt 49.0 6.0 0.15 [expr {$x + 0.5}] 2 [expr {$tapr + 0.52}]
+
+# ----------------------------------------------------------------------------
+# Dummy pair that holds the output common mode while ctle_off is asserted
+# ----------------------------------------------------------------------------
+
+set c {4 dsrc outp vcm_c}
+set d {4 dsrc outn vcm_c}
+mosrow sky130_fd_pr__nfet_01v8_lvt 58.0 6.0 0.15 [expr {$rowx + 1.75}] 0.4 \
+    [list $c $d $d $c $c $d $d $c $c $d $d $c] \
+    {{outp 1.2 2.9} {outn -0.6 1.05} {dsrc -2.9 -0.75}} {{vcm_c 3.6 4.1}} $rowx $tapr
+
+# ----------------------------------------------------------------------------
+# Substrate taps: a ring around the rows with a strip between rows
+# ----------------------------------------------------------------------------
+
+rect psubdiffcont $tapl 0.9 [expr {$tapl + 0.52}] 62.57
+rect psubdiffcont $tapr 0.9 [expr {$tapr + 0.52}] 62.57
+foreach y {0.9 7.7 14.7 21.7 28.7 35.7 45.0 54.1 62.4} {
+    rect psubdiffcont $tapl $y [expr {$tapr + 0.52}] [expr {$y + 0.17}]
+}
+
+# ----------------------------------------------------------------------------
+# Resistors: loads, R_S and the dummy pair's centre tap
+# ----------------------------------------------------------------------------
+
+set ry 80.0
+set resbands {
+    {outn 63.0 64.2} {outp 64.5 65.7} {sn 66.0 66.5} {vcm_c 66.8 67.2}
+    {vdd 93.0 94.2} {sp 94.5 95.3} {inp 95.6 96.1} {inn 96.4 96.9}
+}
+proc bandrange {net} {
+    global resbands
+    foreach b $resbands { if {[lindex $b 0] eq $net} { return [lrange $b 1 2] } }
+    error "no band for $net"
+}
+
+# Each resistor: device, width, length, bodies, centre x, top net, bottom net.
+# The body is drawn 0.16 um shorter than l, and its contact head sits just
+# beyond it.
+foreach {device w l nx x topnet bottomnet} {
+    sky130_fd_pr__res_high_po_5p73 5.73  3.65 2 43.0 vdd outn
+    sky130_fd_pr__res_high_po_5p73 5.73  3.65 2 56.0 vdd outp
+    sky130_fd_pr__res_high_po_5p73 5.73 15.2  2 69.0 sp  sn
+    sky130_fd_pr__res_high_po_0p69 0.69 21.0  1 77.0 inp vcm_c
+    sky130_fd_pr__res_high_po_0p69 0.69 21.0  1 79.0 inn vcm_c
+} {
+    set pitch [expr {$w + 0.48}]
+    set width [expr {$nx * $w + ($nx - 1) * 0.48}]
+    set half [expr {($l - 0.16) / 2.0}]
+    place $device [expr {$x - $width / 2.0}] [expr {$ry - $half - 2.16}] l $l nx $nx guard 0
+    set strip [expr {min($w - 0.3, 2.0) / 2.0}]
+    for {set i 0} {$i < $nx} {incr i} {
+        set bx [expr {$x + ($i - ($nx - 1) / 2.0) * $pitch}]
+        lassign [bandrange $topnet] lo hi
+        rect metal1 [expr {$bx - $strip}] [expr {$ry + $half + 0.3}] [expr {$bx + $strip}] $hi
+        via1 [expr {$bx - $strip}] $lo [expr {$bx + $strip}] $hi
+        lassign [bandrange $bottomnet] lo hi
+        rect metal1 [expr {$bx - $strip}] [expr {$ry - $half - 0.3}] [expr {$bx + $strip}] $lo
+        via1 [expr {$bx - $strip}] $lo [expr {$bx + $strip}] $hi
+    }
+}
+foreach b $resbands {
+    lassign $b net lo hi
+    band $net $lo $hi $rowx 80.0 left
+}
+
+# ----------------------------------------------------------------------------
+# Enable inverter
+# ----------------------------------------------------------------------------
+
+set iy 100.0
+band vss      [expr {$iy - 1.6}] [expr {$iy - 1.2}] $rowx 48.0 left
+band vdd      [expr {$iy - 2.3}] [expr {$iy - 1.9}] $rowx 48.0 left
+band ctle_on  [expr {$iy - 0.15}] [expr {$iy + 0.15}] $rowx 48.0 left
+band ctle_off [expr {$iy + 1.2}] [expr {$iy + 1.6}] $rowx 48.0 left
+
+# Both devices have their gate pad on top only, so the source column runs
+# down to its band.
+foreach {device w x source sourcelow sourcehigh head foot} {
+    sky130_fd_pr__nfet_01v8 0.5 39.0 vss 1.6 1.2 0.44 0.13
+    sky130_fd_pr__pfet_01v8 1.0 43.0 vdd 2.3 1.9 0.5  0.31
+} {
+    set bbox [place $device $x [expr {$iy - $w / 2.0 - $foot}] w $w l 0.15 nf 1 guard 0 botc 0]
+    set cx [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}]
+    set cy [expr {[lindex $bbox 3] - $w / 2.0 - $head}]
+    if {abs($cy - $iy) > 0.01} { error "$device centred at $cy" }
+    set pad [expr {$device eq "sky130_fd_pr__pfet_01v8" ? 0.205 : 0.16}]
+    via1 [expr {$cx + 0.11}] [expr {$iy - 0.13}] [expr {$cx + 0.37}] [expr {$iy + 0.13}]
+    rect metal1 [expr {$cx - 0.355}] [expr {$iy - $sourcelow}] [expr {$cx - 0.125}] $iy
+    via1 [expr {$cx - 0.37}] [expr {$iy - $sourcelow}] [expr {$cx - 0.11}] [expr {$iy - $sourcehigh}]
+    rect metal1 [expr {$cx - 0.145}] [expr {$iy + $w / 2.0 + $pad}] [expr {$cx + 0.145}] [expr {$iy + 1.6}]
+    via1 [expr {$cx - 0.13}] [expr {$iy + 1.2}] [expr {$cx + 0.13}] [expr {$iy + 1.6}]
+}
+
+# well and taps of the inverter
+rect nwell 41.6 [expr {$iy - 1.0}] 45.6 [expr {$iy + 1.0}]
+rect nsubdiffcont 44.2 [expr {$iy - 0.3}] 44.7 [expr {$iy + 0.3}]
+rect mcon 44.28 [expr {$iy - 0.22}] 44.62 [expr {$iy + 0.22}]
+rect metal1 44.2 [expr {$iy - 2.3}] 44.7 [expr {$iy + 0.3}]
+via1 44.24 [expr {$iy - 2.3}] 44.66 [expr {$iy - 1.9}]
+tapvia 37.2 [expr {$iy - 1.6}] 37.7 [expr {$iy - 1.2}]
+rect psubdiffcont 37.2 [expr {$iy - 1.6}] 37.7 [expr {$iy + 0.4}]
+
+# ----------------------------------------------------------------------------
+# Boost bank: two halves in opposite orientation. Each half has a row of
+# switches between a row of eight unit capacitors (the 8C branch) on one
+# side and the 1C, 2C and 4C branches on the other.
+# ----------------------------------------------------------------------------
+
+set bankx 92.0
+set slot  7.2
+proc slotx {k} { global bankx slot; return [expr {$bankx + $k * $slot}] }
+
+# One unit capacitor centred at x, y; returns the centre of its 4.1u square.
+proc unitcap {x y} {
+    set bbox [place sky130_fd_pr__cap_mim_m3_1 [expr {$x - 2.98}] [expr {$y - 2.25}] w 4.1 l 4.1 nx 1 ny 1]
+    lassign $bbox x1 y1 x2 y2
+    if {abs(($x1 + $x2) / 2.0 - $x) > 0.01 || abs(($y1 + $y2) / 2.0 - $y) > 0.01} {
+        error "capacitor placed at $bbox"
+    }
+}
+
+# dy shifts the half, top is the net of the top plates, common the net that
+# the switches return to, bottom the prefix of the bottom-plate nets
+proc half {dy top common} {
+    set lowcap  [expr {$dy + 4.0}]
+    set sy      [expr {$dy + 9.0}]
+    set highcap [expr {$dy + 15.5}]
+
+    # caps: slot ranges of the 1C, 2C and 4C branches below, 8C above
+    foreach {first last} {0 0  1 2  3 6} {
+        for {set k $first} {$k <= $last} {incr k} {
+            unitcap [slotx $k] $lowcap
+            if {$k < $last} {
+                rect metal3 [expr {[slotx $k] + 2.9}] [expr {$lowcap - 2.25}] [expr {[slotx [expr {$k + 1}]] - 2.9}] [expr {$lowcap + 2.25}]
+            }
+            # top plate down to the bus
+            rect metal4 [expr {[slotx $k] - 2.2}] [expr {$dy + 0.5}] [expr {[slotx $k] + 0.6}] [expr {$lowcap - 1.6}]
+        }
+    }
+    for {set k 0} {$k < 8} {incr k} {
+        unitcap [slotx $k] $highcap
+        if {$k < 7} {
+            rect metal3 [expr {[slotx $k] + 2.9}] [expr {$highcap - 2.25}] [expr {[slotx [expr {$k + 1}]] - 2.9}] [expr {$highcap + 2.25}]
+        }
+        rect metal4 [expr {[slotx $k] - 2.2}] [expr {$highcap + 1.6}] [expr {[slotx $k] + 0.6}] [expr {$dy + 18.8}]
+    }
+
+    # top-plate buses to the trunk of their net
+    global trunks
+    foreach {lo hi} [list $dy [expr {$dy + 1.0}] [expr {$dy + 18.3}] [expr {$dy + 19.3}]] {
+        lassign [lindex $trunks($top) end] x w
+        rect metal4 [expr {$x - $w / 2.0}] $lo [expr {[slotx 7] + 2.3}] $hi
+        via3 [expr {$x - $w / 2.0 + 0.1}] [expr {$lo + 0.1}] [expr {$x + $w / 2.0 - 0.1}] [expr {$hi - 0.1}]
+    }
+
+    # switches: W 0.7u single fingers, source down to the common band,
+    # drain up through a via stack to the branch strip in metal3
+    foreach {code slots count drop} {0 0 1 low  1 1 2 low  2 4 4 low  3 7 8 high} {
+        set centre [slotx $slots]
+        set xs [expr {$centre - ($count - 1) * 0.6}]
+        for {set i 0} {$i < $count} {incr i} {
+            set x [expr {$xs + $i * 1.2}]
+            set bbox [place sky130_fd_pr__nfet_01v8 [expr {$x - 0.385}] [expr {$sy - 0.48}] w 0.7 l 0.15 nf 1 guard 0 botc 0]
+            set cx [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}]
+            set cy [expr {[lindex $bbox 3] - 0.35 - 0.44}]
+            if {abs($cy - $sy) > 0.01} { error "switch centred at $cy" }
+            via1 [expr {$cx + 0.11}] [expr {$sy - 0.13}] [expr {$cx + 0.37}] [expr {$sy + 0.13}]
+            rect metal2 [expr {$cx + 0.06}] [expr {$sy - 0.2}] [expr {$cx + 0.42}] [expr {$sy + 0.2}]
+            via2 [expr {$cx + 0.1}] [expr {$sy - 0.14}] [expr {$cx + 0.38}] [expr {$sy + 0.14}]
+            rect metal1 [expr {$cx - 0.355}] [expr {$sy - 1.8}] [expr {$cx - 0.125}] $sy
+            via1 [expr {$cx - 0.37}] [expr {$sy - 1.8}] [expr {$cx - 0.11}] [expr {$sy - 1.2}]
+            set glo [expr {$sy + 1.0 + $code * 0.6}]
+            rect metal1 [expr {$cx - 0.145}] [expr {$sy + 0.51}] [expr {$cx + 0.145}] [expr {$glo + 0.4}]
+            via1 [expr {$cx - 0.13}] $glo [expr {$cx + 0.13}] [expr {$glo + 0.4}]
+        }
+        set x1 [expr {$xs - 0.3}]
+        set x2 [expr {$xs + ($count - 1) * 1.2 + 0.7}]
+        rect metal3 $x1 [expr {$sy - 0.3}] $x2 [expr {$sy + 0.3}]
+        # The plate is widened by 1.5 um before the drop leaves it, because
+        # other metal3 must keep 1.34 um from the MIM layer.
+        if {$drop eq "low"} {
+            rect metal3 [expr {$centre - 2.98}] [expr {$lowcap + 2.0}] [expr {$centre + 2.98}] [expr {$lowcap + 3.75}]
+            rect metal3 [expr {$centre - 0.5}] [expr {$lowcap + 3.7}] [expr {$centre + 0.5}] [expr {$sy + 0.3}]
+        } else {
+            rect metal3 [expr {$centre - 2.98}] [expr {$highcap - 3.75}] [expr {$centre + 2.98}] [expr {$highcap - 2.0}]
+            rect metal3 [expr {$centre - 0.5}] [expr {$sy - 0.3}] [expr {$centre + 0.5}] [expr {$highcap - 3.7}]
+        }
+    }
+    band $common [expr {$sy - 1.8}] [expr {$sy - 1.2}] [slotx -0.4] [expr {[slotx 7] + 3.0}] right
+    foreach code {0 1 2 3} {
+        set glo [expr {$sy + 1.0 + $code * 0.6}]
+        band boost$code $glo [expr {$glo + 0.4}] [slotx -0.4] [expr {[slotx 7] + 3.0}] right
+    }
+    rect psubdiff [expr {[slotx -0.4] - 0.2}] [expr {$sy - 1.0}] [expr {[slotx 7] + 3.2}] [expr {$sy - 0.83}]
+    rect locali [expr {[slotx -0.4] - 0.2}] [expr {$sy - 1.0}] [expr {[slotx 7] + 3.2}] [expr {$sy - 0.83}]
+    rect psubdiffcont [slotx -0.4] [expr {$sy - 1.0}] [expr {[slotx 7] + 3.0}] [expr {$sy - 0.83}]
+}
+
+half  0.0 sp sn
+half 20.0 sn sp
+
+# ----------------------------------------------------------------------------
+# Pins and output
+# ----------------------------------------------------------------------------
+
+flatten rx_ctle
+load rx_ctle
+set index 0
+foreach net {inp inn outp outn boost3 boost2 boost1 boost0 ctle_off ibias vdd vss} {
+    lassign [lindex $trunks($net) 0] x width
+    set ytop [expr {[string match boost* $net] ? 52.0 : $top}]
+    rect metal3 [expr {$x - $width / 2.0}] [expr {$ytop - 1.0}] [expr {$x + $width / 2.0}] $ytop
+    label $net c metal3
+    port make [incr index]
+}
+cellname filepath rx_ctle $out
+save rx_ctle
+gds write $out/rx_ctle.gds
+quit -noprompt
