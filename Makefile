@@ -64,13 +64,17 @@ test: all
 lane: all
 	signoff sim signoff/godar.toml lane --corner $(CORNER)
 
+# Every configuration is run whole, the drawn cells' own ones first because
+# they are short; a failed one does not stop the others.
+CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/rx_*.toml))) signoff/godar.toml
+
 signoff: all
-	signoff run signoff/godar.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/godar.toml
+	@$(MAKE) --no-print-directory signoff
 
 # ----------------------------------------------------------------------------
 # Block benches at every corner, recorded in runs/blocks.txt (failures too).
