@@ -296,8 +296,8 @@ foreach {device w l nx x topnet bottomnet} {
     sky130_fd_pr__res_high_po_5p73 5.73  3.65 2 43.0 vdd outn
     sky130_fd_pr__res_high_po_5p73 5.73  3.65 2 56.0 vdd outp
     sky130_fd_pr__res_high_po_5p73 5.73 15.2  2 69.0 sp  sn
-    sky130_fd_pr__res_high_po_0p69 0.69 21.0  1 77.0 inp vcm_c
-    sky130_fd_pr__res_high_po_0p69 0.69 21.0  1 79.0 inn vcm_c
+    sky130_fd_pr__res_high_po_0p69 0.69 20.75 1 77.0 inp vcm_c
+    sky130_fd_pr__res_high_po_0p69 0.69 20.75 1 79.0 inn vcm_c
 } {
     set pitch [expr {$w + 0.48}]
     set width [expr {$nx * $w + ($nx - 1) * 0.48}]
@@ -442,14 +442,14 @@ proc half {dy top common} {
             rect metal3 [expr {$centre - 0.5}] [expr {$sy - 0.3}] [expr {$centre + 0.5}] [expr {$highcap - 3.7}]
         }
     }
-    band $common [expr {$sy - 1.8}] [expr {$sy - 1.2}] [slotx -0.4] [expr {[slotx 7] + 3.0}] right
+    band $common [expr {$sy - 1.8}] [expr {$sy - 1.2}] [slotx -0.4] [expr {[slotx 7] + 5.0}] right
     foreach code {0 1 2 3} {
         set glo [expr {$sy + 1.0 + $code * 0.6}]
-        band boost$code $glo [expr {$glo + 0.4}] [slotx -0.4] [expr {[slotx 7] + 3.0}] right
+        band boost$code $glo [expr {$glo + 0.4}] [slotx -0.4] [expr {[slotx 7] + 5.0}] right
     }
-    rect psubdiff [expr {[slotx -0.4] - 0.2}] [expr {$sy - 1.0}] [expr {[slotx 7] + 3.2}] [expr {$sy - 0.83}]
-    rect locali [expr {[slotx -0.4] - 0.2}] [expr {$sy - 1.0}] [expr {[slotx 7] + 3.2}] [expr {$sy - 0.83}]
-    rect psubdiffcont [slotx -0.4] [expr {$sy - 1.0}] [expr {[slotx 7] + 3.0}] [expr {$sy - 0.83}]
+    rect psubdiff [expr {[slotx -0.4] - 0.2}] [expr {$sy - 1.0}] [expr {[slotx 7] + 5.2}] [expr {$sy - 0.83}]
+    rect locali [expr {[slotx -0.4] - 0.2}] [expr {$sy - 1.0}] [expr {[slotx 7] + 5.2}] [expr {$sy - 0.83}]
+    rect psubdiffcont [slotx -0.4] [expr {$sy - 1.0}] [expr {[slotx 7] + 5.0}] [expr {$sy - 0.83}]
 }
 
 half  0.0 sp sn
