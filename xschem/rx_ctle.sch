@@ -185,16 +185,16 @@ C {lab_pin.sym} 280 1200 0 0 {name=l99 lab=vcm_c}
 C {lab_pin.sym} 320 1230 0 0 {name=l100 lab=dsrc}
 C {lab_pin.sym} 320 1200 0 0 {name=l101 lab=vss}
 T {as M27} 340 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=R4 W=1 L=30.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 600 1200 0 0 {name=R4 L=20.75 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1170 0 0 {name=l102 lab=inp}
 C {lab_pin.sym} 600 1230 0 0 {name=l103 lab=vcm_c}
 C {lab_pin.sym} 580 1200 0 0 {name=l104 lab=vss}
-T {W 1u L 30.5u: 10 kohm input centre tap} 640 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 1200 0 0 {name=R5 W=1 L=30.5 model=res_high_po spiceprefix=X mult=1}
+T {W 0.69u L 20.75u: 10 kohm input centre tap, 0.69u as no drawn res_high_po is 1u wide} 640 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 800 1200 0 0 {name=R5 L=20.75 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 1170 0 0 {name=l105 lab=inn}
 C {lab_pin.sym} 800 1230 0 0 {name=l106 lab=vcm_c}
 C {lab_pin.sym} 780 1200 0 0 {name=l107 lab=vss}
-T {W 1u L 30.5u: 10 kohm input centre tap} 840 1180 0 0 0.2 0.2 {}
+T {as R4} 840 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M29 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 0 {name=l108 lab=vdd}
 C {lab_pin.sym} -20 1400 0 0 {name=l109 lab=ctle_off}
