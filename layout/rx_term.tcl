@@ -44,9 +44,9 @@ set leg [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 \
              w 5.73 l 2.3 nx 10 guard 1 viagl 100 viagr 100]
 set feed [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 \
              w 5.73 l 6.0 nx 1 guard 1 viagl 100 viagr 100]
-# MIM generator stops at 30 um, so the 2 pF is two 30u x 16.54u plates
+# makecell skips the dialog's 30 um limit, which the rules do not have
 set bypass [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
-             w 30 l 16.54 nx 1 ny 2]
+             w 31.5 l 31.5]
 set up_diode [magic::gencell_makecell sky130::sky130_fd_pr__diode_pd2nw_05v5 \
              w 2.63 l 12.37 viagl 100 viagr 100]
 set down_diode [magic::gencell_makecell sky130::sky130_fd_pr__diode_pw2nd_05v5 \
@@ -57,7 +57,7 @@ select top cell
 
 place $leg        xlegs   0     0
 place $feed       xfeed   26    16.5
-place $bypass     xbypass -4    28.64
+place $bypass     xbypass -4    26.7
 place $up_diode   xd1    -28   -26
 place $down_diode xd2    -21   -26
 place $down_diode xd4     21   -26
@@ -114,11 +114,11 @@ rect metal1 24.2 8 28 13.5
 vias 1 2 24.4 6.2 27.8 8.8
 rect metal1 24 19.5 28 25
 vias 1 2 24.2 21.8 27.8 24.8
-rect metal2 24 21.5 28 50
+rect metal2 24 21.5 28 45
 
-# MIM top plate stub down to the tap strip through via2 and via3
-rect metal4 -5.2 9 -4.26 11
-rect metal4 -5.5 5.5 0.8 9.2
+# MIM top plate down to the tap strip through via2 and via3
+rect metal4 -1.0 9 1.0 11.6
+rect metal4 -1.5 5.5 1.5 9.2
 vias 2 4 -0.5 6.2 0.5 8.8
 
 # ----------------------------------------------------------------------------
@@ -128,8 +128,8 @@ vias 2 4 -0.5 6.2 0.5 8.8
 # vdd and vss buses on metal2, vss also on metal4 up both sides
 rect metal2 -40 -39 40 -36
 rect metal2 -40 -45 40 -42
-rect metal4 -35.5 -45 -32.2 44
-rect metal4  32.2 -45  35.5 44
+rect metal4 -35.5 -45 -32.2 43
+rect metal4  32.2 -45  35.5 43
 vias 2 4 -35.3 -44.8 -32.4 -42.2
 vias 2 4  32.4 -44.8  35.3 -42.2
 
@@ -144,7 +144,7 @@ rect metal1 29 15.5 35.5 17.5
 vias 1 4 32.4 15.7 35.3 17.3
 
 # MIM bottom plate (metal4 strip on its right) to the right vss column
-rect metal4 11.41 40 35.5 43
+rect metal4 12.18 38 35.5 41
 
 # ----------------------------------------------------------------------------
 # ESD diodes
@@ -187,7 +187,7 @@ foreach x {-21 21} {
 
 pin inp    metal3 -40 -10 -38  -6
 pin inn    metal2  38 -16  40 -12
-pin vcm_in metal2  24  48  28  50
+pin vcm_in metal2  24  43  28  45
 pin vdd    metal2 -40 -39 -38 -36
 pin vss    metal2 -40 -45 -38 -42
 box values -10um 6um -9um 9um

@@ -5,8 +5,10 @@
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/rx_*.tcl)))
 LAYOUT_GDS   := $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
+LAYOUT_PNG   := $(patsubst %,doc/%_layout.png,$(LAYOUT_CELLS))
+PYTHON_EXE   ?= python3
 
-.PHONY: layout
+.PHONY: layout layout-plots
 
 all: layout
 
@@ -18,3 +20,9 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null \
 	    || { tail -n 30 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$< wrote no $@"; tail -n 30 build/layout/$*.log; exit 1; }
+
+# Pictures of the drawn cells for the datasheet, committed with their script.
+layout-plots: $(LAYOUT_PNG)
+
+doc/%_layout.png: build/layout/%.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $* $@

@@ -23,10 +23,10 @@ C {lab_pin.sym} 0 170 0 0 {name=l4 lab=inn}
 C {lab_pin.sym} 0 230 0 0 {name=l5 lab=tap}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=vss}
 T {4 x L 2.3u: 50 ohm with heads at tt} 40 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 100 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=16.54 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 100 0 0 {name=C1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 70 0 0 {name=l7 lab=tap}
 C {lab_pin.sym} 300 130 0 0 {name=l8 lab=vss}
-T {2 x 30u x 16.54u: 2 pF common-mode bypass, in two plates because the MIM generator stops at 30u} 340 80 0 0 0.2 0.2 {}
+T {31.5u x 31.5u: 2 pF common-mode bypass} 340 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 600 100 0 0 {name=R3 L=6.0 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 70 0 0 {name=l9 lab=vcm_in}
 C {lab_pin.sym} 600 130 0 0 {name=l10 lab=tap}
@@ -37,19 +37,19 @@ C {sky130_fd_pr/diode.sym} 0 500 0 0 {name=D1 model=diode_pd2nw_05v5 area=32.53 
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=@rs_int"}
 C {lab_pin.sym} 0 530 0 0 {name=l12 lab=inp}
 C {lab_pin.sym} 0 470 0 0 {name=l13 lab=vdd}
-T {2.63u x 12.37u: 22 fF at 1.17 V. Plain junction model, since the _esd one has no generator or LVS device} 40 480 0 0 0.2 0.2 {}
+T {2.63u x 12.37u: 22 fF at 1.17 V. Plain junction, which Magic draws and netgen compares. rs_int=0 as in the PDK's ESD wrapper, because the near-zero series resistance stalls transient runs} 40 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 200 500 0 0 {name=D2 model=diode_pw2nd_05v5 area=32.53 perim=30 rs_int=0 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=@rs_int"}
 C {lab_pin.sym} 200 530 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 200 470 0 0 {name=l15 lab=inp}
-T {2.63u x 12.37u: 30 fF at 1.17 V. Plain junction model, since the _esd one has no generator or LVS device} 240 480 0 0 0.2 0.2 {}
+T {2.63u x 12.37u: 30 fF at 1.17 V. Plain junction, which Magic draws and netgen compares. rs_int=0 as in the PDK's ESD wrapper, because the near-zero series resistance stalls transient runs} 240 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 0 800 0 0 {name=D3 model=diode_pd2nw_05v5 area=32.53 perim=30 rs_int=0 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=@rs_int"}
 C {lab_pin.sym} 0 830 0 0 {name=l18 lab=inn}
 C {lab_pin.sym} 0 770 0 0 {name=l19 lab=vdd}
-T {2.63u x 12.37u: 22 fF at 1.17 V. Plain junction model, since the _esd one has no generator or LVS device} 40 780 0 0 0.2 0.2 {}
+T {2.63u x 12.37u: 22 fF at 1.17 V. Plain junction, which Magic draws and netgen compares. rs_int=0 as in the PDK's ESD wrapper, because the near-zero series resistance stalls transient runs} 40 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 200 800 0 0 {name=D4 model=diode_pw2nd_05v5 area=32.53 perim=30 rs_int=0 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=@rs_int"}
 C {lab_pin.sym} 200 830 0 0 {name=l20 lab=vss}
 C {lab_pin.sym} 200 770 0 0 {name=l21 lab=inn}
-T {2.63u x 12.37u: 30 fF at 1.17 V. Plain junction model, since the _esd one has no generator or LVS device} 240 780 0 0 0.2 0.2 {}
+T {2.63u x 12.37u: 30 fF at 1.17 V. Plain junction, which Magic draws and netgen compares. rs_int=0 as in the PDK's ESD wrapper, because the near-zero series resistance stalls transient runs} 240 780 0 0 0.2 0.2 {}
