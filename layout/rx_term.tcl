@@ -11,7 +11,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Via stack from metal m_low up to m_high, metals grown 0.1 um around the cuts
+# Via stack from metal $from up to metal $to, metals grown 0.1 um around the cuts
 proc vias {from to x1 y1 x2 y2} {
     set metals {metal1 metal2 metal3 metal4}
     set cuts   {via1 via2 via3}
@@ -216,18 +216,27 @@ ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice -o rx_term_flat.spice
 
-# Junctions get rs_int=0, as in the PDK's own ESD wrapper. The plain model's
-# series resistance is 600e-12 ohm over the area in um2, and that internal
-# node stalls transient runs. Magic writes the area and perimeter here in
-# um2 x 1e12 and um x 1e6.
+# Junctions get rs_int=0, as in the PDK's own ESD wrapper. The plain models
+# divide 600e-12 or 981e-12 ohm by the area in um2, and the internal node of
+# that series resistance stalls transient runs. Magic writes the area and
+# perimeter here in um2 x 1e12 and um x 1e6.
 set source [open rx_term_flat.spice]
 set netlist [open rx_term.spice w]
+set junctions 0
 while {[gets $source line] >= 0} {
     if {[regexp {^(X\S+ \S+ \S+ sky130_fd_pr__diode_\S+) perim=(\S+) area=(\S+)$} $line -> device perim area]} {
         set line [format "%s area=%.6g perim=%.6g rs_int=0" $device [expr {$area * 1e-12}] [expr {$perim * 1e-6}]]
+        incr junctions
     }
     puts $netlist [regsub {rx_term_flat} $line rx_term]
 }
 close $source
 close $netlist
+
+# a junction left without rs_int would bring the stall back
+if {$junctions != 4} {
+    puts stderr "rx_term.spice: $junctions of 4 junctions rewritten"
+    file delete rx_term.spice
+    exit 1
+}
 quit -noprompt
