@@ -2,6 +2,7 @@
 # lane.py    Transistor lane bench: PRBS7 through channel to RTL
 # ============================================================================
 
+import dataclasses
 import resource
 import subprocess
 import sys
@@ -12,7 +13,7 @@ import numpy as np
 from godar import closedloop, measure, plots, prbs, rtl, tx
 from godar.measure import MeasureError
 from godar.model import corner as corner_model
-from godar.model import blocks, drift, pulse, stateye
+from godar.model import blocks, drift, pulse, sampling, stateye
 from godar.model.bench import Corner
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,18 +45,28 @@ def includes(corner, levels):
     return "\n".join(lines) + "\n"
 
 
-def bench_common(corner, channel=True):
-    """Supply, bandgap voltage, bench clocks and the channel with its board capacitors."""
+def clock_delay(offset):
+    """Delay of both bench clocks that moves them by offset (s, positive
+    late). An early clock is written as one period less the offset, so that
+    no source starts before zero; the symbol comparison's lag search takes
+    up the extra period."""
+    return offset % CLOCK_PERIOD
+
+
+def bench_common(corner, channel=True, offset=0.0):
+    """Supply, bandgap voltage, bench clocks moved by offset and the channel
+    with its board capacitors."""
     vdd = corner.vdd
     edge = 50e-12
     high = CLOCK_PERIOD / 2 - edge
+    start = clock_delay(offset)
     return f"""
 vsupply vdd 0 {vdd}
 vbandgap vref_src 0 1.2
 rbandgap vref_src vref 1k
-vclk0 clk0_src 0 pulse(0 {vdd} 0 {edge} {edge} {high} {CLOCK_PERIOD})
+vclk0 clk0_src 0 pulse(0 {vdd} {start:.6g} {edge} {edge} {high} {CLOCK_PERIOD})
 rclk0 clk0_src clk0 50
-vclk180 clk180_src 0 pulse(0 {vdd} {CLOCK_PERIOD / 2} {edge} {edge} {high} {CLOCK_PERIOD})
+vclk180 clk180_src 0 pulse(0 {vdd} {start + CLOCK_PERIOD / 2:.6g} {edge} {edge} {high} {CLOCK_PERIOD})
 rclk180 clk180_src clk180 50
 """ + ("""xchannel txp txn chp chn channel
 cboardp chp padp 100n
@@ -90,16 +101,30 @@ def control(save, stop, out, alters=()):
 
 
 def run_ngspice(deck_text, path, log):
-    path.write_text(deck_text)
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent,
-                                stdout=stream, stderr=subprocess.STDOUT)
-    text = Path(log).read_text(errors="replace")
-    fatal = [line for line in text.splitlines()
-             if "aborted" in line.lower() or "timestep too small" in line.lower()
-             or line.lower().startswith("error")]
-    if result.returncode != 0 or fatal:
-        raise LaneError(f"ngspice failed on {path.name} (exit {result.returncode}): " + " | ".join(fatal[-4:]))
+    run_decks([(deck_text, path, log)])
+
+
+def run_decks(decks):
+    """Runs (deck text, path, log) decks side by side, one ngspice each,
+    and fails if any of them does."""
+    running = []
+    for deck_text, path, log in decks:
+        path.write_text(deck_text)
+        stream = open(log, "w")
+        running.append((subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=stream,
+                                         stderr=subprocess.STDOUT), stream, path, log))
+    failures = []
+    for process, stream, path, log in running:
+        code = process.wait()
+        stream.close()
+        text = Path(log).read_text(errors="replace")
+        fatal = [line for line in text.splitlines()
+                 if "aborted" in line.lower() or "timestep too small" in line.lower()
+                 or line.lower().startswith("error")]
+        if code != 0 or fatal:
+            failures.append(f"ngspice failed on {path.name} (exit {code}): " + " | ".join(fatal[-4:]))
+    if failures:
+        raise LaneError("; ".join(failures))
 
 
 # ----------------------------------------------------------------------------
@@ -129,7 +154,7 @@ def train(corner):
 # Whole lane
 # ----------------------------------------------------------------------------
 
-def lane_deck(corner, symbols, delay, boost, codes):
+def lane_deck(corner, symbols, delay, boost, codes, stop=LANE_STOP, offset=0.0, out="lane"):
     inputs = {"ctle_off": 0}
     for bit in range(4):
         inputs[f"boost{bit}"] = boost >> bit & 1
@@ -147,8 +172,8 @@ def lane_deck(corner, symbols, delay, boost, codes):
     save = (["v(xafe.outp)", "v(xafe.outn)", "v(xafe.clks0)", "v(xafe.clks1)", "v(clk250)", "v(clk125)",
              "i(vsupply)"] + [f"v(th{i})" for i in range(24)] + ["v(err0)", "v(err1)"])
     deck = ["* godar lane: transistor receiver through channel and pads", includes(corner, SPICE_LEVELS),
-            bench_common(corner), tx.spice_sources(symbols, delay), instance, loads, logic_drivers(inputs),
-            control(save, LANE_STOP, "lane")]
+            bench_common(corner, offset=offset), tx.spice_sources(symbols, delay), instance, loads,
+            logic_drivers(inputs), control(save, stop, out)]
     return "\n".join(deck), save
 
 
@@ -170,8 +195,9 @@ def capture_words(wave, vdd):
     return edges, [(int(t), int(e)) for t, e in zip(therm, err)]
 
 
-def slicer_eye(wave, symbols, delay, peak_delay, stop, vdd):
-    """Eye at the slicer inputs at each phase's own clock crossings."""
+def slicer_eye(wave, symbols, delay, peak_delay, stop, vdd, read_delay=0.0):
+    """Eye at the slicer inputs read read_delay after each phase's own
+    clock crossings; the symbol of each crossing is the one it decides."""
     time = wave["time"]
     diff = wave["v(xafe.outp)"] - wave["v(xafe.outn)"]
     instants, levels = [], []
@@ -180,7 +206,7 @@ def slicer_eye(wave, symbols, delay, peak_delay, stop, vdd):
         edges = edges[(edges > SETTLE) & (edges < stop)]
         index = np.round((edges - delay - peak_delay) / UI).astype(int)
         good = (index >= 0) & (index < len(symbols))
-        instants.append(edges[good])
+        instants.append(edges[good] + read_delay)
         levels.append(np.asarray(symbols)[index[good]])
     instants = np.concatenate(instants)
     levels = np.concatenate(levels)
@@ -198,38 +224,61 @@ def figure(name, value):
     print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
-def main():
-    corner = Corner.from_environment()
-    start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+@dataclasses.dataclass
+class Plan:
+    """What the training on the model hands to a transistor lane."""
+    model: object
+    setting: object
+    training: object
+    codes: list                # (2, 4) codes the lane runs on
+    trained: list              # (2, 4) codes the training found
+    delay: float               # s, transmitter start of the first symbol
+    peak_delay: float          # s, decision instant after the symbol boundary
 
-    total = int(LANE_STOP / UI) + 8
-    symbols = prbs.pam4_symbols(max(total, 127 * 2))
 
-    # boost, sampling instant and codes from the logic trained on the model
+def plan(corner):
+    """Boost, sampling instant and codes from the logic trained on the model."""
     model, setting, training = train(corner)
-    codes = [list(map(int, training.codes[phase])) for phase in range(2)]
-    codes_data = codes
+    trained = [list(map(int, training.codes[phase])) for phase in range(2)]
     # Error slicers sit on trained data midpoints here so that every error bit
     # has a known value: phase 0 at its upper midpoint, phase 180 at its lower.
-    codes = [codes[0][:3] + [codes[0][2]], codes[1][:3] + [codes[1][0]]]
-    delay = TX_LEAD + setting.transmit_delay
-    # sampling instant after the symbol boundary, channel delay included
+    codes = [trained[0][:3] + [trained[0][2]], trained[1][:3] + [trained[1][0]]]
+    # decision instant after the symbol boundary, channel delay included
     peak_delay = model.instant_for(setting.transmit_delay) - pulse.BOUNDARY
+    return Plan(model, setting, training, codes, trained, TX_LEAD + setting.transmit_delay, peak_delay)
 
-    # whole lane
-    deck, save = lane_deck(corner, symbols, delay, setting.boost, codes)
-    lane_start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    run_ngspice(deck, corner.folder / "lane.sp", corner.folder / "lane.log")
-    lane_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - lane_start
-    wave = measure.read_wrdata(corner.folder / "lane.txt", save)
 
+def sent_symbols(stop):
+    return prbs.pam4_symbols(max(int(stop / UI) + 8, 127 * 2))
+
+
+def compare(corner, wave, symbols, folder):
+    """Demux words through the RTL receive path against the symbols sent:
+    (errors, compared, RTL result, words, clk250 edges)."""
     edges, words = capture_words(wave, corner.vdd)
-    result = rtl.run_rxpath(words, corner.folder / "rtl")
+    result = rtl.run_rxpath(words, folder)
     received = result.symbols[result.lag:result.lag + 8 * len(words)]
     if len(received) != 8 * len(words):
         raise LaneError(f"RTL gave {len(received)} symbols for {len(words)} words")
     sent = prbs.pam4_symbols(len(symbols) + 3 * 127)
-    errors, compared, lag = measure.compare_symbols(received, sent, len(symbols) + 127)
+    errors, compared, _ = measure.compare_symbols(received, sent, len(symbols) + 127)
+    return errors, compared, result, words, edges
+
+
+def main():
+    corner = Corner.from_environment()
+    start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    symbols = sent_symbols(LANE_STOP)
+    lane = plan(corner)
+    model, setting, training = lane.model, lane.setting, lane.training
+
+    # whole lane
+    deck, save = lane_deck(corner, symbols, lane.delay, setting.boost, lane.codes)
+    lane_start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    run_ngspice(deck, corner.folder / "lane.sp", corner.folder / "lane.log")
+    lane_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - lane_start
+    wave = measure.read_wrdata(corner.folder / "lane.txt", save)
+    errors, compared, result, words, edges = compare(corner, wave, symbols, corner.folder / "rtl")
 
     # error bits against the data decisions of the same symbol
     mismatches = 0
@@ -237,17 +286,20 @@ def main():
         decided = prbs.demux_levels(therm)
         mismatches += int((err & 1) != (decided[6] >= 3)) + int((err >> 1 & 1) != (decided[7] >= 1))
 
+    # The eye is read on the waveform at the clock crossing plus the fitted
+    # decision delay, the model's eye for the agreement row at the same instant.
+    read_delay = model.decision_delay()
     eye_stop = edges[-1] - 1e-9
-    height, width, instants, levels, samples = slicer_eye(wave, symbols, delay, peak_delay, eye_stop,
-                                                          corner.vdd)
+    height, width, instants, levels, samples = slicer_eye(wave, symbols, lane.delay, lane.peak_delay, eye_stop,
+                                                          corner.vdd, read_delay)
     plots.eye_diagram(wave["time"], wave["v(xafe.outp)"] - wave["v(xafe.outn)"], instants, UI,
                       corner.folder / "eye.png",
                       f"GODAR slicer inputs, transistor lane (schematic), {corner.name}, PRBS7")
     outer = (samples[levels == 3].mean() - samples[levels == 0].mean()) / 2
-
-    # model eye on the same sequence at the lane's instant, noise and jitter off
     sequence = np.resize(np.array(prbs.pam4_symbols(127)), 127 * 8)
-    model_height = min(model.prbs_eye(sequence, model.instant_for(setting.transmit_delay), setting.boost))
+    instant = model.instant_for(setting.transmit_delay)
+    model_height = min(model.prbs_eye(sequence, instant, setting.boost, raw=True))
+    fitted = model.sampling_figures()["all"]
 
     volts = corner.vdd
     energy = measure.supply_energy(wave["time"], -wave["i(vsupply)"], volts, SETTLE, eye_stop)
@@ -265,12 +317,14 @@ def main():
     figure("eye_width_ui", width)
     figure("model_eye_height_mv", model_height * 1e3)
     figure("stat_eye_error_pct", abs(model_height - height) / height * 100)
+    figure("eye_read_after_clock_ps", read_delay * 1e12)
+    figure("decision_delay_ps", fitted.delay * 1e12)
+    figure("aperture_ps", fitted.aperture * 1e12)
     figure("energy_pj_per_bit", energy / bits_in_window * 1e12)
     figure("outer_level_mv", outer * 1e3)
-    figure("model_outer_level_mv", model.outer_level(corner.temp, corner.vdd, setting.boost,
-                                                     model.instant_for(setting.transmit_delay)) * 1e3)
+    figure("model_outer_level_mv", model.outer_level(corner.temp, corner.vdd, setting.boost, instant) * 1e3)
     figure("boost_code", setting.boost)
-    figure("sampling_delay_ps", delay * 1e12)
+    figure("sampling_delay_ps", lane.delay * 1e12)
     figure("trained_symbol", int(training.trained_symbol))
     figure("bits_simulated", int(round(bits_simulated)))
     figure("cpu_seconds", round(cpu, 1))
@@ -278,13 +332,13 @@ def main():
     figure("cpu_s_per_bit", lane_cpu / bits_simulated)
     for phase in range(2):
         for slicer in range(4):
-            figure(f"trained_code_p{phase}s{slicer}", codes_data[phase][slicer])
+            figure(f"trained_code_p{phase}s{slicer}", lane.trained[phase][slicer])
 
 
 if __name__ == "__main__":
     try:
         main()
     except (LaneError, MeasureError, rtl.RtlError, closedloop.ClosedLoopError, corner_model.ModelError,
-            blocks.BlockError, stateye.EyeError) as error:
+            blocks.BlockError, sampling.SamplingError, stateye.EyeError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -24,3 +24,26 @@ def eye_diagram(time, diff, instants, ui, path, title):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+
+def margin_scan(scans, path):
+    """Symbol errors against the clock offset of each scanned corner, with
+    the model's edges. scans maps corner to ((offset, errors, compared,
+    model eye), ...) and (early edge, late edge), all in seconds and volts."""
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    colours = ("tab:red", "tab:blue", "tab:green")
+    for colour, (corner, (points, edges)) in zip(colours, scans.items()):
+        offsets = np.array([point[0] for point in points]) * 1e12
+        errors = np.array([point[1] for point in points])
+        axes.plot(offsets, errors, "o", color=colour, label=f"{corner}, transistor lane")
+        for edge in edges:
+            axes.axvline(edge * 1e12, color=colour, linestyle="--", linewidth=0.9)
+    axes.plot([], [], "k--", linewidth=0.9, label="model edges")
+    axes.set_xlabel("both bench clocks moved from the trained phase (ps)")
+    axes.set_ylabel("symbol errors of 256")
+    axes.set_title("GODAR sampling phase scan (schematic)", fontsize=10)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)

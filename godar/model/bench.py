@@ -92,6 +92,15 @@ def main():
     figure("clock_skew_ps", clock["skew"] * 1e12)
     figure("clock_jitter_ps", model.clock_jitter(corner.temp, corner.vdd) * 1e12)
 
+    # sampling function at the corner's own point
+    fitted = model.sampling_figures()
+    figure("decision_delay_ps", fitted["all"].delay * 1e12)
+    figure("aperture_ps", fitted["all"].aperture * 1e12)
+    for threshold in range(3):
+        figure(f"decision_delay_t{threshold}_ps", fitted[threshold].delay * 1e12)
+        figure(f"aperture_t{threshold}_ps", fitted[threshold].aperture * 1e12)
+    figure("eye_read_after_clock_ps", model.decision_delay() * 1e12)
+
     # bathtub and jitter budget
     instants, rates, jittered, _ = model.search()[1]
     figures.bathtub(instants, rates, jittered, setting.instant,
@@ -117,8 +126,11 @@ def main():
     figure("outer_level_max_mv", max(outer.values()) * 1e3)
 
     # eyes on sequences, noise and random jitter off
+    # Decisions see the waveform through the sampling function; the raw eye
+    # is read at the clock crossing plus the decision delay.
     symbols = np.resize(np.array(prbs.pam4_symbols(127)), 127 * 8)
     figure("prbs_eye_mv", min(model.prbs_eye(symbols, setting.instant, setting.boost)) * 1e3)
+    figure("prbs_raw_eye_mv", min(model.prbs_eye(symbols, setting.instant, setting.boost, raw=True)) * 1e3)
     pattern = stateye.worst_case_pattern()
     figure("worst_pattern_eye_mv", min(model.prbs_eye(pattern, setting.instant, setting.boost)) * 1e3)
     figure("worst_pattern_runs_eye_mv",

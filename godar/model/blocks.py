@@ -482,18 +482,74 @@ def grid_index(temp, vdd):
     raise BlockError(f"{temp} degC, {vdd} V is not a grid point")
 
 
-def simulate(header, netlist, folder, temp, vdd):
+def simulate(header, netlist, folder, temp, vdd, channel=None):
     """Front end at the corner's own grid point with every boost code, then
-    the DAC and the clock tree, one deck after another in folder."""
+    the DAC, the clock tree and the slicer sampling function, one deck after
+    another in folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in [*folder.glob("fe_*.txt"), *folder.glob("dac_*.txt"), *folder.glob("clock_*.txt")]:
-        stale.unlink()
+    for stale in [*folder.glob("fe_*.txt"), *folder.glob("dac_*.txt"), *folder.glob("clock_*.txt"),
+                  folder / SAMPLING_FILE]:
+        stale.unlink(missing_ok=True)
     plan = [(grid_index(temp, vdd), float(temp), float(vdd), BOOST_CODES)]
     run_ngspice(front_end_deck(header, netlist, vdd, plan), folder / "front_corner.sp")
     run_ngspice(dac_deck(header, netlist, vdd), folder / "dac.sp")
     run_ngspice(clock_deck(header, netlist, vdd), folder / "clock.sp")
+    simulate_sampling(header, netlist, folder, temp, vdd, channel)
     return folder
+
+
+# ----------------------------------------------------------------------------
+# Slicer sampling function at the three diagonal points
+# ----------------------------------------------------------------------------
+
+SAMPLING_FILE = "sampling_flips.txt"
+
+
+def simulate_sampling(header, netlist, folder, temp, vdd, channel=None):
+    """Level transitions at the codes of the level midpoints that the model
+    finds from the front-end, DAC and clock runs already in folder."""
+    from godar.model import corner, sampling
+
+    data = BlockData(TEMPS.copy(), VDDS.copy(), read_front_end(folder), read_dac(folder), read_clock(folder))
+    model = corner.CornerModel(data, temp, vdd, channel)
+    levels = model.sampled_levels()
+    own = divmod(grid_index(temp, vdd), 3)
+    dc = data.front["dc"][own]
+    front = {"common_mode": float(np.interp(0.0, dc[3], dc[2]))}
+    codes = sampling.codes_for(levels, data.dac["diagonal"][diagonal_index(temp, vdd)])
+    points = sampling.points_of(front, data.dac, data.clock, vdd, levels, codes)
+    found = sampling.simulate(header, netlist, folder, vdd, points, diagonal_index(temp, vdd))
+    rows = [f"{index} {flip.threshold} {flip.first:.7e} {flip.second:.7e} {flip.offset:.7e} {flip.found:.7e}"
+            for index, flip_list in sorted(found.items()) for flip in flip_list]
+    (folder / SAMPLING_FILE).write_text("".join(f"flip {row}\n" for row in rows))
+
+
+def diagonal_index(temp, vdd):
+    for index, (t, v) in enumerate(DIAGONAL):
+        if abs(t - temp) < 1e-6 and abs(v - vdd) < 1e-6:
+            return index
+    raise BlockError(f"{temp} degC, {vdd} V is not a diagonal point")
+
+
+def read_sampling(folder):
+    """Weightings of each diagonal point and their taps over the grid."""
+    from godar.model import sampling
+
+    rows = read_echo(Path(folder) / SAMPLING_FILE, "flip", 6)
+    fitted, taps = [], []
+    for index in range(len(DIAGONAL)):
+        own = rows[rows[:, 0] == index]
+        if own.shape[0] == 0:
+            raise BlockError(f"{SAMPLING_FILE} holds no flip of diagonal point {index}")
+        flips = [sampling.Flip(int(row[1]), row[2], row[3], row[4], row[5]) for row in own]
+        try:
+            fitted.append(sampling.weightings(flips))
+        except sampling.SamplingError as failure:
+            raise BlockError(f"diagonal point {index}: {failure}") from None
+        times, weights = fitted[-1]["all"].taps()
+        taps.append(weights)
+    return {"times": times, "taps": plane_fill(np.array(taps)), "diagonal": fitted}
 
 
 def complete(header, netlist, folder, temp, vdd, codes):
@@ -543,9 +599,11 @@ class BlockData:
     front: dict
     dac: dict
     clock: dict
+    sampling: dict = None
 
 
 def load(folder):
     """Reads the results of the decks run in folder."""
     folder = Path(folder)
-    return BlockData(TEMPS.copy(), VDDS.copy(), read_front_end(folder), read_dac(folder), read_clock(folder))
+    return BlockData(TEMPS.copy(), VDDS.copy(), read_front_end(folder), read_dac(folder), read_clock(folder),
+                     read_sampling(folder))

@@ -107,6 +107,48 @@ class CornerModel:
         return load / (a[:, 0, 0] * load + a[:, 0, 1] + pulse.SIDE_OHMS * (a[:, 1, 0] * load + a[:, 1, 1]))
 
     @functools.lru_cache(maxsize=256)
+    def decision_response(self, temp, vdd, boost):
+        """Pulse as the slicers decide on it: the pulse at the slicer inputs
+        weighted over time by the sampling function, against the slicer
+        clock crossing. Without a sampling run it is the pulse itself."""
+        time, volts = self.pulse_response(temp, vdd, boost)
+        if self.data.sampling is None:
+            return time, volts
+        taps = interpolate(self.data.sampling["taps"], self.weights(temp, vdd))
+        shifts = np.round(self.data.sampling["times"] / pulse.STEP).astype(int)
+        weighted = np.zeros_like(volts)
+        for shift, weight in zip(shifts, taps):
+            weighted += weight * np.roll(volts, -shift)
+        return time, weighted
+
+    def decision_delay(self, temp=None, vdd=None):
+        """Median of the sampling function after the slicer clock crossing."""
+        if self.data.sampling is None:
+            return 0.0
+        temp, vdd = self.at(temp, vdd)
+        taps = interpolate(self.data.sampling["taps"], self.weights(temp, vdd))
+        times = self.data.sampling["times"]
+        cumulative = np.cumsum(taps) / np.sum(taps)
+        return float(np.interp(0.5, cumulative, times + pulse.STEP / 2))
+
+    def sampling_figures(self, temp=None, vdd=None):
+        """Decision delay and aperture of the fit through all thresholds at
+        the nearest diagonal point, and of each threshold."""
+        if self.data.sampling is None:
+            raise ModelError("the block data hold no sampling run")
+        temp, vdd = self.at(temp, vdd)
+        index = int(np.argmin([abs(t - temp) + 100 * abs(v - vdd) for t, v in blocks.DIAGONAL]))
+        return self.data.sampling["diagonal"][index]
+
+    def sampled_levels(self):
+        """The four levels at the slicer inputs with the boost code of the
+        widest peak-distortion eye, sampled at its instant."""
+        code = max(BOOST_CODES, key=lambda boost: self.peak_opening(boost, raw=True)[0])
+        _, instant = self.peak_opening(code, raw=True)
+        time, volts = self.pulse_response(self.temp, self.vdd, code)
+        return self.levels(self.temp, self.vdd, pulse.cursors_at(time, volts, instant)[pulse.PRE_CURSORS])
+
+    @functools.lru_cache(maxsize=256)
     def pulse_response(self, temp, vdd, boost):
         """Pulse at the slicer inputs for one symbol of value 1, linear part."""
         weights = self.weights(temp, vdd)
@@ -142,7 +184,7 @@ class CornerModel:
         return self.levels_function(temp, vdd)(main_cursor * stateye.LEVELS)
 
     def front(self, temp, vdd, boost, shift=0.0):
-        time, volts = self.pulse_response(temp, vdd, boost)
+        time, volts = self.decision_response(temp, vdd, boost)
         return stateye.Front(cursors_at=lambda instant: pulse.cursors_at(time, volts, instant + shift),
                              main=pulse.PRE_CURSORS,
                              levels=lambda main_cursor: self.levels(temp, vdd, main_cursor))
@@ -175,9 +217,9 @@ class CornerModel:
     # Boost, sampling instant and eyes at the corner
     # ------------------------------------------------------------------
 
-    def peak_opening(self, boost, temp=None, vdd=None):
+    def peak_opening(self, boost, temp=None, vdd=None, raw=False):
         temp, vdd = self.at(temp, vdd)
-        time, volts = self.pulse_response(temp, vdd, boost)
+        time, volts = (self.pulse_response if raw else self.decision_response)(temp, vdd, boost)
         instant = pulse.best_instant(time, volts)
         return pulse.pam4_opening(pulse.cursors_at(time, volts, instant), pulse.PRE_CURSORS), instant
 
@@ -253,24 +295,32 @@ class CornerModel:
         return float(instant + round((setting.instant - instant) / UI) * UI)
 
     def outer_level(self, temp, vdd, boost, instant):
-        """Half the distance of the outer level means at the slicer inputs."""
+        """Half the distance of the outer level means at the slicer inputs,
+        read at the slicer clock crossing plus the decision delay."""
         time, volts = self.pulse_response(temp, vdd, boost)
-        main = pulse.cursors_at(time, volts, instant)[pulse.PRE_CURSORS]
+        main = pulse.cursors_at(time, volts, instant + self.decision_delay(temp, vdd))[pulse.PRE_CURSORS]
         levels = self.levels(temp, vdd, main)
         return float((levels[3] - levels[0]) / 2)
 
-    def cursors(self, boost, instant, temp=None, vdd=None):
+    def cursors(self, boost, instant, temp=None, vdd=None, raw=False):
+        """Cursors of the decisions at a slicer clock crossing, or with raw
+        true those of the waveform at the crossing plus the decision delay."""
         temp, vdd = self.at(temp, vdd)
-        time, volts = self.pulse_response(temp, vdd, boost)
+        if raw:
+            time, volts = self.pulse_response(temp, vdd, boost)
+            return pulse.cursors_at(time, volts, instant + self.decision_delay(temp, vdd))
+        time, volts = self.decision_response(temp, vdd, boost)
         return pulse.cursors_at(time, volts, instant)
 
-    def prbs_eye(self, symbols, instant, boost=None, skip=pulse.CURSORS, coupled=True):
+    def prbs_eye(self, symbols, instant, boost=None, skip=pulse.CURSORS, coupled=True, raw=False):
         """Openings of the three eyes on a symbol sequence, noise and random
-        jitter off; phase 180 samples at instant plus the clock skew."""
+        jitter off; phase 180 samples at instant plus the clock skew. The
+        decisions' eyes, or with raw true the waveform's at the crossing plus
+        the decision delay."""
         boost = self.best_setting().boost if boost is None else boost
         skew = self.clock(self.temp, self.vdd)["skew"]
-        even = self.cursors(boost, instant)
-        odd = self.cursors(boost, instant + skew)
+        even = self.cursors(boost, instant, raw=raw)
+        odd = self.cursors(boost, instant + skew, raw=raw)
         levels = self.levels(self.temp, self.vdd, even[pulse.PRE_CURSORS])
         return stateye.sequence_eye(symbols, even, odd, pulse.PRE_CURSORS, levels, min(skip, len(symbols) // 2),
                                     coupled)
@@ -283,7 +333,7 @@ def build(header, netlist, folder, temp, vdd, channel=None, ramps=True):
     point. For the ramps it is run with the chosen code alone at the other
     two diagonal points, which leaves a model that serves the corner's own
     temperature and supply only when ramps is false."""
-    blocks.simulate(header, netlist, folder, temp, vdd)
+    blocks.simulate(header, netlist, folder, temp, vdd, channel)
     first = CornerModel(blocks.load(folder), temp, vdd, channel)
     if not ramps:
         return first

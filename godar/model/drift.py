@@ -61,13 +61,14 @@ def symbol_weights(model, temps, vdds):
 # ----------------------------------------------------------------------------
 
 def grid_signal(model, symbols, boost, instant, temp, vdd, start=TRAIN_POINT):
-    """Samples of the symbol stream at one grid point: both phases with their
-    own clock arrival drift and skew, through the DC curve."""
+    """Samples of the symbol stream at one grid point as the slicers see
+    them: both phases with their own clock arrival drift and skew, through
+    the sampling function and the DC curve."""
     reference = model.clock(*start)
     clock = model.clock(temp, vdd)
     values = stateye.LEVELS[np.asarray(symbols, int)]
     through = model.levels_function(temp, vdd)
-    time, volts = model.pulse_response(temp, vdd, boost)
+    time, volts = model.decision_response(temp, vdd, boost)
     samples = np.empty(len(symbols))
     for phase in range(2):
         shift = clock["arrival"][phase] - reference["arrival"][phase] + phase * reference["skew"]

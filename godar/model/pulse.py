@@ -141,6 +141,27 @@ def best_instant(time, volts, count=CURSORS, pre=PRE_CURSORS):
 # Nominal front end for the logic cases
 # ----------------------------------------------------------------------------
 
+# Slicer sampling function of the ss process at 27 degC, 1.80 V, as the
+# model's block run fitted it: cumulative weight against time after the
+# slicer clock crossing.
+NOMINAL_SAMPLING = (np.array([-107.2, 5.9, 62.5, 111.3, 155.5, 176.5, 218.6]) * 1e-12,
+                    np.array([0.0, 1 / 6, 1 / 4, 1 / 2, 3 / 4, 5 / 6, 1.0]))
+
+
+def weighted(time, volts, sampling_function=NOMINAL_SAMPLING):
+    """Pulse as a slicer decides on it at each clock crossing: the input
+    weighted over time by a cumulative weighting (times, weights)."""
+    times, weights = (np.asarray(part, float) for part in sampling_function)
+    step = time[1] - time[0]
+    shifts = np.arange(int(np.floor(times[0] / step)) - 1, int(np.ceil(times[-1] / step)) + 2)
+    edges = np.append(shifts - 0.5, shifts[-1] + 0.5) * step
+    taps = np.diff(np.interp(edges, times, weights, left=0.0, right=1.0))
+    result = np.zeros_like(volts)
+    for shift, tap in zip(shifts, taps):
+        result += tap * np.roll(volts, -shift)
+    return result
+
+
 @functools.lru_cache(maxsize=64)
 def nominal_pulse(length_m=0.25, boost=11):
     freqs = frequencies()
@@ -151,18 +172,25 @@ def nominal_pulse(length_m=0.25, boost=11):
     return pulse_from_spectrum(spectrum)
 
 
-def nominal_cursors(length_m=0.25, boost=11, phase_ui=None):
-    """Cursors in volts at the slicer inputs for one symbol of value 1.
+@functools.lru_cache(maxsize=64)
+def nominal_decisions(length_m=0.25, boost=11):
+    time, volts = nominal_pulse(length_m, boost)
+    return time, weighted(time, volts)
 
-    phase_ui is the main cursor's instant after the start of the symbol at
+
+def nominal_cursors(length_m=0.25, boost=11, phase_ui=None):
+    """Cursors in volts of the slicer decisions for one symbol of value 1,
+    the input seen through the nominal sampling function.
+
+    phase_ui is the slicer clock crossing after the start of the symbol at
     the transmitter, in UI, and None takes the best instant. Returns
     (cursors, main) with signal[n] = sum cursors[k] x[n - k + main].
     """
-    time, volts = nominal_pulse(float(length_m), int(boost))
+    time, volts = nominal_decisions(float(length_m), int(boost))
     instant = best_instant(time, volts) if phase_ui is None else float(phase_ui) * UI
     return cursors_at(time, volts, instant), PRE_CURSORS
 
 
 def nominal_best_phase_ui(length_m=0.25, boost=11):
-    time, volts = nominal_pulse(float(length_m), int(boost))
+    time, volts = nominal_decisions(float(length_m), int(boost))
     return best_instant(time, volts) / UI
