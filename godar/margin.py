@@ -2,7 +2,6 @@
 # margin.py    Sampling margin: transistor lanes with both clocks moved
 # ============================================================================
 
-import os
 import resource
 import sys
 from pathlib import Path
@@ -59,9 +58,8 @@ def run_offsets(corner, plan, offsets, folder):
     return results
 
 
-def main():
+def main(scan=False):
     corner = Corner.from_environment()
-    scan = os.environ.get("GODAR_MARGIN_SCAN", "") == "1"
     if not scan and corner.name != MARGIN_CORNER:
         # The rows that read this bench stand at the slow corner alone, and
         # its two lanes are the longest job of the run.
@@ -247,7 +245,7 @@ def record(folder, text_path, plot_path):
     scans = {}
     failed = False
     for corner in SCAN_CORNERS:
-        log = folder / corner / "spec" / "margin" / corner / "command.log"
+        log = folder / corner / "spec" / "margin_scan" / corner / "command.log"
         try:
             figures = read_figures(log)
             points = scan_points(figures)
@@ -280,8 +278,10 @@ def record(folder, text_path, plot_path):
 if __name__ == "__main__" and len(sys.argv) == 5 and sys.argv[1] == "record":
     sys.exit(0 if record(*sys.argv[2:]) else 1)
 elif __name__ == "__main__":
+    if sys.argv[1:] not in ([], ["scan"]):
+        sys.exit("usage: python3 -m godar.margin [scan | record FOLDER TEXT PLOT]")
     try:
-        main()
+        main(scan=sys.argv[1:] == ["scan"])
     except (MarginError, lane.LaneError, MeasureError, rtl.RtlError, closedloop.ClosedLoopError,
             corner_model.ModelError, blocks.BlockError, sampling.SamplingError, stateye.EyeError) as error:
         print(f"margin bench failed: {error}", file=sys.stderr)

@@ -15,7 +15,7 @@ margin: netlist
 	@mkdir -p $(MARGIN_DIR) runs
 	@for corner in $(MARGIN_CORNERS); do \
 	    rm -rf $(MARGIN_DIR)/$$corner; \
-	    GODAR_MARGIN_SCAN=1 signoff sim signoff/godar.toml margin --corner $$corner \
+	    signoff sim signoff/godar.toml margin_scan --corner $$corner \
 	        --out $(MARGIN_DIR)/$$corner > $(MARGIN_DIR)/$$corner.log 2>&1 & \
 	done; wait
 	-$(PYTHON) -m godar.margin record $(MARGIN_DIR) runs/margin.txt doc/margin_scan.png

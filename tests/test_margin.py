@@ -125,7 +125,7 @@ def test_record_of_a_failed_scan_says_so(tmp_path):
 
 def test_record_accepts_edges_within_a_step(tmp_path):
     for corner, (early, late) in zip(margin.SCAN_CORNERS, ((-195, 45), (-230, 95))):
-        folder = tmp_path / corner / "spec" / "margin" / corner
+        folder = tmp_path / corner / "spec" / "margin_scan" / corner
         folder.mkdir(parents=True)
         lines = [f"model_early_edge_ps = {early}", f"model_late_edge_ps = {late}", "decision_delay_ps = 120",
                  "aperture_ps = 200", "jitter_free_window_ps = 300"]

@@ -229,3 +229,65 @@ def test_read_sampling_rejects_garbled_row(tmp_path):
     (tmp_path / blocks.SAMPLING_FILE).write_text("flip 0 1 0.0 1.0 abc 0.5\n")
     with pytest.raises(blocks.BlockError):
         blocks.read_sampling(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Decisions of the corner model through the weighting
+# ----------------------------------------------------------------------------
+
+def model_with(weighting):
+    from test_model_drift import synthetic_model
+    model = synthetic_model()
+    times, taps = weighting.taps()
+    model.data.sampling = {"times": times, "taps": np.tile(taps, (3, 3, 1)),
+                           "diagonal": [{"all": weighting, 0: weighting, 1: weighting, 2: weighting}] * 3}
+    return model
+
+
+def test_decision_response_of_a_narrow_late_weighting_is_the_pulse_moved():
+    late = 10 * sampling.TAP_STEP
+    model = model_with(sampling.Weighting(np.array([late - 1e-15, late + 1e-15]), np.array([0.0, 1.0])))
+    time, volts = model.pulse_response(27.0, 1.8, 5)
+    _, decided = model.decision_response(27.0, 1.8, 5)
+    assert np.allclose(decided, np.roll(volts, -10), atol=1e-9 * np.max(np.abs(volts)))
+    assert model.decision_delay() == pytest.approx(late, abs=sampling.TAP_STEP / 2)
+
+
+def test_wide_weighting_lowers_the_peak_and_keeps_the_area():
+    model = model_with(sampling.fit(rectangle(0.0, 200e-12), SHARES))
+    _, volts = model.pulse_response(27.0, 1.8, 5)
+    _, decided = model.decision_response(27.0, 1.8, 5)
+    assert decided.sum() == pytest.approx(volts.sum(), rel=1e-9)
+    assert decided.max() < volts.max()
+    assert model.decision_delay() == pytest.approx(100e-12, abs=sampling.TAP_STEP)
+
+
+def test_raw_eye_is_read_at_the_decision_delay():
+    late = 16 * sampling.TAP_STEP
+    model = model_with(sampling.Weighting(np.array([late - 1e-15, late + 1e-15]), np.array([0.0, 1.0])))
+    instant = 1.9e-9
+    raw = model.cursors(5, instant, raw=True)
+    decided = model.cursors(5, instant)
+    assert np.allclose(raw, decided, atol=1e-6)
+    assert not np.allclose(model.cursors(5, instant + late, raw=True), decided, atol=1e-6)
+
+
+def test_model_without_a_sampling_run_has_none():
+    from test_model_drift import synthetic_model
+    model = synthetic_model()
+    assert model.decision_delay() == 0.0
+    with pytest.raises(Exception, match="sampling"):
+        model.sampling_figures()
+
+
+def test_nominal_weighting_of_a_step():
+    from godar.model import pulse
+    time = np.arange(1024) * sampling.TAP_STEP
+    step = (time >= 200 * sampling.TAP_STEP).astype(float)
+    weighting = (np.array([0.0, 100e-12]), np.array([0.0, 1.0]))
+    decided = pulse.weighted(time, step, weighting)
+    # a 100 ps rectangle after the crossing sees half the step 50 ps before it
+    middle = time[np.argmin(np.abs(decided - 0.5))]
+    assert middle == pytest.approx(200 * sampling.TAP_STEP - 50e-12, abs=sampling.TAP_STEP)
+    assert decided[800] == pytest.approx(1.0)
+    assert decided[100] == pytest.approx(0.0)
