@@ -141,10 +141,9 @@ def best_instant(time, volts, count=CURSORS, pre=PRE_CURSORS):
 # Nominal front end for the logic cases
 # ----------------------------------------------------------------------------
 
-# Slicer sampling function of the ss process at 27 degC, 1.80 V, as the
-# model's block run fitted it: cumulative weight against time after the
-# slicer clock crossing.
-NOMINAL_SAMPLING = (np.array([-107.2, 5.9, 62.5, 111.3, 155.5, 176.5, 218.6]) * 1e-12,
+# Slicer sampling function at tt_27C_1v80 as the model bench's block run
+# fitted it: cumulative weight against time after the slicer clock crossing.
+NOMINAL_SAMPLING = (np.array([-13.6, 39.3, 65.8, 106.8, 144.4, 163.4, 201.5]) * 1e-12,
                     np.array([0.0, 1 / 6, 1 / 4, 1 / 2, 3 / 4, 5 / 6, 1.0]))
 
 
