@@ -20,16 +20,26 @@ C {ipin.sym} -400 -140 0 0 {name=p10 lab=ibias}
 C {iopin.sym} -400 -100 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -400 -60 0 0 {name=p12 lab=vss}
 T {input pair and loads} -400 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 0 -200 0 0 {name=R1 L=3.65 model=res_high_po_5p73 spiceprefix=X mult=2}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 -200 0 0 {name=R1 L=3.65 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -230 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -170 0 0 {name=l2 lab=outn}
 C {lab_pin.sym} -20 -200 0 0 {name=l3 lab=vss}
-T {2 x L 3.65u: R_L 137 ohm, I R_L 0.27 V} 40 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 300 -200 0 0 {name=R2 L=3.65 model=res_high_po_5p73 spiceprefix=X mult=2}
+T {L 3.65u with R6: R_L 137 ohm, I R_L 0.27 V} 40 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 150 -200 0 0 {name=R6 L=3.65 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 150 -230 0 0 {name=l116 lab=vdd}
+C {lab_pin.sym} 150 -170 0 0 {name=l117 lab=outn}
+C {lab_pin.sym} 130 -200 0 0 {name=l118 lab=vss}
+T {other half of R_L, its own instance: ngspice drops m on this wrapper cell unless another line of the deck passes m to res_high_po} 190 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 300 -200 0 0 {name=R2 L=3.65 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -230 0 0 {name=l4 lab=vdd}
 C {lab_pin.sym} 300 -170 0 0 {name=l5 lab=outp}
 C {lab_pin.sym} 280 -200 0 0 {name=l6 lab=vss}
-T {2 x L 3.65u: R_L 137 ohm, I R_L 0.27 V} 340 -220 0 0 0.2 0.2 {}
+T {L 3.65u with R7: as R1} 340 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 450 -200 0 0 {name=R7 L=3.65 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 450 -230 0 0 {name=l119 lab=vdd}
+C {lab_pin.sym} 450 -170 0 0 {name=l120 lab=outp}
+C {lab_pin.sym} 430 -200 0 0 {name=l121 lab=vss}
+T {as R6} 490 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W=144 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l7 lab=outn}
 C {lab_pin.sym} -20 0 0 0 {name=l8 lab=inp}
@@ -42,11 +52,16 @@ C {lab_pin.sym} 280 0 0 0 {name=l12 lab=inn}
 C {lab_pin.sym} 320 30 0 0 {name=l13 lab=sn}
 C {lab_pin.sym} 320 0 0 0 {name=l14 lab=vss}
 T {W 144u nf 24: gm 31 mS, gm R_S / 2 near 7 (6 at ss), low Vgs for tail room} 340 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 150 100 0 0 {name=R3 L=15.2 model=res_high_po_5p73 spiceprefix=X mult=2}
+C {sky130_fd_pr/res_high_po_5p73.sym} 150 100 0 0 {name=R3 L=15.2 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 150 70 0 0 {name=l15 lab=sp}
 C {lab_pin.sym} 150 130 0 0 {name=l16 lab=sn}
 C {lab_pin.sym} 130 100 0 0 {name=l17 lab=vss}
-T {2 x L 15.2u: R_S 467 ohm, DC gain near 0.51, outer level 140 to 210 mV} 190 80 0 0 0.2 0.2 {}
+T {L 15.2u with R8: R_S 467 ohm, DC gain near 0.51, outer level 140 to 210 mV} 190 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 450 100 0 0 {name=R8 L=15.2 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 450 70 0 0 {name=l122 lab=sp}
+C {lab_pin.sym} 450 130 0 0 {name=l123 lab=sn}
+C {lab_pin.sym} 430 100 0 0 {name=l124 lab=vss}
+T {as R6} 490 80 0 0 0.2 0.2 {}
 T {boost bank, halves in opposite orientation} -400 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1 model=cap_mim_m3_1 W=4.1 L=4.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l18 lab=sp}
