@@ -198,16 +198,16 @@ foreach {net x width} {
     trunk $net $x $width 0.0 $top
 }
 
-# right channel, between the rows and the boost bank
-foreach {net x width} {
-    sp      80.0  1.2
-    sn      81.8  1.2
-    boost0  83.4  0.6
-    boost1  84.4  0.6
-    boost2  85.4  0.6
-    boost3  86.4  0.6
+# right channel, between the rows and the boost bank; boost pins on top
+foreach {net x width y2} {
+    sp      80.0  1.2  52.0
+    sn      81.8  1.2  52.0
+    boost0  83.4  0.6  $top
+    boost1  84.4  0.6  $top
+    boost2  85.4  0.6  $top
+    boost3  86.4  0.6  $top
 } {
-    trunk $net $x $width 0.0 52.0
+    trunk $net $x $width 0.0 [subst $y2]
 }
 
 # ----------------------------------------------------------------------------
@@ -464,8 +464,7 @@ load rx_ctle
 set index 0
 foreach net {inp inn outp outn boost3 boost2 boost1 boost0 ctle_off ibias vdd vss} {
     lassign [lindex $trunks($net) 0] x width
-    set ytop [expr {[string match boost* $net] ? 52.0 : $top}]
-    rect metal3 [expr {$x - $width / 2.0}] [expr {$ytop - 1.0}] [expr {$x + $width / 2.0}] $ytop
+    rect metal3 [expr {$x - $width / 2.0}] [expr {$top - 1.0}] [expr {$x + $width / 2.0}] $top
     label $net c metal3
     port make [incr index]
 }
