@@ -175,7 +175,7 @@ proc dummy {device y w l x nf tapx} {
 set rowx    36.0
 set tapl    34.8
 set tapr    71.6
-set top     103.0
+set top     108.0
 
 # left channel: net, centre, width
 foreach {net x width} {
@@ -200,8 +200,8 @@ foreach {net x width} {
 
 # right channel, between the rows and the boost bank; boost pins on top
 foreach {net x width y2} {
-    sp      80.0  1.2  52.0
-    sn      81.8  1.2  52.0
+    sp      80.0  1.2  57.0
+    sn      81.8  1.2  57.0
     boost0  83.4  0.6  $top
     boost1  84.4  0.6  $top
     boost2  85.4  0.6  $top
@@ -233,13 +233,14 @@ foreach row $tailrows {
 }
 
 # ----------------------------------------------------------------------------
-# Tail steering: W 80u as 16 fingers of 5u
+# Tail steering: W 80u as 8 fingers of 10u, tall enough for bands that
+# keep 2 mA (4 mA in dsrc while ctle_off is asserted) near 1.3 mA/um
 # ----------------------------------------------------------------------------
 
-mosrow sky130_fd_pr__nfet_01v8 40.0 5.0 0.15 $rowx 0.5 {
-    {16 tp sp ctle_on} {16 tp dsrc ctle_off} {16 tn dsrc ctle_off} {16 tn sn ctle_on}
-} {{tp 1.55 2.4} {tn 0.6 1.4} {sp -0.35 0.45} {sn -1.3 -0.5} {dsrc -2.4 -1.45}} \
-  {{ctle_on 3.2 3.7} {ctle_off 3.95 4.45}} $rowx $tapr
+mosrow sky130_fd_pr__nfet_01v8 42.5 10.0 0.15 $rowx 0.5 {
+    {8 tp sp ctle_on} {8 tp dsrc ctle_off} {8 tn dsrc ctle_off} {8 tn sn ctle_on}
+} {{tp 3.3 4.9} {tn 1.55 3.15} {sp -0.2 1.4} {sn -1.95 -0.35} {dsrc -4.9 -2.1}} \
+  {{ctle_on 5.7 6.2} {ctle_off 6.45 6.95}} $rowx $tapr
 
 # ----------------------------------------------------------------------------
 # Input pair: 12 units of 4 fingers in ABBA order, dummies at both ends
@@ -247,12 +248,12 @@ mosrow sky130_fd_pr__nfet_01v8 40.0 5.0 0.15 $rowx 0.5 {
 
 set a {4 sp outn inp}
 set b {4 sn outp inn}
-set x [dummy sky130_fd_pr__nfet_01v8_lvt 49.0 6.0 0.15 $rowx 2 $tapl]
-set x [mosrow sky130_fd_pr__nfet_01v8_lvt 49.0 6.0 0.15 [expr {$x + 0.5}] 0.4 \
+set x [dummy sky130_fd_pr__nfet_01v8_lvt 54.0 6.0 0.15 $rowx 2 $tapl]
+set x [mosrow sky130_fd_pr__nfet_01v8_lvt 54.0 6.0 0.15 [expr {$x + 0.5}] 0.4 \
     [list $a $b $b $a $a $b $b $a $a $b $b $a] \
     {{outn 1.65 2.9} {outp 0.25 1.5} {sp -1.5 -0.25} {sn -2.9 -1.65}} \
     {{inp 3.6 4.1} {inn 4.35 4.85}} $rowx $tapr]
-dummy sky130_fd_pr__nfet_01v8_lvt 49.0 6.0 0.15 [expr {$x + 0.5}] 2 [expr {$tapr + 0.52}]
+dummy sky130_fd_pr__nfet_01v8_lvt 54.0 6.0 0.15 [expr {$x + 0.5}] 2 [expr {$tapr + 0.52}]
 
 # ----------------------------------------------------------------------------
 # Dummy pair that holds the output common mode while ctle_off is asserted
@@ -260,7 +261,7 @@ dummy sky130_fd_pr__nfet_01v8_lvt 49.0 6.0 0.15 [expr {$x + 0.5}] 2 [expr {$tapr
 
 set c {4 dsrc outp vcm_c}
 set d {4 dsrc outn vcm_c}
-mosrow sky130_fd_pr__nfet_01v8_lvt 58.0 6.0 0.15 [expr {$rowx + 1.75}] 0.4 \
+mosrow sky130_fd_pr__nfet_01v8_lvt 63.0 6.0 0.15 [expr {$rowx + 1.75}] 0.4 \
     [list $c $d $d $c $c $d $d $c $c $d $d $c] \
     {{outp 1.2 2.9} {outn -0.6 1.05} {dsrc -2.9 -0.75}} {{vcm_c 3.6 4.1}} $rowx $tapr
 
@@ -268,9 +269,17 @@ mosrow sky130_fd_pr__nfet_01v8_lvt 58.0 6.0 0.15 [expr {$rowx + 1.75}] 0.4 \
 # Substrate taps: a ring around the rows with a strip between rows
 # ----------------------------------------------------------------------------
 
-rect psubdiffcont $tapl 0.9 [expr {$tapl + 0.52}] 62.57
-rect psubdiffcont $tapr 0.9 [expr {$tapr + 0.52}] 62.57
-foreach y {0.9 7.7 14.7 21.7 28.7 35.7 45.0 54.1 62.4} {
+# Tap diffusion and li reach 0.13 um past the contacts of the outer ring,
+# because the contact cuts at the corners move with the ring's size.
+foreach layer {psubdiff locali} {
+    rect $layer [expr {$tapl - 0.13}] 0.77 [expr {$tapl + 0.65}] 67.7
+    rect $layer [expr {$tapr - 0.13}] 0.77 [expr {$tapr + 0.65}] 67.7
+    rect $layer [expr {$tapl - 0.13}] 0.77 [expr {$tapr + 0.65}] 1.2
+    rect $layer [expr {$tapl - 0.13}] 67.27 [expr {$tapr + 0.65}] 67.7
+}
+rect psubdiffcont $tapl 0.9 [expr {$tapl + 0.52}] 67.57
+rect psubdiffcont $tapr 0.9 [expr {$tapr + 0.52}] 67.57
+foreach y {0.9 7.7 14.7 21.7 28.7 35.7 50.0 59.1 67.4} {
     rect psubdiffcont $tapl $y [expr {$tapr + 0.52}] [expr {$y + 0.17}]
 }
 
@@ -278,10 +287,10 @@ foreach y {0.9 7.7 14.7 21.7 28.7 35.7 45.0 54.1 62.4} {
 # Resistors: loads, R_S and the dummy pair's centre tap
 # ----------------------------------------------------------------------------
 
-set ry 80.0
+set ry 85.0
 set resbands {
-    {outn 63.0 64.2} {outp 64.5 65.7} {sn 66.0 66.5} {vcm_c 66.8 67.2}
-    {vdd 93.0 94.2} {sp 94.5 95.3} {inp 95.6 96.1} {inn 96.4 96.9}
+    {outn 68.0 69.2} {outp 69.5 70.7} {sn 71.0 71.5} {vcm_c 71.8 72.2}
+    {vdd 98.0 99.2} {sp 99.5 100.3} {inp 100.6 101.1} {inn 101.4 101.9}
 }
 proc bandrange {net} {
     global resbands
@@ -323,7 +332,7 @@ foreach b $resbands {
 # Enable inverter
 # ----------------------------------------------------------------------------
 
-set iy 100.0
+set iy 105.0
 band vss      [expr {$iy - 1.6}] [expr {$iy - 1.2}] $rowx 48.0 left
 band vdd      [expr {$iy - 2.3}] [expr {$iy - 1.9}] $rowx 48.0 left
 band ctle_on  [expr {$iy - 0.15}] [expr {$iy + 0.15}] $rowx 48.0 left
