@@ -289,14 +289,17 @@ foreach y {0.9 7.7 14.7 21.7 28.7 35.7 50.0 59.1 67.4} {
 
 set ry 85.0
 set resbands {
-    {outn 68.0 69.2} {outp 69.5 70.7} {sn 71.0 71.5} {vcm_c 71.8 72.2}
-    {vdd 98.0 99.2} {sp 99.5 100.3} {inp 100.6 101.1} {inn 101.4 101.9}
+    {outn 67.45 69.0} {outp 69.2 70.9} {sn 71.1 71.6} {vcm_c 71.8 72.2}
+    {vdd 96.4 99.2} {sp 99.5 100.3} {inp 100.6 101.1} {inn 101.4 101.9}
 }
 proc bandrange {net} {
     global resbands
     foreach b $resbands { if {[lindex $b 0] eq $net} { return [lrange $b 1 2] } }
     error "no band for $net"
 }
+
+# The vdd band carries both loads (4 mA) and the output bands 2 mA each, so
+# they are 2.8 um and 1.55 to 1.7 um wide to stay near 1.4 mA/um.
 
 # Each resistor: device, width, length, bodies, centre x, top net, bottom net.
 # The body is drawn 0.16 um shorter than l, and its contact head sits just
