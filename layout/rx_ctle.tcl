@@ -480,7 +480,6 @@ foreach net {inp inn outp outn boost3 boost2 boost1 boost0 ctle_off ibias vdd vs
     label $net c metal3
     port make [incr index]
 }
-cellname filepath rx_ctle $out
-save rx_ctle
 gds write $out/rx_ctle.gds
+save $out/rx_ctle.mag
 quit -noprompt
