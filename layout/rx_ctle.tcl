@@ -99,7 +99,7 @@ proc pitch {l} { return [expr {$l < 0.2 ? 0.48 : 0.54}] }
 # One row of devices at centre height y. Each entry of devices is
 # {nf source drain gate}. Bands are {net low high} relative to y, inside the
 # diffusion for sources and drains and above it for gates.
-proc mosrow {device y w l x0 gap devices bands gates xl xr} {
+proc mosrow {device y w l x0 gap devices bands gates xl xr {side both}} {
     set p [pitch $l]
     set x $x0
     foreach entry $devices {
@@ -146,7 +146,7 @@ proc mosrow {device y w l x0 gap devices bands gates xl xr} {
     }
     foreach b [concat $bands $gates] {
         lassign $b net lo hi
-        band $net [expr {$y + $lo}] [expr {$y + $hi}] $xl $xr
+        band $net [expr {$y + $lo}] [expr {$y + $hi}] $xl $xr $side
     }
     return [expr {$x - $gap}]
 }
@@ -177,35 +177,38 @@ set tapl    34.8
 set tapr    71.6
 set top     108.0
 
-# left channel: net, centre, width
-foreach {net x width} {
-    vss      2.4  2.8
-    vdd      5.6  2.4
-    tp       8.4  2.0
-    tn      11.0  2.0
-    dsrc    13.8  2.4
-    sp      16.6  2.0
-    sn      19.2  2.0
-    outp    21.8  2.0
-    outn    24.4  2.0
-    ibias   26.4  0.8
-    ctle_on 27.8  0.8
-    ctle_off 29.2 0.8
-    inp     30.6  0.8
-    inn     32.0  0.8
-    vcm_c   33.4  0.8
+# left channel: net, centre, width and the rows that each trunk serves.
+# Trunks are kept short, and a quiet net runs between the two sides of each
+# pair, because capacitance from sp to sn (or tp to tn, or between the
+# outputs) adds to C_S and lifts the boost at every code.
+foreach {net x width y1 y2} {
+    tp       2.0  2.0    0.0  49.0
+    vss      5.0  2.8    0.0  $top
+    tn       8.0  2.0    0.0  49.0
+    dsrc    10.8  2.4   36.0  63.0
+    sp      13.6  2.0   36.0 101.0
+    vdd     16.4  2.4   36.0  $top
+    sn      19.2  2.0   36.0 101.0
+    outp    21.8  2.0   50.0  $top
+    ibias   23.8  0.8    0.0  $top
+    outn    25.8  2.0   50.0  $top
+    ctle_on 27.8  0.8   47.0 106.0
+    ctle_off 29.2 0.8   47.0  $top
+    inp     30.6  0.8   57.0  $top
+    vcm_c   32.0  0.8   57.0  73.0
+    inn     33.4  0.8   57.0  $top
 } {
-    trunk $net $x $width 0.0 $top
+    trunk $net $x $width $y1 [subst $y2]
 }
 
 # right channel, between the rows and the boost bank; boost pins on top
 foreach {net x width y2} {
     sp      80.0  1.2  57.0
-    sn      81.8  1.2  57.0
-    boost0  83.4  0.6  $top
-    boost1  84.4  0.6  $top
-    boost2  85.4  0.6  $top
-    boost3  86.4  0.6  $top
+    boost0  81.3  0.6  $top
+    boost1  82.3  0.6  $top
+    sn      83.6  1.2  57.0
+    boost2  84.9  0.6  $top
+    boost3  85.9  0.6  $top
 } {
     trunk $net $x $width 0.0 [subst $y2]
 }
@@ -215,7 +218,7 @@ foreach {net x width y2} {
 # the middle row
 # ----------------------------------------------------------------------------
 
-set tailbands {{tp 1.1 1.85} {tn 0.2 0.95} {ibias -0.6 0.05} {vss -1.85 -0.75}}
+set tailbands {{tp 1.15 1.85} {vss -0.3 1.0} {ibias -0.75 -0.45} {tn -1.85 -0.9}}
 set tailgates {{ibias 2.6 3.2}}
 set sidea {22 vss tp ibias}
 set sideb {22 vss tn ibias}
@@ -229,7 +232,7 @@ set tailrows [list \
 foreach row $tailrows {
     lassign $row y devices
     mosrow sky130_fd_pr__nfet_01v8 $y 4.0 0.25 $rowx 0.6 $devices $tailbands $tailgates $rowx $tapr
-    tapvia $tapl [expr {$y - 1.85}] [expr {$tapl + 0.52}] [expr {$y - 0.75}]
+    tapvia $tapl [expr {$y - 0.3}] [expr {$tapl + 0.52}] [expr {$y + 1.0}]
 }
 
 # ----------------------------------------------------------------------------
@@ -239,8 +242,8 @@ foreach row $tailrows {
 
 mosrow sky130_fd_pr__nfet_01v8 42.5 10.0 0.15 $rowx 0.5 {
     {8 tp sp ctle_on} {8 tp dsrc ctle_off} {8 tn dsrc ctle_off} {8 tn sn ctle_on}
-} {{tp 3.3 4.9} {tn 1.55 3.15} {sp -0.2 1.4} {sn -1.95 -0.35} {dsrc -4.9 -2.1}} \
-  {{ctle_on 5.7 6.2} {ctle_off 6.45 6.95}} $rowx $tapr
+} {{tp 3.45 4.9} {sp 1.85 3.3} {vss 1.1 1.7} {sn -0.5 0.95} {tn -2.1 -0.65} {dsrc -4.9 -2.25}} \
+  {{ctle_on 5.7 6.2} {ctle_off 6.45 6.95}} $rowx $tapr left
 
 # ----------------------------------------------------------------------------
 # Input pair: 12 units of 4 fingers in ABBA order, dummies at both ends
@@ -251,7 +254,7 @@ set b {4 sn outp inn}
 set x [dummy sky130_fd_pr__nfet_01v8_lvt 54.0 6.0 0.15 $rowx 2 $tapl]
 set x [mosrow sky130_fd_pr__nfet_01v8_lvt 54.0 6.0 0.15 [expr {$x + 0.5}] 0.4 \
     [list $a $b $b $a $a $b $b $a $a $b $b $a] \
-    {{outn 1.65 2.9} {outp 0.25 1.5} {sp -1.5 -0.25} {sn -2.9 -1.65}} \
+    {{outn 1.75 2.9} {sp 0.35 1.6} {vss -0.2 0.2} {sn -1.6 -0.35} {outp -2.9 -1.75}} \
     {{inp 3.6 4.1} {inn 4.35 4.85}} $rowx $tapr]
 dummy sky130_fd_pr__nfet_01v8_lvt 54.0 6.0 0.15 [expr {$x + 0.5}] 2 [expr {$tapr + 0.52}]
 
@@ -263,7 +266,7 @@ set c {4 dsrc outp vcm_c}
 set d {4 dsrc outn vcm_c}
 mosrow sky130_fd_pr__nfet_01v8_lvt 63.0 6.0 0.15 [expr {$rowx + 1.75}] 0.4 \
     [list $c $d $d $c $c $d $d $c $c $d $d $c] \
-    {{outp 1.2 2.9} {outn -0.6 1.05} {dsrc -2.9 -0.75}} {{vcm_c 3.6 4.1}} $rowx $tapr
+    {{outp 1.6 2.9} {dsrc -0.9 1.45} {outn -2.9 -1.05}} {{vcm_c 3.6 4.1}} $rowx $tapr
 
 # ----------------------------------------------------------------------------
 # Substrate taps: a ring around the rows with a strip between rows
@@ -289,7 +292,7 @@ foreach y {0.9 7.7 14.7 21.7 28.7 35.7 50.0 59.1 67.4} {
 
 set ry 85.0
 set resbands {
-    {outn 67.45 69.0} {outp 69.2 70.9} {sn 71.1 71.6} {vcm_c 71.8 72.2}
+    {outn 67.45 69.0} {vcm_c 69.2 69.6} {outp 69.8 71.5} {sn 71.7 72.2}
     {vdd 96.4 99.2} {sp 99.5 100.3} {inp 100.6 101.1} {inn 101.4 101.9}
 }
 proc bandrange {net} {
@@ -465,7 +468,7 @@ proc half {dy top common} {
 }
 
 half  0.0 sp sn
-half 20.0 sn sp
+half 22.0 sn sp
 
 # ----------------------------------------------------------------------------
 # Pins and output
