@@ -41,6 +41,7 @@ def run_offsets(corner, plan, offsets, folder):
     """Transistor lanes at each clock offset side by side: {offset: (errors,
     compared)}."""
     symbols = lane.sent_symbols(MARGIN_STOP)
+    folder.mkdir(parents=True, exist_ok=True)
     decks = []
     for n, offset in enumerate(offsets):
         deck, save = lane.lane_deck(corner, symbols, plan.delay, plan.setting.boost, plan.codes,
