@@ -291,3 +291,52 @@ Each entry gives what failed, its cause and the fix now in the design.
 7.3 Drift measured from MISSION
    Measured from the entry into MISSION, the drift error caught the end of acquisition (8.4 mV). It is measured
    from the start of the ramp.
+
+8. Layout
+=========
+
+8.1 ESD diodes with no layout counterpart
+   The schematic's ESD diodes used the kit's _esd models, which have no Magic generator and no netgen device. They
+   are now the plain diode_pd2nw_05v5 and diode_pw2nd_05v5 junctions at the same drawn size (32.5 um2, 30 um
+   perimeter). The _esd wrapper scales the area by 1.54, so each side lost 25 fF, which the pad estimate took up.
+
+8.2 Transient stall on the plain junctions
+   With the plain junctions, startup at tt_27C_1v80 stopped at 12.6 ns with a time step too small, on the schematic
+   and the extraction alike. The junction model divides its series resistance by the area in um2, which leaves an
+   internal node of about 2e-11 ohm. The junctions now carry rs_int=0, as the kit's own _esd wrapper sets it, in the
+   schematic and in the extraction that make layout writes.
+
+8.3 MIM plate above the generator's limit
+   The generator's dialog stops at 30 um, so the first layout drew the 2 pF bypass as two plates and changed the
+   schematic to match, which broke the context of the front-end fault patch. The plate is placed through the
+   generator's cell call, which takes 31.5 um and passes both DRC decks, and the schematic is as before.
+
+8.4 Pad strips coupled
+   Both pad strips on metal2, with the inn stubs under inp, coupled 16.8 fF between the pads. inp moved to metal3,
+   the crossings were narrowed to 2 um and the inp junctions moved off the inn strip, which leaves 5.5 fF.
+
+8.5 Multiplier lost in a deck of its own
+   ngspice passes an X instance's m down to the kit's nested res_high_po only when the deck also calls that
+   subcircuit with an m of its own. rx_bias does so in every front-end deck, but a deck with rx_term or rx_ctle
+   alone read the termination at 406 ohm and the CTLE loads at 280 ohm. rx_ctle's loads and R_S are now two
+   instances each. The extracted termination has one device a segment and is not affected. A deck that simulates
+   the rx_term schematic without rx_bias must still add such a call.
+
+8.6 Metal and contact rules in the CTLE arrays
+   The generators' unused bottom gate pads failed the metal1 area rule until a metal1 strap joined them. Part-height
+   bridges between MIM plates broke the MIM-to-metal3 spacing at a 6.96 um pitch, so the bank moved to 7.2 um with
+   full-height bridges. Contacts at the open ends of the tap strips needed diffusion and li 0.13 um past them.
+
+8.7 Floating gates in the 8C branch
+   The last switches of the 8C branch lay beyond the end of their gate band. LVS found floating gates and extra
+   devices, and the bands now reach them.
+
+8.8 Boost raised by wiring coupling
+   The first extraction coupled 38 fF between the CTLE's two source nodes and more between the tails and the
+   outputs, which lifted the code-0 boost by 1.7 dB at tt_27C_1v80. Bands were reordered with vss, ibias and vdd
+   between the two sides, trunks were shortened and the bank halves moved apart. The drawn cell is now 0.3 to 0.7 dB
+   above the schematic at the top code.
+
+8.9 Centre-tap resistors at a width with no device
+   rx_ctle's 10 kohm centre-tap resistors were W 1u L 30.5u, a width for which the kit has no drawn res_high_po.
+   They are now res_high_po_0p69 at L 20.75u. The front end's figures at ss_100C_1v71 moved by less than 0.3 mV.
