@@ -382,10 +382,11 @@ def fit(offsets, shares):
 
 
 def isotonic(values, counts):
-    blocks_ = [[value, count, 1] for value, count in zip(values, counts)]
+    """Values made to rise by pooling adjacent ones into weighted means."""
+    pools = [[value, count, 1] for value, count in zip(values, counts)]
     merged = []
-    for block in blocks_:
-        merged.append(block)
+    for pool in pools:
+        merged.append(pool)
         while len(merged) > 1 and merged[-2][0] > merged[-1][0]:
             value_b, count_b, size_b = merged.pop()
             value_a, count_a, size_a = merged.pop()
