@@ -12,10 +12,6 @@ Vcm      vcm_in 0  {0.65 * vdd}
 Ip       0      inp  dc 0 ac 1 0
 In       0      inn  dc 0 ac 1 180
 
-* Note that with --schematic this deck reads each leg four times too high.
-* ngspice passes the multiplier m of rx_term's legs on to the PDK's nested
-* resistor only when the deck also instances sky130_fd_pr__res_high_po with
-* an m of its own, as rx_bias does in the front-end benches.
 Xterm    inp inn vcm_in vdd 0 rx_term
 
 * ----------------------------------------------------------------------------

@@ -318,9 +318,8 @@ Each entry gives what failed, its cause and the fix now in the design.
 8.5 Multiplier lost in a deck of its own
    ngspice passes an X instance's m down to the kit's nested res_high_po only when the deck also calls that
    subcircuit with an m of its own. rx_bias does so in every front-end deck, but a deck with rx_term or rx_ctle
-   alone read the termination at 406 ohm and the CTLE loads at 280 ohm. rx_ctle's loads and R_S are now two
-   instances each. The extracted termination has one device a segment and is not affected. A deck that simulates
-   the rx_term schematic without rx_bias must still add such a call.
+   alone read the termination at 406 ohm and the CTLE loads at 280 ohm. The termination legs are now four
+   instances each, and rx_ctle's loads and R_S two each, so no resistor in either schematic carries an m.
 
 8.6 Metal and contact rules in the CTLE arrays
    The generators' unused bottom gate pads failed the metal1 area rule until a metal1 strap joined them. Part-height

@@ -13,16 +13,40 @@ C {ipin.sym} -400 -420 0 0 {name=p3 lab=vcm_in}
 C {iopin.sym} -400 -380 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 -340 0 0 {name=p5 lab=vss}
 T {termination and common-mode feed} -400 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 0 0 0 0 {name=R1 L=2.3 model=res_high_po_5p73 spiceprefix=X mult=4}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=inp}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=tap}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-T {4 x L 2.3u: 50 ohm with heads at tt} 40 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 0 200 0 0 {name=R2 L=2.3 model=res_high_po_5p73 spiceprefix=X mult=4}
-C {lab_pin.sym} 0 170 0 0 {name=l4 lab=inn}
-C {lab_pin.sym} 0 230 0 0 {name=l5 lab=tap}
-C {lab_pin.sym} -20 200 0 0 {name=l6 lab=vss}
-T {4 x L 2.3u: 50 ohm with heads at tt} 40 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 0 0 0 {name=R1a L=2.3 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -30 0 0 {name=l100 lab=inp}
+C {lab_pin.sym} 0 30 0 0 {name=l101 lab=tap}
+C {lab_pin.sym} -20 0 0 0 {name=l102 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 120 0 0 0 {name=R1b L=2.3 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 120 -30 0 0 {name=l103 lab=inp}
+C {lab_pin.sym} 120 30 0 0 {name=l104 lab=tap}
+C {lab_pin.sym} 100 0 0 0 {name=l105 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 240 0 0 0 {name=R1c L=2.3 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 240 -30 0 0 {name=l106 lab=inp}
+C {lab_pin.sym} 240 30 0 0 {name=l107 lab=tap}
+C {lab_pin.sym} 220 0 0 0 {name=l108 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 360 0 0 0 {name=R1d L=2.3 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 360 -30 0 0 {name=l109 lab=inp}
+C {lab_pin.sym} 360 30 0 0 {name=l110 lab=tap}
+C {lab_pin.sym} 340 0 0 0 {name=l111 lab=vss}
+T {4 x L 2.3u in parallel, one instance each because ngspice can lose m on the nested kit resistor: 50 ohm with heads at tt} 520 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 200 0 0 {name=R2a L=2.3 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 170 0 0 {name=l112 lab=inn}
+C {lab_pin.sym} 0 230 0 0 {name=l113 lab=tap}
+C {lab_pin.sym} -20 200 0 0 {name=l114 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 120 200 0 0 {name=R2b L=2.3 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 120 170 0 0 {name=l115 lab=inn}
+C {lab_pin.sym} 120 230 0 0 {name=l116 lab=tap}
+C {lab_pin.sym} 100 200 0 0 {name=l117 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 240 200 0 0 {name=R2c L=2.3 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 240 170 0 0 {name=l118 lab=inn}
+C {lab_pin.sym} 240 230 0 0 {name=l119 lab=tap}
+C {lab_pin.sym} 220 200 0 0 {name=l120 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 360 200 0 0 {name=R2d L=2.3 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 360 170 0 0 {name=l121 lab=inn}
+C {lab_pin.sym} 360 230 0 0 {name=l122 lab=tap}
+C {lab_pin.sym} 340 200 0 0 {name=l123 lab=vss}
+T {4 x L 2.3u in parallel: 50 ohm with heads at tt} 520 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 100 0 0 {name=C1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 70 0 0 {name=l7 lab=tap}
 C {lab_pin.sym} 300 130 0 0 {name=l8 lab=vss}
