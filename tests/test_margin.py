@@ -139,3 +139,54 @@ def test_record_accepts_edges_within_a_step(tmp_path):
     assert margin.record(tmp_path, tmp_path / "margin.txt", tmp_path / "scan.png")
     assert "sampling function fit accepted" in (tmp_path / "margin.txt").read_text()
     assert (tmp_path / "scan.png").stat().st_size > 0
+
+
+# ----------------------------------------------------------------------------
+# Model edges and the lane's eye instant
+# ----------------------------------------------------------------------------
+
+class Opening:
+    """Model stand-in whose PRBS7 opening falls linearly either side of its
+    instant, faster on the late side."""
+
+    def __init__(self, early, late):
+        self.early, self.late = early, late
+
+    def instant_for(self, delay):
+        return 1e-9
+
+    def prbs_eye(self, symbols, instant, boost):
+        offset = instant - 1e-9
+        edge = self.late if offset > 0 else self.early
+        return [0.05 * (1 - offset / edge), 0.07, 0.06]
+
+
+def test_model_edges_known_answer_and_both_sides():
+    setting = type("Setting", (), {"transmit_delay": 0.0, "boost": 5})()
+    early, late = margin.model_edges(Opening(-150 * PS, 60 * PS), setting)
+    assert early == pytest.approx(-150 * PS, abs=2.1 * PS)
+    assert late == pytest.approx(60 * PS, abs=2.1 * PS)
+    early, late = margin.model_edges(Opening(-60 * PS, 150 * PS), setting)
+    assert early == pytest.approx(-60 * PS, abs=2.1 * PS)
+    assert late == pytest.approx(150 * PS, abs=2.1 * PS)
+
+
+def test_model_eye_that_never_closes_fails():
+    setting = type("Setting", (), {"transmit_delay": 0.0, "boost": 5})()
+    with pytest.raises(MarginError):
+        margin.model_edges(Opening(-1.0, 1.0), setting)
+
+
+def test_slicer_eye_read_after_the_crossing():
+    time = np.arange(0, 40e-9, 1e-12)
+    clock = np.where((time % 1e-9) < 0.5e-9, 1.8, 0.0)
+    symbols = np.resize([0, 3, 1, 2], 80)
+    # each symbol's value holds for one UI, starting 100 ps after the crossing of its clock
+    index = np.clip(np.floor((time - 100e-12) / lane.UI).astype(int), 0, 79)
+    diff = (np.asarray(symbols)[index] - 1.5) * 0.1
+    wave = {"time": time, "v(xafe.outp)": diff / 2, "v(xafe.outn)": -diff / 2,
+            "v(xafe.clks0)": clock, "v(xafe.clks1)": np.roll(clock, 500)}
+    late = lane.slicer_eye(wave, symbols, 0.0, 0.0, 39e-9, 1.8, read_delay=120e-12)
+    early = lane.slicer_eye(wave, symbols, 0.0, 0.0, 39e-9, 1.8, read_delay=0.0)
+    assert late[0] == pytest.approx(0.1, abs=1e-6)
+    assert early[0] < 0

@@ -291,3 +291,17 @@ def test_nominal_weighting_of_a_step():
     assert middle == pytest.approx(200 * sampling.TAP_STEP - 50e-12, abs=sampling.TAP_STEP)
     assert decided[800] == pytest.approx(1.0)
     assert decided[100] == pytest.approx(0.0)
+
+
+def test_period_edges_one_a_period():
+    time = np.arange(0, 5e-9, 1e-12)
+    clock = np.where(((time - 0.3e-9) % 1e-9) < 0.5e-9, 1.8, 0.0) * (time >= 0.3e-9)
+    edges = sampling.period_edges(time, clock, 1.8, 1.3e-9, 3)
+    assert edges == pytest.approx([1.3e-9, 2.3e-9, 3.3e-9], abs=2e-12)
+    with pytest.raises(SamplingError, match="period 4"):
+        sampling.period_edges(time, clock, 1.8, 1.3e-9, 5)
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(Exception):
+        sampling.read_growth(tmp_path, "sampling_step", point())
