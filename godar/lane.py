@@ -220,6 +220,37 @@ def slicer_eye(wave, symbols, delay, peak_delay, stop, vdd, read_delay=0.0):
 # Bench
 # ----------------------------------------------------------------------------
 
+def extracted_cells(netlist):
+    """Cells of the bench's netlist in order, each with whether it came from
+    a layout extraction; sign-off marks those with a comment line
+    '* CELL, extracted by ...' above the subcircuit."""
+    try:
+        lines = Path(netlist).read_text().splitlines()
+    except OSError as error:
+        raise LaneError(f"cannot read the netlist: {error}") from None
+    marked = set()
+    cells = {}
+    for line in lines:
+        words = line.split()
+        if len(words) >= 3 and words[0] == "*" and words[1].endswith(",") and words[2] == "extracted":
+            marked.add(words[1][:-1])
+        elif words and words[0].lower() == ".subckt":
+            if len(words) < 2:
+                raise LaneError(f"netlist line '{line.strip()}' names no subcircuit")
+            cells[words[1]] = words[1] in marked
+    if not cells:
+        raise LaneError(f"{netlist} holds no subcircuit")
+    stray = marked - set(cells)
+    if stray:
+        raise LaneError("extracted cells with no subcircuit: " + " ".join(sorted(stray)))
+    return cells
+
+
+def view_title(cells):
+    drawn = [name for name, extracted in cells.items() if extracted]
+    return f"extracted {', '.join(drawn)}" if drawn else "schematic"
+
+
 def figure(name, value):
     print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
@@ -267,6 +298,7 @@ def compare(corner, wave, symbols, folder):
 
 def main():
     corner = Corner.from_environment()
+    cells = extracted_cells(corner.netlist)
     start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     symbols = sent_symbols(LANE_STOP)
     lane = plan(corner)
@@ -294,7 +326,7 @@ def main():
                                                           corner.vdd, read_delay)
     plots.eye_diagram(wave["time"], wave["v(xafe.outp)"] - wave["v(xafe.outn)"], instants, UI,
                       corner.folder / "eye.png",
-                      f"GODAR slicer inputs, transistor lane (schematic), {corner.name}, PRBS7")
+                      f"GODAR slicer inputs, transistor lane ({view_title(cells)}), {corner.name}, PRBS7")
     outer = (samples[levels == 3].mean() - samples[levels == 0].mean()) / 2
     sequence = np.resize(np.array(prbs.pam4_symbols(127)), 127 * 8)
     instant = model.instant_for(setting.transmit_delay)
@@ -333,6 +365,8 @@ def main():
     for phase in range(2):
         for slicer in range(4):
             figure(f"trained_code_p{phase}s{slicer}", lane.trained[phase][slicer])
+    for name, extracted in cells.items():
+        figure(f"extracted_{name}", int(extracted))
 
 
 if __name__ == "__main__":
