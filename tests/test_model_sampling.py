@@ -305,3 +305,19 @@ def test_period_edges_one_a_period():
 def test_missing_run_fails(tmp_path):
     with pytest.raises(Exception):
         sampling.read_growth(tmp_path, "sampling_step", point())
+
+
+def test_shares_a_little_apart_make_one_knot():
+    # the same transition at two thresholds of unevenly spaced levels
+    times = np.concatenate([rectangle(0.0, 120e-12), rectangle(0.0, 120e-12) + 1e-12])
+    shares = np.concatenate([SHARES, SHARES + 0.002])
+    weighting = sampling.fit(times, shares)
+    assert weighting.times.size == SHARES.size + 2
+    assert weighting.times[0] == pytest.approx(0.0, abs=2e-12)
+    assert weighting.times[-1] == pytest.approx(121e-12, abs=2e-12)
+
+
+def test_weighting_beyond_the_taps_fails():
+    weighting = sampling.fit(rectangle(-400e-12, 300e-12), SHARES)
+    with pytest.raises(SamplingError, match="beyond"):
+        weighting.taps()

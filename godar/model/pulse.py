@@ -143,7 +143,7 @@ def best_instant(time, volts, count=CURSORS, pre=PRE_CURSORS):
 
 # Slicer sampling function at tt_27C_1v80 as the model bench's block run
 # fitted it: cumulative weight against time after the slicer clock crossing.
-NOMINAL_SAMPLING = (np.array([-13.6, 39.3, 65.8, 106.8, 144.4, 163.4, 201.5]) * 1e-12,
+NOMINAL_SAMPLING = (np.array([5.5, 39.3, 65.8, 106.8, 144.4, 163.4, 191.7]) * 1e-12,
                     np.array([0.0, 1 / 6, 1 / 4, 1 / 2, 3 / 4, 5 / 6, 1.0]))
 
 

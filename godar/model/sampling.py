@@ -345,16 +345,39 @@ class Weighting:
 
     def taps(self, step=TAP_STEP, span=TAP_SPAN):
         """(times, weights) of the weighting on a grid of step."""
+        if self.times[0] < span[0] or self.times[-1] > span[1]:
+            raise SamplingError(f"the weighting spans {self.times[0] * 1e12:.0f} to {self.times[-1] * 1e12:.0f} ps, "
+                                f"beyond the taps' {span[0] * 1e12:.0f} to {span[1] * 1e12:.0f} ps")
         times = np.arange(round(span[0] / step), round(span[1] / step) + 1) * step
         edges = np.concatenate([times - step / 2, [times[-1] + step / 2]])
         return times, np.diff(self.cumulative(edges))
 
 
+SHARE_CLUSTER = 0.04         # shares closer than this to a cluster's mean are one knot
+
+
+def clusters(weights):
+    """Indices of weights grouped from the lowest up: a weight joins the
+    cluster before it while it lies within SHARE_CLUSTER of its mean."""
+    order = np.argsort(weights)
+    groups = [[order[0]]]
+    for index in order[1:]:
+        if weights[index] - np.mean(weights[groups[-1]]) < SHARE_CLUSTER:
+            groups[-1].append(index)
+        else:
+            groups.append([index])
+    return [np.array(group) for group in groups]
+
+
 def fit(offsets, shares):
     """Weighting through flip points: a decision flips at offset when the
-    weight after it equals share. Points of one share are averaged, the flip
-    times are made to rise with the weight before them, and the ends run on
-    at the slope of the outer segments to weights 0 and 1."""
+    weight after it equals share.
+
+    Points whose shares lie within SHARE_CLUSTER are averaged into one knot,
+    because levels that are not evenly spaced give the same transition a
+    slightly other share at each threshold. The flip times are made to rise
+    with the weight before them, and the ends run on to weights 0 and 1 at
+    the mean slope between the outer knots and the median."""
     offsets = np.asarray(offsets, float)
     shares = np.asarray(shares, float)
     if offsets.ndim != 1 or offsets.shape != shares.shape or offsets.size < 3:
@@ -363,21 +386,24 @@ def fit(offsets, shares):
         raise SamplingError("flip points must be finite")
     if np.any((shares <= 0) | (shares >= 1)):
         raise SamplingError("a share of weight must lie between 0 and 1")
-    groups = np.round(1 - shares, 3)
-    keys = np.unique(groups)
-    if keys.size < 2:
-        raise SamplingError("the flip points hold fewer than two distinct shares")
-    weights = np.array([np.mean(1 - shares[groups == key]) for key in keys])
-    times = np.array([offsets[groups == key].mean() for key in keys])
-    counts = np.array([np.count_nonzero(groups == key) for key in keys], float)
+    before = 1 - shares
+    groups = clusters(before)
+    if len(groups) < 3:
+        raise SamplingError("the flip points hold fewer than three distinct shares")
+    weights = np.array([before[group].mean() for group in groups])
+    times = np.array([offsets[group].mean() for group in groups])
+    counts = np.array([group.size for group in groups], float)
     if np.any(np.diff(times) < 0):
         # Pool adjacent violators. Shares that pool to one time are kept a
         # femtosecond apart, so the weighting holds a narrow peak there.
-        if times[-1] - times[0] < 0 or np.count_nonzero(np.diff(times) < 0) > keys.size // 2:
+        if times[-1] - times[0] < 0 or np.count_nonzero(np.diff(times) < 0) > len(groups) // 2:
             raise SamplingError("flip times do not rise with the weight before them")
-        times = isotonic(times, counts) + np.arange(keys.size) * 1e-15
-    start = times[0] - weights[0] * (times[1] - times[0]) / (weights[1] - weights[0])
-    end = times[-1] + (1 - weights[-1]) * (times[-1] - times[-2]) / (weights[-1] - weights[-2])
+        times = isotonic(times, counts) + np.arange(len(groups)) * 1e-15
+    median = float(np.interp(0.5, weights, times))
+    if not weights[0] < 0.5 < weights[-1]:
+        raise SamplingError("the flip points do not straddle half the weight")
+    start = times[0] - weights[0] * (median - times[0]) / (0.5 - weights[0])
+    end = times[-1] + (1 - weights[-1]) * (times[-1] - median) / (weights[-1] - 0.5)
     return Weighting(np.concatenate([[start], times, [end]]), np.concatenate([[0.0], weights, [1.0]]))
 
 
