@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from godar import closedloop, lane, measure, plots, prbs, rtl
+from godar import closedloop, lane, measure, plots, prbs, rtl, tx
 from godar.measure import MeasureError
 from godar.model import blocks, sampling, stateye
 from godar.model import corner as corner_model
@@ -235,6 +235,46 @@ def edge_verdict(model_edge, bracket, step=SCAN_STEP):
     return abs(miss) <= step, f"{miss * 1e12:+.0f} ps from the first failing offset"
 
 
+def scan_phase(deck):
+    """(boost code, transmit delay) that a scan lane deck ran on."""
+    try:
+        lines = Path(deck).read_text().splitlines()
+    except OSError as error:
+        raise MarginError(f"cannot read {deck}: {error}") from None
+    boost = 0
+    for bit in range(4):
+        words = next((line.split() for line in lines if line.startswith(f"r_boost{bit} ")), None)
+        if words is None or words[2] not in ("vdd", "0"):
+            raise MarginError(f"{Path(deck).name}: no driver of boost{bit}")
+        boost |= (words[2] == "vdd") << bit
+    try:
+        start = lines.index(next(line for line in lines if line.startswith("vtxp ")))
+        first = float(lines[start + 1].split()[3].rstrip("p")) * 1e-12
+    except (StopIteration, IndexError, ValueError):
+        raise MarginError(f"{Path(deck).name}: transmitter source not understood") from None
+    delay = first + tx.EDGE_10_90 / 0.8 / 2
+    return boost, delay - lane.TX_LEAD
+
+
+def corner_point(name):
+    """(temperature, supply) of a corner name such as ss_100C_1v71."""
+    try:
+        _, temp, volts = name.split("_")
+        return float(temp.rstrip("C")), float(volts.replace("v", "."))
+    except ValueError:
+        raise MarginError(f"corner name {name!r} not understood") from None
+
+
+def refitted_edges(run, corner):
+    """The model's edges from the scan's own block runs, read again with the
+    fit of this revision, at the boost and phase that the scan's lanes ran."""
+    boost, transmit_delay = scan_phase(run / "round0" / "margin0.sp")
+    temp, vdd = corner_point(corner)
+    model = corner_model.CornerModel(blocks.load(run / "blocks"), temp, vdd)
+    setting = corner_model.Setting(boost=boost, instant=0.0, arrival=0.0, transmit_delay=transmit_delay)
+    return model_edges(model, setting)
+
+
 def record(folder, text_path, plot_path):
     """runs/margin.txt and the scan plot from the scan runs in folder."""
     folder = Path(folder)
@@ -246,12 +286,13 @@ def record(folder, text_path, plot_path):
     scans = {}
     failed = False
     for corner in SCAN_CORNERS:
-        log = folder / corner / "spec" / "margin_scan" / corner / "command.log"
+        run = folder / corner / "spec" / "margin_scan" / corner
         try:
-            figures = read_figures(log)
+            figures = read_figures(run / "command.log")
             points = scan_points(figures)
-            model = (figures["model_early_edge_ps"] * 1e-12, figures["model_late_edge_ps"] * 1e-12)
-        except (MarginError, KeyError) as failure:
+            scanned = (figures["model_early_edge_ps"] * 1e-12, figures["model_late_edge_ps"] * 1e-12)
+            model = refitted_edges(run, corner)
+        except (MarginError, KeyError, RuntimeError, ValueError) as failure:
             lines += [f"{corner}: scan failed: {failure}", ""]
             failed = True
             continue
@@ -259,6 +300,9 @@ def record(folder, text_path, plot_path):
         lines.append(f"{corner}: decision delay {figures.get('decision_delay_ps', float('nan')):.1f} ps, "
                      f"aperture {figures.get('aperture_ps', float('nan')):.1f} ps, "
                      f"jitter-free window {figures.get('jitter_free_window_ps', float('nan')):.0f} ps (model)")
+        if any(abs(a - b) > 1e-12 for a, b in zip(scanned, model)):
+            lines.append(f"model edges as the scan ran {scanned[0] * 1e12:.0f} / {scanned[1] * 1e12:.0f} ps; "
+                         "judged below on the scan's block runs fitted again by this revision")
         lines.append(f"{'offset_ps':>10} {'symbol_errors':>14} {'symbols':>8} {'model_eye_mv':>13}")
         lines += [f"{offset * 1e12:>10.0f} {errors:>14d} {compared:>8d} {eye * 1e3:>13.1f}"
                   for offset, errors, compared, eye in points]

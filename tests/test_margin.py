@@ -123,7 +123,9 @@ def test_record_of_a_failed_scan_says_so(tmp_path):
     assert "NOT ACCEPTED" in text
 
 
-def test_record_accepts_edges_within_a_step(tmp_path):
+def test_record_accepts_edges_within_a_step(tmp_path, monkeypatch):
+    edges = {margin.SCAN_CORNERS[0]: (-195 * PS, 45 * PS), margin.SCAN_CORNERS[1]: (-230 * PS, 95 * PS)}
+    monkeypatch.setattr(margin, "refitted_edges", lambda run, corner: edges[corner])
     for corner, (early, late) in zip(margin.SCAN_CORNERS, ((-195, 45), (-230, 95))):
         folder = tmp_path / corner / "spec" / "margin_scan" / corner
         folder.mkdir(parents=True)
@@ -190,3 +192,29 @@ def test_slicer_eye_read_after_the_crossing():
     early = lane.slicer_eye(wave, symbols, 0.0, 0.0, 39e-9, 1.8, read_delay=0.0)
     assert late[0] == pytest.approx(0.1, abs=1e-6)
     assert early[0] < 0
+
+
+def test_scan_phase_from_a_deck(tmp_path):
+    deck = tmp_path / "margin0.sp"
+    deck.write_text("* lane\nvtxp txp_src 0 pwl(\n+ 0.000p 0.900000 2370.000p 0.900000 2470.000p 0.5\n+ )\n"
+                    "r_boost0 boost0 vdd 200\nr_boost1 boost1 0 200\nr_boost2 boost2 vdd 200\n"
+                    "r_boost3 boost3 0 200\n")
+    boost, delay = margin.scan_phase(deck)
+    assert boost == 5
+    assert delay == pytest.approx(420 * PS, abs=1e-15)
+
+
+def test_scan_phase_of_a_garbled_deck_fails(tmp_path):
+    deck = tmp_path / "margin0.sp"
+    deck.write_text("r_boost0 boost0 vdd 200\n")
+    with pytest.raises(MarginError):
+        margin.scan_phase(deck)
+    with pytest.raises(MarginError):
+        margin.scan_phase(tmp_path / "absent.sp")
+
+
+def test_corner_point():
+    assert margin.corner_point("ss_100C_1v71") == (100.0, 1.71)
+    assert margin.corner_point("tt_27C_1v80") == (27.0, 1.8)
+    with pytest.raises(MarginError):
+        margin.corner_point("nokit")
