@@ -265,14 +265,24 @@ def corner_point(name):
         raise MarginError(f"corner name {name!r} not understood") from None
 
 
-def refitted_edges(run, corner):
-    """The model's edges from the scan's own block runs, read again with the
-    fit of this revision, at the boost and phase that the scan's lanes ran."""
+def refitted(run, corner):
+    """The model from the scan's own block runs, read again with the fit of
+    this revision, and the boost and phase that the scan's lanes ran on."""
     boost, transmit_delay = scan_phase(run / "round0" / "margin0.sp")
     temp, vdd = corner_point(corner)
     model = corner_model.CornerModel(blocks.load(run / "blocks"), temp, vdd)
-    setting = corner_model.Setting(boost=boost, instant=0.0, arrival=0.0, transmit_delay=transmit_delay)
-    return model_edges(model, setting)
+    return model, corner_model.Setting(boost=boost, instant=0.0, arrival=0.0, transmit_delay=transmit_delay)
+
+
+def refitted_openings(run, corner, points):
+    """Scan points with the model eye of the fit of this revision."""
+    model, setting = refitted(run, corner)
+    return [(offset, errors, compared, model_opening(model, setting, offset))
+            for offset, errors, compared, _ in points]
+
+
+def refitted_edges(run, corner):
+    return model_edges(*refitted(run, corner))
 
 
 def record(folder, text_path, plot_path):
@@ -292,6 +302,7 @@ def record(folder, text_path, plot_path):
             points = scan_points(figures)
             scanned = (figures["model_early_edge_ps"] * 1e-12, figures["model_late_edge_ps"] * 1e-12)
             model = refitted_edges(run, corner)
+            points = refitted_openings(run, corner, points)
         except (MarginError, KeyError, RuntimeError, ValueError) as failure:
             lines += [f"{corner}: scan failed: {failure}", ""]
             failed = True

@@ -126,6 +126,7 @@ def test_record_of_a_failed_scan_says_so(tmp_path):
 def test_record_accepts_edges_within_a_step(tmp_path, monkeypatch):
     edges = {margin.SCAN_CORNERS[0]: (-195 * PS, 45 * PS), margin.SCAN_CORNERS[1]: (-230 * PS, 95 * PS)}
     monkeypatch.setattr(margin, "refitted_edges", lambda run, corner: edges[corner])
+    monkeypatch.setattr(margin, "refitted_openings", lambda run, corner, points: points)
     for corner, (early, late) in zip(margin.SCAN_CORNERS, ((-195, 45), (-230, 95))):
         folder = tmp_path / corner / "spec" / "margin_scan" / corner
         folder.mkdir(parents=True)
