@@ -308,6 +308,11 @@ def record(folder, text_path, plot_path):
             failed = True
             continue
         scans[corner] = (points, model)
+        summary = folder / f"{corner}.log"
+        if summary.exists():
+            netlists = [line for line in summary.read_text(errors="replace").splitlines() if "runs in" in line]
+            if netlists:
+                lines.append(f"{corner}: {netlists[-1].strip()}")
         lines.append(f"{corner}: decision delay {figures.get('decision_delay_ps', float('nan')):.1f} ps, "
                      f"aperture {figures.get('aperture_ps', float('nan')):.1f} ps, "
                      f"jitter-free window {figures.get('jitter_free_window_ps', float('nan')):.0f} ps (model)")
