@@ -292,6 +292,33 @@ Each entry gives what failed, its cause and the fix now in the design.
    Measured from the entry into MISSION, the drift error caught the end of acquisition (8.4 mV). It is measured
    from the start of the ramp.
 
+7.4 Flip search on transition sweeps
+   The slicer bench's threshold search, reused on the sampling function's transition sweeps, failed at ss_100C_1v71
+   because near balance the weaker period's latch imbalance stays near zero and the interpolation reached periods
+   further away. The flip is now interpolated between the two periods that bracket it, at the latest delay where
+   both imbalances are still below 0.6 V.
+
+7.5 Sampling deck cost
+   A first sampling deck with the real DACs and 10 ps steps took 216 CPU seconds for one temperature and supply
+   point, about 60 % of it in the DACs. The references now come through the DAC's output resistance and capacitor,
+   each transition is swept only around its expected flip, and bypass with a 20 ps step limit moved no flip by more
+   than 2 ps. Both decks at the three points take about 96 CPU seconds.
+
+7.6 Sampling fit on unevenly spaced levels
+   With the extracted CTLE the sampled levels were no longer evenly spaced, so one transition gave a slightly other
+   share of weight at each threshold, and shares grouped to 0.001 made knots a few picoseconds apart. The tails of
+   the fit ran out to -948 ps, the taps cut them at -250 ps and the decision delay read 136 ps in place of 122 ps.
+   Shares within 0.04 of each other now form one knot, the tails follow the slope to the median, and a weighting
+   beyond the taps' span fails.
+
+7.7 Early edge of the phase scan
+   The fitted sampling function predicts the late edge of the transistor lane's phase scan within 4 ps at
+   ss_100C_1v71 and tt_27C_1v80, but puts the early edge 28 and 24 ps beyond the transistors', more than the scan's
+   20 ps step, so the fit is not accepted there. A deck that looked for slicer weight from 480 to 80 ps before the
+   clock found none. The early errors are mostly one-level slips towards the previous symbol on steps of two or three
+   levels, which points at large-signal settling of the CTLE or kickback on the CTLE outputs that the linear pulse
+   model does not carry. Neither cause has been tested, and the item stays listed.
+
 8. Layout
 =========
 
