@@ -266,3 +266,77 @@ the run that covers it. Figures are from the runs named in the datasheet.
        the two levels beside its midpoint on its own codes while the error slicer takes its place.
      - model bench, drift_tracking in every mismatch sample (worst 8.2 mV), and the logic bench's gain_spread case
        (6.5 mV, and 12.5 mV with the logic of the previous revision).
+
+4. Review of the trained lane
+=============================
+
+The trained lane was rerun at ss_100C_1v71 and tt_27C_1v80 with both bench clocks moved, and the plan was revised and
+reviewed once more. The table below gives each finding, the fix in this revision and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 7 30 19
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - T1
+     - The trained phase sat at the late edge of the window that the slicers see: the lane at ss_100C_1v71 failed
+       40 ps late (23 of 144 symbols), because the StrongARM decides 100 to 150 ps after the clock crossing at which
+       the model sampled.
+     - high
+     - The model fits each corner's slicer sampling function from a block run and centres the phase on the window
+       that the slicer sees.
+     - margin bench (sampling_margin_early, sampling_margin_late and their counts at ss_100C_1v71), and make margin
+       (runs/margin.txt).
+   * - T2
+     - Threshold error after trim of 17.3, 18.4 and 21.9 mV at tt, ss and ff, with about 7 % more reference than
+       signal gain in the worst samples.
+     - high
+     - None in this revision. A slicer with one shared tail and both pairs linear at 200 mV is left for the
+       redesign once the specification stands.
+     - slicer bench threshold_error, listed in signoff/pending. Per-sample gains at +-200 mV are not printed yet.
+   * - T3
+     - The slicer takes 650 to 850 fJ a decision against the 100 fJ planned.
+     - medium
+     - Budget corrected, the measured split given in the datasheet.
+     - energy row, datasheet section 6.
+   * - T4
+     - CI time depends on the machine's load, and the model runs take about half of its CPU time.
+     - medium
+     - CI time measured and split by bench in the datasheet, with the run that gave it.
+     - datasheet section 10.
+   * - W1
+     - A step centred on a threshold finds only the median of the slicer's weighting, so a wide aperture and an
+       ideal sampler read alike.
+     - high
+     - The sampling deck drives all 20 PAM4 transitions across the three thresholds in both directions, centred on
+       each slicer's DC threshold, and fits one weighting through the flips.
+     - model and lane benches print decision_delay_ps and aperture_ps. make margin accepts the late edges (4 ps
+       off) and not the early ones (24 and 28 ps off against a 20 ps step), listed as sampling-fit.
+   * - W2
+     - Moving the phase to the slicer's window would read the raw eye about 105 ps before the waveform's centre and
+       open a gap between the transistor and model eyes.
+     - high
+     - eye_height and stat_eye_agreement read the raw slicer-input waveform, for the transistors and the model, at
+       the clock crossing plus the fitted decision delay.
+     - lane bench, eye_read_after_clock_ps printed beside both figures. ami_agreement waits for the AMI model.
+   * - W3
+     - A fixed 100 ps gate tests the model's centring more than the design, and 127 symbols bring only 63 or 64
+       PRBS7 positions to each phase.
+     - high
+     - Offsets of 0.4 of the model's own jitter-free window, and at least 254 symbols compared in each lane.
+     - margin bench (272 symbols a lane).
+   * - W4
+     - The margin lanes, the extracted CTLE, the layouts and the sampling decks take CI to about 200 CPU minutes.
+     - medium
+     - One margin bench trains once and runs both lanes side by side. The CI time is measured and split by bench.
+     - datasheet section 10.
+   * - W5
+     - A gain-ratio spread of 1.3 % one sigma at 200 mV takes the threshold row to about 14.3 mV and breaks the reach
+       rule.
+     - medium
+     - None in this revision: the 0.5 % target belongs to the slicer redesign of T2.
+     - slicer bench threshold_error, listed in signoff/pending.
