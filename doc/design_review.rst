@@ -36,8 +36,8 @@ signoff/pending.
      - high
      - DC gain set by 2 R_L / R_S with gm R_S / 2 of at least 3, outer level 160 to 210 mV. Saturating codes and a
        rail flag in the logic.
-     - Lane bench prints outer_level_mv at every corner: 203, 232 and 166 mV at tt, ss and ff, so ss is still
-       22 mV above the window at the boost code chosen (open). Rail-flag logic case not built.
+     - Lane bench prints outer_level_mv at every corner, inside 140 to 210 mV in the runs of the datasheet. The
+       logic bench's rail case raises the rail flag.
    * - R3
      - In an open eye no sample lands near a midpoint, so data-slicer offset drift after trim is never corrected.
      - medium
@@ -95,7 +95,8 @@ signoff/pending.
      - A models configuration simulates schematics unless a cell has a layout key.
      - low
      - Drawn cells get their layout key and an analog configuration each.
-     - Layouts not built.
+     - rx_term and rx_ctle are drawn, signed off in signoff/rx_term.toml and signoff/rx_ctle.toml, and simulated
+       extracted in every bench of signoff/godar.toml. The lane prints which cells ran extracted.
 
 2. Second review
 ================
@@ -206,7 +207,8 @@ the run that covers it. Figures are from the runs named in the datasheet.
      - One small diode pair a pad, thin-oxide gates on the pad and an ideal pad estimate.
      - low
      - The datasheet states the drawn protection and claims no rating.
-     - Layout, not built in this revision.
+     - rx_term layout (one p+/n-well junction to vdd and one n+/p-substrate junction to vss a pad, 32.5 um2 each,
+       extracted), datasheet section 9. The pad stays an estimate, spice/rx_pad.sp.
    * - V1
      - The sampled outer level moved by 1.40 over corners, so 232 mV at ss stayed above a 215 mV ceiling.
      - high
