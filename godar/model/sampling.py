@@ -289,16 +289,7 @@ def flip_time(times, growth):
     bracket the flip. It is interpolated between them at the latest delay
     where both already have the sign of their decisions and neither has
     grown past Y_FLIP, and at their middle where there is no such delay."""
-    times = np.asarray(times, float)
-    growth = np.asarray(growth, float)
-    if times.ndim != 1 or growth.ndim != 2 or growth.shape[0] != times.size or times.size < 2:
-        raise SamplingError("need two or more periods with one imbalance trace each")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(growth))):
-        raise SamplingError("times and imbalance must be finite")
-    order = np.argsort(times)
-    times, growth = times[order], growth[order]
-    if np.any(np.diff(times) <= 0):
-        raise SamplingError("two periods share one time")
+    times, growth = slicers.sorted_periods(times, growth, "time", SamplingError)
     decisions = growth[:, -1] > 0
     if np.any(decisions[:-1] & ~decisions[1:]):
         raise SamplingError("decisions do not rise with the time")

@@ -235,6 +235,22 @@ def imbalance(time, outl, outr, edges):
     return np.interp(instants, time, outr) - np.interp(instants, time, outl)
 
 
+def sorted_periods(values, growth, name, error):
+    """Periods sorted by the value that each ran at, with their (periods,
+    delays) latch imbalance; values must be finite and distinct."""
+    values = np.asarray(values, float)
+    growth = np.asarray(growth, float)
+    if values.ndim != 1 or growth.ndim != 2 or growth.shape[0] != values.size or values.size < 2:
+        raise error("need two or more periods with one imbalance trace each")
+    if not (np.all(np.isfinite(values)) and np.all(np.isfinite(growth))):
+        raise error(f"{name}s and imbalance must be finite")
+    order = np.argsort(values)
+    values, growth = values[order], growth[order]
+    if np.any(np.diff(values) <= 0):
+        raise error(f"two periods share one {name}")
+    return values, growth
+
+
 def threshold(inputs, growth):
     """Input at which the latch stays balanced. growth is the (periods,
     delays) imbalance of periods at the given inputs.
@@ -248,17 +264,8 @@ def threshold(inputs, growth):
     the bracket. A threshold outside the staircase is extrapolated from the
     two nearest such periods, by at most one step. Returns (threshold, delay
     index, slope)."""
-    inputs = np.asarray(inputs, float)
-    growth = np.asarray(growth, float)
-    if inputs.ndim != 1 or growth.ndim != 2 or growth.shape[0] != inputs.size or inputs.size < 2:
-        raise SlicerError("need two or more periods with one imbalance trace each")
-    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(growth))):
-        raise SlicerError("inputs and imbalance must be finite")
-    order = np.argsort(inputs)
-    inputs, growth = inputs[order], growth[order]
+    inputs, growth = sorted_periods(inputs, growth, "input", SlicerError)
     spacing = float(np.min(np.diff(inputs)))
-    if spacing <= 0:
-        raise SlicerError("two periods share one input")
     decisions = growth[:, -1] > 0
     if np.any(decisions[:-1] & ~decisions[1:]):
         raise SlicerError("decisions do not rise with the input")
