@@ -19,7 +19,7 @@ CROSSINGS := ss_0C_1v71:signoff/godar.toml:ss_100C_1v71:temp=0 \
 
 .PHONY: crossings
 
-crossings: netlist
+crossings: netlist layout
 	@mkdir -p runs build/crossings
 	@for bench in $(CROSS_RUN); do for crossing in $(CROSSINGS); do echo "$$bench $$crossing"; done; done | \
 	    xargs -P $(CROSS_JOBS) -n 2 sh -c 'label=$${1%%:*}; rest=$${1#*:}; config=$${rest%%:*}; rest=$${rest#*:}; \

@@ -11,7 +11,7 @@ MARGIN_CORNERS := ss_100C_1v71 tt_27C_1v80
 # corners keep four ngspice processes busy. signoff sim exits non-zero when a
 # row is missed, and the scan is wanted then too, so its status is ignored
 # and the record says what failed.
-margin: netlist
+margin: netlist layout
 	@mkdir -p $(MARGIN_DIR) runs
 	@for corner in $(MARGIN_CORNERS); do \
 	    rm -rf $(MARGIN_DIR)/$$corner; \

@@ -12,7 +12,7 @@ MODEL_RUN     := $(MODEL_FIGURES)/spec/model/ss_100C_1v71_sample_1
 # binding row is missed, and the figures are wanted then too, so its status
 # is ignored. The folder is emptied first, so a run that failed leaves no
 # figure to copy.
-figures: netlist
+figures: netlist layout
 	@mkdir -p $(MODEL_FIGURES)
 	-signoff sim -j 2 --samples 2 signoff/godar.toml model --corner ss_100C_1v71 --out $(MODEL_FIGURES)
 	cp $(MODEL_RUN)/bathtub.png doc/bathtub_ss.png
