@@ -17,8 +17,10 @@ them, decodes the thermometer code to Gray bits and checks PRBS7.
 
 The training logic trims all eight slicers with the CTLE pair off, then tracks the level midpoints through the error
 slicers while traffic runs. The statistical model is built from block simulations at each corner and closes the
-training logic around it. This revision holds the whole data path as transistors from schematics. The AMI model and
-the layouts are not built yet.
+training logic around it. Every decision of the model sees the input through the slicer's sampling function, which
+block runs of the real slicer give at each corner. The termination and the CTLE are drawn in Magic and simulated
+from their extracted layouts in every bench, and the rest of the data path runs as transistors from schematics. The
+AMI model is not built yet.
 
 2. Operating conditions
 =======================
@@ -73,13 +75,16 @@ network's S21 (0.05 % of the peak apart). No compliance with any standard is cla
 5. Electrical characteristics
 =============================
 
-Table 5.1 gives the lane's figures from the sign-off run (``signoff run signoff/godar.toml``, the same as ``signoff
-sim signoff/godar.toml lane --corner CORNER``) at each corner, simulated from the schematics. The lane runs on the boost code and sampling instant chosen by the model and on the
-DAC codes that the training logic found on the model at that corner. The error slicers are placed on trained data
-midpoints (phase 0 on the upper, phase 180 on the lower) so that every error bit has a known value. No error rate is
-claimed from 376 simulated bits a corner.
+Table 5.1 gives the lane's figures from the sign-off run of the CI run in section 10 (``signoff run
+signoff/godar.toml``, the same as ``signoff sim signoff/godar.toml lane --corner CORNER``) at each corner, with
+rx_term and rx_ctle extracted from their layouts and every other block from its schematic. The lane prints which
+cells ran extracted. It runs on the boost code and sampling phase chosen by the model, with the decisions seen
+through the slicer's sampling function (section 8.2), and on the DAC codes that the training logic found on the
+model at that corner. The eye and the model eye are read on the raw waveform at the slicer clock's crossing plus
+the fitted decision delay. The error slicers are placed on trained data midpoints (phase 0 on the upper, phase 180
+on the lower) so that every error bit has a known value. No error rate is claimed from 376 simulated bits a corner.
 
-.. list-table:: Table 5.1, transistor lane
+.. list-table:: Table 5.1, transistor lane (rx_term and rx_ctle extracted)
    :header-rows: 1
 
    * - Figure
@@ -93,29 +98,34 @@ claimed from 376 simulated bits a corner.
      - 0
      - 0
    * - Smallest eye at the slicer inputs (mV)
-     - 69.9
-     - 83.3
-     - 64.3
+     - 68.8
+     - 81.9
+     - 65.3
      - at least 40 at ss
+   * - Eye read after the slicer clock's crossing (ps)
+     - 106.6
+     - 121.6
+     - 85.9
+     -
    * - Eye width at the slicer inputs (UI)
      - 0.82
-     - 0.80
-     - 0.80
+     - 0.78
+     - 0.81
      - 0.30 at ss (stretch)
    * - Energy per bit (pJ/bit)
-     - 5.26
-     - 4.46
-     - 6.21
+     - 5.27
+     - 4.47
+     - 6.22
      - at most 10 at tt
    * - Model eye on the same PRBS7 sequence, noise and jitter off (mV)
-     - 67.7
-     - 82.1
-     - 63.6
+     - 63.8
+     - 78.9
+     - 60.8
      -
    * - Model eye against transistor eye (%)
-     - 3.0
-     - 1.4
-     - 1.1
+     - 7.3
+     - 3.6
+     - 7.0
      - at most 20
    * - Error bits off their own symbol's decision
      - 0 of 36
@@ -124,25 +134,46 @@ claimed from 376 simulated bits a corner.
      - 0
    * - Outer level at the slicer inputs (mV)
      - 183
-     - 198
-     - 166
+     - 196
+     - 164
      - architecture: 140 to 210
    * - Boost code chosen by the model
-     - 7
-     - 5
-     - 12
+     - 6
+     - 4
+     - 10
+     -
+   * - Decision delay and aperture of the sampling function (ps)
+     - 106.7, 124.2
+     - 121.7, 224.0
+     - 86.1, 86.0
+     -
+   * - Trained data codes, phase 0 (low, middle, high)
+     - 31, 64, 95
+     - 31, 63, 96
+     - 35, 63, 91
      -
    * - CPU seconds per simulated bit, lane deck
-     - 1.43
-     - 1.25
-     - 1.49
+     - 1.73
+     - 1.57
+     - 1.83
      -
 
-Table 5.2 gives block bench figures of this revision, each from ``signoff sim`` of the bench named at the three
-corners, simulated from the schematics. ``make sweeps`` runs the block benches into ``runs/blocks.txt``. Its
-ctle_tran runs, which step every boost code through the lane's channel, did not finish within their 30-minute
-limit while the machine ran other simulations, and are recorded as such. The start-up and slicer_demux figures
-come from the sign-off run.
+The schematic lane of the previous revision, which sampled at the clock crossing, read eyes of 69.9, 83.3 and 64.3
+mV with the model within 3.0, 1.4 and 1.1 %. Three things moved. The model now picks boost codes one or two lower
+(6, 4 and 10 against 7, 5 and 12), because the extracted CTLE peaks 0.3 to 0.7 dB more at a given code (section
+9.2). The phase is centred on the window that the slicer sees, and the eye is read 86 to 122 ps after the clock
+crossing. The extracted termination and CTLE add about 41 fF a side at the pads and about 130 fF on each CTLE
+output. The eyes moved by -1.1, -1.4 and +1.0 mV, and the model's agreement widened to 7.3, 3.6 and 7.0 %, still
+inside the row's 20 %. A lane run at ss_100C_1v71 on the schematics, with the sampling function but before the
+layouts were switched in, read 78.3 mV with the model within 1.5 %, so the drawn cells account for most of the
+change in agreement there. The energy per bit is unchanged to within 0.01 pJ.
+
+Table 5.2 gives block bench figures, each from ``signoff sim`` of the bench named at the three corners, simulated
+from the schematics before the layouts were switched in, except the return loss, which comes from the rl bench of
+the CI run on the extracted termination and CTLE. ``make sweeps`` runs the block benches into ``runs/blocks.txt``.
+Its ctle_tran runs, which step every boost code through the lane's channel, did not finish within their 30-minute
+limit while the machine ran other simulations, and are recorded as such. The start-up and slicer_demux figures come
+from the sign-off run.
 
 .. list-table:: Table 5.2, block benches
    :header-rows: 1
@@ -152,11 +183,11 @@ come from the sign-off run.
      - ss_100C_1v71
      - ff_0C_1v89
      - Architecture target
-   * - Differential return loss to 1 GHz, dB (term_ac)
-     - 24.8
-     - 19.3
-     - 21.5
-     - at least 15 on the schematic
+   * - Differential return loss from 10 MHz to 1 GHz, dB (rl, extracted rx_term and rx_ctle, CI run)
+     - 23.6
+     - 18.9
+     - 21.0
+     - at least 10 (return_loss)
    * - CTLE DC gain, linear (ctle_ac)
      - 0.510
      - 0.505
@@ -272,21 +303,65 @@ its fraction to the trim. Each threshold is found by secant steps on the latch i
 linear, from the expected input outwards, so an error of any size is measured. The trim decides on the third clock
 of each run and the threshold runs on the second, which already follows one evaluation and its kickback: at the same
 code the second clock's thresholds lay within 0.2 mV of the third's in five samples at ss_100C_1v71. The bench's figures over 16
-mismatch samples a corner are given in section 9.
+mismatch samples a corner are given in section 10.
 
 The eye at the slicer inputs at the typical corner, from the lane run of Table 5.1, is shown below.
 
 .. image:: eye_typical.png
+
+5.2 Sampling margin
+-------------------
+
+The margin bench (``signoff sim signoff/godar.toml margin --corner ss_100C_1v71``) runs the lane bench's block
+simulations and training once at ss_100C_1v71, then two transistor lanes side by side with both bench clocks moved
+from the trained phase by 0.4 of the model's own jitter-free window there, one early and one late. Each lane compares
+272 symbols, two whole PRBS7 sequences and more, so every symbol reaches both phases. Its figures from the CI run of
+section 10, with rx_term and rx_ctle extracted, are given below.
+
+=============================================  ==============  ==============  ===============================
+Figure (margin bench, ss_100C_1v71)            Early           Late            Limit
+=============================================  ==============  ==============  ===============================
+Clock offset from the trained phase (ps)       -81.6           +81.6           0.4 of the model's 204 ps window
+PRBS7 symbol errors                            0               0               0 (sampling_margin rows)
+Symbols compared                               272             272             at least 254
+Model's smallest PRBS7 opening there (mV)      99.8            72.6
+=============================================  ==============  ==============  ===============================
+
+The bench took 2226 CPU seconds, with the two 272-symbol lanes run at once.
+
+``make margin`` scans the lane's phase at ss_100C_1v71 and tt_27C_1v80, both clocks moved in 20 ps steps near each
+edge until errors appear on each side, 272 symbols a point, with rx_term and rx_ctle extracted. ``runs/margin.txt``
+records every point beside the model's predicted edges, where the model's decisions through the sampling function
+first fail on PRBS7 with noise and jitter off. The model edges there are recomputed from the scan's own block runs
+with the fit of this revision. The edges are listed below.
+
+=============  =====  ======================  ===============  ==================  ==============
+Corner         Edge   Transistor pass / fail  Model edge (ps)  Model against fail  Fit
+=============  =====  ======================  ===============  ==================  ==============
+ss_100C_1v71   early  -80 / -100 ps           -128             28 ps beyond        not accepted
+ss_100C_1v71   late   180 / 200 ps            196              4 ps inside         accepted
+tt_27C_1v80    early  -140 / -160 ps          -184             24 ps beyond        not accepted
+tt_27C_1v80    late   180 / 200 ps            204              4 ps beyond         accepted
+=============  =====  ======================  ===============  ==================  ==============
+
+The late edges agree within one step. On the early side the model claims 24 to 28 ps more than the transistors give,
+so the fit is not accepted there, and the item stays in ``signoff/pending`` as sampling-fit (design failure 7.7). The
+early errors are mostly one-level slips towards the previous symbol on steps of two or three levels. The margin rows
+still hold, because 0.4 of the window at ss_100C_1v71 (about 80 ps) stays inside the transistors' early edge.
+
+.. image:: margin_scan.png
 
 6. Power
 ========
 
 The supply energy is taken over the compared window of the lane and includes the six clock buffers, the divider,
 the capture flops, the demultiplexers, the slicers, the DACs, the CTLE and the bias. The bench transmitter and bench
-clock sources are not included. The lane at tt_27C_1v80 takes 5.26 pJ/bit (Table 5.1).
+clock sources are not included. The lane at tt_27C_1v80 takes 5.27 pJ/bit (Table 5.1), 21.1 mW at 4 Gb/s.
 
-The block benches of Table 5.2 at tt_27C_1v80 split the power as listed below, against the plan's shares. The
-slicers take about four times their share, which the energy row's margin carries.
+The block benches of Table 5.2 at tt_27C_1v80 split the power as listed below, against the plan's shares. They ran
+on the schematics, and the drawn CTLE draws the same 4.04 mA (7.28 mW) in its own configuration's bench. The slicer's
+figure is its measured energy a decision in slicer_tran (776 fJ) at 1 GHz for eight slicers. The slicers take about
+four times their share, which the energy row's margin carries.
 
 ====================================================  ==========  ===========  ======================
 Block                                                 Power (mW)  Share (mW)   Bench
@@ -459,14 +534,17 @@ block runs are listed below.
 =====================  =========================================================================  ===========================
 Run                    Circuit                                                                    Points
 =====================  =========================================================================  ===========================
-front end              rx_term, rx_ctle, rx_bias and eight slicer inputs, driven 50 ohm a side    every boost code at the
-                       through 100 nF: AC transfer per boost code, pad impedance, DC curve        corner's own point, the
-                                                                                                  chosen code at the others
+front end              rx_term, rx_ctle, rx_bias, pad estimates and eight slicer inputs, driven   every boost code at the
+                       50 ohm a side through 100 nF: AC transfer per boost code, pad impedance,   corner's own point, the
+                       DC curve                                                                   chosen code at the others
 DAC                    rx_thdac on rx_bias, loaded by a slicer's reference pair                   three points
 clock tree             rx_afe's clock buffers with their real slicer, flop and wire loads         three points
 slicers                rx_bias, rx_term, rx_ctle, both clock buffers and all eight slicers with   three points, mismatch
                        their DACs: threshold against code at -200, 0 and +200 mV, and in          samples only
                        trim mode
+sampling               rx_bias and both clock buffers, each loaded by its four slicers, inputs    three points
+                       through 140 ohm and references through 2 kohm and 1 pF: thresholds from
+                       DC inputs, then level transitions across each threshold (section 8.2)
 =====================  =========================================================================  ===========================
 
 The three points are the training point (27 °C, 1.80 V) and both ramp ends (100 °C, 1.71 V and 0 °C, 1.89 V),
@@ -484,7 +562,31 @@ asserted. A quadratic in the code through the three thresholds of each slicer an
 the training point, go to the closed loop. The lane's circuit has no mismatch sample, so the lane trains on ideal
 slicers with the DAC's own step.
 
-8.2 Statistical eye and jitter budget
+8.2 Slicer sampling function
+----------------------------
+
+The StrongARM's input pair stays connected while its latch regenerates, so a decision weighs the input over an
+interval after the slicer clock's crossing. The model takes this weighting from a block run of the real rx_slicer
+at each of the three points. A 1 GHz bench clock with 50 ps edges behind 50 ohm drives rx_clkbuf, and each buffer is
+loaded by the four slicers of its phase. Each slicer's input is driven through the CTLE's 140 ohm output resistance
+at the mission common mode, and its reference through the DAC's 2 kohm and 1 pF at the voltage of its code, with
+rx_bias setting vcm_ref. A first deck finds each slicer's threshold from DC inputs. A second deck, with the same
+devices in the same order, places the four sampled levels about that threshold and drives all 20 PAM4 transitions
+that cross a data threshold, in both directions, at times 20 ps apart around their expected flip. A transition from
+level a to level b that flips the decision when it lands at time s puts (threshold - a) / (b - a) of the weight after
+s, so the flips give the cumulative weighting at 1/6, 1/4, 1/2, 3/4 and 5/6 of the weight. It is fitted piecewise
+linear through these points, once for each threshold and once through all 20 transitions. The decision delay is the
+weighting's median and the aperture the span that holds its middle two thirds.
+
+Every decision of the model sees the input through the weighting fitted through all transitions: the statistical
+eye and the jitter-free window, the boost code and sampling phase handed to the lane, the drift and logic benches and
+the worst-case pattern. The three thresholds' own medians agree with it within 4 ps at every corner. The eye-height
+and agreement rows read the raw slicer-input waveform instead, for the transistors and the model alike, at the slicer
+clock's crossing plus the fitted decision delay, which the lane prints beside them (eye_read_after_clock_ps). Both
+decks take about 96 CPU seconds a corner at the three points. The fit's acceptance against the transistor lane is
+given in section 5.2.
+
+8.3 Statistical eye and jitter budget
 -------------------------------------
 
 The ISI distribution of 127 cursors is the product of their characteristic functions, convolved with 2 mV rms
@@ -507,7 +609,7 @@ random jitter (2 ps rms)                                      16          dual D
 Jitter-free window left                                       330         0.66 UI
 ============================================================  ==========  =================================
 
-8.3 Results
+8.4 Results
 -----------
 
 The model's figures at ss_100C_1v71 are listed below, from ``make figures``, which runs ``signoff sim
@@ -551,49 +653,158 @@ The bathtub of the worst eye at ss_100C_1v71 in sample 1 is shown below.
 
 .. image:: bathtub_ss.png
 
-9. Verification
-===============
+9. Layout
+=========
 
-``signoff run signoff/godar.toml`` is the project's sign-off, run by ``make check`` from ``.ci/run``. It runs every
-bench below at tt_27C_1v80, ss_100C_1v71 and ff_0C_1v89, with 16 mismatch samples a corner for the slicer rows and
-4 for the drift row, and holds each figure to its row. Only a last line of SIGNOFF PASS is signed off. Rows not yet
-met or parts not yet built stand in ``signoff/pending`` with their reason and best figure. ``.ci/run`` on a fresh
-clone of this revision took 35 minutes on 8 cores (2108 s), above the 30 minutes aimed at: 27 minutes of sign-off
-simulation, 6.3 minutes of planted faults and under 2 minutes of set-up and tests. The simulations add up to about
-12200 run seconds, 25 minutes on 8 cores if they packed perfectly. Sign-off starts its runs in the order of the
-specification's rows, so the three lanes (about 10 minutes each) and the slicer bench's 48 runs (about a minute
-each) fill the first 10 minutes, and the model bench's 12 mismatch samples (about 7.6 minutes each, 4.7 of them in
-the slicer decks) then run in two rounds of eight and four. The faults take as long as the longest, the hand-over
-fault, whose three slicer_demux runs (3.5 minutes each) share two cores. So even perfect packing would leave about 33
-minutes. Three attempts are recorded. The KLU solver and a lane that trains on ideal slicers took the lane from about
-18 to 10 CPU minutes a corner. Coarser time steps, device bypass and Gear integration were tried and not taken: a 20
-ps step moved the slicer bench's figures in 5 of 8 samples at ff, a 25 ps step moved the model's slicer offsets by up
-to 2.5 mV where the 10 ps and 5 ps steps agree within 0.5 mV, bypass moved them by 5.5 mV, and Gear made the slicer
-bench slower. This revision skips the first Newton solve of each operating point, which fails under the sign-off
-start-up file, and ends the slicer bench's threshold runs after the second clock: 39 to 35 minutes, with the model's
-slicer, DAC and clock waveforms unchanged bit for bit.
+rx_term and rx_ctle face the line and are drawn in Magic, each by one script (``layout/rx_term.tcl``,
+``layout/rx_ctle.tcl``) that places the kit's own devices from Magic's generators and draws every wire. ``make layout``
+writes the GDS, the Magic views and rx_term's capacitance extraction to ``build/layout``, and ``make layout-plots``
+draws the pictures below from the GDS. Each cell has its own configuration of kind analog (``signoff/rx_term.toml``,
+``signoff/rx_ctle.toml``) with DRC in Magic's full rules and the kit's KLayout deck, LVS with netgen against the xschem
+netlist, a capacitance-only extraction and one row on the cell alone at the three corners. In
+``signoff/godar.toml`` both cells carry their layout key, so every bench of the receiver simulates them extracted.
+The pad is not drawn. Its capacitance stays an estimate at the level above (``spice/rx_pad.sp``, 102 fF a side),
+which with the extracted termination's 98 fF a side at tt_27C_1v80 makes the specification's 200 fF of pad, ESD and
+wiring.
 
-9.1 Benches
------------
+The drawn cells are summarised below, from ``signoff run`` of each configuration in the CI run of section 10.
 
-The benches of the sign-off configuration are listed below.
+=====================================  ==========================  ==========================
+Figure                                 rx_term                     rx_ctle
+=====================================  ==========================  ==========================
+Size (um)                              80.0 x 90.0                 146.7 x 108.0
+Area (um2)                             7200                        15846
+DRC (Magic full rules, KLayout deck)   no violation                no violation
+LVS (netgen)                           14 devices, 5 ports match   37 devices, 12 ports match
+Extracted wiring capacitance (fF)      229                         1329
+Own row                                term_rdiff, 80 to 125 ohm   ctle_lf_gain, -9.1 to -5.6 dB
+=====================================  ==========================  ==========================
+
+9.1 Termination
+---------------
+
+The eight 50 ohm segments of res_high_po_5p73 (L 2.3u) lie in one row in the order A B B A A B B A, with a dummy
+tied to vss at each end, under one guard ring. The pad strips are 4 um wide, inp on metal3 and inn on metal2, and
+cross each other 2 um wide, which leaves 5.5 fF between the pads. The 2 pF bypass is one 31.5 um MIM plate and the
+413 ohm feed one res_high_po_5p73 of L 6u. Each pad has one p+/n-well junction to vdd, with its n-well ring as
+cathode, and one n+/p-substrate junction to vss in its own p-tap ring, both 32.5 um2 with a 30 um perimeter. This
+protection is drawn and extracted, and no ESD rating is claimed for it. The schematic uses the same plain kit
+junctions, because the kit's ESD models have no layout device (design failure 8.1).
+
+The pins lie on the cell's edges, in um from the centre of the segment row.
+
+=======  =======  ========================  ====================================
+Pin      Layer    Box (um)                  Place
+=======  =======  ========================  ====================================
+inp      metal3   -40, -10 to -38, -6       left edge, end of the inp strip
+inn      metal2   38, -16 to 40, -12        right edge, end of the inn strip
+vcm_in   metal2   24, 43 to 28, 45          top edge
+vdd      metal2   -40, -39 to -38, -36      bus across the whole width
+vss      metal2   -40, -45 to -38, -42      bus along the bottom edge
+=======  =======  ========================  ====================================
+
+The extracted termination is compared with the schematic below (term_z, the rx_term configuration, and rl of
+section 10). The capacitance a side is read at 1 GHz with the centre tap as a virtual ground.
+
+=========================================  ==============  ==============  ==============
+Figure                                     tt_27C_1v80     ss_100C_1v71    ff_0C_1v89
+=========================================  ==============  ==============  ==============
+Differential resistance (ohm)              101.5           118.5           86.6
+Capacitance a side, extracted (fF)         98.2            107.3           89.6
+Capacitance a side, schematic (fF)         56.8            65.8            48.3
+=========================================  ==============  ==============  ==============
+
+The drawn cell adds about 41 fF a side of wiring, most of it the pad strips and the ESD rings. The resistance is the
+same in both views, because the segments are the schematic's devices.
+
+.. image:: rx_term_layout.png
+
+9.2 CTLE
+--------
+
+The input pair is 12 units of four 6 um fingers a side in the order A B B A A B B A A B B A, with two-finger dummies
+at both ends tied to the tap ring. The tails are five rows of 22-finger devices (W 4u L 0.25u) whose sides alternate
+from row to row, with the 20 uA mirror unit in the middle row. The steering switches are eight fingers of 10 um. The
+boost bank holds 4.1 um MIM squares at a 7.2 um pitch in two halves of opposite orientation, as in the schematic, and
+the ctle_off dummy pair, its centre-tap resistors and the enable inverter are drawn as in the schematic. A substrate
+tap ring runs round the transistors, with tap strips between the transistor rows and along the switch rows. Bands are
+sized for at most 1.8 mA/um on metal1 and metal2 and 1 mA/um on the 2 um metal3 trunks: the vdd band that carries
+both loads (4 mA) is 2.8 um, the output bands 1.55 to 1.85 um, the steering bands 1.45 um and the dummy pair's source
+band 2.65 um. These widths were checked against the kit's current-density figure at 90 degC only. The centre-tap
+resistors are res_high_po_0p69 of L 20.75u, because the kit draws no 1 um wide res_high_po (design failure 8.9).
+
+Every pin is on metal3 at the top edge, at y = 107.5 um, with x in um from the cell's left edge.
+
+=========  =========  =========  =========  =========  =========
+Pin        x (um)     Pin        x (um)     Pin        x (um)
+=========  =========  =========  =========  =========  =========
+vss        5.0        outp       21.8       ctle_off   29.2
+vdd        16.4       ibias      23.8       inp        30.6
+boost0     81.3       outn       25.8       inn        33.4
+boost1     82.3       boost2     84.9       boost3     85.9
+=========  =========  =========  =========  =========  =========
+
+The extracted CTLE is compared with its schematic below, from ctle_gain (the rx_ctle configuration, at the top boost
+code, driven from 0.65 vdd behind 25 ohm a side with the pad and ESD load, and loaded by 80 fF a side). The schematic
+column comes from the same deck with ``signoff sim --schematic``.
+
+=========================================  ==============  ==============  ==============
+Figure (schematic / extracted)             tt_27C_1v80     ss_100C_1v71    ff_0C_1v89
+=========================================  ==============  ==============  ==============
+Low-frequency gain (dB)                    -5.83 / -5.81   -5.94 / -5.92   -5.96 / -5.93
+Boost at code 15 (dB)                      8.87 / 9.39     9.31 / 9.57     7.55 / 8.27
+Output common mode (V)                     1.518 / 1.517   1.430 / 1.430   1.600 / 1.599
+Pair Vds, least (V)                        0.802 / 0.800   0.790 / 0.791   0.784 / 0.780
+Tail Vds, least (V)                        0.296 / 0.300   0.224 / 0.225   0.404 / 0.411
+Supply current, extracted (mA)             4.04            3.41            4.90
+=========================================  ==============  ==============  ==============
+
+Wiring capacitance between the two sides of the pair's sources and tails raises the boost by 0.3 to 0.7 dB at the top
+code, and by about 1 dB at code 0 (design failure 8.8). The capacitance-only extraction leaves out wire resistance,
+about 4 ohm in series with each 137 ohm load by estimate, which would add about 0.25 dB of gain. Mismatch was not
+simulated on the drawn cell.
+
+.. image:: rx_ctle_layout.png
+
+10. Verification
+================
+
+``make check``, run by ``.ci/run``, runs the tests and then ``signoff run`` whole on each configuration in
+``signoff/``: ``rx_ctle.toml`` and ``rx_term.toml`` (kind analog, the drawn cells) and ``godar.toml`` (kind models,
+every row of the specification). ``godar.toml`` runs every bench below at tt_27C_1v80, ss_100C_1v71 and ff_0C_1v89,
+with 16 mismatch samples a corner for the slicer rows and 4 for the drift row, and holds each figure to its row. Only
+a last line of SIGNOFF PASS is signed off. Rows not yet met and parts not yet built stand in ``signoff/pending`` with
+their reason and best figure.
+
+@CI_TIME@
+
+10.1 Benches
+------------
+
+The benches of the sign-off configurations are listed below.
 
 =============  ========  ============================================================================================
 Bench          Kind      What it runs
 =============  ========  ============================================================================================
-lane           command   model block runs, the RTL trained on the model, the transistor lane through channel and
-                         pads, the RTL receive path, and the model eye against the transistor eye
+lane           command   model block runs with the sampling decks, the RTL trained on the model, the transistor lane
+                         through channel and pads, the RTL receive path, and the model eye against the transistor eye
+margin         command   ss_100C_1v71 only: the lane's block runs and training once, then two 272-symbol transistor
+                         lanes with both clocks moved early and late by 0.4 of the model's jitter-free window
 model          command   model block runs, statistical eye and jitter-free window, and in each mismatch sample the
                          slicer decks and the drift run with the RTL
 slicer         deck      trim with the logic's search, thresholds at -200, 0 and +200 mV, 16 samples a corner
 slicer_demux   deck      each phase's slicer at 1 mV and 10 mV into its capture flop and the demultiplexer on the
                          real buffered clocks, setup and hold margins
 startup        deck      pad common mode from discharged 100 nF coupling capacitors
-logic          command   the RTL closed around the model in Verilator, nine cases, and the Icarus reset test
+rl             deck      differential return loss from 10 MHz to 1 GHz at the pad, extracted rx_term and rx_ctle
+logic          command   the RTL closed around the model in Verilator, ten cases, and the Icarus reset test
+term_z         deck      rx_term.toml: differential resistance and capacitance a side of the drawn termination
+ctle_gain      deck      rx_ctle.toml: gain, boost, common mode and headroom of the drawn CTLE at the top code
+margin_scan    command   no row: the phase scan of ``make margin`` (section 5.2), outside CI
 =============  ========  ============================================================================================
 
-9.2 Slicer bench
-----------------
+10.2 Slicer bench
+-----------------
 
 The slicer bench's figures over 16 mismatch samples a corner, from the sign-off run of this revision (schematic),
 are listed below. The threshold row is missed in samples 5 and 7. Sample 5 is the worst at every corner, with
@@ -613,11 +824,12 @@ Reference minus signal common mode (mV)           -14.0 to 15.3     -12.2 to 14.
 DAC reach left above a 210 mV outer level (mV)    20.9              19.7              24.4              at least 0
 ================================================  ================  ================  ================  ==============
 
-9.3 Planted faults
-------------------
+10.3 Planted faults
+-------------------
 
-Each fault is a patch that sign-off applies to a copy of the project, and each must turn a passing row into a
-failing one.
+Each fault is a patch that sign-off applies to a copy of the project, and each must turn a passing row or check into
+a failing one. The first four are listed in ``signoff/godar.toml`` and its parts, the layout fault in
+``signoff/rx_term.toml``.
 
 ===================================  ==========================================================  ======================
 Patch                                Slip                                                        Row that catches it
@@ -626,11 +838,13 @@ logic_tracking_sign.patch            level tracking steps away from the sample  
 model_phase_clock_swap.patch         phase-180 slicer clock buffer fed from clk0                 jitter_free_window
 capture_handover_clock.patch         capture flops clocked by the divider clock, as the first    capture_errors
                                      cut handed phase 180 over
-frontend_feed_first_cut.patch        common-mode feed drawn as the first cut's 5.1 kohm          startup_settle_us
+frontend_feed_first_cut.patch        common-mode feed drawn narrow as in the first cut           startup_settle_us
+                                     (W 0.69u, about 3 kohm), in the schematic and the layout
+layout_term_leg_order.patch          last active termination segment wired to the inn strip      lvs of rx_term
 ===================================  ==========================================================  ======================
 
-9.4 Crossed corners
--------------------
+10.4 Crossed corners
+--------------------
 
 ``make crossings`` runs each block's shortest bench once, outside CI, on the schematics at four crossings that the
 specification's ranges allow: slow and cold (ss_0C_1v71), fast and hot at low supply (ff_100C_1v71), high resistors
@@ -662,15 +876,15 @@ sampling phase; the outer level at the slicer inputs that the architecture's 140
 the model and the lane (section 8.3). The crossings have no mismatch samples, and the slicer, slicer_demux, model
 and lane benches are not run at them.
 
-9.5 Not run or not met
-----------------------
+10.5 Not run or not met
+-----------------------
 
 The threshold row is missed in up to 2 of 16 samples a corner (worst 21.9 mV at ff_0C_1v89) after three recorded
 attempts, by the spread of the slicers' own reference-to-signal pair gain. The attempts read 11.9 to 13.3 mV at
 best with an earlier threshold search that could not report much more than 12 mV (design failure 2.18). Larger weak tails in the slicer met the row but made the
 transistor lane decide symbols wrong at ss and ff, so they were not taken (design failure 2.17). The same gain
 spread had put the drift row at 10.2 mV in one sample, and the alignment of section 7.2 now keeps it within 8.2 mV.
-CI takes 35 minutes, above the 30 minutes aimed at, for the reasons given in section 9. The slicer resolves 1 mV in 666 ps at ss_100C_1v71,
+CI takes 35 minutes, above the 30 minutes aimed at, for the reasons given in section 10. The slicer resolves 1 mV in 666 ps at ss_100C_1v71,
 above the architecture's 450 ps, and its aperture there reaches the next symbol for inputs of about 1 mV. The
 slicer bench puts 40 fF in place of the other phase's four slicers. The AMI model, the layouts, the return-loss
 bench and the flow script are not built. Every block runs from its schematic, and no figure here comes from an
