@@ -589,67 +589,76 @@ given in section 5.2.
 8.3 Statistical eye and jitter budget
 -------------------------------------
 
-The ISI distribution of 127 cursors is the product of their characteristic functions, convolved with 2 mV rms
-Gaussian noise. Thresholds stay at the level midpoints found at the trained instant while the sampling instant is
-swept in 2 ps steps. Duty-cycle distortion and phase skew of the two slicer clocks enter linearly as a dual Dirac,
-and random jitter of 2 ps rms as a Gaussian. The jitter-free window is the width over which every one of the three
-eyes stays at or below an estimated 1e-12 symbol error rate. These error rates are estimates from the assumed noise
-and jitter, not measurements. The boost code is the one of the two best by peak distortion with the widest window.
+The ISI distribution of 127 cursors of the pulse seen through the sampling function is the product of their
+characteristic functions, convolved with 2 mV rms Gaussian noise. Thresholds stay at the level midpoints found at the
+trained phase while the clock is swept in 2 ps steps. Duty-cycle distortion and phase skew of the two slicer clocks
+enter linearly as a dual Dirac, and random jitter of 2 ps rms as a Gaussian. The jitter-free window is the width over
+which every one of the three eyes stays at or below an estimated 1e-12 symbol error rate. These error rates are
+estimates from the assumed noise and jitter, not measurements. The boost code is the one of the two best by peak
+distortion with the widest window.
 
-The budget at ss_100C_1v71 from the model bench (``signoff sim signoff/godar.toml model --corner ss_100C_1v71
---samples 0``, schematic block runs) is given below.
+The budget at ss_100C_1v71 from the model bench of the CI run (the run without a mismatch sample, with rx_term and
+rx_ctle extracted in the block runs) is given below. The slicer's 224 ps aperture at ss_100C_1v71 spreads the ISI, so
+the window is narrower than the 0.66 UI that the previous revision found by sampling at the clock crossing.
 
 ============================================================  ==========  =================================
 Term                                                          Width (ps)  Treatment
 ============================================================  ==========  =================================
-Data-dependent jitter, channel and CTLE together              144         swept ISI at 1e-12
-Noise, 2 mV rms                                               10          Gaussian on the voltage
+Data-dependent jitter, channel, CTLE and slicer aperture      268         swept ISI at 1e-12
+Noise, 2 mV rms                                               16          Gaussian on the voltage
 Clock duty-cycle distortion (6.1 ps), skew (0.1 ps) and
-random jitter (2 ps rms)                                      16          dual Dirac and Gaussian
-Jitter-free window left                                       330         0.66 UI
+random jitter (2 ps rms)                                      12          dual Dirac and Gaussian
+Jitter-free window left                                       204         0.408 UI
 ============================================================  ==========  =================================
 
 8.4 Results
 -----------
 
-The model's figures at ss_100C_1v71 are listed below, from ``make figures``, which runs ``signoff sim
-signoff/godar.toml model --corner ss_100C_1v71 --samples 2``: the run without a mismatch sample and the first two
-samples, all from schematic block runs. The worst-case pattern of long runs and unbalanced levels, carried through
-the board capacitors, closes the eye far more than PRBS7.
+The model's figures at ss_100C_1v71 are listed below, from the model bench of the CI run: the run without a mismatch
+sample and the four mismatch samples, all from block runs with rx_term and rx_ctle extracted. The worst-case pattern
+of long runs and unbalanced levels, carried through the board capacitors, closes the eye far more than PRBS7.
 
-==========================================================  ===================  ==============================
-Figure                                                      Value                Limit
-==========================================================  ===================  ==============================
-Jitter-free window at an estimated 1e-12 symbol error rate  0.66 UI              at least 0.12 UI (row 7)
-Jitter-free window, samples 1 and 2                         0.664, 0.636 UI
-Boost code chosen                                           5
-CTLE boost at code 15                                       9.32 dB              9 dB (stretch)
-Outer level at the slicer inputs over the grid              197 to 199 mV        architecture: 140 to 210 mV
-PRBS7 eye, noise and jitter off                             82.1 mV
-Worst-case pattern eye                                      26.5 mV
-Worst-case pattern eye, board capacitors left out           46.3 mV
+==========================================================  ========================  ==============================
+Figure                                                      Value                     Limit
+==========================================================  ========================  ==============================
+Jitter-free window at an estimated 1e-12 symbol error rate  0.408 UI                  at least 0.12 UI (row 7)
+Jitter-free window, samples 1 to 4                          0.404, 0.380, 0.392,
+                                                            0.384 UI
+Boost code chosen                                           4
+CTLE boost at code 15                                       9.59 dB                   9 dB (stretch)
+Decision delay and aperture                                 121.7, 224.0 ps
+Outer level at the slicer inputs over the grid              201 to 205 mV             architecture: 140 to 210 mV
+Outer level over the grid, sample 1                         215 to 220 mV             architecture: 140 to 210 mV
+PRBS7 eye through the sampling function                     89.4 mV
+PRBS7 eye, raw, at the clock crossing plus the delay        78.9 mV
+Worst-case pattern eye                                      33.3 mV
+Worst-case pattern eye, board capacitors left out           53.1 mV
 DAC step, INL                                               3.99, 0.60 mV
-Clock duty-cycle distortion, samples 1 and 2                1.7, 13.3 ps         architecture: 10 ps with skew
-Drift error, worst ramp, samples 1 and 2                    6.0, 8.2 mV          at most 10 mV (row 6)
-Largest raw slicer offset, sample 1                         14.2 mV
-Largest offset drift to a ramp end, sample 1                2.1 mV
-Step of the eight slicers, sample 1                         3.95 to 4.13 mV
-==========================================================  ===================  ==============================
+Clock duty-cycle distortion, samples 1 to 4                 1.7, 13.3, 8.1, 10.3 ps   architecture: 10 ps with skew
+Drift error, worst ramp, samples 1 to 4                     11.0, 11.4, 7.5, 9.3 mV   at most 10 mV (row 6), missed
+Largest raw slicer offset, sample 1                         19.2 mV
+Largest offset drift to a ramp end, sample 1                3.6 mV
+Step of the eight slicers, sample 1                         3.91 to 4.07 mV
+==========================================================  ========================  ==============================
 
-After the alignment every data threshold of sample 2 is within 2.2 mV of its midpoint at the training point. On
-the ramp to 0 °C the slicers' offset drift adds about 2 mV, and the upper data slicer of phase 0 reaches 8.2 mV
-when its code steps once between 96 and 97, as the level estimates dither by a sixteenth of a code. Without the
-alignment, sample 1 read 10.2 mV, because the upper data slicer of phase 180 rises 4.13 mV a code against 3.95 mV
-for the error slicer that measured the levels. The second sample's clock buffers show 13.3 ps of duty-cycle
-distortion under mismatch, above the architecture's 10 ps, and still leave a 0.636 UI window.
+The drift row was met in the previous revision (worst 8.2 mV at ss_100C_1v71) and is missed in this one: 11.0 and
+11.4 mV in ss samples 1 and 2, and 11.9 mV in tt sample 2, while ff reads at most 5.8 mV. Each sample reads about the
+same on both ramps, so the error is set at training, not by the ramp. An earlier run of this revision with the CTLE's
+schematic read 9.1 and 7.3 mV in ss samples 1 and 2. The change came with the decisions seen through the sampling
+function and the extracted CTLE, whose chosen boost code is lower and whose levels are less evenly spaced, and its
+cause is not found yet (design failure 7.8). The row is listed in ``signoff/pending``. Sample 1's outer level lies
+above the architecture's 210 mV window at ss_100C_1v71, and samples 2 and 4 carry more duty-cycle distortion than the
+architecture's 10 ps. At ff_0C_1v89, sample 2's window is 0.36 UI, with 162 ps charged to noise, against 0.64 UI in
+the other samples. That row is not judged at ff, and the cause has not been looked into.
 
 The drift run trains at 27 °C and 1.80 V for 400000 symbols, then ramps over 1 ms to 100 °C at 1.71 V, and
 separately to 0 °C at 1.89 V, with the RTL in Verilator deciding every symbol from the model's samples, the
-slicers of sample 1 and the codes it holds. The codes of that run are shown below.
+slicers of sample 1 and the codes it holds. The codes of that run are shown below, from ``make figures`` (the model
+bench at ss_100C_1v71 with two samples, run before the CTLE's layout was switched in, with rx_term extracted).
 
 .. image:: training_trace.png
 
-The bathtub of the worst eye at ss_100C_1v71 in sample 1 is shown below.
+The bathtub of the worst eye at ss_100C_1v71 in sample 1, from the same run, is shown below.
 
 .. image:: bathtub_ss.png
 

@@ -319,6 +319,15 @@ Each entry gives what failed, its cause and the fix now in the design.
    levels, which points at large-signal settling of the CTLE or kickback on the CTLE outputs that the linear pulse
    model does not carry. Neither cause has been tested, and the item stays listed.
 
+7.8 Drift error set at training
+   With every decision seen through the sampling function and the CTLE extracted, the drift row read 11.9 mV in
+   one tt_27C_1v80 sample and 11.0 and 11.4 mV in two ss_100C_1v71 samples, against 8.2 mV at worst in the
+   previous revision. Each sample reads about the same on both ramps, so the thresholds leave training off their
+   midpoints. The chosen boost code is lower with the extracted CTLE, the levels are less evenly spaced, and the
+   aperture of 224 ps at ss spreads each level's samples. The error slicer's sign-sign loop settles on the median
+   of a level's samples while the row measures from their mean, which these changes could pull apart, but that
+   has not been tested. The row is listed as missed.
+
 8. Layout
 =========
 
