@@ -815,22 +815,23 @@ margin_scan    command   no row: the phase scan of ``make margin`` (section 5.2)
 10.2 Slicer bench
 -----------------
 
-The slicer bench's figures over 16 mismatch samples a corner, from the sign-off run of this revision (schematic),
-are listed below. The threshold row is missed in samples 5 and 7. Sample 5 is the worst at every corner, with
-its threshold at -200 mV 17 to 22 mV beyond the target and the one at +200 mV 6 to 13 mV beyond, so its
-reference pair has about 7 % more gain than its signal pair and that gain is not the same on both sides. The DAC
-step and the reference common mode do not set the error.
+The slicer bench's figures over 16 mismatch samples a corner, from the CI run (schematic slicers and DACs, with the
+extracted termination and CTLE in front of them), are listed below. A mismatch draw follows the order of the devices
+in the deck, and the extracted CTLE holds more devices than its schematic, so these 16 samples are other draws of
+the slicers than in the previous revision, which read 17.26, 18.37 and 21.86 mV worst with 6.5 to 7.0 mV raw sigma.
+The threshold row is missed in 2 samples at tt and ff and met at ss. The worst samples carry more reference than
+signal gain, as before.
 
 ================================================  ================  ================  ================  ==============
 Figure                                            tt_27C_1v80       ss_100C_1v71      ff_0C_1v89        Limit
 ================================================  ================  ================  ================  ==============
-Raw offset, sigma (mV)                            6.64              6.99              6.52              architecture: 8
-Threshold error, worst sample (mV)                17.26             18.37             21.86             at most 12
-Threshold error, second worst sample (mV)         12.06             11.59             13.72
-Samples with the threshold error above 12 mV      2 of 16           1 of 16           2 of 16
-DAC step over the samples (mV)                    3.97 to 4.04      3.97 to 4.04      3.97 to 4.04      4
-Reference minus signal common mode (mV)           -14.0 to 15.3     -12.2 to 14.4     -15.8 to 14.7     architecture: 10
-DAC reach left above a 210 mV outer level (mV)    20.9              19.7              24.4              at least 0
+Raw offset, sigma over the samples (mV)           8.94              9.25              8.40              architecture: 8
+Threshold error, worst sample (mV)                16.88             10.71             16.84             at most 12
+Threshold error, second worst sample (mV)         12.81             9.73              13.08
+Samples with the threshold error above 12 mV      2 of 16           0 of 16           2 of 16
+DAC step over the samples (mV)                    3.97 to 4.04      3.98 to 4.03      3.98 to 4.04      4
+Reference minus signal common mode (mV)           -11.2 to 18.4     -9.7 to 16.6      -12.6 to 18.6     architecture: 10
+DAC reach left above a 210 mV outer level (mV)    6.5               5.0               10.6              at least 0
 ================================================  ================  ================  ================  ==============
 
 10.3 Planted faults
