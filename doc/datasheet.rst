@@ -819,8 +819,8 @@ The slicer bench's figures over 16 mismatch samples a corner, from the CI run (s
 extracted termination and CTLE in front of them), are listed below. A mismatch draw follows the order of the devices
 in the deck, and the extracted CTLE holds more devices than its schematic, so these 16 samples are other draws of
 the slicers than in the previous revision, which read 17.26, 18.37 and 21.86 mV worst with 6.5 to 7.0 mV raw sigma.
-The threshold row is missed in 2 samples at tt and ff and met at ss. The worst samples carry more reference than
-signal gain, as before.
+The threshold row is missed in 2 samples at tt and ff and met at ss. Which pair's gain sets the new worst samples
+was not looked into.
 
 ================================================  ================  ================  ================  ==============
 Figure                                            tt_27C_1v80       ss_100C_1v71      ff_0C_1v89        Limit
