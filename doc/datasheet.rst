@@ -889,13 +889,14 @@ and lane benches are not run at them.
 10.5 Not run or not met
 -----------------------
 
-The threshold row is missed in up to 2 of 16 samples a corner (worst 21.9 mV at ff_0C_1v89) after three recorded
-attempts, by the spread of the slicers' own reference-to-signal pair gain. The attempts read 11.9 to 13.3 mV at
-best with an earlier threshold search that could not report much more than 12 mV (design failure 2.18). Larger weak tails in the slicer met the row but made the
-transistor lane decide symbols wrong at ss and ff, so they were not taken (design failure 2.17). The same gain
-spread had put the drift row at 10.2 mV in one sample, and the alignment of section 7.2 now keeps it within 8.2 mV.
-CI takes 35 minutes, above the 30 minutes aimed at, for the reasons given in section 10. The slicer resolves 1 mV in 666 ps at ss_100C_1v71,
-above the architecture's 450 ps, and its aperture there reaches the next symbol for inputs of about 1 mV. The
-slicer bench puts 40 fF in place of the other phase's four slicers. The AMI model, the layouts, the return-loss
-bench and the flow script are not built. Every block runs from its schematic, and no figure here comes from an
-extracted layout.
+The threshold row is missed in 2 of 16 samples at tt and ff (worst 16.9 mV) after three recorded attempts, by the
+spread of the slicers' own reference-to-signal pair gain (design failures 2.17 and 2.18). The drift row, met in the
+previous revision, is missed in this one at tt and ss (worst 11.9 mV) with the decisions seen through the sampling
+function and the extracted CTLE, and its cause is not found yet (design failure 7.8). The sampling function's fit is
+not accepted on the early edge of the phase scan, where the model claims 24 to 28 ps more than the transistors give
+(section 5.2). The slicer resolves 1 mV in 666 ps at ss_100C_1v71, above the architecture's 450 ps. The slicer bench
+puts 40 fF in place of the other phase's four slicers. The AMI model, the IBIS file and the flow script are not
+built, so ami_agreement and the flow rows stand open. Mismatch and wire resistance were not simulated on the drawn
+cells, and the block sweeps of Table 5.2 and the crossed corners of section 10.4 ran on the schematics before the
+layouts were switched in. The pad is an estimate. The open rows and items stand in ``signoff/pending`` with their
+reasons.
