@@ -76,8 +76,12 @@ class Point:
 
 
 def first_edge(point, phase):
-    """Slicer clock crossing that opens the first data period of a phase."""
-    return point.arrival[phase] % PERIOD + WARM_PERIODS * PERIOD
+    """Slicer clock crossing that opens the first data period of a phase.
+
+    Phase 180 is expected half a period after phase 0, because this deck
+    drives its buffer from clk180 whatever rx_afe's clock tree does; a fault
+    there shows in the model's skew, not here."""
+    return (point.arrival[0] + phase * PERIOD / 2) % PERIOD + WARM_PERIODS * PERIOD
 
 
 def levels_about(point, j):
