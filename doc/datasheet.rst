@@ -785,7 +785,33 @@ with 16 mismatch samples a corner for the slicer rows and 4 for the drift row, a
 a last line of SIGNOFF PASS is signed off. Rows not yet met and parts not yet built stand in ``signoff/pending`` with
 their reason and best figure.
 
-@CI_TIME@
+``.ci/run`` on a fresh clone of revision cd4279b, with an empty HOME, took 60 minutes on 8 cores (3584 s, 389 CPU
+minutes), twice the 30 minutes aimed at and above the plan's estimate of 45 minutes on a loaded machine. The machine
+ran nothing else for the first 52 minutes, and a second CI run shared it during the last 7 minutes of planted
+faults. Set-up, build and the 263 tests took 2 minutes, the two drawn cells' configurations 1 minute, the simulations
+of ``godar.toml`` 50 minutes (3021 s) and its planted faults 7 minutes (438 s). The simulations split by bench as
+below, with the wall time of each run added up.
+
+=============  ====  ================  =========================================================================
+Bench          Runs  Run seconds       Note
+=============  ====  ================  =========================================================================
+model          13    9127              about 715 CPU s a mismatch sample, 274 s without one
+slicer         48    7995              about 167 s a run, against about 60 s on the schematic CTLE
+lane           3     2966              815 to 920 CPU s a corner, the transistor deck 590 to 690 s of it
+margin         1     1399              2226 CPU s, two 272-symbol lanes at once
+slicer_demux   3     598
+startup        3     226
+logic          1     78
+rl             3     9
+=============  ====  ================  =========================================================================
+
+The CPU time alone, 389 minutes, needs 49 minutes on 8 cores even if packed perfectly, so this revision cannot meet
+the aim by ordering. Two changes of this revision account for most of the rise from the previous revision's 144 CPU
+minutes. The extracted CTLE holds one device for each drawn finger group where the schematic has one, so every deck
+that holds rx_ctle became slower: the slicer bench's 48 runs by about 2.7 times and the model's slicer decks with
+them. The sampling decks add about 96 CPU seconds to each of the 16 model and lane runs. These are the levers for the
+aim: a merged extraction of the CTLE for the decks that only need its outputs, and one set of block runs a corner
+shared by the model's samples. Neither has been tried, so the CI time is recorded here as missed.
 
 10.1 Benches
 ------------
