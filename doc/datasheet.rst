@@ -807,7 +807,7 @@ rl             3     9
 
 The CPU time alone, 389 minutes, needs 49 minutes on 8 cores even if packed perfectly, so this revision cannot meet
 the aim by ordering. Two changes of this revision account for most of the rise from the previous revision's 144 CPU
-minutes. The extracted CTLE holds one device for each drawn finger group where the schematic has one, so every deck
+minutes. The extracted CTLE holds 423 devices and 199 wiring capacitors where the schematic holds 37 devices, so every deck
 that holds rx_ctle became slower: the slicer bench's 48 runs by about 2.7 times and the model's slicer decks with
 them. The sampling decks add about 96 CPU seconds to each of the 16 model and lane runs. These are the levers for the
 aim: a merged extraction of the CTLE for the decks that only need its outputs, and one set of block runs a corner
