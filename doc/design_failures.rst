@@ -328,6 +328,13 @@ Each entry gives what failed, its cause and the fix now in the design.
    of a level's samples while the row measures from their mean, which these changes could pull apart, but that
    has not been tested. The row is listed as missed.
 
+7.9 Sampling deck stopped by the clock-tree fault
+   The sampling deck scheduled each phase's transitions from the clock tree run's arrival times. With the planted
+   fault that feeds phase 180's slicer buffer from clk0, the clock tree put both phases together while the deck's own
+   buffers still ran from clk0 and clk180, so no phase-180 edge lay where the schedule expected one and the model
+   bench stopped. Sign-off counts a stopped bench as no catch. The deck now schedules phase 180 half a period after
+   phase 0, as its own buffers run, and the fault shows in the model's skew, which closes the jitter-free window.
+
 8. Layout
 =========
 
