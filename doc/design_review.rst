@@ -272,8 +272,8 @@ the run that covers it. Figures are from the runs named in the datasheet.
 4. Review of the trained lane
 =============================
 
-The trained lane was rerun at ss_100C_1v71 and tt_27C_1v80 with both bench clocks moved, and the plan was revised and
-reviewed once more. The table below gives each finding, the fix in this revision and the run that covers it.
+This review reran the trained lane at ss_100C_1v71 and tt_27C_1v80 with both bench clocks moved, and its findings
+led to a revised plan. The table below gives each finding, the fix in this revision and the run that covers it.
 
 .. list-table::
    :header-rows: 1
