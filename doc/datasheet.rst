@@ -805,6 +805,10 @@ logic          1     78
 rl             3     9
 =============  ====  ================  =========================================================================
 
+That run ended SIGNOFF FAIL on godar.toml: the drift row was not yet listed as missed, and the phase-clock fault
+stopped the model bench instead of failing its row (design failure 7.9). Both were mended, and ``.ci/run`` on a
+fresh clone of e5903e9, on the same idle machine, gave the same lane and margin figures within 0.02 mV.
+
 The CPU time alone, 389 minutes, needs 49 minutes on 8 cores even if packed perfectly, so this revision cannot meet
 the aim by ordering. Two changes of this revision account for most of the rise from the previous revision's 144 CPU
 minutes. The extracted CTLE holds 423 devices and 199 wiring capacitors where the schematic holds 37 devices, so every deck
