@@ -19,7 +19,7 @@ all: netlist rtl
 
 setup:
 	DEBIAN_FRONTEND=noninteractive apt-get update -qq
-	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch >/dev/null
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch g++ >/dev/null
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	mkdir -p $(HOME)/.xschem
 
