@@ -72,10 +72,10 @@ network's S21 (0.05 % of the peak apart). No compliance with any standard is cla
 
 .. image:: channel_loss.png
 
-5. Electrical characteristics
-=============================
+5. Lane
+=======
 
-Table 5.1 gives the lane's figures from the sign-off run of the CI run in section 10 (``signoff run
+Table 5.1 gives the lane's figures from the sign-off run of the CI run in section 11 (``signoff run
 signoff/godar.toml``, the same as ``signoff sim signoff/godar.toml lane --corner CORNER``) at each corner, with
 rx_term and rx_ctle extracted from their layouts and every other block from its schematic. The lane prints which
 cells ran extracted. It runs on the boost code and sampling phase chosen by the model, with the decisions seen
@@ -161,21 +161,94 @@ on the lower) so that every error bit has a known value. No error rate is claime
 The schematic lane of the previous revision, which sampled at the clock crossing, read eyes of 69.9, 83.3 and 64.3
 mV with the model within 3.0, 1.4 and 1.1 %. Three things moved. The model now picks boost codes one or two lower
 (6, 4 and 10 against 7, 5 and 12), because the extracted CTLE peaks 0.3 to 0.7 dB more at a given code (section
-9.2). The phase is centred on the window that the slicer sees, and the eye is read 86 to 122 ps after the clock
+10.2). The phase is centred on the window that the slicer sees, and the eye is read 86 to 122 ps after the clock
 crossing. The extracted termination and CTLE add about 41 fF a side at the pads and about 130 fF on each CTLE
 output. The eyes moved by -1.1, -1.4 and +1.0 mV, and the model's agreement widened to 7.3, 3.6 and 7.0 %, still
 inside the row's 20 %. A lane run at ss_100C_1v71 on the schematics, with the sampling function but before the
 layouts were switched in, read 78.3 mV with the model within 1.5 %, so the drawn cells account for most of the
 change in agreement there. The energy per bit is unchanged to within 0.01 pJ.
 
-Table 5.2 gives block bench figures, each from ``signoff sim`` of the bench named at the three corners, simulated
+The eye at the slicer inputs at the typical corner, from the lane run of Table 5.1, is shown below.
+
+.. image:: eye_typical.png
+
+5.1 Sampling margin
+-------------------
+
+The margin bench (``signoff sim signoff/godar.toml margin --corner ss_100C_1v71``) runs the lane bench's block
+simulations and training once at ss_100C_1v71, then two transistor lanes side by side with both bench clocks moved
+from the trained phase by 0.4 of the model's own jitter-free window there, one early and one late. Each lane compares
+272 symbols, two whole PRBS7 sequences and more, so every symbol reaches both phases. Its figures from the CI run of
+section 11, with rx_term and rx_ctle extracted, are given below.
+
+=============================================  ==============  ==============  ===============================
+Figure (margin bench, ss_100C_1v71)            Early           Late            Limit
+=============================================  ==============  ==============  ===============================
+Clock offset from the trained phase (ps)       -81.6           +81.6           0.4 of the model's 204 ps window
+PRBS7 symbol errors                            0               0               0 (sampling_margin rows)
+Symbols compared                               272             272             at least 254
+Model's smallest PRBS7 opening there (mV)      99.8            72.6
+=============================================  ==============  ==============  ===============================
+
+The bench took 2226 CPU seconds, with the two 272-symbol lanes run at once.
+
+``make margin`` scans the lane's phase at ss_100C_1v71 and tt_27C_1v80, both clocks moved in 20 ps steps near each
+edge until errors appear on each side, 272 symbols a point, with rx_term and rx_ctle extracted. ``runs/margin.txt``
+records every point beside the model's predicted edges, where the model's decisions through the sampling function
+first fail on PRBS7 with noise and jitter off. The model edges there are recomputed from the scan's own block runs
+with the fit of this revision. The edges are listed below.
+
+=============  =====  ======================  ===============  ==================  ==============
+Corner         Edge   Transistor pass / fail  Model edge (ps)  Model against fail  Fit
+=============  =====  ======================  ===============  ==================  ==============
+ss_100C_1v71   early  -80 / -100 ps           -128             28 ps beyond        not accepted
+ss_100C_1v71   late   180 / 200 ps            196              4 ps inside         accepted
+tt_27C_1v80    early  -140 / -160 ps          -184             24 ps beyond        not accepted
+tt_27C_1v80    late   180 / 200 ps            204              4 ps beyond         accepted
+=============  =====  ======================  ===============  ==================  ==============
+
+The late edges agree within one step. On the early side the model claims 24 to 28 ps more than the transistors give,
+so the fit is not accepted there, and the item stays in ``signoff/pending`` as sampling-fit (design failure 7.7). The
+early errors are mostly one-level slips towards the previous symbol on steps of two or three levels. The margin rows
+still hold, because 0.4 of the window at ss_100C_1v71 (about 80 ps) stays inside the transistors' early edge.
+
+.. image:: margin_scan.png
+
+5.2 Power
+---------
+
+The supply energy is taken over the compared window of the lane and includes the six clock buffers, the divider,
+the capture flops, the demultiplexers, the slicers, the DACs, the CTLE and the bias. The bench transmitter and bench
+clock sources are not included. The lane at tt_27C_1v80 takes 5.27 pJ/bit (Table 5.1), 21.1 mW at 4 Gb/s.
+
+The block benches of Table 6.1 at tt_27C_1v80 split the power as listed below, against the plan's shares. They ran
+on the schematics, and the drawn CTLE draws the same 4.04 mA (7.28 mW) in its own configuration's bench. The slicer's
+figure is its measured energy a decision in slicer_tran (776 fJ) at 1 GHz for eight slicers. The slicers take about
+four times their share, which the energy row's margin carries.
+
+====================================================  ==========  ===========  ======================
+Block                                                 Power (mW)  Share (mW)   Bench
+====================================================  ==========  ===========  ======================
+rx_ctle                                               7.27        7.2          ctle_ac
+rx_bias and vcm_ref buffer                            0.66        0.7          bias_op
+rx_thdac x 8                                          1.18        2.2          thdac_dc
+rx_slicer x 8 (776 fJ a decision at 1 GHz)            6.21        1.5          slicer_tran
+Clock buffers                                         4.26        5.0          demux_tran
+Divider, capture flops, demultiplexers, retime        1.40        3.0          demux_tran
+Total                                                 20.98       19.6
+====================================================  ==========  ===========  ======================
+
+6. Blocks
+=========
+
+Table 6.1 gives block bench figures, each from ``signoff sim`` of the bench named at the three corners, simulated
 from the schematics before the layouts were switched in, except the return loss, which comes from the rl bench of
 the CI run on the extracted termination and CTLE. ``make sweeps`` runs the block benches into ``runs/blocks.txt``.
 Its ctle_tran runs, which step every boost code through the lane's channel, did not finish within their 30-minute
 limit while the machine ran other simulations, and are recorded as such. The start-up and slicer_demux figures come
 from the sign-off run.
 
-.. list-table:: Table 5.2, block benches
+.. list-table:: Table 6.1, block benches
    :header-rows: 1
 
    * - Figure (bench)
@@ -283,7 +356,7 @@ about eight times the plan's share, and the lane's energy row is met with it. Th
 a res_high_po resistor, so it draws 9.24 mW at ff_0C_1v89, above its 7.2 mW share, while the energy row is judged at
 the typical corner.
 
-5.1 Slicer and threshold DAC
+6.1 Slicer and threshold DAC
 ----------------------------
 
 The slicer is a StrongARM with equal signal and reference pairs of W 4u L 0.5u, a weak tail for each pair that
@@ -303,77 +376,7 @@ its fraction to the trim. Each threshold is found by secant steps on the latch i
 linear, from the expected input outwards, so an error of any size is measured. The trim decides on the third clock
 of each run and the threshold runs on the second, which already follows one evaluation and its kickback: at the same
 code the second clock's thresholds lay within 0.2 mV of the third's in five samples at ss_100C_1v71. The bench's figures over 16
-mismatch samples a corner are given in section 10.
-
-The eye at the slicer inputs at the typical corner, from the lane run of Table 5.1, is shown below.
-
-.. image:: eye_typical.png
-
-5.2 Sampling margin
--------------------
-
-The margin bench (``signoff sim signoff/godar.toml margin --corner ss_100C_1v71``) runs the lane bench's block
-simulations and training once at ss_100C_1v71, then two transistor lanes side by side with both bench clocks moved
-from the trained phase by 0.4 of the model's own jitter-free window there, one early and one late. Each lane compares
-272 symbols, two whole PRBS7 sequences and more, so every symbol reaches both phases. Its figures from the CI run of
-section 10, with rx_term and rx_ctle extracted, are given below.
-
-=============================================  ==============  ==============  ===============================
-Figure (margin bench, ss_100C_1v71)            Early           Late            Limit
-=============================================  ==============  ==============  ===============================
-Clock offset from the trained phase (ps)       -81.6           +81.6           0.4 of the model's 204 ps window
-PRBS7 symbol errors                            0               0               0 (sampling_margin rows)
-Symbols compared                               272             272             at least 254
-Model's smallest PRBS7 opening there (mV)      99.8            72.6
-=============================================  ==============  ==============  ===============================
-
-The bench took 2226 CPU seconds, with the two 272-symbol lanes run at once.
-
-``make margin`` scans the lane's phase at ss_100C_1v71 and tt_27C_1v80, both clocks moved in 20 ps steps near each
-edge until errors appear on each side, 272 symbols a point, with rx_term and rx_ctle extracted. ``runs/margin.txt``
-records every point beside the model's predicted edges, where the model's decisions through the sampling function
-first fail on PRBS7 with noise and jitter off. The model edges there are recomputed from the scan's own block runs
-with the fit of this revision. The edges are listed below.
-
-=============  =====  ======================  ===============  ==================  ==============
-Corner         Edge   Transistor pass / fail  Model edge (ps)  Model against fail  Fit
-=============  =====  ======================  ===============  ==================  ==============
-ss_100C_1v71   early  -80 / -100 ps           -128             28 ps beyond        not accepted
-ss_100C_1v71   late   180 / 200 ps            196              4 ps inside         accepted
-tt_27C_1v80    early  -140 / -160 ps          -184             24 ps beyond        not accepted
-tt_27C_1v80    late   180 / 200 ps            204              4 ps beyond         accepted
-=============  =====  ======================  ===============  ==================  ==============
-
-The late edges agree within one step. On the early side the model claims 24 to 28 ps more than the transistors give,
-so the fit is not accepted there, and the item stays in ``signoff/pending`` as sampling-fit (design failure 7.7). The
-early errors are mostly one-level slips towards the previous symbol on steps of two or three levels. The margin rows
-still hold, because 0.4 of the window at ss_100C_1v71 (about 80 ps) stays inside the transistors' early edge.
-
-.. image:: margin_scan.png
-
-6. Power
-========
-
-The supply energy is taken over the compared window of the lane and includes the six clock buffers, the divider,
-the capture flops, the demultiplexers, the slicers, the DACs, the CTLE and the bias. The bench transmitter and bench
-clock sources are not included. The lane at tt_27C_1v80 takes 5.27 pJ/bit (Table 5.1), 21.1 mW at 4 Gb/s.
-
-The block benches of Table 5.2 at tt_27C_1v80 split the power as listed below, against the plan's shares. They ran
-on the schematics, and the drawn CTLE draws the same 4.04 mA (7.28 mW) in its own configuration's bench. The slicer's
-figure is its measured energy a decision in slicer_tran (776 fJ) at 1 GHz for eight slicers. The slicers take about
-four times their share, which the energy row's margin carries.
-
-====================================================  ==========  ===========  ======================
-Block                                                 Power (mW)  Share (mW)   Bench
-====================================================  ==========  ===========  ======================
-rx_ctle                                               7.27        7.2          ctle_ac
-rx_bias and vcm_ref buffer                            0.66        0.7          bias_op
-rx_thdac x 8                                          1.18        2.2          thdac_dc
-rx_slicer x 8 (776 fJ a decision at 1 GHz)            6.21        1.5          slicer_tran
-Clock buffers                                         4.26        5.0          demux_tran
-Divider, capture flops, demultiplexers, retime        1.40        3.0          demux_tran
-Total                                                 20.98       19.6
-====================================================  ==========  ===========  ======================
+mismatch samples a corner are given in section 11.2.
 
 7. Training logic
 =================
@@ -584,7 +587,7 @@ the worst-case pattern. The three thresholds' own medians agree with it within 4
 and agreement rows read the raw slicer-input waveform instead, for the transistors and the model alike, at the slicer
 clock's crossing plus the fitted decision delay, which the lane prints beside them (eye_read_after_clock_ps). Both
 decks take about 96 CPU seconds a corner at the three points. The fit's acceptance against the transistor lane is
-given in section 5.2.
+given in section 5.1.
 
 8.3 Statistical eye and jitter budget
 -------------------------------------
@@ -662,8 +665,8 @@ The bathtub of the worst eye at ss_100C_1v71 in sample 1, from the same run, is 
 
 .. image:: bathtub_ss.png
 
-9. Layout
-=========
+10. Layout
+==========
 
 rx_term and rx_ctle face the line and are drawn in Magic, each by one script (``layout/rx_term.tcl``,
 ``layout/rx_ctle.tcl``) that places the kit's own devices from Magic's generators and draws every wire. ``make layout``
@@ -676,7 +679,7 @@ The pad is not drawn. Its capacitance stays an estimate at the level above (``sp
 which with the extracted termination's 98 fF a side at tt_27C_1v80 makes the specification's 200 fF of pad, ESD and
 wiring.
 
-The drawn cells are summarised below, from ``signoff run`` of each configuration in the CI run of section 10.
+The drawn cells are summarised below, from ``signoff run`` of each configuration in the CI run of section 11.
 
 =====================================  ==========================  ==========================
 Figure                                 rx_term                     rx_ctle
@@ -689,8 +692,8 @@ Extracted wiring capacitance (fF)      229                         1329
 Own row                                term_rdiff, 80 to 125 ohm   ctle_lf_gain, -9.1 to -5.6 dB
 =====================================  ==========================  ==========================
 
-9.1 Termination
----------------
+10.1 Termination
+----------------
 
 The eight 50 ohm segments of res_high_po_5p73 (L 2.3u) lie in one row in the order A B B A A B B A, with a dummy
 tied to vss at each end, under one guard ring. The pad strips are 4 um wide, inp on metal3 and inn on metal2, and
@@ -713,7 +716,7 @@ vss      metal2   -40, -45 to -38, -42      bus along the bottom edge
 =======  =======  ========================  ====================================
 
 The extracted termination is compared with the schematic below (term_z, the rx_term configuration, and rl of
-section 10). The capacitance a side is read at 1 GHz with the centre tap as a virtual ground.
+section 11). The capacitance a side is read at 1 GHz with the centre tap as a virtual ground.
 
 =========================================  ==============  ==============  ==============
 Figure                                     tt_27C_1v80     ss_100C_1v71    ff_0C_1v89
@@ -728,8 +731,8 @@ same in both views, because the segments are the schematic's devices.
 
 .. image:: rx_term_layout.png
 
-9.2 CTLE
---------
+10.2 CTLE
+---------
 
 The input pair is 12 units of four 6 um fingers a side in the order A B B A A B B A A B B A, with two-finger dummies
 at both ends tied to the tap ring. The tails are five rows of 22-finger devices (W 4u L 0.25u) whose sides alternate
@@ -775,7 +778,7 @@ simulated on the drawn cell.
 
 .. image:: rx_ctle_layout.png
 
-10. Verification
+11. Verification
 ================
 
 ``make check``, run by ``.ci/run``, runs the tests and then ``signoff run`` whole on each configuration in
@@ -817,7 +820,7 @@ them. The sampling decks add about 96 CPU seconds to each of the 16 model and la
 aim: a merged extraction of the CTLE for the decks that only need its outputs, and one set of block runs a corner
 shared by the model's samples. Neither has been tried, so the CI time is recorded here as missed.
 
-10.1 Benches
+11.1 Benches
 ------------
 
 The benches of the sign-off configurations are listed below.
@@ -839,10 +842,10 @@ rl             deck      differential return loss from 10 MHz to 1 GHz at the pa
 logic          command   the RTL closed around the model in Verilator, ten cases, and the Icarus reset test
 term_z         deck      rx_term.toml: differential resistance and capacitance a side of the drawn termination
 ctle_gain      deck      rx_ctle.toml: gain, boost, common mode and headroom of the drawn CTLE at the top code
-margin_scan    command   no row: the phase scan of ``make margin`` (section 5.2), outside CI
+margin_scan    command   no row: the phase scan of ``make margin`` (section 5.1), outside CI
 =============  ========  ============================================================================================
 
-10.2 Slicer bench
+11.2 Slicer bench
 -----------------
 
 The slicer bench's figures over 16 mismatch samples a corner, from the CI run (schematic slicers and DACs, with the
@@ -864,7 +867,7 @@ Reference minus signal common mode (mV)           -11.2 to 18.4     -9.7 to 16.6
 DAC reach left above a 210 mV outer level (mV)    6.5               5.0               10.6              at least 0
 ================================================  ================  ================  ================  ==============
 
-10.3 Planted faults
+11.3 Planted faults
 -------------------
 
 Each fault is a patch that sign-off applies to a copy of the project, and each must turn a passing row or check into
@@ -883,7 +886,7 @@ frontend_feed_first_cut.patch        common-mode feed drawn narrow as in the fir
 layout_term_leg_order.patch          last active termination segment wired to the inn strip      lvs of rx_term
 ===================================  ==========================================================  ======================
 
-10.4 Crossed corners
+11.4 Crossed corners
 --------------------
 
 ``make crossings`` runs each block's shortest bench once, outside CI, on the schematics at four crossings that the
@@ -916,7 +919,7 @@ sampling phase; the outer level at the slicer inputs that the architecture's 140
 the model and the lane (section 8.3). The crossings have no mismatch samples, and the slicer, slicer_demux, model
 and lane benches are not run at them.
 
-10.5 Not run or not met
+11.5 Not run or not met
 -----------------------
 
 The threshold row is missed in 2 of 16 samples at tt and ff (worst 16.9 mV) after three recorded attempts, by the
@@ -924,9 +927,9 @@ spread of the slicers' own reference-to-signal pair gain (design failures 2.17 a
 previous revision, is missed in this one at tt and ss (worst 11.9 mV) with the decisions seen through the sampling
 function and the extracted CTLE, and its cause is not found yet (design failure 7.8). The sampling function's fit is
 not accepted on the early edge of the phase scan, where the model claims 24 to 28 ps more than the transistors give
-(section 5.2). The slicer resolves 1 mV in 666 ps at ss_100C_1v71, above the architecture's 450 ps. The slicer bench
+(section 5.1). The slicer resolves 1 mV in 666 ps at ss_100C_1v71, above the architecture's 450 ps. The slicer bench
 puts 40 fF in place of the other phase's four slicers. The AMI model, the IBIS file and the flow script are not
 built, so ami_agreement and the flow rows stand open. Mismatch and wire resistance were not simulated on the drawn
-cells, and the block sweeps of Table 5.2 and the crossed corners of section 10.4 ran on the schematics before the
+cells, and the block sweeps of Table 6.1 and the crossed corners of section 11.4 ran on the schematics before the
 layouts were switched in. The pad is an estimate. The open rows and items stand in ``signoff/pending`` with their
 reasons.

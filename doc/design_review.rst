@@ -208,7 +208,7 @@ the run that covers it. Figures are from the runs named in the datasheet.
      - low
      - The datasheet states the drawn protection and claims no rating.
      - rx_term layout (one p+/n-well junction to vdd and one n+/p-substrate junction to vss a pad, 32.5 um2 each,
-       extracted), datasheet section 9. The pad stays an estimate, spice/rx_pad.sp.
+       extracted), datasheet section 10. The pad stays an estimate, spice/rx_pad.sp.
    * - V1
      - The sampled outer level moved by 1.40 over corners, so 232 mV at ss stayed above a 215 mV ceiling.
      - high
@@ -304,12 +304,12 @@ led to a revised plan. The table below gives each finding, the fix in this revis
      - The slicer takes 650 to 850 fJ a decision against the 100 fJ planned.
      - medium
      - Budget corrected, the measured split given in the datasheet.
-     - energy row, datasheet section 6.
+     - energy row, datasheet section 5.2.
    * - T4
      - CI time depends on the machine's load, and the model runs take about half of its CPU time.
      - medium
      - CI time measured and split by bench in the datasheet, with the run that gave it.
-     - datasheet section 10.
+     - datasheet section 11.
    * - W1
      - A step centred on a threshold finds only the median of the slicer's weighting, so a wide aperture and an
        ideal sampler read alike.
@@ -335,7 +335,7 @@ led to a revised plan. The table below gives each finding, the fix in this revis
      - The margin lanes, the extracted CTLE, the layouts and the sampling decks take CI to about 200 CPU minutes.
      - medium
      - One margin bench trains once and runs both lanes side by side. The CI time is measured and split by bench.
-     - datasheet section 10.
+     - datasheet section 11.
    * - W5
      - A gain-ratio spread of 1.3 % one sigma at 200 mV takes the threshold row to about 14.3 mV and breaks the reach
        rule.
