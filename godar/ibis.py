@@ -23,6 +23,7 @@ SWEEP_STOP    = 3.80
 SWEEP_STEP    = 0.01
 CHECK_FLOOR   = 1e-9          # A, least reference current compared
 CHECK_LIMIT   = 1.0           # %, table against the kit diode alone
+IDEALITY_AT   = (-0.5, -0.6)  # V on the table axis, forward bias below high injection
 TABLE_NAME    = "ibis_tables.txt"
 COLUMNS       = ("voltage", "gnd_clamp", "power_clamp", "termination")
 HEADER_KEYS   = ("corner", "vdd_v", "temp_c", "rdiff_ohm", "c_comp_p_f", "c_comp_n_f", "vtt_v")
@@ -30,6 +31,12 @@ HEADER_KEYS   = ("corner", "vdd_v", "temp_c", "rdiff_ohm", "c_comp_p_f", "c_comp
 # Both clamp tables share one voltage axis, -vdd to 2 vdd at the highest
 # supply. The GND clamp reads it as the pin voltage and the POWER clamp as
 # vdd less the pin voltage, so the fine steps cover both junctions' knees.
+# Emission coefficient n of the kit junction models (models_diodes.spice)
+KIT_IDEALITY = {
+    "sky130_fd_pr__diode_pw2nd_05v5": 1.2928,
+    "sky130_fd_pr__diode_pd2nw_05v5": 1.3632,
+}
+
 GRID = np.round(np.concatenate([np.arange(-1.90, -0.40 + 1e-9, 0.05),
                                 np.arange(-0.30, 3.80 + 1e-9, 0.10)]), 2)
 
@@ -332,6 +339,23 @@ def deviation_pct(table, reference, floor=CHECK_FLOOR):
     return float(np.max(np.abs(table[used] - reference[used]) / np.abs(reference[used])) * 100)
 
 
+def ideality(voltage, current, temp):
+    """Emission coefficient of an exponential clamp table between the two
+    points of IDEALITY_AT (the current grows towards the second)."""
+    first, second = (float(np.interp(volts, voltage, current)) for volts in IDEALITY_AT)
+    if first == 0 or second / first <= 1:
+        raise IbisError("clamp current does not grow into forward bias")
+    thermal = 1.380649e-23 * (temp + 273.15) / 1.602176634e-19
+    return abs(IDEALITY_AT[0] - IDEALITY_AT[1]) / (thermal * np.log(second / first))
+
+
+def kit_ideality(references, rail):
+    models = {words[3] for words, each in references if each == rail}
+    if len(models) != 1 or next(iter(models)) not in KIT_IDEALITY:
+        raise IbisError(f"no emission coefficient known for the {rail} junction {sorted(models)}")
+    return KIT_IDEALITY[next(iter(models))]
+
+
 def leg_resistance(voltage, termination, vtt, span=0.2):
     """Slope resistance of the termination within span of its bias."""
     near = np.abs(np.asarray(voltage) - vtt) <= span
@@ -378,6 +402,9 @@ def bench():
         sweep = read_sweep(folder / f"clamp_{pin}.txt",
                            ("gnd_clamp", "power_clamp", "termination", "ref_gnd", "ref_power"))
         tables[pin] = clamp_tables(sweep, vdd)
+        if pin == "inp":
+            expected = {"gnd_clamp": kit_ideality(references, "vss"),
+                        "power_clamp": kit_ideality(references, "vdd")}
 
     # known answer and pad match
     padp = tables["inp"]
@@ -385,6 +412,8 @@ def bench():
     power_check = deviation_pct(padp["power_clamp"], padp["ref_power"])
     mismatch = max(deviation_pct(tables["inn"][name], padp[name]) for name in ("gnd_clamp", "power_clamp"))
     leg = leg_resistance(GRID, padp["termination"], values["vtt_v"])
+    emission = {name: ideality(GRID, padp[name], temp) for name in expected}
+    law = max(abs(emission[name] / expected[name] - 1) * 100 for name in expected)
 
     figure("rdiff_ohm", values["rdiff_ohm"])
     figure("term_leg_dc_ohm", leg)
@@ -400,6 +429,8 @@ def bench():
     figure("clamp_check_gnd_pct", gnd_check)
     figure("clamp_check_power_pct", power_check)
     figure("clamp_pad_mismatch_pct", mismatch)
+    figure("gnd_clamp_ideality", emission["gnd_clamp"])
+    figure("power_clamp_ideality", emission["power_clamp"])
 
     write_table(folder / TABLE_NAME,
                 {"corner": corner, "vdd_v": vdd, "temp_c": temp, "rdiff_ohm": values["rdiff_ohm"],
@@ -407,6 +438,8 @@ def bench():
                  "vtt_v": values["vtt_v"]},
                 GRID, padp["gnd_clamp"], padp["power_clamp"], padp["termination"])
 
+    if law > CHECK_LIMIT:
+        raise IbisError(f"clamp tables follow an emission coefficient {law:.3g} % off the kit junctions'")
     if gnd_check > CHECK_LIMIT or power_check > CHECK_LIMIT:
         raise IbisError(f"clamp tables differ from the kit junctions alone by {gnd_check:.3g} % (GND) "
                         f"and {power_check:.3g} % (POWER)")

@@ -101,6 +101,26 @@ def test_power_clamp_is_vdd_relative(vdd):
     assert ibis.table_value(tables, "termination", 0.2) == pytest.approx((0.2 - 0.65 * vdd) / 50, rel=1e-9)
 
 
+@pytest.mark.parametrize("temp", [0.0, 100.0])
+def test_ideality_known_answer(temp):
+    thermal = 1.380649e-23 * (temp + 273.15) / 1.602176634e-19
+    slope = 1.3 * thermal
+    tables = ibis.clamp_tables(sweep_of(1.8) | {"gnd_clamp": -junction(-sweep_of(1.8)["sweep"], slope=slope)}, 1.8)
+    assert ibis.ideality(GRID, tables["gnd_clamp"], temp) == pytest.approx(1.3, rel=1e-3)
+    assert ibis.ideality(GRID, -junction(-GRID, slope=2 * slope), temp) == pytest.approx(2.6, rel=1e-2)
+    with pytest.raises(IbisError, match="does not grow"):
+        ibis.ideality(GRID, np.full(GRID.shape, -1e-6), temp)
+
+
+def test_kit_ideality_by_model():
+    references = ibis.diode_lines(CASES / "netlist.spice", "inp")
+    assert ibis.kit_ideality(references, "vss") == pytest.approx(1.2928)
+    assert ibis.kit_ideality(references, "vdd") == pytest.approx(1.3632)
+    renamed = [(words[:3] + ["sky130_fd_pr__diode_pw2nd_11v0"] + words[4:], rail) for words, rail in references]
+    with pytest.raises(IbisError, match="no emission coefficient"):
+        ibis.kit_ideality(renamed, "vss")
+
+
 def test_off_step_point_fails():
     volts = np.round(np.arange(ibis.SWEEP_START, ibis.SWEEP_STOP + 1e-9, ibis.SWEEP_STEP), 2)
     with pytest.raises(IbisError, match="off the sweep"):
