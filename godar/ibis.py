@@ -14,7 +14,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 
 PINS          = ("inp", "inn")
-PAD_NAMES     = {"inp": "padp", "inn": "padn"}
 VCM_RATIO     = 0.65          # vcm_in of rx_bias, as a share of vdd
 AC_LOW        = 1e6
 AC_HIGH       = 1e9
@@ -22,21 +21,21 @@ SWEEP_START   = -2.10
 SWEEP_STOP    = 3.80
 SWEEP_STEP    = 0.01
 CHECK_FLOOR   = 1e-9          # A, least reference current compared
-CHECK_LIMIT   = 1.0           # %, table against the kit diode alone
+CHECK_LIMIT   = 1.0           # %, tables against the kit junctions
 IDEALITY_AT   = (-0.5, -0.6)  # V on the table axis, forward bias below high injection
 TABLE_NAME    = "ibis_tables.txt"
 COLUMNS       = ("voltage", "gnd_clamp", "power_clamp", "termination")
 HEADER_KEYS   = ("corner", "vdd_v", "temp_c", "rdiff_ohm", "c_comp_p_f", "c_comp_n_f", "vtt_v")
 
-# Both clamp tables share one voltage axis, -vdd to 2 vdd at the highest
-# supply. The GND clamp reads it as the pin voltage and the POWER clamp as
-# vdd less the pin voltage, so the fine steps cover both junctions' knees.
 # Emission coefficient n of the kit junction models (models_diodes.spice)
 KIT_IDEALITY = {
     "sky130_fd_pr__diode_pw2nd_05v5": 1.2928,
     "sky130_fd_pr__diode_pd2nw_05v5": 1.3632,
 }
 
+# Both clamp tables share one voltage axis, -vdd to 2 vdd at the highest
+# supply. The GND clamp reads it as the pin voltage and the POWER clamp as
+# vdd less the pin voltage, so the fine steps cover both junctions' knees.
 GRID = np.round(np.concatenate([np.arange(-1.90, -0.40 + 1e-9, 0.05),
                                 np.arange(-0.30, 3.80 + 1e-9, 0.10)]), 2)
 
@@ -316,18 +315,17 @@ def clamp_tables(sweep, vdd):
     take GRID as the pin voltage, the POWER clamp as vdd less it. Each clamp
     is the current of its own rail's source and the termination that of the
     source between pad and core, so no table holds another's current. The
-    difference of the pin current would not do, because near 2 vdd the
-    clamps carry amperes and the solver's tolerance swamps the termination."""
+    pin current less both clamps would not do, because at both ends of the
+    range the clamps carry amperes and the solver's tolerance swamps the
+    termination."""
     pin = sweep["sweep"]
-    termination = sweep["termination"]
-    tables = {
+    return {
         "gnd_clamp": at_points(pin, sweep["gnd_clamp"], GRID),
         "power_clamp": at_points(pin, sweep["power_clamp"], np.round(vdd - GRID, 2)),
-        "termination": at_points(pin, termination, GRID),
+        "termination": at_points(pin, sweep["termination"], GRID),
         "ref_gnd": at_points(pin, sweep["ref_gnd"], GRID),
         "ref_power": at_points(pin, sweep["ref_power"], np.round(vdd - GRID, 2)),
     }
-    return tables
 
 
 def deviation_pct(table, reference, floor=CHECK_FLOOR):
@@ -510,8 +508,13 @@ def ibis_text(corners):
         "                  junctions alone. Differential resistance (ohm):",
         f"                  {rdiff}. C_comp is read at 1 GHz in differential",
         "                  drive with the pad estimate, min and max being the",
-        "                  smallest and largest values. The package is not part",
-        "                  of this file.",
+        "                  smallest and largest values. The termination holds",
+        "                  the differential mode only. Common mode also sees the",
+        "                  centre tap's feed from vcm_in and its bypass, which",
+        "                  are not in this file, nor is the package. Past about",
+        "                  0.9 V of forward bias the clamp currents follow the",
+        "                  kit junction model, which has no series resistance,",
+        "                  and are far above what the junctions could carry.",
         "|",
         "[Component]       godar_rx",
         "[Manufacturer]    GODAR receiver project",

@@ -174,6 +174,25 @@ def test_junction_lines_and_bad_netlists(tmp_path):
         ibis.split_rails(none, tmp_path / "out.spice")
 
 
+def test_sweep_file(tmp_path):
+    path = tmp_path / "clamp.txt"
+    path.write_text(" v-sweep gnd_clamp termination\n -1.0 -2e-3 -4e-2\n 0.0 0.0 -2e-2\n 1.0 1e-12 0.0\n")
+    columns = ibis.read_sweep(path, ("termination", "gnd_clamp"))
+    assert list(columns["sweep"]) == [-1.0, 0.0, 1.0]
+    assert list(columns["termination"]) == [-4e-2, -2e-2, 0.0]
+    assert list(columns["gnd_clamp"]) == [-2e-3, 0.0, 1e-12]
+    with pytest.raises(IbisError, match="no column power_clamp"):
+        ibis.read_sweep(path, ("power_clamp",))
+    path.write_text(" v-sweep gnd_clamp\n -1.0 -2e-3\n 0.0 nan\n 1.0 1e-12\n")
+    with pytest.raises(IbisError, match="not finite"):
+        ibis.read_sweep(path, ("gnd_clamp",))
+    path.write_text(" v-sweep gnd_clamp\n -1.0 -2e-3\n 0.0\n 1.0 1e-12\n")
+    with pytest.raises(IbisError):
+        ibis.read_sweep(path, ("gnd_clamp",))
+    with pytest.raises(IbisError, match="cannot read"):
+        ibis.read_sweep(tmp_path / "absent.txt", ("gnd_clamp",))
+
+
 def test_echoed_values():
     log = "ibis_value rdiff_ohm 101.5\nother 3\nibis_value vtt_v 1.17\n"
     assert ibis.echoed(log, ("rdiff_ohm", "vtt_v")) == {"rdiff_ohm": 101.5, "vtt_v": 1.17}
