@@ -430,17 +430,17 @@ def bench():
     figure("gnd_clamp_ideality", emission["gnd_clamp"])
     figure("power_clamp_ideality", emission["power_clamp"])
 
+    if law > CHECK_LIMIT:
+        raise IbisError(f"clamp tables follow an emission coefficient {law:.3g} % off that of the kit junctions")
+    if gnd_check > CHECK_LIMIT or power_check > CHECK_LIMIT:
+        raise IbisError(f"clamp tables differ from the kit junctions alone by {gnd_check:.3g} % (GND) "
+                        f"and {power_check:.3g} % (POWER)")
+
     write_table(folder / TABLE_NAME,
                 {"corner": corner, "vdd_v": vdd, "temp_c": temp, "rdiff_ohm": values["rdiff_ohm"],
                  "c_comp_p_f": values["c_comp_p_f"], "c_comp_n_f": values["c_comp_n_f"],
                  "vtt_v": values["vtt_v"]},
                 GRID, padp["gnd_clamp"], padp["power_clamp"], padp["termination"])
-
-    if law > CHECK_LIMIT:
-        raise IbisError(f"clamp tables follow an emission coefficient {law:.3g} % off the kit junctions'")
-    if gnd_check > CHECK_LIMIT or power_check > CHECK_LIMIT:
-        raise IbisError(f"clamp tables differ from the kit junctions alone by {gnd_check:.3g} % (GND) "
-                        f"and {power_check:.3g} % (POWER)")
 
 
 # ----------------------------------------------------------------------------
