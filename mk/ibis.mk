@@ -6,15 +6,21 @@ IBIS_TYP := tt_27C_1v80
 IBIS_MIN := ss_100C_1v71
 IBIS_MAX := ff_0C_1v89
 
-.PHONY: ibis
+.PHONY: ibis ibis-update
 
+all: ibis
+
+# The file is assembled under build/, and rx_term.toml holds the committed copy
+# in ibis/ to it. make ibis-update renews the committed copy.
 ibis: netlist layout
 	@for corner in $(IBIS_TYP) $(IBIS_MIN) $(IBIS_MAX); do \
 	    signoff sim signoff/rx_term.toml ibis --corner $$corner --out build/ibis/$$corner || exit 1; \
 	done
-	@mkdir -p ibis
 	$(PYTHON) -m godar.ibis assemble \
 	    --typ build/ibis/$(IBIS_TYP)/spec/ibis/$(IBIS_TYP)/ibis_tables.txt \
 	    --min build/ibis/$(IBIS_MIN)/spec/ibis/$(IBIS_MIN)/ibis_tables.txt \
 	    --max build/ibis/$(IBIS_MAX)/spec/ibis/$(IBIS_MAX)/ibis_tables.txt \
-	    --out ibis/godar_rx.ibs
+	    --out build/ibis/godar_rx.ibs
+
+ibis-update: ibis
+	cp build/ibis/godar_rx.ibs ibis/godar_rx.ibs
