@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from godar import closedloop, measure, plots, prbs, rtl, tx
+from godar import ami, closedloop, measure, plots, prbs, rtl, tx
 from godar.measure import MeasureError
 from godar.model import corner as corner_model
 from godar.model import blocks, drift, pulse, sampling, stateye
@@ -332,6 +332,8 @@ def main():
     instant = model.instant_for(setting.transmit_delay)
     model_height = min(model.prbs_eye(sequence, instant, setting.boost, raw=True))
     fitted = model.sampling_figures()["all"]
+    ami_height, _ = ami.lane_eye(model, setting, lane.trained, corner.folder / "ami",
+                                 (f"Written by godar/ami.py for the lane bench at {corner.name}",))
 
     volts = corner.vdd
     energy = measure.supply_energy(wave["time"], -wave["i(vsupply)"], volts, SETTLE, eye_stop)
@@ -349,6 +351,8 @@ def main():
     figure("eye_width_ui", width)
     figure("model_eye_height_mv", model_height * 1e3)
     figure("stat_eye_error_pct", abs(model_height - height) / height * 100)
+    figure("ami_eye_height_mv", ami_height * 1e3)
+    figure("ami_eye_error_pct", abs(ami_height - height) / height * 100)
     figure("eye_read_after_clock_ps", read_delay * 1e12)
     figure("decision_delay_ps", fitted.delay * 1e12)
     figure("aperture_ps", fitted.aperture * 1e12)
@@ -373,6 +377,6 @@ if __name__ == "__main__":
     try:
         main()
     except (LaneError, MeasureError, rtl.RtlError, closedloop.ClosedLoopError, corner_model.ModelError,
-            blocks.BlockError, sampling.SamplingError, stateye.EyeError) as error:
+            blocks.BlockError, sampling.SamplingError, stateye.EyeError, ami.AmiError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,33 @@
+# ============================================================================
+# ami.mk    IBIS-AMI receiver model library and its corner data
+# ============================================================================
+
+AMI_CXX     ?= g++
+AMI_FLAGS   := -std=c++17 -O2 -fPIC -shared -Wall -Wextra
+AMI_LIB     := build/ami/godar_rx_ami.so
+AMI_RUNS    := build/ami/data
+AMI_CORNERS := tt_27C_1v80 ss_100C_1v71 ff_0C_1v89
+
+.PHONY: ami ami-data
+
+all: ami
+
+ami: $(AMI_LIB)
+
+$(AMI_LIB): ami/godar_rx_ami.cpp
+	@mkdir -p $(dir $@)
+	$(AMI_CXX) $(AMI_FLAGS) -o $@ $<
+
+# Each corner's data come from the block runs that a lane run leaves in its
+# folder. signoff sim exits non-zero when a lane row is missed, and the
+# block data are wanted then too, so its status is ignored; the data step
+# fails on its own when the block runs are missing.
+ami-data: netlist ami
+	@mkdir -p $(AMI_RUNS)
+	@for corner in $(AMI_CORNERS); do \
+	    run=$(AMI_RUNS)/$$corner/spec/lane/$$corner; \
+	    if [ ! -f $$run/blocks/sampling_flips.txt ]; then \
+	        signoff sim signoff/godar.toml lane --corner $$corner --out $(AMI_RUNS)/$$corner || true; \
+	    fi; \
+	    $(PYTHON) -m godar.ami --corner $$corner --run $$run --out ami/data/$$corner.txt || exit 1; \
+	done
