@@ -100,6 +100,34 @@ def test_boost_raises_a_tone_by_the_data_gain(library, tmp_path):
     assert gains[9] == pytest.approx(expected, rel=1e-3)
 
 
+def test_dc_curve_compresses_the_waveform_and_scales_the_impulse(library, tmp_path):
+    fields = plain_fields()
+    fields["dc_pad"] = np.array([-1.0, -0.1, 0.1, 1.0])
+    fields["dc_out"] = np.array([-0.4, -0.1, 0.1, 0.4])
+    path = data_file(tmp_path, fields)
+    impulse = np.zeros(1024)
+    impulse[200:264] = 0.4 / (64 * STEP)
+    model = ami.load(library)
+    out = ami.initialize(model, ami.parameters(0, path, 0.0), impulse)
+    assert out == pytest.approx(0.5 * impulse, rel=1e-9)
+    wave, _ = ami.get_wave(model, np.concatenate([np.full(640, 0.4), np.full(640, 0.05), np.full(640, -0.7)]))
+    assert wave[[600, 1200, 1900]] == pytest.approx([0.2, 0.05, -0.3], abs=1e-12)
+
+
+def test_waveform_does_not_depend_on_the_block_size(library, tmp_path):
+    taps = np.zeros(65)
+    taps[0], taps[64] = 2.0, -1.0
+    path = data_file(tmp_path, plain_fields({9: taps}))
+    wave = 0.1 * np.sin(np.arange(64 * 64) * 0.01) ** 3
+    outputs = []
+    for bits in (64, 5):
+        model = ami.load(library)
+        ami.initialize(model, ami.parameters(9, path, 0.0), np.zeros(512))
+        out, _, _ = model.getWave(wave, bits_per_call=bits)
+        outputs.append(out)
+    assert outputs[1] == pytest.approx(outputs[0], abs=1e-12)
+
+
 def test_clock_times_follow_the_phase_and_decision_delay(library, tmp_path):
     fields = plain_fields()
     fields["decision_delay"] = 100e-12
