@@ -31,3 +31,19 @@ ami-data: netlist ami
 	    fi; \
 	    $(PYTHON) -m godar.ami --corner $$corner --run $$run --out ami/data/$$corner.txt || exit 1; \
 	done
+
+# ----------------------------------------------------------------------------
+# IBIS-AMI package: the IBIS file with the library, its parameters and data
+# ----------------------------------------------------------------------------
+
+PACKAGE := build/package
+
+.PHONY: package
+
+# The .ami file's data_file counts from the simulation's working folder,
+# so the data keep their ami/data/ folder under the package.
+package: ami
+	@rm -rf $(PACKAGE)
+	@mkdir -p $(PACKAGE)/ami/data
+	cp ibis/godar_rx.ibs ami/godar_rx.ami $(AMI_LIB) $(PACKAGE)/
+	cp ami/data/*.txt $(PACKAGE)/ami/data/
