@@ -69,10 +69,15 @@ module rx_train (
     localparam int TRIM_STEPS   = 9;      // seven bits, then codes c and c + 1
     localparam int DIVIDE_STEPS = 5;      // quotient bits of the trim fraction
     localparam int SWING_STEPS  = 7;
-    localparam int ALIGN_CYCLES = 160;    // alignment slot
+    localparam int ALIGN_CYCLES = 176;    // alignment slot
     localparam int ALIGN_SLOTS  = 10;     // four levels, then three data slicers at two levels
-    localparam int COARSE_END   = 80;     // first half of a slot at the coarse step
+    localparam int COARSE_END   = 80;     // level slots at the coarse step
     localparam int COARSE_GAIN  = 4;      // 1/4 code
+    localparam int PAIR_END     = 40;     // data slicer slots at a step of one code
+    localparam int PAIR_GAIN    = 16;
+    localparam int FINE_GAIN    = 4;      // 1/4 code
+    localparam int AVERAGE_FROM = 48;     // the held code averaged over the rest of the slot
+    localparam int AVERAGE_BITS = 7;      // 128 cycles
     localparam logic signed [13:0] CODE_TOP = 14'sd2032;   // code 127 in sixteenths
 
     // ------------------------------------------------------------------------
@@ -170,7 +175,9 @@ module rx_train (
     logic        settling;        // error slicer on the levels
     logic        owning;          // data slicer on its own levels
     logic        align_sample;
+    logic        averaging;
     logic [3:0]  align_gain;
+    logic [4:0]  pair_gain;
     logic [2:0]  own_slot;
     logic [1:0]  align_slicer;
     logic        align_side;
@@ -181,6 +188,8 @@ module rx_train (
     assign owning       = aligning && (align_slot >= 4'd4);
     assign align_sample = aligning && valid && (align_cycle >= 8'(BLANK));
     assign align_gain   = (align_cycle < 8'(COARSE_END)) ? 4'(COARSE_GAIN) : gain_acquire;
+    assign pair_gain    = (align_cycle < 8'(PAIR_END)) ? 5'(PAIR_GAIN) : 5'(FINE_GAIN);
+    assign averaging    = owning && (align_cycle >= 8'(AVERAGE_FROM));
     assign own_slot     = 3'(align_slot - 4'd4);
     assign align_slicer = 2'(own_slot >> 1);
     assign align_side   = own_slot[0];
@@ -265,7 +274,6 @@ module rx_train (
     // For word w (0 older, 1 newer) and phase p, index 2 w + p: the data
     // decisions of the newest symbol d3, which the error bit belongs to.
     logic [11:0] newest;      // thermometer at 3 (2 w + p)
-    logic [11:0] standing;    // the same, error bit in place of the slicer being aligned
     logic [7:0]  decided;     // level at 2 (2 w + p)
     logic [3:0]  error_bit;
     logic [31:0] ones_now;    // slicer j at 4 j
@@ -273,14 +281,11 @@ module rx_train (
     always @(*) begin
         for (int w = 0; w < 2; w++) begin
             for (int p = 0; p < 2; p++) begin
-                for (int s = 0; s < 3; s++) begin
-                    newest[3 * (2 * w + p) + s]   = therm[(1 - w) * 24 + p * 12 + s * 4 + 3];
-                    standing[3 * (2 * w + p) + s] = (owning && align_slicer == 2'(s))
-                                                  ? err[(1 - w) * 2 + p] : newest[3 * (2 * w + p) + s];
-                end
-                decided[2 * (2 * w + p) +: 2] = {standing[3 * (2 * w + p) + 1],
-                                                 standing[3 * (2 * w + p) + 1] ^ standing[3 * (2 * w + p)]
-                                                 ^ standing[3 * (2 * w + p) + 2]};
+                for (int s = 0; s < 3; s++)
+                    newest[3 * (2 * w + p) + s] = therm[(1 - w) * 24 + p * 12 + s * 4 + 3];
+                decided[2 * (2 * w + p) +: 2] = {newest[3 * (2 * w + p) + 1],
+                                                 newest[3 * (2 * w + p) + 1] ^ newest[3 * (2 * w + p)]
+                                                 ^ newest[3 * (2 * w + p) + 2]};
                 error_bit[2 * w + p] = err[(1 - w) * 2 + p];
             end
         end
@@ -406,34 +411,61 @@ module rx_train (
     // The level estimates are in the error slicer's scale, and a data slicer
     // whose gain differs by a few percent sits several mV off its midpoint.
     // Before MISSION the error slicer first settles the four estimates, each
-    // slot at the coarse step and then the ACQUIRE step. It then stands in
-    // for each data slicer in turn while that slicer tracks the two levels
-    // beside its midpoint on its own codes. Half the sum of its two distances
-    // from the estimates is added to its midpoint from then on.
+    // slot at the coarse step and then the ACQUIRE step. It is then placed on
+    // each level estimate beside a data slicer's midpoint in turn, and the
+    // data slicer on the same estimate plus its own distance. Only a sample
+    // that falls between the two moves the distance, towards the error
+    // slicer, so the spread of the level drops out. The codes toggle once the
+    // two meet, and the held code is averaged over the rest of the slot to
+    // keep the fraction of a code between them. Half the sum of the slicer's
+    // two distances is added to its midpoint from then on.
     logic [107:0] delta;          // phase p, slicer k, level k + s at 9 (6 p + 2 k + s)
     logic [107:0] delta_next;
     logic [83:0]  correction;     // phase p, slicer k at 14 (3 p + k)
     logic [27:0]  own_target;     // phase p at 14 p
+    logic [33:0]  held_sum;       // phase p at 17 p
+    logic [33:0]  held_sum_next;
 
     always @(*) begin
         logic [3:0]         index;
+        logic [2:0]         slicer;
+        logic [4:0]         own_bias;
+        logic signed [13:0] level;
+        logic signed [13:0] held;
         logic signed [13:0] moved;
+        logic signed [16:0] total;
 
-        delta_next = delta;
+        delta_next    = delta;
+        held_sum_next = held_sum;
         for (int p = 0; p < 2; p++) begin
             for (int k = 0; k < 3; k++)
                 correction[14 * (3 * p + k) +: 14] = (widen_delta(delta[9 * (6 * p + 2 * k) +: 9])
                                                      + widen_delta(delta[9 * (6 * p + 2 * k + 1) +: 9])) >>> 1;
 
-            index = 4'(6 * p) + {1'b0, align_slicer, 1'b0} + 4'(align_side);
-            own_target[14 * p +: 14] = widen(estimate[12 * (4 * p + int'(align_level)) +: 12])
-                                     + widen_delta(delta[9 * index +: 9]);
+            index    = 4'(6 * p) + {1'b0, align_slicer, 1'b0} + 4'(align_side);
+            slicer   = 3'(4 * p) + 3'(align_slicer);
+            own_bias = bias[5 * slicer +: 5];
+            level    = widen(estimate[12 * (4 * p + int'(align_level)) +: 12]);
+            own_target[14 * p +: 14] = level + widen_delta(delta[9 * index +: 9]);
+
+            // distance that the code held now stands for, as code_of rounds it
+            held = (((own_target[14 * p +: 14] + $signed({9'b0, own_bias})) >>> 4) <<< 4)
+                 - $signed({9'b0, own_bias}) + 14'sd8 - level;
+
             moved = widen_delta(delta[9 * index +: 9]);
             for (int w = 0; w < 2; w++) begin
-                if (owning && align_sample && decided[2 * (2 * w + p) +: 2] == align_level) begin
-                    if (newest[3 * (2 * w + p) + int'(align_slicer)]) moved = moved + $signed({10'b0, align_gain});
-                    else                                              moved = moved - $signed({10'b0, align_gain});
+                if (owning && align_sample
+                    && newest[3 * (2 * w + p) + int'(align_slicer)] != error_bit[2 * w + p]) begin
+                    if (newest[3 * (2 * w + p) + int'(align_slicer)]) moved = moved + $signed({9'b0, pair_gain});
+                    else                                              moved = moved - $signed({9'b0, pair_gain});
                 end
+            end
+
+            total = $signed(held_sum[17 * p +: 17]) + {{3{held[13]}}, held};
+            if (averaging) begin
+                held_sum_next[17 * p +: 17] = total;
+                if (align_cycle == 8'(ALIGN_CYCLES - 1))
+                    moved = 14'((total + 17'sd64) >>> AVERAGE_BITS);
             end
             if (moved > 14'sd255)       moved = 14'sd255;
             else if (moved < -14'sd255) moved = -14'sd255;
@@ -454,7 +486,7 @@ module rx_train (
             if (settling)
                 error_target[14 * p +: 14] = widen(estimate[12 * (4 * p + int'(align_slot[1:0])) +: 12]);
             else if (owning)
-                error_target[14 * p +: 14] = midpoint[14 * (3 * p + int'(align_slicer)) +: 14];
+                error_target[14 * p +: 14] = widen(estimate[12 * (4 * p + int'(align_level)) +: 12]);
             else if (slot < 4'd4)
                 error_target[14 * p +: 14] = widen(estimate[12 * (4 * p + int'(slot[1:0])) +: 12]);
             else if (eye_below)
@@ -540,6 +572,7 @@ module rx_train (
             align_slot   <= '0;
             align_cycle  <= '0;
             delta        <= '0;
+            held_sum     <= '0;
         end else begin
             codes    <= codes_next;
             flag_set <= '0;
@@ -561,7 +594,8 @@ module rx_train (
             end
 
             // tracking, monitor windows and sweeps
-            delta <= delta_next;
+            delta    <= delta_next;
+            held_sum <= (averaging && align_cycle != 8'(ALIGN_CYCLES - 1)) ? held_sum_next : '0;
             if (tracking_state || settling) begin
                 estimate <= estimate_next;
                 if (rail_hit != '0) flag_set[RAIL] <= 1'b1;
