@@ -3,37 +3,39 @@
 # ============================================================================
 
 # The run folder holds this file, the SDC, the post-CTS script and rtl/.
-export RUN_HOME        := $(abspath $(dir $(DESIGN_CONFIG)))
+export RUN_HOME           := $(abspath $(dir $(DESIGN_CONFIG)))
 
-export DESIGN_NAME      = rx_logic
-export DESIGN_NICKNAME  = rx_logic
-export PLATFORM         = sky130hd
+export DESIGN_NAME         = rx_logic
+export DESIGN_NICKNAME     = rx_logic
+export PLATFORM            = sky130hd
 
-export VERILOG_FILES    = $(sort $(wildcard $(RUN_HOME)/rtl/*.sv))
-export SDC_FILE         = $(RUN_HOME)/rx_logic.sdc
-export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES       = $(sort $(wildcard $(RUN_HOME)/rtl/*.sv))
+export SDC_FILE            = $(RUN_HOME)/rx_logic.sdc
+export SYNTH_HDL_FRONTEND  = slang
 
 # Full-adder cells chain the popcounts and accumulators into ripple paths
 # of about 0.85 ns a stage at the slow corner, so ABC maps the adders.
-export ADDER_MAP_FILE  :=
+export ADDER_MAP_FILE     :=
 
 # ----------------------------------------------------------------------------
 # Corners
 # ----------------------------------------------------------------------------
 
-LIB_DIR                 = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-export CORNERS          = slow fast
-export SLOW_LIB_FILES   = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES   = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+# The kit has no 1.71 V view at 100 C, so the slow corner is the 1.60 V one
+# below it, and the fast corner is the kit's fastest.
+LIB_DIR                    = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS             = slow fast
+export SLOW_LIB_FILES      = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES      = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # ----------------------------------------------------------------------------
 # Floorplan and placement
 # ----------------------------------------------------------------------------
 
-export CORE_UTILIZATION = 40
-export CORE_ASPECT_RATIO = 1
-export CORE_MARGIN      = 4
-export PLACE_DENSITY    = 0.55
+export CORE_UTILIZATION    = 40
+export CORE_ASPECT_RATIO   = 1
+export CORE_MARGIN         = 4
+export PLACE_DENSITY       = 0.55
 
 # ----------------------------------------------------------------------------
 # Timing repair
@@ -42,8 +44,12 @@ export PLACE_DENSITY    = 0.55
 # Repair after the tree runs in POST_CTS_TCL, once the SDC has been read again
 # with the built tree, because the port budgets follow the tree.
 export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL     = $(RUN_HOME)/post_cts.tcl
-export RX_LOGIC_SDC     = $(SDC_FILE)
-export HOLD_SLACK_MARGIN = 0.05
-export SETUP_SLACK_MARGIN = 0.05
-export TNS_END_PERCENT  = 10
+export POST_CTS_TCL        = $(RUN_HOME)/post_cts.tcl
+export RX_LOGIC_SDC        = $(SDC_FILE)
+export HOLD_SLACK_MARGIN   = 0.05
+export SETUP_SLACK_MARGIN  = 0.05
+
+# Setup repair covers the worst tenth of the failing endpoints, and the
+# worst path always, to bound the run time. At 100 % the repair after the
+# tree alone took about ten minutes.
+export TNS_END_PERCENT     = 10
