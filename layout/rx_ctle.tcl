@@ -485,4 +485,160 @@ foreach net {inp inn outp outn boost3 boost2 boost1 boost0 ctle_off ibias vdd vs
 }
 gds write $out/rx_ctle.gds
 save $out/rx_ctle.mag
+
+# ----------------------------------------------------------------------------
+# Netlist for simulation: flat, capacitance only, parallel devices merged
+# ----------------------------------------------------------------------------
+
+# extract writes its .ext files where Magic runs
+cd $out
+flatten rx_ctle_flat
+load rx_ctle_flat
+
+# Inner nets are labelled as in the schematic, on their metal3 trunks and on
+# the strips of the boost bank, because benches probe them by name.
+foreach {net y} {tp 20.0 tn 20.0 sp 50.0 sn 50.0 dsrc 50.0 ctle_on 50.0 vcm_c 60.0} {
+    lassign [lindex $trunks($net) 0] x width
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $net c metal3
+}
+foreach {prefix dy} {ca 0.0 cb 22.0} {
+    foreach code {0 1 2 3} slots {0 1 4 7} {
+        box values [slotx $slots]um [expr {$dy + 9.0}]um [slotx $slots]um [expr {$dy + 9.0}]um
+        label $prefix$code c metal3
+    }
+}
+set named {inp inn outp outn boost3 boost2 boost1 boost0 ctle_off ibias vdd vss
+           tp tn sp sn dsrc ctle_on vcm_c ca0 ca1 ca2 ca3 cb0 cb1 cb2 cb3}
+
+select top cell
+extract do local
+extract no resistance
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice -o rx_ctle_flat.spice
+
+proc number {text} {
+    array set scale {T 1e12 G 1e9 M 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp {^([-+0-9.eE]+)([TGMkmunpf]?)$} $text -> mantissa suffix]} {
+        error "rx_ctle_flat.spice: cannot read the value $text"
+    }
+    return [expr {$mantissa * ($suffix eq "" ? 1.0 : $scale($suffix))}]
+}
+
+# Magic writes each finger and each unit capacitor as a device of its own.
+# Fingers with the same gate, bulk, size and pair of diffusion nets become one
+# instance with m and mult, as the schematic writes them, so that the kit's
+# mismatch still scales with the whole area. Each diffusion net keeps the
+# junction area and perimeter that Magic gave it, spread evenly over the m
+# copies. Resistors stay single instances, because ngspice loses m inside
+# the kit's nested resistor subcircuits.
+set source [open rx_ctle_flat.spice]
+set lines [split [string map {"\n+" " "} [read $source]] "\n"]
+close $source
+
+set found 0
+set groups {}
+set single {}
+set wiring {}
+foreach line $lines {
+    if {[regexp {^\.subckt rx_ctle_flat (.*)$} $line -> ports]} {
+        set header ".subckt rx_ctle [regexp -all -inline {\S+} $ports]"
+    }
+    # substrate capacitors carry a comment that ngspice does not need
+    if {[string match C* $line]} {
+        if {![regexp {^C\S* (\S+) (\S+) (\S+)( \$ .*)?$} $line -> one other farads]} {
+            error "rx_ctle_flat.spice: cannot read '$line'"
+        }
+        lappend wiring [list {*}[lsort [list $one $other]] $farads]
+    }
+    if {![regexp {^X\S+ (.*)$} $line -> body]} { continue }
+    incr found
+    set words [regexp -all -inline {\S+} $body]
+    set at [lsearch -regexp $words {^sky130_fd_pr__}]
+    set model [lindex $words $at]
+    set nodes [lrange $words 0 [expr {$at - 1}]]
+    array unset size
+    foreach pair [lrange $words [expr {$at + 1}] end] {
+        lassign [split $pair =] key text
+        set size([string tolower $key]) $text
+    }
+    if {[info exists size(m)]} { error "rx_ctle_flat.spice: $model already has m" }
+
+    if {[string match *fet_* $model]} {
+        lassign $nodes drain gate source bulk
+        set key [list $model $gate $bulk {*}[lsort [list $drain $source]] $size(w) $size(l)]
+        foreach {net a p} [list $drain $size(ad) $size(pd) $source $size(as) $size(ps)] {
+            if {![info exists area($key,$net)]} {
+                set area($key,$net) 0.0
+                set perimeter($key,$net) 0.0
+            }
+            set area($key,$net) [expr {$area($key,$net) + [number $a]}]
+            set perimeter($key,$net) [expr {$perimeter($key,$net) + [number $p]}]
+        }
+    } elseif {[string match *cap_mim_* $model]} {
+        set key [list $model {*}$nodes $size(w) $size(l)]
+    } else {
+        lappend single $body
+        continue
+    }
+    if {![info exists instances($key)]} {
+        lappend groups $key
+        set instances($key) 0
+    }
+    incr instances($key)
+}
+
+# Sorted, so that the deck and its mismatch draw do not follow Magic's order,
+# which changes from run to run.
+set devices {}
+set merged 0
+foreach key [lsort $groups] {
+    set m $instances($key)
+    incr merged $m
+    set copies [expr {$m > 1 ? " m=$m mult=$m" : ""}]
+    if {[string match *fet_* [lindex $key 0]]} {
+        lassign $key model gate bulk first second w l
+        # a shorted dummy has one diffusion net, shared by drain and source
+        set sides [expr {$first eq $second ? 2.0 : 1.0}]
+        set junctions {}
+        foreach net [list $first $second] side {d s} {
+            lappend junctions [format "a$side=%.6g p$side=%.6g" \
+                [expr {$area($key,$net) / $m / $sides}] [expr {$perimeter($key,$net) / $m / $sides}]]
+        }
+        lappend devices "$first $gate $second $bulk $model [join $junctions] w=$w l=$l$copies"
+    } else {
+        lassign $key model upper lower w l
+        lappend devices "$upper $lower $model w=$w l=$l$copies"
+    }
+}
+set devices [concat $devices [lsort $single]]
+
+if {![info exists header] || $found == 0 || $merged + [llength $single] != $found} {
+    puts stderr "rx_ctle.spice: [expr {$merged + [llength $single]}] of $found devices written"
+    exit 1
+}
+
+# a label that missed its net leaves a device on a net with Magic's name
+foreach device $devices {
+    foreach word $device {
+        if {[string match sky130_fd_pr__* $word]} { break }
+        if {$word ni $named} {
+            puts stderr "rx_ctle.spice: net $word has no name from the schematic"
+            exit 1
+        }
+    }
+}
+set netlist [open rx_ctle.spice w]
+puts $netlist "* rx_ctle, extracted by Magic with parallel devices merged by layout/rx_ctle.tcl"
+puts $netlist $header
+set index 0
+foreach device $devices { puts $netlist "X[incr index] $device" }
+set index 0
+foreach wire [lsort $wiring] { puts $netlist "C[incr index] [join $wire]" }
+puts $netlist ".ends"
+close $netlist
 quit -noprompt
