@@ -548,12 +548,15 @@ foreach line $lines {
     if {[regexp {^\.subckt rx_ctle_flat (.*)$} $line -> ports]} {
         set header ".subckt rx_ctle [regexp -all -inline {\S+} $ports]"
     }
-    # substrate capacitors carry a comment that ngspice does not need
+    # Substrate capacitors carry a comment that ngspice does not need, and
+    # cthresh 0 leaves empty capacitors between neighbours.
     if {[string match C* $line]} {
         if {![regexp {^C\S* (\S+) (\S+) (\S+)( \$ .*)?$} $line -> one other farads]} {
             error "rx_ctle_flat.spice: cannot read '$line'"
         }
-        lappend wiring [list {*}[lsort [list $one $other]] $farads]
+        if {[number $farads] > 0} {
+            lappend wiring [list {*}[lsort [list $one $other]] $farads]
+        }
     }
     if {![regexp {^X\S+ (.*)$} $line -> body]} { continue }
     incr found
