@@ -75,6 +75,7 @@ module rx_train (
     localparam int COARSE_GAIN  = 4;      // 1/4 code
     localparam int PAIR_END     = 40;     // data slicer slots at a step of one code
     localparam int PAIR_GAIN    = 16;
+    localparam int PAIR_WAIT    = 3;      // cycles from a code to its decisions
     localparam int FINE_GAIN    = 4;      // 1/4 code
     localparam int AVERAGE_FROM = 48;     // the held code averaged over the rest of the slot
     localparam int AVERAGE_BITS = 7;      // 128 cycles
@@ -425,39 +426,53 @@ module rx_train (
     logic [27:0]  own_target;     // phase p at 14 p
     logic [33:0]  held_sum;       // phase p at 17 p
     logic [33:0]  held_sum_next;
+    logic [7:0]   pair_wait;      // phase p at 4 p
+    logic [7:0]   pair_wait_next;
 
     always @(*) begin
         logic [3:0]         index;
         logic [2:0]         slicer;
         logic [4:0]         own_bias;
+        logic [4:0]         error_bias;
         logic signed [13:0] level;
         logic signed [13:0] held;
         logic signed [13:0] moved;
         logic signed [16:0] total;
 
-        delta_next    = delta;
-        held_sum_next = held_sum;
+        delta_next     = delta;
+        held_sum_next  = held_sum;
+        pair_wait_next = pair_wait;
         for (int p = 0; p < 2; p++) begin
             for (int k = 0; k < 3; k++)
                 correction[14 * (3 * p + k) +: 14] = (widen_delta(delta[9 * (6 * p + 2 * k) +: 9])
                                                      + widen_delta(delta[9 * (6 * p + 2 * k + 1) +: 9])) >>> 1;
 
-            index    = 4'(6 * p) + {1'b0, align_slicer, 1'b0} + 4'(align_side);
-            slicer   = 3'(4 * p) + 3'(align_slicer);
-            own_bias = bias[5 * slicer +: 5];
-            level    = widen(estimate[12 * (4 * p + int'(align_level)) +: 12]);
+            index      = 4'(6 * p) + {1'b0, align_slicer, 1'b0} + 4'(align_side);
+            slicer     = 3'(4 * p) + 3'(align_slicer);
+            own_bias   = bias[5 * slicer +: 5];
+            error_bias = bias[5 * (4 * p + 3) +: 5];
+            level      = widen(estimate[12 * (4 * p + int'(align_level)) +: 12]);
             own_target[14 * p +: 14] = level + widen_delta(delta[9 * index +: 9]);
 
-            // distance that the code held now stands for, as code_of rounds it
+            // Distance between the codes held now, each with its own trim
+            // fraction. Measured from the error slicer's code, not from the
+            // estimate, so a pair that meets on one code keeps no rounding.
             held = (((own_target[14 * p +: 14] + $signed({9'b0, own_bias})) >>> 4) <<< 4)
-                 - $signed({9'b0, own_bias}) + 14'sd8 - level;
+                 - $signed({9'b0, own_bias})
+                 - (((level + $signed({9'b0, error_bias})) >>> 4) <<< 4)
+                 + $signed({9'b0, error_bias});
 
+            // After a move the decisions on the old code are still on their
+            // way, so none is taken for PAIR_WAIT cycles to avoid overshoot.
             moved = widen_delta(delta[9 * index +: 9]);
-            for (int w = 0; w < 2; w++) begin
+            if (pair_wait[4 * p +: 4] != '0)
+                pair_wait_next[4 * p +: 4] = pair_wait[4 * p +: 4] - 4'd1;
+            else for (int w = 0; w < 2; w++) begin
                 if (owning && align_sample
                     && newest[3 * (2 * w + p) + int'(align_slicer)] != error_bit[2 * w + p]) begin
                     if (newest[3 * (2 * w + p) + int'(align_slicer)]) moved = moved + $signed({9'b0, pair_gain});
                     else                                              moved = moved - $signed({9'b0, pair_gain});
+                    pair_wait_next[4 * p +: 4] = 4'(PAIR_WAIT);
                 end
             end
 
@@ -573,6 +588,7 @@ module rx_train (
             align_cycle  <= '0;
             delta        <= '0;
             held_sum     <= '0;
+            pair_wait    <= '0;
         end else begin
             codes    <= codes_next;
             flag_set <= '0;
@@ -594,7 +610,8 @@ module rx_train (
             end
 
             // tracking, monitor windows and sweeps
-            delta    <= delta_next;
+            delta     <= delta_next;
+            pair_wait <= owning ? pair_wait_next : '0;
             held_sum <= (averaging && align_cycle != 8'(ALIGN_CYCLES - 1)) ? held_sum_next : '0;
             if (tracking_state || settling) begin
                 estimate <= estimate_next;
