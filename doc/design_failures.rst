@@ -320,13 +320,21 @@ Each entry gives what failed, its cause and the fix now in the design.
    model does not carry. Neither cause has been tested, and the item stays listed.
 
 7.8 Drift error set at training
-   With every decision seen through the sampling function and the CTLE extracted, the drift row read 11.9 mV in
-   one tt_27C_1v80 sample and 11.0 and 11.4 mV in two ss_100C_1v71 samples, against 8.2 mV at worst in the
-   previous revision. Each sample reads about the same on both ramps, so the thresholds leave training off their
-   midpoints. The chosen boost code is lower with the extracted CTLE, the levels are less evenly spaced, and the
-   aperture of 224 ps at ss spreads each level's samples. The error slicer's sign-sign loop settles on the median
-   of a level's samples while the row measures from their mean, which these changes could pull apart, but that
-   has not been tested. The row is listed as missed.
+   With every decision seen through the sampling function and the CTLE extracted, the drift row read 11.0 and 11.4
+   mV in two ss_100C_1v71 samples and 11.2 mV in one tt_27C_1v80 sample, against 8.2 mV at worst in the revision
+   before. Each sample read about the same on both ramps, so the thresholds left training off their midpoints. The
+   alignment was at fault, not the measurement: the level means and medians at ss differed by less than 1 mV, and
+   the two phases by less than 0.1 mV. Each data slicer followed the medians of the two levels beside its midpoint by
+   sign-sign steps on about 76 samples, and the distance found was frozen with the error slicer's estimates of that
+   moment. Through the sampling function each level spreads by 17 mV rms at ss_100C_1v71, and a tracker that short
+   scatters by about 3.4 mV rms a level, and in sample 2 slicer 0 (4.26 mV a code against the error slicer's 3.99
+   mV) was left 7.2 mV below its midpoint. The error slicer and the data slicer are now placed on the same level
+   estimate, and only a sample that falls between them moves the data slicer's distance, so the spread of the level
+   drops out. No sample is taken for three cycles after a move, because decisions on the old code are still on
+   their way, and the distance between the two held codes, with each slicer's trim fraction, is averaged over the
+   last 128 cycles of a 176-cycle slot. The closed loop run again on the same block data read 5.9 and 6.9 mV at ss,
+   5.8 and 6.7 mV at tt and 4.5 and 5.2 mV at ff. A logic case with levels spread by ISI and slicer gains by 4 %
+   (wide_levels) reads 5.7 mV, against 14.2 mV with the old alignment.
 
 7.9 Sampling deck stopped by the clock-tree fault
    The sampling deck scheduled each phase's transitions from the clock tree run's arrival times. With the planted
@@ -382,3 +390,44 @@ Each entry gives what failed, its cause and the fix now in the design.
 8.9 Centre-tap resistors at a width with no device
    rx_ctle's 10 kohm centre-tap resistors were W 1u L 30.5u, a width for which the kit has no drawn res_high_po.
    They are now res_high_po_0p69 at L 20.75u. The front end's figures at ss_100C_1v71 moved by less than 0.3 mV.
+
+8.10 Extracted CTLE simulated finger by finger
+   Sign-off's capacitance-only extraction wrote every gate finger and every MIM unit of rx_ctle as a device of its
+   own, 423 devices against the schematic's 37, and every deck that holds the CTLE became slower, the slicer bench
+   by about 2.7 times. Magic's own merge could not be used instead, because it multiplies the first finger's junction
+   area by the count and leaves out mult, and without mult the kit draws one full-size offset for the whole device,
+   which raised the CTLE's offset sigma about seven times over 20 seeds. layout/rx_ctle.tcl now writes its own
+   extraction, in which identical devices on the same nets become one instance with m and mult, each diffusion net
+   keeps its extracted junction area and perimeter, and the inner nets carry the schematic's names. Against the
+   unmerged extraction the CTLE alone agrees within 0.003 dB in AC and 0.07 mV in transient, ctle_gain within 0.001
+   dB at the three corners, and the offset sigma over 40 seeds within its sampling error. A slicer run takes about
+   90 CPU seconds against 150 to 175 before.
+
+9. IBIS-AMI model and logic implementation
+==========================================
+
+9.1 Clamp tables past the junctions' reach
+   The IBIS clamp tables come from the kit junctions of the drawn termination, which carry no series resistance,
+   so past about 0.9 V of forward bias they reach amperes (0.74 A at -1.0 V at typ), far beyond what the drawn
+   junctions could carry. The line's own swing keeps the pads between 0.77 and 1.57 V. The file's notes say so, and
+   no fix was made, because the extraction has no resistance to add.
+
+9.2 Termination table lost in the clamp currents
+   The first termination table was the pin current less both clamps, and at the ends of the sweep the clamps carry
+   amperes, so the solver's tolerance left the termination current in 0.05 A steps. A 0 V ammeter between the pad and
+   the rest of the cell now reads the termination directly.
+
+9.3 Algorithmic model dropped by its platform name
+   An Executable line naming the platform Linux_gcc_x86_64 made the IBIS parser drop the whole algorithmic model
+   with only a warning, because the field must end in 32 or 64. The line now reads Linux_gcc_64.
+
+9.4 AMI_Init's return value not passed on
+   pyibis-ami 10.1.0 does not return AMI_Init's value, so a failed initialisation looked like success.
+   godar/ami.py now treats any message that does not begin with the model's own name as a failure, and the tests
+   call AMI_Init directly to check its return of 0.
+
+9.5 Clock times mixed over several AMI_GetWave calls
+   pyibis-ami appends each call's whole clock-time buffer, unused entries included, so a waveform split over
+   several calls gave clock times out of order. The lane passes the whole waveform in one call, and a test holds the
+   returned waveform independent of the block size.
+
