@@ -326,7 +326,7 @@ Each entry gives what failed, its cause and the fix now in the design.
    alignment was at fault, not the measurement: the level means and medians at ss differed by less than 1 mV, and
    the two phases by less than 0.1 mV. Each data slicer followed the medians of the two levels beside its midpoint by
    sign-sign steps on about 76 samples, and the distance found was frozen with the error slicer's estimates of that
-   moment. Through the sampling function each level spreads by 17 mV rms at ss_100C_1v71, and a tracker that short
+   moment. Through the sampling function each level spreads by 17 mV rms at ss_100C_1v71. A tracker that short
    scatters by about 3.4 mV rms a level, and in sample 2 slicer 0 (4.26 mV a code against the error slicer's 3.99
    mV) was left 7.2 mV below its midpoint. The error slicer and the data slicer are now placed on the same level
    estimate, and only a sample that falls between them moves the data slicer's distance, so the spread of the level
