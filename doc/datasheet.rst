@@ -19,8 +19,9 @@ The training logic trims all eight slicers with the CTLE pair off, then tracks t
 slicers while traffic runs. The statistical model is built from block simulations at each corner and closes the
 training logic around it. Every decision of the model sees the input through the slicer's sampling function, which
 block runs of the real slicer give at each corner. The termination and the CTLE are drawn in Magic and simulated
-from their extracted layouts in every bench, and the rest of the data path runs as transistors from schematics. The
-AMI model is not built yet.
+from their extracted layouts in every bench, and the rest of the data path runs as transistors from schematics. An
+IBIS file of the receiver pins and a C++ AMI model built from the same block data as the model ship with the
+receiver.
 
 2. Operating conditions
 =======================
@@ -664,6 +665,128 @@ bench at ss_100C_1v71 with two samples, run before the CTLE's layout was switche
 The bathtub of the worst eye at ss_100C_1v71 in sample 1, from the same run, is shown below.
 
 .. image:: bathtub_ss.png
+
+9. IBIS-AMI model
+=================
+
+The receiver ships with an IBIS file for its pin pair and a C++ AMI model of its equalisation and decisions. The IBIS
+file carries the analog load that the board sees, the termination, pad and ESD junctions, and names the AMI model in
+its algorithmic model section.
+
+9.1 IBIS file
+-------------
+
+``ibis/godar_rx.ibs`` (IBIS 7.2) models padp and padn as one differential pin pair of model type Input. The on-die
+termination is a Dynamic_clamp submodel (godar_rx_term) measured in differential drive about the centre tap, and
+the GND and POWER clamp tables hold the ESD junctions alone, with the termination's current read on a separate
+ammeter. ``make ibis`` runs the ibis bench of ``signoff/rx_term.toml`` at the three corners on the extracted rx_term
+(Magic, capacitance only) with the pad estimate of ``spice/rx_pad.sp``, and assembles the file in ``build/ibis``.
+Sign-off of rx_term compares the committed file with that build, and a test reads it back with the IBIS parser of
+pyibis-ami 10.1.0. The bench checks each clamp table against the kit junction alone within 1 % and its slope against
+the junction's emission coefficient.
+
+The file's values are listed below, from ``make ibis`` on the extracted layout. C_comp is read at 1 GHz in
+differential drive, so the coupling between the pads counts twice, and its min and max columns hold the smallest and
+largest values as IBIS requires.
+
+==========================================  ===============  ================  ================
+Value                                       typ              min               max
+==========================================  ===============  ================  ================
+Corner                                      tt_27C_1v80      ss_100C_1v71      ff_0C_1v89
+Differential termination (ohm)              101.5            118.5             86.6
+C_comp, mean of both pads (fF)              200.5            192.0 (ff)        209.5 (ss)
+GND clamp at -0.8 V (mA)                    -1.88            -21.3             -0.70
+POWER clamp 0.8 V above vdd (mA)            0.113            11.3              0.0127
+==========================================  ===============  ================  ================
+
+The file holds the differential mode only. The common mode also sees the centre tap's feed from vcm_in and its 2 pF
+bypass, which are not in the file, and no package is modelled. pyibis-ami reads every keyword of the file except
+[Diff Pin], [Source] and [Notes]. Past about 0.9 V of forward bias the clamp currents follow the kit junction model,
+which has no series resistance, and reach amperes, far beyond what the drawn junctions could carry (design failure
+9.1). The line's own swing keeps the pads between 0.77 and 1.57 V. No ESD rating is claimed.
+
+9.2 AMI model
+-------------
+
+The AMI library ``godar_rx_ami.so`` is built by ``make ami`` from ``ami/godar_rx_ami.cpp`` (C++17, g++ -O2) and is
+described by ``ami/godar_rx.ami``. It takes the waveform at the receiver pad and returns the differential waveform at
+the slicer inputs: the CTLE at the chosen boost code, then the front end's DC transfer curve with its compression
+and offset. It makes its own slicer decisions through the slicer sampling function (section 8.2) and tracks the four
+levels of each phase sign-sign with the error slicer, as the training logic does in MISSION. The termination and pad
+are in the IBIS file, so the channel's impulse response reaches the library at the pad. ``make package`` puts the
+IBIS file, the library, its parameter file and the corner data into ``build/package``, where a test reads them as a
+board simulator does.
+
+The parameters of ``godar_rx.ami`` are listed below. The reserved parameters are AMI_Version 7.0,
+Init_Returns_Impulse True, GetWave_Exists True, Ignore_Bits 128 and Modulation PAM4.
+
+============  ============  ===========================  ===========================================================
+Parameter     Usage, type   Default                      Meaning
+============  ============  ===========================  ===========================================================
+boost         In, Integer   6, range 0 to 15             CTLE boost code
+data_file     In, String    ami/data/tt_27C_1v80.txt     corner data, relative to the simulation's working folder
+clock_phase   In, Float     1867.4 ps                    phase-0 slicer clock crossing of the first symbol after the
+                                                         start of its leading edge at the transmitter
+noise         In, Boolean   False                        adds the data file's slicer noise to the library's decisions
+============  ============  ===========================  ===========================================================
+
+AMI_Init filters the impulse response with the CTLE. The DC curve cannot act on an impulse, so the impulse is scaled
+by the compression that the curve gives an outer level. AMI_GetWave applies the whole curve to the filtered
+waveform. Both outputs lag their input by 1 UI, the CTLE taps before time zero. The clock times that AMI_GetWave
+returns are the slicer clock crossings plus the decision delay plus that latency, less half a UI, so a waveform read
+half a UI after each clock time is read at the same instant as the transistor eye. Phase-180 crossings follow phase
+0 by one UI plus the clock skew. AMI_parameters_out holds the number of decisions and each phase's tracked levels in
+mV.
+
+A garbled parameter string, a boost code outside 0 to 15, an unknown parameter, a missing clock_phase and a missing
+or garbled data file make AMI_Init return 0 with a message that begins ``godar_rx error:``. Note that pyibis-ami
+10.1.0 does not pass AMI_Init's return value on, so ``godar/ami.py`` reads the message.
+
+Each corner's data file is written by ``godar/ami.py`` from the same block runs as the model (section 8.1), at the
+corner's own temperature and supply, with the codes that the training logic finds on the model. ``make ami-data``
+writes the shipped files for tt_27C_1v80, ss_100C_1v71 and ff_0C_1v89 in ``ami/data`` from the block runs of a lane
+run at each corner, with the training run again on them. Their contents are listed below.
+
+====================================  ===========================================================================
+Key                                   Contents
+====================================  ===========================================================================
+step, ctle_start, ctle                CTLE impulse response from pad to slicer inputs at every boost code, 1088
+                                      taps of 7.8125 ps from the front-end run's AC transfer, 64 before time zero
+dc_pad, dc_out, dc_gain               DC transfer curve of the front end and its small-signal gain at zero
+dac_volts                             threshold DAC output at each of the 128 codes
+codes                                 trained codes of both phases, three data slicers and the error slicer
+sampling_times, sampling_taps,        slicer sampling function after the clock crossing, and its median
+decision_delay
+clock_skew                            phase-180 slicer clock skew from the clock-tree run
+noise_rms, offsets                    slicer noise (2 mV rms) and offsets, zero because the lane's slicers carry
+                                      no mismatch sample
+====================================  ===========================================================================
+
+A simulator at another sample interval gets the CTLE resampled through its step response.
+
+9.3 Agreement with the transistor lane
+--------------------------------------
+
+The lane bench runs the library through pyibis-ami on the project's channel at every corner. The impulse response
+runs from the bench transmitter through the channel and the pad into the front end's input impedance at the boost
+code, which is the model's pulse without the CTLE, and the board capacitors act on the symbol values as in the model.
+AMI_GetWave gets the pad waveform of the model's PRBS7 sequence (127 symbols repeated to 1016, the first 128 left out)
+in one call, with noise and random jitter off. The eye is read on the returned waveform at the slicer clock's crossing
+plus the fitted decision delay, and the smallest of the three eyes is compared with the transistor eye.
+The figures below come from ``signoff sim signoff/godar.toml lane`` at each corner on revision 0648a47, with rx_term
+and rx_ctle extracted in the block runs and the transistor lane.
+
+============  ==============  ==========  ==========  ==========  ==================
+Corner        Transistor eye  AMI eye     AMI error   Model eye   Limit
+============  ==============  ==========  ==========  ==========  ==================
+tt_27C_1v80   68.8 mV         64.0 mV     7.0 %       63.8 mV     at most 20 %
+ss_100C_1v71  81.9 mV         78.6 mV     3.9 %       78.9 mV     at most 20 %
+ff_0C_1v89    65.5 mV         61.0 mV     6.9 %       60.8 mV     at most 20 %
+============  ==============  ==========  ==========  ==========  ==================
+
+The AMI eye follows the model's raw PRBS7 eye within 0.4 %, because both take the same pulse and DC curve, and both
+sit 4 to 7 % below the transistors. The library's own decisions and level tracking do not enter the figure. The AMI
+part of the lane bench takes about a second.
 
 10. Layout
 ==========
