@@ -69,6 +69,7 @@ module rx_train (
     localparam int TRIM_STEPS   = 9;      // seven bits, then codes c and c + 1
     localparam int DIVIDE_STEPS = 5;      // quotient bits of the trim fraction
     localparam int SWING_STEPS  = 7;
+    localparam int SEED_STAGES  = 3;      // registers from the found code to the seeds
     localparam int ALIGN_CYCLES = 176;    // alignment slot
     localparam int ALIGN_SLOTS  = 10;     // four levels, then three data slicers at two levels
     localparam int COARSE_END   = 80;     // level slots at the coarse step
@@ -93,13 +94,8 @@ module rx_train (
 
     // The fraction and the rounding half enter below the binary point as one
     // bias of 0 to 16, so every code is rounded once
-    function automatic logic [6:0] code_of(input logic [6:0] whole, input logic [4:0] bias,
-                                           input logic signed [13:0] target);
-        logic signed [13:0] sum;
-        sum = ((target + $signed({9'b0, bias})) >>> 4) + $signed({7'b0, whole});
-        if (sum < 0)          code_of = 7'd0;
-        else if (sum > 127)   code_of = 7'd127;
-        else                  code_of = sum[6:0];
+    function automatic logic [13:0] offset_of(input logic [6:0] whole, input logic [4:0] bias);
+        offset_of = {3'b0, whole, 4'b0} + {9'b0, bias};
     endfunction
 
     function automatic logic signed [11:0] limit(input logic signed [13:0] value,
@@ -131,6 +127,14 @@ module rx_train (
     endfunction
 
 
+    function automatic logic signed [13:0] step_of(input logic signed [2:0] votes, input logic [4:0] gain);
+        logic signed [13:0] size;
+        size = (votes == 3'sd2 || votes == -3'sd2) ? $signed({8'b0, gain, 1'b0}) : $signed({9'b0, gain});
+        if (votes == '0)        step_of = '0;
+        else if (votes[2])      step_of = -size;
+        else                    step_of = size;
+    endfunction
+
     function automatic logic signed [13:0] widen(input logic [11:0] value);
         widen = {{2{value[11]}}, value};
     endfunction
@@ -140,10 +144,11 @@ module rx_train (
     endfunction
 
     function automatic logic [47:0] seeds(input logic signed [13:0] outer,
+                                          input logic signed [13:0] inner,
                                           input logic signed [13:0] low,
                                           input logic signed [13:0] high);
-        seeds = {limit(outer, low, high), limit(third(outer), low, high),
-                 limit(-third(outer), low, high), limit(-outer, low, high)};
+        seeds = {limit(outer, low, high), limit(inner, low, high),
+                 limit(-inner, low, high), limit(-outer, low, high)};
     endfunction
 
     // ------------------------------------------------------------------------
@@ -153,6 +158,9 @@ module rx_train (
     // Per-slicer fields are packed side by side, slicer j at [width * j],
     // and level estimates at [12 * (4 * phase + level)].
     logic [17:0] timer;
+    logic [17:0] limit_now;
+    logic [17:0] timer_next;
+    logic        expired;
     logic [7:0]  step_cycle;
     logic [3:0]  step;
     logic        searching;
@@ -176,13 +184,16 @@ module rx_train (
     logic        settling;        // error slicer on the levels
     logic        owning;          // data slicer on its own levels
     logic        align_sample;
-    logic        averaging;
     logic [3:0]  align_gain;
     logic [4:0]  pair_gain;
     logic [2:0]  own_slot;
     logic [1:0]  align_slicer;
     logic        align_side;
     logic [1:0]  align_level;
+    logic [111:0] target;         // midpoint or eye position of slicer j at 14 j
+    logic [111:0] target_next;
+    logic [111:0] offset;         // integer trim and bias, slicer j at 14 j
+    logic [111:0] offset_step;    // error slicer's offset less slicer j's, at 14 j
 
     assign trims        = trim;
     assign settling     = aligning && (align_slot < 4'd4);
@@ -190,12 +201,28 @@ module rx_train (
     assign align_sample = aligning && valid && (align_cycle >= 8'(BLANK));
     assign align_gain   = (align_cycle < 8'(COARSE_END)) ? 4'(COARSE_GAIN) : gain_acquire;
     assign pair_gain    = (align_cycle < 8'(PAIR_END)) ? 5'(PAIR_GAIN) : 5'(FINE_GAIN);
-    assign averaging    = owning && (align_cycle >= 8'(AVERAGE_FROM));
     assign own_slot     = 3'(align_slot - 4'd4);
     assign align_slicer = 2'(own_slot >> 1);
     assign align_side   = own_slot[0];
     assign align_level  = align_slicer + 2'(align_side);
     assign fractions    = fraction;
+
+    // The next timer value is compared with the limit of the state into a
+    // register, so a state ends when its timer reaches the limit. Every state
+    // change that restarts the timer clears the comparison, so a limit of
+    // zero takes one cycle.
+    assign timer_next = timer + 18'd1;
+
+    always @(*) begin
+        case (state)
+            WAIT_CM:   limit_now = wait_cm;
+            TRIM:      limit_now = trim_timeout;
+            SETTLE:    limit_now = settle;
+            ACQUIRE:   limit_now = acquire_timeout;
+            REACQUIRE: limit_now = reacquire_timeout;
+            default:   limit_now = 18'h3FFFF;
+        endcase
+    end
 
     // ------------------------------------------------------------------------
     // Trim fraction and slicer zeros
@@ -325,34 +352,47 @@ module rx_train (
     assign eye_below      = slot[0];
     assign gain           = settling ? align_gain : (state == MISSION) ? gain_mission : gain_acquire;
 
+    // Both words of the pair vote, and the estimate takes the net step in
+    // one add. The bounds are checked on the room left beside the estimate,
+    // which does not wait for the vote.
     always @(*) begin
-        logic signed [13:0] moved;
+        logic signed [2:0]  votes;
+        logic signed [13:0] value;
+        logic signed [13:0] change;
+        logic signed [11:0] moved;
         logic signed [13:0] low;
         logic signed [13:0] high;
+        logic               below;
+        logic               above;
         logic               between;
 
         rail_hit = '0;
         eye_hits = '0;
         for (int p = 0; p < 2; p++) begin
-            low  = -$signed(error_zero[14 * p +: 14]);
-            high = CODE_TOP - $signed(error_zero[14 * p +: 14]);
-            estimate_low[14 * p +: 14]  = low;
-            estimate_high[14 * p +: 14] = high;
+            low  = $signed(estimate_low[14 * p +: 14]);
+            high = $signed(estimate_high[14 * p +: 14]);
             for (int m = 0; m < 3; m++)
                 midpoint[14 * (3 * p + m) +: 14] = (widen(estimate[12 * (4 * p + m) +: 12])
                                                    + widen(estimate[12 * (4 * p + m + 1) +: 12])) >>> 1;
 
             for (int k = 0; k < 4; k++) begin
-                moved = widen(estimate[12 * (4 * p + k) +: 12]);
+                votes = '0;
                 for (int w = 0; w < 2; w++) begin
                     if (((tracking && slot[1:0] == 2'(k)) || (settling && align_sample && align_slot[1:0] == 2'(k)))
                         && decided[2 * (2 * w + p) +: 2] == 2'(k)) begin
-                        if (error_bit[2 * w + p]) moved = moved + $signed({10'b0, gain});
-                        else                      moved = moved - $signed({10'b0, gain});
+                        if (error_bit[2 * w + p]) votes = votes + 3'sd1;
+                        else                      votes = votes - 3'sd1;
                     end
                 end
-                rail_hit[4 * p + k] = (moved < low) || (moved > high);
-                estimate_next[12 * (4 * p + k) +: 12] = limit(moved, low, high);
+                value = widen(estimate[12 * (4 * p + k) +: 12]);
+                change = step_of(votes, {1'b0, gain});
+                moved  = 12'(value + change);
+                below  = (value - low) < -change;
+                above  = (high - value) < change;
+                rail_hit[4 * p + k] = below || above;
+                if (below)      estimate_next[12 * (4 * p + k) +: 12] = low[11:0];
+                else if (above) estimate_next[12 * (4 * p + k) +: 12] = high[11:0];
+                else            estimate_next[12 * (4 * p + k) +: 12] = moved;
             end
 
             // A sample lies between the data slicer on the midpoint and the
@@ -382,6 +422,8 @@ module rx_train (
     logic [11:0] sweep_eye_next;
     logic        window_end;
     logic        window_pass;
+    logic        window_closed;
+    logic        window_passed;
     logic        sweep_end;
     logic        sweep_pass;
 
@@ -402,6 +444,9 @@ module rx_train (
 
     assign window_end  = (window_cycle == 12'(WINDOW - 1));
     assign window_pass = (reached == 4'hF) && (window_eye_next <= eye_limit) && !window_rail && (rail_hit == '0);
+
+    // The verdict of a window is registered and acted on a cycle after its
+    // end, and a pending verdict is dropped whenever the window restarts.
     assign sweep_end   = (slot == 4'(SLOTS - 1)) && (slot_cycle == 6'(SLOT - 1));
     assign sweep_pass  = sweep_locked && checker_locked && (sweep_eye_next <= eye_limit);
 
@@ -423,21 +468,28 @@ module rx_train (
     logic [107:0] delta;          // phase p, slicer k, level k + s at 9 (6 p + 2 k + s)
     logic [107:0] delta_next;
     logic [83:0]  correction;     // phase p, slicer k at 14 (3 p + k)
-    logic [27:0]  own_target;     // phase p at 14 p
+    logic [27:0]  own_level;      // phase p at 14 p
+    logic [27:0]  own_delta;
+    logic [27:0]  held;           // phase p at 14 p
+    logic [27:0]  held_next;
     logic [33:0]  held_sum;       // phase p at 17 p
     logic [33:0]  held_sum_next;
+    logic         collecting;
+
+    // The distance is registered from the codes held, so the sum collects
+    // the 128 distances held from cycle AVERAGE_FROM - 2 on.
+    assign collecting = owning && (align_cycle >= 8'(AVERAGE_FROM - 1))
+                        && (align_cycle != 8'(ALIGN_CYCLES - 1));
     logic [7:0]   pair_wait;      // phase p at 4 p
     logic [7:0]   pair_wait_next;
 
     always @(*) begin
         logic [3:0]         index;
         logic [2:0]         slicer;
-        logic [4:0]         own_bias;
-        logic [4:0]         error_bias;
         logic signed [13:0] level;
-        logic signed [13:0] held;
+        logic signed [2:0]  votes;
         logic signed [13:0] moved;
-        logic signed [16:0] total;
+        logic [7:0]         code_step;
 
         delta_next     = delta;
         held_sum_next  = held_sum;
@@ -449,39 +501,37 @@ module rx_train (
 
             index      = 4'(6 * p) + {1'b0, align_slicer, 1'b0} + 4'(align_side);
             slicer     = 3'(4 * p) + 3'(align_slicer);
-            own_bias   = bias[5 * slicer +: 5];
-            error_bias = bias[5 * (4 * p + 3) +: 5];
             level      = widen(estimate[12 * (4 * p + int'(align_level)) +: 12]);
-            own_target[14 * p +: 14] = level + widen_delta(delta[9 * index +: 9]);
+            own_level[14 * p +: 14] = level;
+            own_delta[14 * p +: 14] = widen_delta(delta[9 * index +: 9]);
 
             // Distance between the codes held now, each with its own trim
             // fraction. Measured from the error slicer's code, not from the
             // estimate, so a pair that meets on one code keeps no rounding.
-            held = (((own_target[14 * p +: 14] + $signed({9'b0, own_bias})) >>> 4) <<< 4)
-                 - $signed({9'b0, own_bias})
-                 - (((level + $signed({9'b0, error_bias})) >>> 4) <<< 4)
-                 + $signed({9'b0, error_bias});
+            code_step = {1'b0, codes[7 * slicer +: 7]} - {1'b0, codes[7 * (4 * p + 3) +: 7]};
+            held_next[14 * p +: 14] = $signed({{2{code_step[7]}}, code_step, 4'b0})
+                                    + $signed(offset_step[14 * slicer +: 14]);
 
             // After a move the decisions on the old code are still on their
             // way, so none is taken for PAIR_WAIT cycles to avoid overshoot.
-            moved = widen_delta(delta[9 * index +: 9]);
+            votes = '0;
             if (pair_wait[4 * p +: 4] != '0)
                 pair_wait_next[4 * p +: 4] = pair_wait[4 * p +: 4] - 4'd1;
             else for (int w = 0; w < 2; w++) begin
                 if (owning && align_sample
                     && newest[3 * (2 * w + p) + int'(align_slicer)] != error_bit[2 * w + p]) begin
-                    if (newest[3 * (2 * w + p) + int'(align_slicer)]) moved = moved + $signed({9'b0, pair_gain});
-                    else                                              moved = moved - $signed({9'b0, pair_gain});
+                    if (newest[3 * (2 * w + p) + int'(align_slicer)]) votes = votes + 3'sd1;
+                    else                                              votes = votes - 3'sd1;
                     pair_wait_next[4 * p +: 4] = 4'(PAIR_WAIT);
                 end
             end
+            moved = widen_delta(delta[9 * index +: 9]) + step_of(votes, pair_gain);
 
-            total = $signed(held_sum[17 * p +: 17]) + {{3{held[13]}}, held};
-            if (averaging) begin
-                held_sum_next[17 * p +: 17] = total;
-                if (align_cycle == 8'(ALIGN_CYCLES - 1))
-                    moved = 14'((total + 17'sd64) >>> AVERAGE_BITS);
-            end
+            // The sum starts from half a step, so the shift rounds
+            held_sum_next[17 * p +: 17] = $signed(held_sum[17 * p +: 17])
+                                        + $signed({{3{held[14 * p + 13]}}, held[14 * p +: 14]});
+            if (owning && align_cycle == 8'(ALIGN_CYCLES - 1))
+                moved = 14'($signed(held_sum[17 * p +: 17]) >>> AVERAGE_BITS);
             if (moved > 14'sd255)       moved = 14'sd255;
             else if (moved < -14'sd255) moved = -14'sd255;
             delta_next[9 * index +: 9] = moved[8:0];
@@ -492,33 +542,49 @@ module rx_train (
     // Codes
     // ------------------------------------------------------------------------
 
+    // The midpoint targets of the data slicers and the eye positions of the
+    // error slicer are registered, and their codes are formed a cycle later.
+    // The codes on a level estimate and on an alignment pair close the fast
+    // loops, so they are still formed in the same cycle as before.
     logic [55:0] codes_next;
     logic [55:0] tracked;
-    logic [27:0] error_target;     // phase p at 14 p
 
     always @(*) begin
-        for (int p = 0; p < 2; p++) begin
-            if (settling)
-                error_target[14 * p +: 14] = widen(estimate[12 * (4 * p + int'(align_slot[1:0])) +: 12]);
-            else if (owning)
-                error_target[14 * p +: 14] = widen(estimate[12 * (4 * p + int'(align_level)) +: 12]);
-            else if (slot < 4'd4)
-                error_target[14 * p +: 14] = widen(estimate[12 * (4 * p + int'(slot[1:0])) +: 12]);
-            else if (eye_below)
-                error_target[14 * p +: 14] = midpoint[14 * (3 * p + int'(eye_midpoint)) +: 14] - 14'(EYE_OFFSET);
-            else
-                error_target[14 * p +: 14] = midpoint[14 * (3 * p + int'(eye_midpoint)) +: 14] + 14'(EYE_OFFSET);
+        logic signed [13:0] level;
+        logic signed [13:0] eye;
+        logic               direct;
+        logic signed [13:0] sum;
 
+        for (int p = 0; p < 2; p++) begin
             for (int k = 0; k < 3; k++)
-                tracked[7 * (4 * p + k) +: 7] = code_of(trim[7 * (4 * p + k) +: 7], bias[5 * (4 * p + k) +: 5],
-                                                        (owning && align_slicer == 2'(k))
-                                                        ? own_target[14 * p +: 14]
-                                                        : midpoint[14 * (3 * p + k) +: 14]
-                                                          + correction[14 * (3 * p + k) +: 14]);
-            tracked[7 * (4 * p + 3) +: 7] = (state == REACQUIRE && searching)
-                                          ? trial[7 * (4 * p + 3) +: 7]
-                                          : code_of(trim[7 * (4 * p + 3) +: 7], bias[5 * (4 * p + 3) +: 5],
-                                                    error_target[14 * p +: 14]);
+                target_next[14 * (4 * p + k) +: 14] = midpoint[14 * (3 * p + k) +: 14]
+                                                    + correction[14 * (3 * p + k) +: 14];
+            // In the level slots the eye index runs past the last midpoint,
+            // and the target is not used.
+            eye = midpoint[14 * (3 * p + ((eye_midpoint == 2'd3) ? 2 : int'(eye_midpoint))) +: 14];
+            if (eye_below) target_next[14 * (4 * p + 3) +: 14] = eye - 14'(EYE_OFFSET);
+            else           target_next[14 * (4 * p + 3) +: 14] = eye + 14'(EYE_OFFSET);
+
+            // error slicer on a level estimate, or on the registered eye position
+            if (settling)    level = widen(estimate[12 * (4 * p + int'(align_slot[1:0])) +: 12]);
+            else if (owning) level = widen(estimate[12 * (4 * p + int'(align_level)) +: 12]);
+            else             level = widen(estimate[12 * (4 * p + int'(slot[1:0])) +: 12]);
+            direct = settling || owning || (slot < 4'd4);
+
+            // codes rounded once and saturated
+            for (int k = 0; k < 4; k++) begin
+                if (k == 3 && direct)
+                    sum = (level + $signed(offset[14 * (4 * p + k) +: 14])) >>> 4;
+                else if (k < 3 && owning && align_slicer == 2'(k))
+                    sum = ($signed(own_level[14 * p +: 14]) + $signed(own_delta[14 * p +: 14])
+                           + $signed(offset[14 * (4 * p + k) +: 14])) >>> 4;
+                else
+                    sum = ($signed(target[14 * (4 * p + k) +: 14]) + $signed(offset[14 * (4 * p + k) +: 14])) >>> 4;
+                if (sum < 0)        tracked[7 * (4 * p + k) +: 7] = 7'd0;
+                else if (sum > 127) tracked[7 * (4 * p + k) +: 7] = 7'd127;
+                else                tracked[7 * (4 * p + k) +: 7] = sum[6:0];
+            end
+            if (state == REACQUIRE && searching) tracked[7 * (4 * p + 3) +: 7] = trial[7 * (4 * p + 3) +: 7];
         end
 
         case (state)
@@ -534,20 +600,28 @@ module rx_train (
     // ------------------------------------------------------------------------
 
     // From the swing register after trim, and in REACQUIRE from the code
-    // that each error slicer found, taken as the present top level.
+    // that each error slicer found, taken as the present top level. The
+    // outer level, its third and the limited seeds are registered in turn,
+    // so REACQUIRE loads them SEED_STAGES cycles after its search, within
+    // the blank of the first slot.
+    logic [27:0] outer_next;      // phase p at 14 p
+    logic [27:0] outer;
+    logic [27:0] outer_held;
+    logic [27:0] third_held;
     logic [95:0] seeded;
+    logic [95:0] seed;
 
     always @(*) begin
         logic signed [13:0] found;
-        logic signed [13:0] outer;
 
         for (int p = 0; p < 2; p++) begin
             found = $signed({3'b0, trial[7 * (4 * p + 3) +: 7], 4'b0}) - $signed(error_zero[14 * p +: 14]);
             if (state == REACQUIRE)
-                outer = (found < 14'sd16) ? 14'sd16 : found;
+                outer_next[14 * p +: 14] = (found < 14'sd16) ? 14'sd16 : found;
             else
-                outer = $signed({3'b0, swing, 4'b0});
-            seeded[48 * p +: 48] = seeds(outer, estimate_low[14 * p +: 14], estimate_high[14 * p +: 14]);
+                outer_next[14 * p +: 14] = $signed({3'b0, swing, 4'b0});
+            seeded[48 * p +: 48] = seeds(outer_held[14 * p +: 14], third_held[14 * p +: 14],
+                                         estimate_low[14 * p +: 14], estimate_high[14 * p +: 14]);
         end
     end
 
@@ -562,6 +636,7 @@ module rx_train (
             ctle_off     <= 1'b1;
             codes        <= '0;
             timer        <= '0;
+            expired      <= 1'b0;
             step_cycle   <= '0;
             step         <= '0;
             searching    <= 1'b0;
@@ -575,7 +650,13 @@ module rx_train (
             slot_cycle   <= '0;
             sweep_locked <= 1'b0;
             sweep_eye    <= '0;
-            window_cycle <= '0;
+            window_cycle  <= '0;
+            window_closed <= 1'b0;
+            window_passed <= 1'b0;
+            outer         <= '0;
+            outer_held    <= '0;
+            third_held    <= '0;
+            seed          <= '0;
             window_eye   <= '0;
             window_rail  <= 1'b0;
             occupancy    <= '0;
@@ -587,12 +668,19 @@ module rx_train (
             align_slot   <= '0;
             align_cycle  <= '0;
             delta        <= '0;
-            held_sum     <= '0;
+            held         <= '0;
+            held_sum     <= {17'sd64, 17'sd64};
+            target       <= '0;
+            offset       <= '0;
+            offset_step  <= '0;
+            estimate_low  <= '0;
+            estimate_high <= '0;
             pair_wait    <= '0;
         end else begin
             codes    <= codes_next;
             flag_set <= '0;
-            if (timer != 18'h3FFFF) timer <= timer + 18'd1;
+            if (timer != 18'h3FFFF) timer <= timer_next;
+            expired <= (timer_next >= limit_now);
 
             // error slicer schedule
             slot_cycle <= slot_cycle + 6'd1;
@@ -612,12 +700,28 @@ module rx_train (
             // tracking, monitor windows and sweeps
             delta     <= delta_next;
             pair_wait <= owning ? pair_wait_next : '0;
-            held_sum <= (averaging && align_cycle != 8'(ALIGN_CYCLES - 1)) ? held_sum_next : '0;
+            held     <= held_next;
+            held_sum <= collecting ? held_sum_next : {17'sd64, 17'sd64};
+            target   <= target_next;
+            for (int j = 0; j < 8; j++) begin
+                offset[14 * j +: 14]      <= offset_of(trim[7 * j +: 7], bias[5 * j +: 5]);
+                offset_step[14 * j +: 14] <= offset[14 * (4 * (j / 4) + 3) +: 14] - offset[14 * j +: 14];
+            end
+            for (int p = 0; p < 2; p++) begin
+                estimate_low[14 * p +: 14]  <= -error_zero[14 * p +: 14];
+                estimate_high[14 * p +: 14] <= CODE_TOP - $signed(error_zero[14 * p +: 14]);
+            end
             if (tracking_state || settling) begin
                 estimate <= estimate_next;
                 if (rail_hit != '0) flag_set[RAIL] <= 1'b1;
             end
-            window_cycle <= window_cycle + 12'd1;
+            window_cycle  <= window_cycle + 12'd1;
+            window_closed <= window_end;
+            window_passed <= window_pass;
+            outer         <= outer_next;
+            outer_held    <= outer;
+            for (int p = 0; p < 2; p++) third_held[14 * p +: 14] <= third(outer[14 * p +: 14]);
+            seed          <= seeded;
             window_eye   <= window_eye_next;
             window_rail  <= window_rail || (rail_hit != '0);
             occupancy    <= occupancy_next;
@@ -646,8 +750,9 @@ module rx_train (
                     if (align_slot == 4'(ALIGN_SLOTS - 1)) begin
                         aligning     <= 1'b0;
                         state        <= MISSION;
-                        trained      <= 1'b1;
-                        window_cycle <= '0;
+                        trained       <= 1'b1;
+                        window_cycle  <= '0;
+                        window_closed <= 1'b0;
                         window_eye   <= '0;
                         window_rail  <= 1'b0;
                         occupancy    <= '0;
@@ -658,14 +763,16 @@ module rx_train (
                 RESET: begin
                     state    <= WAIT_CM;
                     timer    <= '0;
+                    expired  <= 1'b0;
                     ctle_off <= 1'b1;
                     trained  <= 1'b0;
                 end
 
                 WAIT_CM: begin
-                    if (timer >= wait_cm) begin
+                    if (expired) begin
                         state      <= TRIM;
                         timer      <= '0;
+                        expired    <= 1'b0;
                         step       <= '0;
                         step_cycle <= '0;
                         ones       <= '0;
@@ -677,15 +784,16 @@ module rx_train (
                 // c + 1, then the fraction of a code at which the count
                 // crosses 128
                 TRIM: begin
-                    if (timer >= trim_timeout) begin
+                    if (expired) begin
                         state                    <= FAIL;
                         flag_set[TRIM_TIMED_OUT] <= 1'b1;
                     end else if (dividing) begin
                         ones_low <= remainder_next;
                         fraction <= (step_cycle == 8'(DIVIDE_STEPS - 1)) ? fraction_done : quotient_next;
                         if (step_cycle == 8'(DIVIDE_STEPS - 1)) begin
-                            state <= SETTLE;
-                            timer <= '0;
+                            state   <= SETTLE;
+                            timer   <= '0;
+                            expired <= 1'b0;
                         end
                     end else if (step_cycle == 8'(COUNT_END)) begin
                         step <= step + 4'd1;
@@ -708,12 +816,13 @@ module rx_train (
 
                 SETTLE: begin
                     ctle_off <= 1'b0;
-                    estimate <= seeded;
+                    estimate <= seed;
                     for (int j = 0; j < 8; j++)
                         if (trim[7 * j +: 7] == 7'd0 || trim[7 * j +: 7] == 7'd127) flag_set[TRIM_RAIL] <= 1'b1;
-                    if (timer >= settle) begin
+                    if (expired) begin
                         state        <= ACQUIRE;
                         timer        <= '0;
+                        expired      <= 1'b0;
                         slot         <= '0;
                         slot_cycle   <= '0;
                         sweep_eye    <= '0;
@@ -724,7 +833,7 @@ module rx_train (
                 // Lock on zero checker errors over a whole sweep (10240
                 // symbols) and an empty inner eye, then alignment
                 ACQUIRE: begin
-                    if (timer >= acquire_timeout) begin
+                    if (expired) begin
                         state                       <= FAIL;
                         flag_set[ACQUIRE_TIMED_OUT] <= 1'b1;
                     end else if (sweep_end) begin
@@ -739,10 +848,11 @@ module rx_train (
 
                 // The checker is not consulted, because live traffic is not PRBS7
                 MISSION: begin
-                    if (window_end && !window_pass) begin
+                    if (window_closed && !window_passed) begin
                         state               <= REACQUIRE;
                         trained             <= 1'b0;
                         timer               <= '0;
+                        expired             <= 1'b0;
                         searching           <= 1'b1;
                         step                <= '0;
                         step_cycle          <= '0;
@@ -759,9 +869,10 @@ module rx_train (
                 // alignment, and a failed window or a time-out starts the
                 // search again.
                 REACQUIRE: begin
-                    if (timer >= reacquire_timeout) begin
+                    if (expired) begin
                         flag_set[REACQUIRE_TIMED_OUT] <= 1'b1;
                         timer                         <= '0;
+                        expired                       <= 1'b0;
                         searching                     <= 1'b1;
                         step                          <= '0;
                         step_cycle                    <= '0;
@@ -778,17 +889,22 @@ module rx_train (
                             if (step == 4'(SWING_STEPS - 1)) searching <= 1'b0;
                         end
                     end else if (step == 4'(SWING_STEPS)) begin
-                        estimate     <= seeded;
-                        step         <= '0;
-                        slot         <= '0;
-                        slot_cycle   <= '0;
-                        window_cycle <= '0;
-                        window_eye   <= '0;
-                        window_rail  <= 1'b0;
-                        occupancy    <= '0;
-                        reached      <= '0;
-                    end else if (window_end) begin
-                        if (window_pass) begin
+                        step          <= step + 4'd1;
+                        slot          <= '0;
+                        slot_cycle    <= '0;
+                        window_cycle  <= '0;
+                        window_closed <= 1'b0;
+                        window_eye    <= '0;
+                        window_rail   <= 1'b0;
+                        occupancy     <= '0;
+                        reached       <= '0;
+                    end else if (step == 4'(SWING_STEPS + SEED_STAGES)) begin
+                        estimate <= seed;
+                        step     <= '0;
+                    end else if (step > 4'(SWING_STEPS)) begin
+                        step <= step + 4'd1;
+                    end else if (window_closed) begin
+                        if (window_passed) begin
                             aligning    <= 1'b1;
                             align_slot  <= '0;
                             align_cycle <= '0;
