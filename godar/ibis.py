@@ -4,12 +4,12 @@
 
 import argparse
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from godar.model import blocks
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -249,17 +249,10 @@ echo "ibis_value c_comp_n_f $&cn"
 # ----------------------------------------------------------------------------
 
 def run_ngspice(text, path):
-    path.write_text(text)
-    log = path.with_suffix(".log")
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=stream,
-                                stderr=subprocess.STDOUT)
-    bad = [line for line in log.read_text(errors="replace").splitlines()
-           if re.search(r"^\s*error|aborted|timestep too small|singular matrix|no such command"
-                        r"|could not find a valid modelname|no such vector", line, re.I)]
-    if result.returncode != 0 or bad:
-        raise IbisError(f"ngspice failed on {path.name} (exit {result.returncode}): " + " | ".join(bad[-3:]))
-    return log.read_text(errors="replace")
+    try:
+        return blocks.run_ngspice(text, path)
+    except blocks.BlockError as error:
+        raise IbisError(str(error)) from None
 
 
 def echoed(log, names):

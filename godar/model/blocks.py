@@ -89,9 +89,10 @@ def run_ngspice(text, path):
                                 stderr=subprocess.STDOUT)
     bad = [line for line in log.read_text(errors="replace").splitlines()
            if re.search(r"^\s*error|aborted|timestep too small|singular matrix|no such command"
-                        r"|could not find a valid modelname", line, re.I)]
+                        r"|could not find a valid modelname|no such vector", line, re.I)]
     if result.returncode != 0 or bad:
         raise BlockError(f"ngspice failed on {path.name} (exit {result.returncode}): " + " | ".join(bad[-3:]))
+    return log.read_text(errors="replace")
 
 
 def read_table(path, names):
