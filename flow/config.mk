@@ -17,6 +17,17 @@ export SYNTH_HDL_FRONTEND  = slang
 # of about 0.85 ns a stage at the slow corner, so ABC maps the adders.
 export ADDER_MAP_FILE     :=
 
+# ABC maps with the typical Liberty, where the majority gate, the wide ORs
+# and NORs and the four-input AOI and OAI cells look cheap. At the slow
+# corner their stacked PMOS takes 0.8 to 1.3 ns a cell, and ABC built carry
+# chains from them, so they are kept out of the netlist.
+export DONT_USE_CELLS     += sky130_fd_sc_hd__maj3_* \
+                             sky130_fd_sc_hd__or3_* sky130_fd_sc_hd__or3b_* \
+                             sky130_fd_sc_hd__or4_* sky130_fd_sc_hd__or4b_* sky130_fd_sc_hd__or4bb_* \
+                             sky130_fd_sc_hd__nor3_* sky130_fd_sc_hd__nor4_* \
+                             sky130_fd_sc_hd__a2111o_* sky130_fd_sc_hd__a2111oi_* \
+                             sky130_fd_sc_hd__o2111a_* sky130_fd_sc_hd__o2111ai_*
+
 # ----------------------------------------------------------------------------
 # Corners
 # ----------------------------------------------------------------------------

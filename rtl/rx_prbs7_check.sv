@@ -20,6 +20,11 @@ module rx_prbs7_check (
         for (int k = 0; k < 32; k++) ones += 6'(bits[k]);
     endfunction
 
+    function automatic logic [4:0] ones16(input logic [15:0] bits);
+        ones16 = '0;
+        for (int k = 0; k < 16; k++) ones16 += 5'(bits[k]);
+    endfunction
+
     function automatic logic [15:0] saturating_add(input logic [15:0] count,
                                                    input logic [5:0]  step);
         logic [16:0] sum;
@@ -47,8 +52,9 @@ module rx_prbs7_check (
 
     // Misses are registered, counted and added in three cycles, because the
     // prediction, a 32-bit popcount and a 16-bit add miss 125 MHz at the slow
-    // corner when taken two at a time.
-    logic [31:0] bit_miss_q;
+    // corner when taken two at a time. The bit misses are counted by halves
+    // before their register, and the halves are added after it.
+    logic [9:0]  bit_halves;      // lower half at 0, upper at 5
     logic [15:0] symbol_miss_q;
     logic [1:0]  zero_q;
     logic [1:0]  valid_q;
@@ -58,7 +64,7 @@ module rx_prbs7_check (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             history       <= '0;
-            bit_miss_q    <= '0;
+            bit_halves    <= '0;
             symbol_miss_q <= '0;
             bit_count     <= '0;
             symbol_count  <= '0;
@@ -69,10 +75,10 @@ module rx_prbs7_check (
             zero_q  <= {zero_q[0], word == '0};
             if (word_valid) begin
                 history       <= word[6:0];
-                bit_miss_q    <= bit_miss;
+                bit_halves    <= {ones16(bit_miss[31:16]), ones16(bit_miss[15:0])};
                 symbol_miss_q <= symbol_miss;
             end
-            bit_count    <= ones(bit_miss_q);
+            bit_count    <= 6'(bit_halves[4:0]) + 6'(bit_halves[9:5]);
             symbol_count <= ones({16'b0, symbol_miss_q});
         end
     end

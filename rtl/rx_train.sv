@@ -69,7 +69,7 @@ module rx_train (
     localparam int TRIM_STEPS   = 9;      // seven bits, then codes c and c + 1
     localparam int DIVIDE_STEPS = 5;      // quotient bits of the trim fraction
     localparam int SWING_STEPS  = 7;
-    localparam int SEED_STAGES  = 3;      // registers from the found code to the seeds
+    localparam int SEED_STAGES  = 6;      // registers from the found code to the seeds
     localparam int ALIGN_CYCLES = 176;    // alignment slot
     localparam int ALIGN_SLOTS  = 10;     // four levels, then three data slicers at two levels
     localparam int COARSE_END   = 80;     // level slots at the coarse step
@@ -98,20 +98,6 @@ module rx_train (
         offset_of = {3'b0, whole, 4'b0} + {9'b0, bias};
     endfunction
 
-    function automatic logic signed [11:0] limit(input logic signed [13:0] value,
-                                                 input logic signed [13:0] low,
-                                                 input logic signed [13:0] high);
-        if (value < low)       limit = low[11:0];
-        else if (value > high) limit = high[11:0];
-        else                   limit = value[11:0];
-    endfunction
-
-    function automatic logic signed [13:0] third(input logic signed [13:0] outer);
-        logic signed [27:0] product;
-        product = outer * 28'sd85;
-        third = product[21:8];
-    endfunction
-
     function automatic logic [3:0] ones8(input logic [7:0] bits);
         ones8 = '0;
         for (int k = 0; k < 8; k++) ones8 += 4'(bits[k]);
@@ -135,20 +121,21 @@ module rx_train (
         else                    step_of = size;
     endfunction
 
+    // A code from sixteenths, rounded once by the bias and saturated
+    function automatic logic [6:0] code_of(input logic signed [13:0] sixteenths);
+        logic signed [13:0] sum;
+        sum = sixteenths >>> 4;
+        if (sum < 0)        code_of = 7'd0;
+        else if (sum > 127) code_of = 7'd127;
+        else                code_of = sum[6:0];
+    endfunction
+
     function automatic logic signed [13:0] widen(input logic [11:0] value);
         widen = {{2{value[11]}}, value};
     endfunction
 
     function automatic logic signed [13:0] widen_delta(input logic [8:0] value);
         widen_delta = {{5{value[8]}}, value};
-    endfunction
-
-    function automatic logic [47:0] seeds(input logic signed [13:0] outer,
-                                          input logic signed [13:0] inner,
-                                          input logic signed [13:0] low,
-                                          input logic signed [13:0] high);
-        seeds = {limit(outer, low, high), limit(inner, low, high),
-                 limit(-inner, low, high), limit(-outer, low, high)};
     endfunction
 
     // ------------------------------------------------------------------------
@@ -177,34 +164,67 @@ module rx_train (
     logic [11:0] window_cycle;
     logic [11:0] window_eye;
     logic        window_rail;
-    logic [63:0] occupancy;
+    logic [71:0] shortfall;       // level l at 18 l
     logic        aligning;
     logic [3:0]  align_slot;
     logic [7:0]  align_cycle;
     logic        settling;        // error slicer on the levels
     logic        owning;          // data slicer on its own levels
+    logic        align_open;      // past the blank of the slot
     logic        align_sample;
-    logic [3:0]  align_gain;
+    logic        pair_coarse;
     logic [4:0]  pair_gain;
     logic [2:0]  own_slot;
+    logic [1:0]  settle_level;
     logic [1:0]  align_slicer;
     logic        align_side;
     logic [1:0]  align_level;
+    logic        align_last;      // last cycle of a data slicer slot
+    logic [5:0]  pair_hot;        // distance of slicer k, level k + s at 2 k + s
+    logic        collecting;
     logic [111:0] target;         // midpoint or eye position of slicer j at 14 j
     logic [111:0] target_next;
     logic [111:0] offset;         // integer trim and bias, slicer j at 14 j
     logic [111:0] offset_step;    // error slicer's offset less slicer j's, at 14 j
+    logic [119:0] step_parts;     // its lower 7 bits with the borrow, then the upper 7, at 15 j
 
     assign trims        = trim;
-    assign settling     = aligning && (align_slot < 4'd4);
-    assign owning       = aligning && (align_slot >= 4'd4);
-    assign align_sample = aligning && valid && (align_cycle >= 8'(BLANK));
-    assign align_gain   = (align_cycle < 8'(COARSE_END)) ? 4'(COARSE_GAIN) : gain_acquire;
-    assign pair_gain    = (align_cycle < 8'(PAIR_END)) ? 5'(PAIR_GAIN) : 5'(FINE_GAIN);
+    assign align_sample = align_open && valid;
+    assign pair_gain    = pair_coarse ? 5'(PAIR_GAIN) : 5'(FINE_GAIN);
     assign own_slot     = 3'(align_slot - 4'd4);
-    assign align_slicer = 2'(own_slot >> 1);
-    assign align_side   = own_slot[0];
-    assign align_level  = align_slicer + 2'(align_side);
+
+    // The alignment schedule is decoded into registers, so every alignment
+    // step runs one cycle behind align_slot and align_cycle. The decoded
+    // slot and slicer feed the code and distance adds of the fast loops,
+    // which missed 125 MHz at the slow corner behind the decode.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            settling     <= 1'b0;
+            owning       <= 1'b0;
+            align_open   <= 1'b0;
+            pair_coarse  <= 1'b0;
+            settle_level <= '0;
+            align_slicer <= '0;
+            align_side   <= 1'b0;
+            align_level  <= '0;
+            align_last   <= 1'b0;
+            pair_hot     <= '0;
+            collecting   <= 1'b0;
+        end else begin
+            settling     <= aligning && (align_slot < 4'd4);
+            owning       <= aligning && (align_slot >= 4'd4);
+            align_open   <= aligning && (align_cycle >= 8'(BLANK));
+            pair_coarse  <= align_cycle < 8'(PAIR_END);
+            settle_level <= align_slot[1:0];
+            align_slicer <= 2'(own_slot >> 1);
+            align_side   <= own_slot[0];
+            align_level  <= 2'(own_slot >> 1) + 2'(own_slot[0]);
+            align_last   <= aligning && (align_slot >= 4'd4) && (align_cycle == 8'(ALIGN_CYCLES - 1));
+            for (int i = 0; i < 6; i++) pair_hot[i] <= (own_slot == 3'(i));
+            collecting   <= aligning && (align_slot >= 4'd4) && (align_cycle >= 8'(AVERAGE_FROM - 1))
+                            && (align_cycle != 8'(ALIGN_CYCLES - 1));
+        end
+    end
     assign fractions    = fraction;
 
     // The next timer value is compared with the limit of the state into a
@@ -234,9 +254,13 @@ module rx_train (
     // cycle, with ones_low holding the remainder and ones the divisor. Counts
     // that do not bracket 128 are loaded as 0 / 1 or 1 / 1, which divide to c
     // and c + 1 exactly, and counts that do not fall with the code (or c at
-    // 127) leave the integer trim as it is.
+    // 127) leave the integer trim as it is. The count at c + 1 is nearer to
+    // 128 when it lies strictly between the registered bounds taken from the
+    // count at c, which is held through the last step.
     logic         dividing;
     logic [7:0]   closer;            // c + 1 nearer to 128 ones than c
+    logic [79:0]  near_low;          // 128 less and plus the distance of ones_low, at 10 j
+    logic [79:0]  near_high;
     logic [71:0]  remainder_start;
     logic [71:0]  divisor_start;
     logic [71:0]  remainder_next;
@@ -256,7 +280,8 @@ module rx_train (
 
         for (int j = 0; j < 8; j++) begin
             closer[j] = (trim[7 * j +: 7] != 7'd127)
-                        && (distance(ones[9 * j +: 9], 9'd128) < distance(ones_low[9 * j +: 9], 9'd128));
+                        && ({1'b0, ones[9 * j +: 9]} > near_low[10 * j +: 10])
+                        && ({1'b0, ones[9 * j +: 9]} < near_high[10 * j +: 10]);
 
             // division set-up, at the end of the last count
             falling = $signed({1'b0, ones_low[9 * j +: 9]}) - $signed({1'b0, ones[9 * j +: 9]});
@@ -341,20 +366,69 @@ module rx_train (
     logic [95:0] estimate_next;
     logic [7:0]  rail_hit;
     logic [2:0]  eye_hits;
+    logic [2:0]  eye_seen;         // eye hits of the cycle before
+    logic [7:0]  rail_hits;        // bound hits of the cycle before
+    logic        rail_tracked;     // and the estimates moving then
+    logic        rail_seen;
     logic [83:0] midpoint;         // phase p, midpoint m at 14 (3 p + m)
+    logic [83:0] midpoint_held;
 
-    assign tracking_state = ((state == ACQUIRE) || (state == MISSION) || (state == REACQUIRE && !searching))
-                            && !aligning;
+    assign rail_seen      = rail_hits != '0;
     assign settled_slot   = valid && tracking_state && (slot_cycle >= 6'(BLANK));
     assign tracking       = settled_slot && (slot < 4'd4);
     assign eye_slot       = settled_slot && (slot >= 4'd4);
     assign eye_midpoint   = 2'((slot - 4'd4) >> 1);
     assign eye_below      = slot[0];
-    assign gain           = settling ? align_gain : (state == MISSION) ? gain_mission : gain_acquire;
+
+    // The state and the alignment decode reach the estimate adds through
+    // registers, so tracking follows a state change one cycle late. The
+    // bounds less each of the five steps are registered with the gain.
+    logic [3:0]   gain_next;
+    logic [139:0] low_bounds_next;     // phase p, step v - 2 at 14 (5 p + v)
+    logic [139:0] high_bounds_next;
+    logic [139:0] low_bounds;
+    logic [139:0] high_bounds;
+
+    always @(*) begin
+        logic signed [13:0] change;
+
+        gain_next = (aligning && (align_slot < 4'd4))
+                    ? ((align_cycle < 8'(COARSE_END)) ? 4'(COARSE_GAIN) : gain_acquire)
+                    : (state == MISSION) ? gain_mission : gain_acquire;
+        for (int p = 0; p < 2; p++) begin
+            for (int v = 0; v < 5; v++) begin
+                change = step_of(3'(v - 2), {1'b0, gain_next});
+                low_bounds_next[14 * (5 * p + v) +: 14]  = $signed(estimate_low[14 * p +: 14]) - change;
+                high_bounds_next[14 * (5 * p + v) +: 14] = $signed(estimate_high[14 * p +: 14]) - change;
+            end
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            tracking_state <= 1'b0;
+            gain           <= '0;
+            low_bounds     <= '0;
+            high_bounds    <= '0;
+            eye_seen       <= '0;
+            rail_hits      <= '0;
+            rail_tracked   <= 1'b0;
+        end else begin
+            tracking_state <= ((state == ACQUIRE) || (state == MISSION) || (state == REACQUIRE && !searching))
+                              && !aligning;
+            gain           <= gain_next;
+            low_bounds     <= low_bounds_next;
+            high_bounds    <= high_bounds_next;
+            eye_seen       <= eye_hits;
+            rail_hits      <= rail_hit;
+            rail_tracked   <= tracking_state || settling;
+        end
+    end
 
     // Both words of the pair vote, and the estimate takes the net step in
-    // one add. The bounds are checked on the room left beside the estimate,
-    // which does not wait for the vote.
+    // one add. The five possible steps are added and checked against the
+    // bounds ahead of the vote, which only selects the result. A step is
+    // checked as the estimate against the bound less the step.
     always @(*) begin
         logic signed [2:0]  votes;
         logic signed [13:0] value;
@@ -365,6 +439,9 @@ module rx_train (
         logic               below;
         logic               above;
         logic               between;
+        logic [59:0]        candidates;
+        logic [4:0]         rails;
+        logic [2:0]         pick;
 
         rail_hit = '0;
         eye_hits = '0;
@@ -378,21 +455,28 @@ module rx_train (
             for (int k = 0; k < 4; k++) begin
                 votes = '0;
                 for (int w = 0; w < 2; w++) begin
-                    if (((tracking && slot[1:0] == 2'(k)) || (settling && align_sample && align_slot[1:0] == 2'(k)))
+                    if (((tracking && slot[1:0] == 2'(k)) || (settling && align_sample && settle_level == 2'(k)))
                         && decided[2 * (2 * w + p) +: 2] == 2'(k)) begin
                         if (error_bit[2 * w + p]) votes = votes + 3'sd1;
                         else                      votes = votes - 3'sd1;
                     end
                 end
+
+                // every net step at once, then the vote picks one
                 value = widen(estimate[12 * (4 * p + k) +: 12]);
-                change = step_of(votes, {1'b0, gain});
-                moved  = 12'(value + change);
-                below  = (value - low) < -change;
-                above  = (high - value) < change;
-                rail_hit[4 * p + k] = below || above;
-                if (below)      estimate_next[12 * (4 * p + k) +: 12] = low[11:0];
-                else if (above) estimate_next[12 * (4 * p + k) +: 12] = high[11:0];
-                else            estimate_next[12 * (4 * p + k) +: 12] = moved;
+                for (int v = 0; v < 5; v++) begin
+                    change = step_of(3'(v - 2), {1'b0, gain});
+                    moved  = 12'(value + change);
+                    below  = value < $signed(low_bounds[14 * (5 * p + v) +: 14]);
+                    above  = value > $signed(high_bounds[14 * (5 * p + v) +: 14]);
+                    rails[v] = below || above;
+                    if (below)      candidates[12 * v +: 12] = low[11:0];
+                    else if (above) candidates[12 * v +: 12] = high[11:0];
+                    else            candidates[12 * v +: 12] = moved;
+                end
+                pick = 3'(votes + 3'sd2);
+                rail_hit[4 * p + k] = rails[pick];
+                estimate_next[12 * (4 * p + k) +: 12] = candidates[12 * pick +: 12];
             end
 
             // A sample lies between the data slicer on the midpoint and the
@@ -409,14 +493,15 @@ module rx_train (
     // Level occupancy and lock windows
     // ------------------------------------------------------------------------
 
-    // Level counts are registered before they are added, and their comparison
-    // with OCCUPANCY_MIN is registered too, because a 16-bit population count,
-    // an add and a compare in one cycle is the kind of path that missed 125 MHz
-    // at the slow corner in the checker. Each window is therefore judged on
-    // the 4094 cycles (65504 symbols) that end three cycles before it.
+    // Level counts are registered before they are taken off, and each
+    // level's verdict is registered too, so a window is judged on the 4094
+    // cycles (65504 symbols) that end three cycles before it. The count runs
+    // down from OCCUPANCY_MIN and stops once it is spent, because a 16-bit
+    // magnitude compare against the register missed 125 MHz at the slow
+    // corner.
     logic [19:0] level_hits_now;   // level l at 5 l
     logic [19:0] level_hits;
-    logic [63:0] occupancy_next;
+    logic [71:0] shortfall_next;
     logic [3:0]  reached;
     logic [11:0] window_eye_next;
     logic [11:0] sweep_eye_next;
@@ -429,24 +514,26 @@ module rx_train (
 
     always @(*) begin
         logic [15:0] hits;
-        logic [16:0] total;
 
         for (int level = 0; level < 4; level++) begin
             for (int s = 0; s < 16; s++)
                 hits[s] = ({symbols[2 * s + 1], symbols[2 * s + 1] ^ symbols[2 * s]} == 2'(level));
             level_hits_now[5 * level +: 5] = valid ? ones16(hits) : 5'd0;
-            total = {1'b0, occupancy[16 * level +: 16]} + 17'(level_hits[5 * level +: 5]);
-            occupancy_next[16 * level +: 16] = total[16] ? 16'hFFFF : total[15:0];
+            shortfall_next[18 * level +: 18] = shortfall[18 * level + 17]
+                                               ? shortfall[18 * level +: 18]
+                                               : shortfall[18 * level +: 18] - 18'(level_hits[5 * level +: 5]);
         end
-        window_eye_next = (window_eye > 12'hFF8) ? 12'hFFF : window_eye + 12'(eye_hits);
-        sweep_eye_next  = (sweep_eye > 12'hFF8)  ? 12'hFFF : sweep_eye + 12'(eye_hits);
+        window_eye_next = (window_eye > 12'hFF8) ? 12'hFFF : window_eye + 12'(eye_seen);
+        sweep_eye_next  = (sweep_eye > 12'hFF8)  ? 12'hFFF : sweep_eye + 12'(eye_seen);
     end
 
     assign window_end  = (window_cycle == 12'(WINDOW - 1));
-    assign window_pass = (reached == 4'hF) && (window_eye_next <= eye_limit) && !window_rail && (rail_hit == '0);
+    assign window_pass = (reached == 4'hF) && (window_eye_next <= eye_limit) && !window_rail && !rail_seen;
 
     // The verdict of a window is registered and acted on a cycle after its
     // end, and a pending verdict is dropped whenever the window restarts.
+    // Eye hits and bound hits are counted a cycle after their sample, so
+    // those of the last cycle of a window fall into the next one.
     assign sweep_end   = (slot == 4'(SLOTS - 1)) && (slot_cycle == 6'(SLOT - 1));
     assign sweep_pass  = sweep_locked && checker_locked && (sweep_eye_next <= eye_limit);
 
@@ -468,28 +555,31 @@ module rx_train (
     logic [107:0] delta;          // phase p, slicer k, level k + s at 9 (6 p + 2 k + s)
     logic [107:0] delta_next;
     logic [83:0]  correction;     // phase p, slicer k at 14 (3 p + k)
-    logic [27:0]  own_level;      // phase p at 14 p
+    logic [83:0]  correction_held;
+    logic [27:0]  own_base_next;  // phase p at 14 p
+    logic [27:0]  own_base;       // level estimate and offset of the slicer aligned
+    logic [27:0]  own_step_next;
+    logic [27:0]  own_step;       // its offset step
     logic [27:0]  own_delta;
     logic [27:0]  held;           // phase p at 14 p
     logic [27:0]  held_next;
     logic [33:0]  held_sum;       // phase p at 17 p
     logic [33:0]  held_sum_next;
-    logic         collecting;
 
     // The distance is registered from the codes held, so the sum collects
-    // the 128 distances held from cycle AVERAGE_FROM - 2 on.
-    assign collecting = owning && (align_cycle >= 8'(AVERAGE_FROM - 1))
-                        && (align_cycle != 8'(ALIGN_CYCLES - 1));
+    // the 128 distances held from cycle AVERAGE_FROM - 2 on (one cycle later
+    // with the registered schedule).
     logic [7:0]   pair_wait;      // phase p at 4 p
     logic [7:0]   pair_wait_next;
 
     always @(*) begin
-        logic [3:0]         index;
+        logic [8:0]         paired;
         logic [2:0]         slicer;
         logic signed [13:0] level;
         logic signed [2:0]  votes;
         logic signed [13:0] moved;
         logic [7:0]         code_step;
+        logic [44:0]        candidates;
 
         delta_next     = delta;
         held_sum_next  = held_sum;
@@ -499,18 +589,21 @@ module rx_train (
                 correction[14 * (3 * p + k) +: 14] = (widen_delta(delta[9 * (6 * p + 2 * k) +: 9])
                                                      + widen_delta(delta[9 * (6 * p + 2 * k + 1) +: 9])) >>> 1;
 
-            index      = 4'(6 * p) + {1'b0, align_slicer, 1'b0} + 4'(align_side);
+            paired = '0;
+            for (int i = 0; i < 6; i++)
+                if (pair_hot[i]) paired = paired | delta[9 * (6 * p + i) +: 9];
             slicer     = 3'(4 * p) + 3'(align_slicer);
             level      = widen(estimate[12 * (4 * p + int'(align_level)) +: 12]);
-            own_level[14 * p +: 14] = level;
-            own_delta[14 * p +: 14] = widen_delta(delta[9 * index +: 9]);
+            own_base_next[14 * p +: 14] = level + $signed(offset[14 * slicer +: 14]);
+            own_delta[14 * p +: 14] = widen_delta(paired);
 
             // Distance between the codes held now, each with its own trim
             // fraction. Measured from the error slicer's code, not from the
             // estimate, so a pair that meets on one code keeps no rounding.
             code_step = {1'b0, codes[7 * slicer +: 7]} - {1'b0, codes[7 * (4 * p + 3) +: 7]};
             held_next[14 * p +: 14] = $signed({{2{code_step[7]}}, code_step, 4'b0})
-                                    + $signed(offset_step[14 * slicer +: 14]);
+                                    + $signed(own_step[14 * p +: 14]);
+            own_step_next[14 * p +: 14] = offset_step[14 * slicer +: 14];
 
             // After a move the decisions on the old code are still on their
             // way, so none is taken for PAIR_WAIT cycles to avoid overshoot.
@@ -525,16 +618,25 @@ module rx_train (
                     pair_wait_next[4 * p +: 4] = 4'(PAIR_WAIT);
                 end
             end
-            moved = widen_delta(delta[9 * index +: 9]) + step_of(votes, pair_gain);
+
+            // every step at once, then the vote picks one
+            for (int v = 0; v < 5; v++) begin
+                moved = widen_delta(paired) + step_of(3'(v - 2), pair_gain);
+                if (moved > 14'sd255)       moved = 14'sd255;
+                else if (moved < -14'sd255) moved = -14'sd255;
+                candidates[9 * v +: 9] = moved[8:0];
+            end
 
             // The sum starts from half a step, so the shift rounds
             held_sum_next[17 * p +: 17] = $signed(held_sum[17 * p +: 17])
                                         + $signed({{3{held[14 * p + 13]}}, held[14 * p +: 14]});
-            if (owning && align_cycle == 8'(ALIGN_CYCLES - 1))
-                moved = 14'($signed(held_sum[17 * p +: 17]) >>> AVERAGE_BITS);
+            moved = 14'($signed(held_sum[17 * p +: 17]) >>> AVERAGE_BITS);
             if (moved > 14'sd255)       moved = 14'sd255;
             else if (moved < -14'sd255) moved = -14'sd255;
-            delta_next[9 * index +: 9] = moved[8:0];
+            for (int i = 0; i < 6; i++) begin
+                if (pair_hot[i] && align_last) delta_next[9 * (6 * p + i) +: 9] = moved[8:0];
+                else if (pair_hot[i])          delta_next[9 * (6 * p + i) +: 9] = candidates[9 * (3'(votes + 3'sd2)) +: 9];
+            end
         end
     end
 
@@ -542,48 +644,55 @@ module rx_train (
     // Codes
     // ------------------------------------------------------------------------
 
-    // The midpoint targets of the data slicers and the eye positions of the
-    // error slicer are registered, and their codes are formed a cycle later.
+    // The midpoints and corrections are registered, then the midpoint
+    // targets of the data slicers and the eye positions of the error slicer,
+    // and their codes are formed a cycle after that.
     // The codes on a level estimate and on an alignment pair close the fast
-    // loops, so they are still formed in the same cycle as before.
+    // loops, so they are still formed in the same cycle as before. The level
+    // estimate and offset of the slicer aligned are added a cycle ahead, and
+    // its offset step is taken a cycle ahead, because the estimates hold
+    // still through the data slicer slots and the offsets after trim.
     logic [55:0] codes_next;
     logic [55:0] tracked;
 
     always @(*) begin
-        logic signed [13:0] level;
         logic signed [13:0] eye;
         logic               direct;
-        logic signed [13:0] sum;
+        logic [1:0]         chosen;
+        logic [27:0]        level_codes;
 
         for (int p = 0; p < 2; p++) begin
             for (int k = 0; k < 3; k++)
-                target_next[14 * (4 * p + k) +: 14] = midpoint[14 * (3 * p + k) +: 14]
-                                                    + correction[14 * (3 * p + k) +: 14];
+                target_next[14 * (4 * p + k) +: 14] = midpoint_held[14 * (3 * p + k) +: 14]
+                                                    + correction_held[14 * (3 * p + k) +: 14];
             // In the level slots the eye index runs past the last midpoint,
             // and the target is not used.
-            eye = midpoint[14 * (3 * p + ((eye_midpoint == 2'd3) ? 2 : int'(eye_midpoint))) +: 14];
+            eye = midpoint_held[14 * (3 * p + ((eye_midpoint == 2'd3) ? 2 : int'(eye_midpoint))) +: 14];
             if (eye_below) target_next[14 * (4 * p + 3) +: 14] = eye - 14'(EYE_OFFSET);
             else           target_next[14 * (4 * p + 3) +: 14] = eye + 14'(EYE_OFFSET);
 
-            // error slicer on a level estimate, or on the registered eye position
-            if (settling)    level = widen(estimate[12 * (4 * p + int'(align_slot[1:0])) +: 12]);
-            else if (owning) level = widen(estimate[12 * (4 * p + int'(align_level)) +: 12]);
-            else             level = widen(estimate[12 * (4 * p + int'(slot[1:0])) +: 12]);
-            direct = settling || owning || (slot < 4'd4);
-
-            // codes rounded once and saturated
-            for (int k = 0; k < 4; k++) begin
-                if (k == 3 && direct)
-                    sum = (level + $signed(offset[14 * (4 * p + k) +: 14])) >>> 4;
-                else if (k < 3 && owning && align_slicer == 2'(k))
-                    sum = ($signed(own_level[14 * p +: 14]) + $signed(own_delta[14 * p +: 14])
-                           + $signed(offset[14 * (4 * p + k) +: 14])) >>> 4;
+            // data slicers on their targets, or the one aligned on its level
+            for (int k = 0; k < 3; k++) begin
+                if (owning && align_slicer == 2'(k))
+                    tracked[7 * (4 * p + k) +: 7] = code_of($signed(own_base[14 * p +: 14])
+                                                            + $signed(own_delta[14 * p +: 14]));
                 else
-                    sum = ($signed(target[14 * (4 * p + k) +: 14]) + $signed(offset[14 * (4 * p + k) +: 14])) >>> 4;
-                if (sum < 0)        tracked[7 * (4 * p + k) +: 7] = 7'd0;
-                else if (sum > 127) tracked[7 * (4 * p + k) +: 7] = 7'd127;
-                else                tracked[7 * (4 * p + k) +: 7] = sum[6:0];
+                    tracked[7 * (4 * p + k) +: 7] = code_of($signed(target[14 * (4 * p + k) +: 14])
+                                                            + $signed(offset[14 * (4 * p + k) +: 14]));
             end
+
+            // Error slicer on a level estimate, or on the registered eye
+            // position. The code of every level is formed before the choice.
+            for (int l = 0; l < 4; l++)
+                level_codes[7 * l +: 7] = code_of(widen(estimate[12 * (4 * p + l) +: 12])
+                                                  + $signed(offset[14 * (4 * p + 3) +: 14]));
+            if (settling)    chosen = settle_level;
+            else if (owning) chosen = align_level;
+            else             chosen = slot[1:0];
+            direct = settling || owning || (slot < 4'd4);
+            if (direct) tracked[7 * (4 * p + 3) +: 7] = level_codes[7 * chosen +: 7];
+            else        tracked[7 * (4 * p + 3) +: 7] = code_of($signed(target[14 * (4 * p + 3) +: 14])
+                                                                + $signed(offset[14 * (4 * p + 3) +: 14]));
             if (state == REACQUIRE && searching) tracked[7 * (4 * p + 3) +: 7] = trial[7 * (4 * p + 3) +: 7];
         end
 
@@ -601,27 +710,117 @@ module rx_train (
 
     // From the swing register after trim, and in REACQUIRE from the code
     // that each error slicer found, taken as the present top level. The
-    // outer level, its third and the limited seeds are registered in turn,
-    // so REACQUIRE loads them SEED_STAGES cycles after its search, within
-    // the blank of the first slot.
-    logic [27:0] outer_next;      // phase p at 14 p
+    // level found, the outer level, its third (in two adds), the bound
+    // checks and the limited seeds are registered in turn, so REACQUIRE
+    // loads them SEED_STAGES cycles after its search, within the blank of
+    // the first slot. A negated seed is checked against the negated bounds.
+    logic [27:0] found_next;      // phase p at 14 p
+    logic [27:0] found_held;
+    logic        reacquiring;
+    logic [27:0] outer_next;
     logic [27:0] outer;
+    logic [87:0] third_parts_next;
+    logic [87:0] third_parts;     // phase p, 80 and 5 times the outer level at 44 p
+    logic [27:0] third_next;
     logic [27:0] outer_held;
+    logic [27:0] outer_kept;
     logic [27:0] third_held;
+    logic [27:0] outer_late;
+    logic [27:0] third_late;
+    logic [7:0]  below_next;      // phase p, seed s at 4 p + s (outer, inner, -inner, -outer)
+    logic [7:0]  above_next;
+    logic [7:0]  seed_below;
+    logic [7:0]  seed_above;
+    logic [27:0] zero_low;        // lower bound negated, phase p at 14 p
+    logic [27:0] zero_high;       // upper bound negated
     logic [95:0] seeded;
     logic [95:0] seed;
 
     always @(*) begin
         logic signed [13:0] found;
+        logic signed [21:0] level;
+        logic signed [13:0] low;
+        logic signed [13:0] high;
+        logic signed [13:0] outer_value;
+        logic signed [13:0] inner_value;
+        logic signed [13:0] value;
 
         for (int p = 0; p < 2; p++) begin
-            found = $signed({3'b0, trial[7 * (4 * p + 3) +: 7], 4'b0}) - $signed(error_zero[14 * p +: 14]);
-            if (state == REACQUIRE)
+            found_next[14 * p +: 14] = $signed({3'b0, trial[7 * (4 * p + 3) +: 7], 4'b0}) - $signed(zero_low[14 * p +: 14]);
+            found = $signed(found_held[14 * p +: 14]);
+            if (reacquiring)
                 outer_next[14 * p +: 14] = (found < 14'sd16) ? 14'sd16 : found;
             else
                 outer_next[14 * p +: 14] = $signed({3'b0, swing, 4'b0});
-            seeded[48 * p +: 48] = seeds(outer_held[14 * p +: 14], third_held[14 * p +: 14],
-                                         estimate_low[14 * p +: 14], estimate_high[14 * p +: 14]);
+
+            // a third as 85 / 256 of the outer level
+            level = 22'($signed(outer[14 * p +: 14]));
+            third_parts_next[44 * p +: 22]      = (level <<< 6) + (level <<< 4);
+            third_parts_next[44 * p + 22 +: 22] = (level <<< 2) + level;
+            third_next[14 * p +: 14] = 14'((third_parts[44 * p +: 22] + third_parts[44 * p + 22 +: 22]) >> 8);
+
+            // bound checks
+            low         = $signed(estimate_low[14 * p +: 14]);
+            high        = $signed(estimate_high[14 * p +: 14]);
+            outer_value = $signed(outer_kept[14 * p +: 14]);
+            inner_value = $signed(third_held[14 * p +: 14]);
+            below_next[4 * p]     = outer_value < low;
+            above_next[4 * p]     = outer_value > high;
+            below_next[4 * p + 1] = inner_value < low;
+            above_next[4 * p + 1] = inner_value > high;
+            below_next[4 * p + 2] = inner_value > $signed(zero_low[14 * p +: 14]);
+            above_next[4 * p + 2] = inner_value < $signed(zero_high[14 * p +: 14]);
+            below_next[4 * p + 3] = outer_value > $signed(zero_low[14 * p +: 14]);
+            above_next[4 * p + 3] = outer_value < $signed(zero_high[14 * p +: 14]);
+
+            // limited seeds, the outer level in the top field
+            for (int k = 0; k < 4; k++) begin
+                case (k)
+                    0:       value = $signed(outer_late[14 * p +: 14]);
+                    1:       value = $signed(third_late[14 * p +: 14]);
+                    2:       value = -$signed(third_late[14 * p +: 14]);
+                    default: value = -$signed(outer_late[14 * p +: 14]);
+                endcase
+                if (seed_below[4 * p + k])      seeded[48 * p + 12 * (3 - k) +: 12] = low[11:0];
+                else if (seed_above[4 * p + k]) seeded[48 * p + 12 * (3 - k) +: 12] = high[11:0];
+                else                            seeded[48 * p + 12 * (3 - k) +: 12] = value[11:0];
+            end
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            found_held  <= '0;
+            reacquiring <= 1'b0;
+            outer       <= '0;
+            third_parts <= '0;
+            outer_held  <= '0;
+            outer_kept  <= '0;
+            third_held  <= '0;
+            outer_late  <= '0;
+            third_late  <= '0;
+            seed_below  <= '0;
+            seed_above  <= '0;
+            zero_low    <= '0;
+            zero_high   <= '0;
+            seed        <= '0;
+        end else begin
+            found_held  <= found_next;
+            reacquiring <= state == REACQUIRE;
+            outer       <= outer_next;
+            third_parts <= third_parts_next;
+            outer_held  <= outer;
+            outer_kept  <= outer_held;
+            third_held  <= third_next;
+            outer_late  <= outer_kept;
+            third_late  <= third_held;
+            seed_below  <= below_next;
+            seed_above  <= above_next;
+            seed        <= seeded;
+            for (int p = 0; p < 2; p++) begin
+                zero_low[14 * p +: 14]  <= error_zero[14 * p +: 14];
+                zero_high[14 * p +: 14] <= $signed(error_zero[14 * p +: 14]) - CODE_TOP;
+            end
         end
     end
 
@@ -653,13 +852,9 @@ module rx_train (
             window_cycle  <= '0;
             window_closed <= 1'b0;
             window_passed <= 1'b0;
-            outer         <= '0;
-            outer_held    <= '0;
-            third_held    <= '0;
-            seed          <= '0;
             window_eye   <= '0;
             window_rail  <= 1'b0;
-            occupancy    <= '0;
+            shortfall    <= {4{18'h0FFFF}};
             level_hits   <= '0;
             reached      <= '0;
             eye_count    <= '0;
@@ -671,8 +866,15 @@ module rx_train (
             held         <= '0;
             held_sum     <= {17'sd64, 17'sd64};
             target       <= '0;
+            near_low     <= '0;
+            near_high    <= '0;
+            midpoint_held   <= '0;
+            own_base        <= '0;
+            own_step        <= '0;
+            correction_held <= '0;
             offset       <= '0;
             offset_step  <= '0;
+            step_parts   <= '0;
             estimate_low  <= '0;
             estimate_high <= '0;
             pair_wait    <= '0;
@@ -704,36 +906,43 @@ module rx_train (
             held_sum <= collecting ? held_sum_next : {17'sd64, 17'sd64};
             target   <= target_next;
             for (int j = 0; j < 8; j++) begin
-                offset[14 * j +: 14]      <= offset_of(trim[7 * j +: 7], bias[5 * j +: 5]);
-                offset_step[14 * j +: 14] <= offset[14 * (4 * (j / 4) + 3) +: 14] - offset[14 * j +: 14];
+                near_low[10 * j +: 10]  <= 10'd128 - 10'(distance(ones_low[9 * j +: 9], 9'd128));
+                near_high[10 * j +: 10] <= 10'd128 + 10'(distance(ones_low[9 * j +: 9], 9'd128));
+            end
+            midpoint_held   <= midpoint;
+            own_base        <= own_base_next;
+            own_step        <= own_step_next;
+            correction_held <= correction;
+            for (int j = 0; j < 8; j++) begin
+                offset[14 * j +: 14]        <= offset_of(trim[7 * j +: 7], bias[5 * j +: 5]);
+
+                // offset step by halves over two cycles
+                step_parts[15 * j +: 8]     <= {1'b0, offset[14 * (4 * (j / 4) + 3) +: 7]} - {1'b0, offset[14 * j +: 7]};
+                step_parts[15 * j + 8 +: 7] <= offset[14 * (4 * (j / 4) + 3) + 7 +: 7] - offset[14 * j + 7 +: 7];
+                offset_step[14 * j +: 14]   <= {step_parts[15 * j + 8 +: 7] - 7'(step_parts[15 * j + 7]),
+                                                step_parts[15 * j +: 7]};
             end
             for (int p = 0; p < 2; p++) begin
                 estimate_low[14 * p +: 14]  <= -error_zero[14 * p +: 14];
                 estimate_high[14 * p +: 14] <= CODE_TOP - $signed(error_zero[14 * p +: 14]);
             end
-            if (tracking_state || settling) begin
-                estimate <= estimate_next;
-                if (rail_hit != '0) flag_set[RAIL] <= 1'b1;
-            end
+            if (tracking_state || settling) estimate <= estimate_next;
+            if (rail_tracked && rail_seen) flag_set[RAIL] <= 1'b1;
             window_cycle  <= window_cycle + 12'd1;
             window_closed <= window_end;
             window_passed <= window_pass;
-            outer         <= outer_next;
-            outer_held    <= outer;
-            for (int p = 0; p < 2; p++) third_held[14 * p +: 14] <= third(outer[14 * p +: 14]);
-            seed          <= seeded;
             window_eye   <= window_eye_next;
-            window_rail  <= window_rail || (rail_hit != '0);
-            occupancy    <= occupancy_next;
+            window_rail  <= window_rail || rail_seen;
+            shortfall    <= shortfall_next;
             level_hits   <= level_hits_now;
             for (int level = 0; level < 4; level++)
-                reached[level] <= (occupancy[16 * level +: 16] >= occupancy_min);
+                reached[level] <= shortfall[18 * level + 17] || (shortfall[18 * level +: 18] == '0);
             sweep_eye    <= sweep_eye_next;
             sweep_locked <= sweep_locked && (checker_locked || !valid);
             if (window_end) begin
                 window_eye  <= '0;
                 window_rail <= 1'b0;
-                occupancy   <= '0;
+                shortfall   <= {4{2'b0, occupancy_min}};
                 reached     <= '0;
                 eye_count   <= window_eye_next;
             end
@@ -755,7 +964,7 @@ module rx_train (
                         window_closed <= 1'b0;
                         window_eye   <= '0;
                         window_rail  <= 1'b0;
-                        occupancy    <= '0;
+                        shortfall    <= {4{2'b0, occupancy_min}};
                         reached      <= '0;
                     end
                 end
@@ -896,7 +1105,7 @@ module rx_train (
                         window_closed <= 1'b0;
                         window_eye    <= '0;
                         window_rail   <= 1'b0;
-                        occupancy     <= '0;
+                        shortfall     <= {4{2'b0, occupancy_min}};
                         reached       <= '0;
                     end else if (step == 4'(SWING_STEPS + SEED_STAGES)) begin
                         estimate <= seed;
