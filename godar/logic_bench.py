@@ -321,6 +321,9 @@ def main():
               f"{wall:.1f} s wall, {cpu:.1f} s simulator CPU; {described}", flush=True)
         for name, detail in missed:
             print(f"miss {name}: {detail}", flush=True)
+        for name, passed, detail in checks:
+            if passed and name.endswith(".thresholds"):
+                print(f"held {name}: {detail}", flush=True)
 
     figure("failures", failures)
     figure("cases", len(paths))
