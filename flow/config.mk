@@ -57,8 +57,10 @@ export PLACE_DENSITY       = 0.55
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL        = $(RUN_HOME)/post_cts.tcl
 export RX_LOGIC_SDC        = $(SDC_FILE)
+# Setup is repaired to 0.3 ns on the placement estimate, because the routed
+# wiring took about that much more at the slow corner.
 export HOLD_SLACK_MARGIN   = 0.05
-export SETUP_SLACK_MARGIN  = 0.05
+export SETUP_SLACK_MARGIN  = 0.3
 
 # Setup repair covers the worst tenth of the failing endpoints, and the
 # worst path always, to bound the run time. At 100 % the repair after the

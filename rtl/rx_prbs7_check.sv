@@ -20,9 +20,9 @@ module rx_prbs7_check (
         for (int k = 0; k < 32; k++) ones += 6'(bits[k]);
     endfunction
 
-    function automatic logic [4:0] ones16(input logic [15:0] bits);
-        ones16 = '0;
-        for (int k = 0; k < 16; k++) ones16 += 5'(bits[k]);
+    function automatic logic [3:0] ones8(input logic [7:0] bits);
+        ones8 = '0;
+        for (int k = 0; k < 8; k++) ones8 += 4'(bits[k]);
     endfunction
 
     function automatic logic [15:0] saturating_add(input logic [15:0] count,
@@ -52,9 +52,9 @@ module rx_prbs7_check (
 
     // Misses are registered, counted and added in three cycles, because the
     // prediction, a 32-bit popcount and a 16-bit add miss 125 MHz at the slow
-    // corner when taken two at a time. The bit misses are counted by halves
-    // before their register, and the halves are added after it.
-    logic [9:0]  bit_halves;      // lower half at 0, upper at 5
+    // corner when taken two at a time. The bit misses are counted by bytes
+    // before their register, and the bytes are added after it.
+    logic [15:0] bit_bytes;       // byte b at 4 b
     logic [15:0] symbol_miss_q;
     logic [1:0]  zero_q;
     logic [1:0]  valid_q;
@@ -64,7 +64,7 @@ module rx_prbs7_check (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             history       <= '0;
-            bit_halves    <= '0;
+            bit_bytes     <= '0;
             symbol_miss_q <= '0;
             bit_count     <= '0;
             symbol_count  <= '0;
@@ -75,10 +75,10 @@ module rx_prbs7_check (
             zero_q  <= {zero_q[0], word == '0};
             if (word_valid) begin
                 history       <= word[6:0];
-                bit_halves    <= {ones16(bit_miss[31:16]), ones16(bit_miss[15:0])};
+                for (int b = 0; b < 4; b++) bit_bytes[4 * b +: 4] <= ones8(bit_miss[8 * b +: 8]);
                 symbol_miss_q <= symbol_miss;
             end
-            bit_count    <= 6'(bit_halves[4:0]) + 6'(bit_halves[9:5]);
+            bit_count    <= 6'(bit_bytes[3:0]) + 6'(bit_bytes[7:4]) + 6'(bit_bytes[11:8]) + 6'(bit_bytes[15:12]);
             symbol_count <= ones({16'b0, symbol_miss_q});
         end
     end

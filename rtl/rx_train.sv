@@ -556,8 +556,11 @@ module rx_train (
     logic [107:0] delta_next;
     logic [83:0]  correction;     // phase p, slicer k at 14 (3 p + k)
     logic [83:0]  correction_held;
-    logic [27:0]  own_base_next;  // phase p at 14 p
-    logic [27:0]  own_base;       // level estimate and offset of the slicer aligned
+    logic [27:0]  own_level_next; // phase p at 14 p
+    logic [27:0]  own_offset_next;
+    logic [27:0]  own_level;      // level estimate of the slicer aligned
+    logic [27:0]  own_offset;     // and its offset
+    logic [27:0]  own_base;       // their sum
     logic [27:0]  own_step_next;
     logic [27:0]  own_step;       // its offset step
     logic [27:0]  own_delta;
@@ -594,7 +597,8 @@ module rx_train (
                 if (pair_hot[i]) paired = paired | delta[9 * (6 * p + i) +: 9];
             slicer     = 3'(4 * p) + 3'(align_slicer);
             level      = widen(estimate[12 * (4 * p + int'(align_level)) +: 12]);
-            own_base_next[14 * p +: 14] = level + $signed(offset[14 * slicer +: 14]);
+            own_level_next[14 * p +: 14]  = level;
+            own_offset_next[14 * p +: 14] = offset[14 * slicer +: 14];
             own_delta[14 * p +: 14] = widen_delta(paired);
 
             // Distance between the codes held now, each with its own trim
@@ -649,9 +653,9 @@ module rx_train (
     // and their codes are formed a cycle after that.
     // The codes on a level estimate and on an alignment pair close the fast
     // loops, so they are still formed in the same cycle as before. The level
-    // estimate and offset of the slicer aligned are added a cycle ahead, and
-    // its offset step is taken a cycle ahead, because the estimates hold
-    // still through the data slicer slots and the offsets after trim.
+    // estimate and offset of the slicer aligned are taken and added two
+    // cycles ahead, and its offset step a cycle ahead, because the estimates
+    // hold still through the data slicer slots and the offsets after trim.
     logic [55:0] codes_next;
     logic [55:0] tracked;
 
@@ -869,6 +873,8 @@ module rx_train (
             near_low     <= '0;
             near_high    <= '0;
             midpoint_held   <= '0;
+            own_level       <= '0;
+            own_offset      <= '0;
             own_base        <= '0;
             own_step        <= '0;
             correction_held <= '0;
@@ -910,7 +916,9 @@ module rx_train (
                 near_high[10 * j +: 10] <= 10'd128 + 10'(distance(ones_low[9 * j +: 9], 9'd128));
             end
             midpoint_held   <= midpoint;
-            own_base        <= own_base_next;
+            own_level       <= own_level_next;
+            own_offset      <= own_offset_next;
+            own_base        <= own_level + own_offset;
             own_step        <= own_step_next;
             correction_held <= correction;
             for (int j = 0; j < 8; j++) begin
