@@ -17,7 +17,7 @@ DESIGN   = "rx_logic"
 PLATFORM = "sky130hd"
 CORNERS  = ("slow", "fast")
 SEED     = 1
-CORES    = 2
+CORES    = 4        # the detailed router takes most of the run, and scales with threads
 
 FLOW_FILES = ("config.mk", "rx_logic.sdc", "post_cts.tcl")
 STAGES     = ("results", "logs", "reports", "objects")
