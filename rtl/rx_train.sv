@@ -561,6 +561,8 @@ module rx_train (
     logic [27:0]  own_level;      // level estimate of the slicer aligned
     logic [27:0]  own_offset;     // and its offset
     logic [27:0]  own_base;       // their sum
+    logic [13:0]  own_code_next;  // its code, phase p at 7 p
+    logic [13:0]  own_code;
     logic [27:0]  own_step_next;
     logic [27:0]  own_step;       // its offset step
     logic [27:0]  own_delta;
@@ -604,7 +606,9 @@ module rx_train (
             // Distance between the codes held now, each with its own trim
             // fraction. Measured from the error slicer's code, not from the
             // estimate, so a pair that meets on one code keeps no rounding.
-            code_step = {1'b0, codes[7 * slicer +: 7]} - {1'b0, codes[7 * (4 * p + 3) +: 7]};
+            // The aligned slicer's code is kept in its own register beside
+            // the codes, so the distance needs no selection.
+            code_step = {1'b0, own_code[7 * p +: 7]} - {1'b0, codes[7 * (4 * p + 3) +: 7]};
             held_next[14 * p +: 14] = $signed({{2{code_step[7]}}, code_step, 4'b0})
                                     + $signed(own_step[14 * p +: 14]);
             own_step_next[14 * p +: 14] = offset_step[14 * slicer +: 14];
@@ -676,10 +680,10 @@ module rx_train (
             else           target_next[14 * (4 * p + 3) +: 14] = eye + 14'(EYE_OFFSET);
 
             // data slicers on their targets, or the one aligned on its level
+            own_code_next[7 * p +: 7] = code_of($signed(own_base[14 * p +: 14]) + $signed(own_delta[14 * p +: 14]));
             for (int k = 0; k < 3; k++) begin
                 if (owning && align_slicer == 2'(k))
-                    tracked[7 * (4 * p + k) +: 7] = code_of($signed(own_base[14 * p +: 14])
-                                                            + $signed(own_delta[14 * p +: 14]));
+                    tracked[7 * (4 * p + k) +: 7] = own_code_next[7 * p +: 7];
                 else
                     tracked[7 * (4 * p + k) +: 7] = code_of($signed(target[14 * (4 * p + k) +: 14])
                                                             + $signed(offset[14 * (4 * p + k) +: 14]));
@@ -875,6 +879,7 @@ module rx_train (
             midpoint_held   <= '0;
             own_level       <= '0;
             own_offset      <= '0;
+            own_code        <= '0;
             own_base        <= '0;
             own_step        <= '0;
             correction_held <= '0;
@@ -918,6 +923,7 @@ module rx_train (
             midpoint_held   <= midpoint;
             own_level       <= own_level_next;
             own_offset      <= own_offset_next;
+            own_code        <= own_code_next;
             own_base        <= own_level + own_offset;
             own_step        <= own_step_next;
             correction_held <= correction;
