@@ -431,3 +431,38 @@ Each entry gives what failed, its cause and the fix now in the design.
    several calls gave clock times out of order. The lane passes the whole waveform in one call, and a test holds the
    returned waveform independent of the block size.
 
+
+9.6 rx_train at 125 MHz at the slow corner
+   The flow runs on the routed layout missed setup at the slow corner (ss_100C_1v60) by about 8.5 ns at first, and
+   by about 3.7 ns after the register stages added to rx_train, with some 880 failing endpoints in rx_train. ABC maps
+   with the typical Liberty, so it built the adders and magnitude compares as ripple chains of maj3 cells, which take
+   about 0.85 ns a stage at the slow corner. A 16-bit compare of the level occupancy against OCCUPANCY_MIN alone took
+   about 11 ns.
+
+   The maj3 cells, the wide OR and NOR cells and the four-input AOI and OAI cells are now kept out of synthesis,
+   which gained about 2 ns in synthesis timing. The rest came from the RTL:
+
+   - The occupancy of each level counts down from OCCUPANCY_MIN and stops once spent, so no magnitude compare is left.
+   - The alignment schedule, the tracking state and the gain are decoded into registers. The alignment runs one
+     cycle behind align_slot and align_cycle.
+   - Each level estimate and each alignment distance forms all five possible steps, checked against registered
+     bounds, before the vote selects one.
+   - Values that hold still for many cycles pass through further register stages: the seeds (now six stages),
+     the offset steps, the midpoints and corrections, and the level, offset and code of the slicer aligned.
+   - The trim search compares the count at code c + 1 with bounds registered from the count at code c, which keeps
+     the step length. A first version that ended each step a cycle later moved the trims of the wide_levels case and
+     left a data slicer 10.1 mV from its level midpoint, against 5.7 mV before.
+
+   Eye hits and bound hits now enter the window counts a cycle after their sample. In every closed-loop case of the
+   logic bench the states, flags and first MISSION symbol are unchanged, and the final codes move by at most one
+   code (the worst nominal threshold goes from 3.6 to 4.4 mV). The repair after the clock tree now aims at 0.3 ns of
+   setup slack on the placement estimate, because the global route took about that much more.
+
+   A flow run with these changes, but with the aligned slicer's code still selected from the codes, had a
+   slow-corner slack of +0.67 ns after synthesis (no wiring) and -0.31 ns after the repair on the global route, in
+   the held distance. With the code kept in its own register the synthesis slack rose to +0.86 ns. The flow run of
+   that revision reached -0.02 ns after the repair on the clock tree and -0.18 ns after the repair on the global
+   route (slow corner, global-route parasitics), in the estimate tracking and in the sweep verdict that starts the
+   alignment. Hold was met at the fast corner, with 31998 cells, 234485 um2 and 49 % utilisation. Its detail routing
+   began with 19088 violations and still had 12718 after two iterations, where the run was stopped, so setup at the
+   slow corner is not closed yet and this revision has no routed figures.
