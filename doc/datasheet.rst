@@ -76,9 +76,9 @@ network's S21 (0.05 % of the peak apart). No compliance with any standard is cla
 5. Lane
 =======
 
-Table 5.1 gives the lane's figures from the sign-off run of the CI run in section 11 (``signoff run
-signoff/godar.toml``, the same as ``signoff sim signoff/godar.toml lane --corner CORNER``) at each corner, with
-rx_term and rx_ctle extracted from their layouts and every other block from its schematic. The lane prints which
+Table 5.1 gives the lane's figures at each corner from the release run of section 11 (``signoff run
+signoff/godar.toml --release`` on revision fed3d33, whose lane is the same as ``signoff sim signoff/godar.toml lane
+--corner CORNER``), with rx_term and rx_ctle extracted from their layouts and every other block from its schematic. The lane prints which
 cells ran extracted. It runs on the boost code and sampling phase chosen by the model, with the decisions seen
 through the slicer's sampling function (section 8.2), and on the DAC codes that the training logic found on the
 model at that corner. The eye and the model eye are read on the raw waveform at the slicer clock's crossing plus
@@ -99,24 +99,24 @@ on the lower) so that every error bit has a known value. No error rate is claime
      - 0
      - 0
    * - Smallest eye at the slicer inputs (mV)
-     - 68.8
-     - 81.9
-     - 65.3
+     - 69.2
+     - 81.7
+     - 66.0
      - at least 40 at ss
    * - Eye read after the slicer clock's crossing (ps)
-     - 106.6
+     - 106.5
      - 121.6
-     - 85.9
+     - 86.1
      -
    * - Eye width at the slicer inputs (UI)
      - 0.82
-     - 0.78
+     - 0.79
      - 0.81
      - 0.30 at ss (stretch)
    * - Energy per bit (pJ/bit)
-     - 5.27
+     - 5.28
      - 4.47
-     - 6.22
+     - 6.23
      - at most 10 at tt
    * - Model eye on the same PRBS7 sequence, noise and jitter off (mV)
      - 63.8
@@ -124,9 +124,19 @@ on the lower) so that every error bit has a known value. No error rate is claime
      - 60.8
      -
    * - Model eye against transistor eye (%)
-     - 7.3
-     - 3.6
-     - 7.0
+     - 7.8
+     - 3.4
+     - 7.9
+     - at most 20
+   * - AMI model eye on the same PRBS7 sequence, noise and jitter off (mV)
+     - 64.0
+     - 78.7
+     - 61.0
+     -
+   * - AMI model eye against transistor eye (%)
+     - 7.5
+     - 3.7
+     - 7.6
      - at most 20
    * - Error bits off their own symbol's decision
      - 0 of 36
@@ -144,30 +154,27 @@ on the lower) so that every error bit has a known value. No error rate is claime
      - 10
      -
    * - Decision delay and aperture of the sampling function (ps)
-     - 106.7, 124.2
+     - 106.6, 124.2
      - 121.7, 224.0
-     - 86.1, 86.0
+     - 86.1, 85.8
      -
    * - Trained data codes, phase 0 (low, middle, high)
-     - 31, 64, 95
-     - 31, 63, 96
-     - 35, 63, 91
+     - 32, 64, 95
+     - 31, 64, 96
+     - 35, 64, 91
      -
    * - CPU seconds per simulated bit, lane deck
-     - 1.73
-     - 1.57
-     - 1.83
+     - 0.88
+     - 0.83
+     - 0.92
      -
 
-The schematic lane of the previous revision, which sampled at the clock crossing, read eyes of 69.9, 83.3 and 64.3
-mV with the model within 3.0, 1.4 and 1.1 %. Three things moved. The model now picks boost codes one or two lower
-(6, 4 and 10 against 7, 5 and 12), because the extracted CTLE peaks 0.3 to 0.7 dB more at a given code (section
-10.2). The phase is centred on the window that the slicer sees, and the eye is read 86 to 122 ps after the clock
-crossing. The extracted termination and CTLE add about 41 fF a side at the pads and about 130 fF on each CTLE
-output. The eyes moved by -1.1, -1.4 and +1.0 mV, and the model's agreement widened to 7.3, 3.6 and 7.0 %, still
-inside the row's 20 %. A lane run at ss_100C_1v71 on the schematics, with the sampling function but before the
-layouts were switched in, read 78.3 mV with the model within 1.5 %, so the drawn cells account for most of the
-change in agreement there. The energy per bit is unchanged to within 0.01 pJ.
+Against the previous revision's lane (69.9, 83.3 and 64.3 mV on the schematics, sampled at the clock crossing), the
+model now picks boost codes one or two lower (6, 4 and 10 against 7, 5 and 12), because the extracted CTLE peaks 0.3
+to 0.7 dB more at a given code (section 10.2). The phase is centred on the window that the slicer sees, and the eye is
+read 86 to 122 ps after the clock crossing. The extracted termination and CTLE add about 41 fF a side at the pads and
+about 130 fF on each CTLE output. The model and the AMI model stay within 8 % of the transistor eye at every corner.
+The lane deck runs the merged CTLE extraction (section 10.2).
 
 The eye at the slicer inputs at the typical corner, from the lane run of Table 5.1, is shown below.
 
@@ -179,8 +186,8 @@ The eye at the slicer inputs at the typical corner, from the lane run of Table 5
 The margin bench (``signoff sim signoff/godar.toml margin --corner ss_100C_1v71``) runs the lane bench's block
 simulations and training once at ss_100C_1v71, then two transistor lanes side by side with both bench clocks moved
 from the trained phase by 0.4 of the model's own jitter-free window there, one early and one late. Each lane compares
-272 symbols, two whole PRBS7 sequences and more, so every symbol reaches both phases. Its figures from the CI run of
-section 11, with rx_term and rx_ctle extracted, are given below.
+272 symbols, two whole PRBS7 sequences and more, so every symbol reaches both phases. Its figures from the release
+run of section 11, with rx_term and rx_ctle extracted, are given below.
 
 =============================================  ==============  ==============  ===============================
 Figure (margin bench, ss_100C_1v71)            Early           Late            Limit
@@ -191,7 +198,7 @@ Symbols compared                               272             272             a
 Model's smallest PRBS7 opening there (mV)      99.8            72.6
 =============================================  ==============  ==============  ===============================
 
-The bench took 2226 CPU seconds, with the two 272-symbol lanes run at once.
+The bench took 1078 CPU seconds, with the two 272-symbol lanes run at once.
 
 ``make margin`` scans the lane's phase at ss_100C_1v71 and tt_27C_1v80, both clocks moved in 20 ps steps near each
 edge until errors appear on each side, 272 symbols a point, with rx_term and rx_ctle extracted. ``runs/margin.txt``
@@ -220,7 +227,7 @@ still hold, because 0.4 of the window at ss_100C_1v71 (about 80 ps) stays inside
 
 The supply energy is taken over the compared window of the lane and includes the six clock buffers, the divider,
 the capture flops, the demultiplexers, the slicers, the DACs, the CTLE and the bias. The bench transmitter and bench
-clock sources are not included. The lane at tt_27C_1v80 takes 5.27 pJ/bit (Table 5.1), 21.1 mW at 4 Gb/s.
+clock sources are not included. The lane at tt_27C_1v80 takes 5.28 pJ/bit (Table 5.1), 21.1 mW at 4 Gb/s.
 
 The block benches of Table 6.1 at tt_27C_1v80 split the power as listed below, against the plan's shares. They ran
 on the schematics, and the drawn CTLE draws the same 4.04 mA (7.28 mW) in its own configuration's bench. The slicer's
@@ -244,7 +251,7 @@ Total                                                 20.98       19.6
 
 Table 6.1 gives block bench figures, each from ``signoff sim`` of the bench named at the three corners, simulated
 from the schematics before the layouts were switched in, except the return loss, which comes from the rl bench of
-the CI run on the extracted termination and CTLE. ``make sweeps`` runs the block benches into ``runs/blocks.txt``.
+the release run on the extracted termination and CTLE. ``make sweeps`` runs the block benches into ``runs/blocks.txt``.
 Its ctle_tran runs, which step every boost code through the lane's channel, did not finish within their 30-minute
 limit while the machine ran other simulations, and are recorded as such. The start-up and slicer_demux figures come
 from the sign-off run.
@@ -257,7 +264,7 @@ from the sign-off run.
      - ss_100C_1v71
      - ff_0C_1v89
      - Architecture target
-   * - Differential return loss from 10 MHz to 1 GHz, dB (rl, extracted rx_term and rx_ctle, CI run)
+   * - Differential return loss from 10 MHz to 1 GHz, dB (rl, extracted rx_term and rx_ctle, release run)
      - 23.6
      - 18.9
      - 21.0
@@ -425,7 +432,7 @@ WAIT_CM    1     1         WAIT_CM cycles have passed (pad common mode settled) 
 TRIM       2     1         all eight trims found, 9 steps of 137 cycles and 5 cycles of division      TRIM_TIMEOUT
 SETTLE     3     0         SETTLE cycles have passed (CTLE settling only)                             none
 ACQUIRE    4     0         a 640-cycle sweep with the checker locked and the inner-eye count within   ACQUIRE_TIMEOUT
-                           EYE_LIMIT, followed by the 1600-cycle alignment
+                           EYE_LIMIT, followed by the 1760-cycle alignment
 MISSION    5     0         a 4096-cycle window with a level below OCCUPANCY_MIN, an inner-eye count   none
                            above EYE_LIMIT or a rail event sets lock_lost and enters REACQUIRE
 REACQUIRE  6     0         a window that passes the MISSION checks, followed by the alignment,        REACQUIRE_TIMEOUT
@@ -441,13 +448,17 @@ so a slicer's zero is its trim plus a fraction of -8 to +8 sixteenths and each m
 Level tracking places each phase's error slicer at its estimate of level k in turn. On each retimed sample whose
 data decision is k, the estimate steps by GAIN sixteenths of a code towards the sample (sign-sign). The estimates
 are therefore in the error slicer's own scale, and a data slicer whose reference-to-signal gain differs from the
-error slicer's by 4 % would sit about 5 mV off a 126 mV midpoint. An alignment of ten 160-cycle slots corrects
+error slicer's by 4 % would sit about 5 mV off a 126 mV midpoint. An alignment of ten 176-cycle slots corrects
 this before every entry into MISSION. In the first four slots the error slicer settles each level estimate, at a
-step of 4 sixteenths for 80 cycles and then at the ACQUIRE step. In the other six it takes the place of each data
-slicer in turn, at that slicer's midpoint, while the data slicer tracks the two levels beside its midpoint on its
-own codes in the same way. Half the sum of the data slicer's distances from the two level estimates is kept as its
-correction, and its threshold is the midpoint of the adjacent level estimates plus its correction from then on.
-Decisions made during the alignment are not valid data.
+step of 4 sixteenths for 80 cycles and then at the ACQUIRE step. In the other six it is placed on the level estimate
+on one side of a data slicer's midpoint, and the data slicer on the same estimate plus its own distance. Only a
+sample that falls between the two moves the distance, towards the error slicer, by one code for the first 40
+cycles and by a quarter code after them, and no sample is taken for three cycles after a move while the decisions
+on the old code are still on their way. The spread of the level around the estimate therefore drops out, and the
+two slicers end on the same threshold. The codes then toggle about their meeting point, so the distance between
+the two codes held, each with its own trim fraction, is averaged over the last 128 cycles of the slot. Half the sum
+of the data slicer's two distances is kept as its correction, and its threshold is the midpoint of the adjacent
+level estimates plus its correction from then on. Decisions made during the alignment are not valid data.
 
 The inner-eye check places the error slicer 8 mV either side of a midpoint and counts the samples that fall between
 it and the data slicer. MISSION judges lock by inner-eye counts, level occupancy and rail flags, never by the PRBS7
@@ -503,18 +514,49 @@ case is given.
 ===============  ===================================================================  ==============================================
 Case             Stimulus                                                             Result
 ===============  ===================================================================  ==============================================
-nominal          25 cm channel, 209 mV outer level                                    MISSION at symbol 88144, thresholds within 5.3 mV
+nominal          25 cm channel, 209 mV outer level                                    MISSION at symbol 90704, thresholds within 4.4 mV
 lossy            1 m channel, 49 mV outer level                                       acquire_timeout, FAIL, never MISSION
 marginal         65.5 cm channel, about 1.2e-2 symbol error rate                      acquire_timeout, FAIL, never MISSION
 rail             300 mV outer level                                                   rail flag raised
-interruption     traffic that is not PRBS7 after training, 20 us gap                  lock lost, REACQUIRE, back in MISSION, 8.2 mV
-amplitude_step   traffic 40 % smaller after training                                  lock lost, REACQUIRE, back in MISSION, 6.9 mV
-cold_start       WAIT_CM at its reset value, input settling with 137 us               TRIM after 120000 cycles, MISSION at 996 us
+interruption     traffic that is not PRBS7 after training, 20 us gap                  lock lost, REACQUIRE, back in MISSION, 5.6 mV
+amplitude_step   traffic 40 % smaller after training                                  lock lost, REACQUIRE, back in MISSION, 3.4 mV
+cold_start       WAIT_CM at its reset value, input settling with 137 us               TRIM after 120000 cycles, MISSION at 997 us,
+                                                                                      2.6 mV
 drift            levels -10 %, offsets 2 mV, steps +1 %                               MISSION throughout, thresholds within 7.5 mV
-gain_spread      slicer threshold gains spread by 3 % sigma                           MISSION, thresholds within 6.5 mV (12.5 mV
-                                                                                      without the alignment)
+gain_spread      slicer threshold gains spread by 3 % sigma                           MISSION, thresholds within 4.1 mV
+wide_levels      levels spread by about 20 mV rms of ISI (boost code 14), slicer      MISSION, thresholds within 5.7 mV
+                 threshold gains spread by 4 % sigma
 reset            Icarus, every output checked for unknown values                      outputs known, register reset values correct
 ===============  ===================================================================  ==============================================
+
+The figures come from the logic bench of the release run of section 11. A threshold is read once the case has
+settled (after symbol 100000, or 800000 and 2050000 in the cases that lose lock or wait for the common mode).
+
+7.5 Implementation
+------------------
+
+``rx_logic`` is placed and routed by the stock OpenROAD flow on sky130hd with one script (``python3 -m godar.flow``,
+the sign-off bench flow, or ``make flow``), from ``flow/config.mk``, ``flow/rx_logic.sdc`` and ``flow/post_cts.tcl``.
+The flow repairs at two corners, slow (ss_100C_1v60) and fast (ff_n40C_1v95), because the kit has no Liberty at
+1.71 V and 100 °C, so the slow corner is the 1.60 V view below it. Cell and net delays carry a 5 % derate, clk250
+(4 ns) and clk125 (8 ns) are timed as one synchronous pair from the divider, and the timing is repaired once the
+clock tree is built, with 50 ps of setup and hold margin. The routed database is then timed again with the flow's
+extracted parasitics, one corner a session. The results are listed below, from the flow bench of the release run of
+section 11 (revision fed3d33, four threads).
+
+=========================================  ==============  ==============
+Figure                                     slow            fast
+=========================================  ==============  ==============
+Worst setup slack (ns)                     -0.019          +2.162
+Worst hold slack (ns)                      +0.306          +0.102
+=========================================  ==============  ==============
+
+The routed block holds 32052 standard cells with 234620 um2 of cell area on a die of 489000 um2 (about 699 um a
+side), a utilisation of 49.3 %, and the detailed router left no violation. Setup misses by 19 ps at the slow corner
+on one path, in the one-cycle loop that steps a level estimate, so flow_setup_slack stays open after three recorded
+attempts (design failure 9.6). Every other path meets it, and hold is met at both corners. The run took 3789 s
+while the release run's other benches shared the machine, 47 minutes of it in detailed routing, which began with
+19088 violations and repaired antennas twice.
 
 8. Model
 ========
@@ -601,7 +643,7 @@ which every one of the three eyes stays at or below an estimated 1e-12 symbol er
 estimates from the assumed noise and jitter, not measurements. The boost code is the one of the two best by peak
 distortion with the widest window.
 
-The budget at ss_100C_1v71 from the model bench of the CI run (the run without a mismatch sample, with rx_term and
+The budget at ss_100C_1v71 from the model bench of the release run (the run without a mismatch sample, with rx_term and
 rx_ctle extracted in the block runs) is given below. The slicer's 224 ps aperture at ss_100C_1v71 spreads the ISI, so
 the window is narrower than the 0.66 UI that the previous revision found by sampling at the clock crossing.
 
@@ -618,42 +660,39 @@ Jitter-free window left                                       204         0.408 
 8.4 Results
 -----------
 
-The model's figures at ss_100C_1v71 are listed below, from the model bench of the CI run: the run without a mismatch
-sample and the four mismatch samples, all from block runs with rx_term and rx_ctle extracted. The worst-case pattern
-of long runs and unbalanced levels, carried through the board capacitors, closes the eye far more than PRBS7.
+The model's figures at ss_100C_1v71 are listed below, from the model bench of the release run: the run without a
+mismatch sample and the four mismatch samples, all from block runs with rx_term and rx_ctle extracted. The worst-case
+pattern of long runs and unbalanced levels, carried through the board capacitors, closes the eye far more than PRBS7.
 
 ==========================================================  ========================  ==============================
 Figure                                                      Value                     Limit
 ==========================================================  ========================  ==============================
 Jitter-free window at an estimated 1e-12 symbol error rate  0.408 UI                  at least 0.12 UI (row 7)
-Jitter-free window, samples 1 to 4                          0.404, 0.380, 0.392,
-                                                            0.384 UI
+Jitter-free window, samples 1 to 4                          0.408, 0.380, 0.396,
+                                                            0.380 UI
 Boost code chosen                                           4
-CTLE boost at code 15                                       9.59 dB                   9 dB (stretch)
+CTLE boost at code 15                                       9.58 dB                   9 dB (stretch)
 Decision delay and aperture                                 121.7, 224.0 ps
 Outer level at the slicer inputs over the grid              201 to 205 mV             architecture: 140 to 210 mV
-Outer level over the grid, sample 1                         215 to 220 mV             architecture: 140 to 210 mV
+Outer level over the grid, sample 1                         204 to 208 mV             architecture: 140 to 210 mV
 PRBS7 eye through the sampling function                     89.4 mV
 PRBS7 eye, raw, at the clock crossing plus the delay        78.9 mV
 Worst-case pattern eye                                      33.3 mV
 Worst-case pattern eye, board capacitors left out           53.1 mV
 DAC step, INL                                               3.99, 0.60 mV
 Clock duty-cycle distortion, samples 1 to 4                 1.7, 13.3, 8.1, 10.3 ps   architecture: 10 ps with skew
-Drift error, worst ramp, samples 1 to 4                     11.0, 11.4, 7.5, 9.3 mV   at most 10 mV (row 6), missed
-Largest raw slicer offset, sample 1                         19.2 mV
-Largest offset drift to a ramp end, sample 1                3.6 mV
-Step of the eight slicers, sample 1                         3.91 to 4.07 mV
+Drift error, worst ramp, samples 1 to 4                     4.4, 4.8, 5.0, 4.4 mV     at most 10 mV (row 6)
+Largest raw slicer offset, sample 1                         5.5 mV
+Largest offset drift to a ramp end, sample 1                2.7 mV
+Step of the eight slicers, sample 1                         3.84 to 4.07 mV
 ==========================================================  ========================  ==============================
 
-The drift row was met in the previous revision (worst 8.2 mV at ss_100C_1v71) and is missed in this one: 11.0 and
-11.4 mV in ss samples 1 and 2, and 11.9 mV in tt sample 2, while ff reads at most 5.8 mV. Each sample reads about the
-same on both ramps, so the error is set at training, not by the ramp. An earlier run of this revision with the CTLE's
-schematic read 9.1 and 7.3 mV in ss samples 1 and 2. The change came with the decisions seen through the sampling
-function and the extracted CTLE, whose chosen boost code is lower and whose levels are less evenly spaced, and its
-cause is not found yet (design failure 7.8). The row is listed in ``signoff/pending``. Sample 1's outer level lies
-above the architecture's 210 mV window at ss_100C_1v71, and samples 2 and 4 carry more duty-cycle distortion than the
-architecture's 10 ps. At ff_0C_1v89, sample 2's window is 0.36 UI, with 162 ps charged to noise, against 0.64 UI in
-the other samples. That row is not judged at ff, and the cause has not been looked into.
+The drift row is met at every corner. Its four samples read 4.9, 4.9, 5.1 and 7.4 mV at tt_27C_1v80, 4.4 to 5.0 mV
+at ss_100C_1v71 and 4.3 to 5.4 mV at ff_0C_1v89, against 11.9 mV worst before the data slicers were aligned on the
+error slicer's own level (design failure 7.8). Samples 2 and 4 carry more duty-cycle distortion than the
+architecture's 10 ps at ss_100C_1v71. At ff_0C_1v89 the windows of samples 1 and 2 are 0.376 and 0.364 UI, with 148
+and 160 ps charged to noise, against 0.65 UI in the other two. That row is not judged at ff, and the cause has not
+been looked into.
 
 The drift run trains at 27 °C and 1.80 V for 400000 symbols, then ramps over 1 ms to 100 °C at 1.71 V, and
 separately to 0 °C at 1.89 V, with the RTL in Verilator deciding every symbol from the model's samples, the
@@ -773,19 +812,19 @@ code, which is the model's pulse without the CTLE, and the board capacitors act 
 AMI_GetWave gets the pad waveform of the model's PRBS7 sequence (127 symbols repeated to 1016, the first 128 left out)
 in one call, with noise and random jitter off. The eye is read on the returned waveform at the slicer clock's crossing
 plus the fitted decision delay, and the smallest of the three eyes is compared with the transistor eye.
-The figures below come from ``signoff sim signoff/godar.toml lane`` at each corner on revision 0648a47, with rx_term
-and rx_ctle extracted in the block runs and the transistor lane.
+The figures below come from the lane bench of the release run of section 11 (revision fed3d33), with rx_term and
+rx_ctle extracted in the block runs and the transistor lane.
 
 ============  ==============  ==========  ==========  ==========  ==================
 Corner        Transistor eye  AMI eye     AMI error   Model eye   Limit
 ============  ==============  ==========  ==========  ==========  ==================
-tt_27C_1v80   68.8 mV         64.0 mV     7.0 %       63.8 mV     at most 20 %
-ss_100C_1v71  81.9 mV         78.6 mV     3.9 %       78.9 mV     at most 20 %
-ff_0C_1v89    65.5 mV         61.0 mV     6.9 %       60.8 mV     at most 20 %
+tt_27C_1v80   69.2 mV         64.0 mV     7.5 %       63.8 mV     at most 20 %
+ss_100C_1v71  81.7 mV         78.7 mV     3.7 %       78.9 mV     at most 20 %
+ff_0C_1v89    66.0 mV         61.0 mV     7.6 %       60.8 mV     at most 20 %
 ============  ==============  ==========  ==========  ==========  ==================
 
 The AMI eye follows the model's raw PRBS7 eye within 0.4 %, because both take the same pulse and DC curve, and both
-sit 4 to 7 % below the transistors. The library's own decisions and level tracking do not enter the figure. The AMI
+sit 3 to 8 % below the transistors. The library's own decisions and level tracking do not enter the figure. The AMI
 part of the lane bench takes about a second.
 
 10. Layout
@@ -793,16 +832,19 @@ part of the lane bench takes about a second.
 
 rx_term and rx_ctle face the line and are drawn in Magic, each by one script (``layout/rx_term.tcl``,
 ``layout/rx_ctle.tcl``) that places the kit's own devices from Magic's generators and draws every wire. ``make layout``
-writes the GDS, the Magic views and rx_term's capacitance extraction to ``build/layout``, and ``make layout-plots``
+writes the GDS, the Magic views and both cells' capacitance extractions to ``build/layout``, and ``make layout-plots``
 draws the pictures below from the GDS. Each cell has its own configuration of kind analog (``signoff/rx_term.toml``,
 ``signoff/rx_ctle.toml``) with DRC in Magic's full rules and the kit's KLayout deck, LVS with netgen against the xschem
 netlist, a capacitance-only extraction and one row on the cell alone at the three corners. In
 ``signoff/godar.toml`` both cells carry their layout key, so every bench of the receiver simulates them extracted.
+rx_ctle's extraction there is the script's own, in which identical devices on the same nets are merged into one
+instance with m and mult (38 devices in place of 423), every diffusion net keeps its extracted junction area and
+perimeter, and the inner nets carry the schematic's names (design failure 8.10).
 The pad is not drawn. Its capacitance stays an estimate at the level above (``spice/rx_pad.sp``, 102 fF a side),
 which with the extracted termination's 98 fF a side at tt_27C_1v80 makes the specification's 200 fF of pad, ESD and
 wiring.
 
-The drawn cells are summarised below, from ``signoff run`` of each configuration in the CI run of section 11.
+The drawn cells are summarised below, from the release run of each configuration in section 11.
 
 =====================================  ==========================  ==========================
 Figure                                 rx_term                     rx_ctle
@@ -895,7 +937,9 @@ Supply current, extracted (mA)             4.04            3.41            4.90
 =========================================  ==============  ==============  ==============
 
 Wiring capacitance between the two sides of the pair's sources and tails raises the boost by 0.3 to 0.7 dB at the top
-code, and by about 1 dB at code 0 (design failure 8.8). The capacitance-only extraction leaves out wire resistance,
+code, and by about 1 dB at code 0 (design failure 8.8). Against sign-off's own extraction, finger by finger, the
+merged extraction agreed within 0.003 dB in AC, 0.07 mV in transient and 0.001 dB in ctle_gain at the three corners
+when it was made. The capacitance-only extraction leaves out wire resistance,
 about 4 ohm in series with each 137 ohm load by estimate, which would add about 0.25 dB of gain. Mismatch was not
 simulated on the drawn cell.
 
@@ -906,42 +950,41 @@ simulated on the drawn cell.
 
 ``make check``, run by ``.ci/run``, runs the tests and then ``signoff run`` whole on each configuration in
 ``signoff/``: ``rx_ctle.toml`` and ``rx_term.toml`` (kind analog, the drawn cells) and ``godar.toml`` (kind models,
-every row of the specification). ``godar.toml`` runs every bench below at tt_27C_1v80, ss_100C_1v71 and ff_0C_1v89,
-with 16 mismatch samples a corner for the slicer rows and 4 for the drift row, and holds each figure to its row. Only
+every row of the specification). ``godar.toml`` runs every transistor and model bench below at tt_27C_1v80,
+ss_100C_1v71 and ff_0C_1v89 (the margin bench at ss_100C_1v71 only), the logic and flow benches once, with 16
+mismatch samples a corner for the slicer rows and 4 for the drift row, and holds each figure to its row. Only
 a last line of SIGNOFF PASS is signed off. Rows not yet met and parts not yet built stand in ``signoff/pending`` with
 their reason and best figure.
 
-``.ci/run`` on a fresh clone of revision cd4279b, with an empty HOME, took 60 minutes on 8 cores (3584 s, 389 CPU
-minutes), twice the 30 minutes aimed at and above the plan's estimate of 45 minutes on a loaded machine. The machine
-ran nothing else for the first 52 minutes, and a second CI run shared it during the last 7 minutes of planted
-faults. Set-up, build and the 263 tests took 2 minutes, the two drawn cells' configurations 1 minute, the simulations
-of ``godar.toml`` 50 minutes (3021 s) and its planted faults 7 minutes (438 s). The simulations split by bench as
-below, with the wall time of each run added up.
+``signoff run --release`` was run on each configuration, as the release bars require nothing open.
+``rx_term.toml`` and ``rx_ctle.toml`` on revision 3a7ce60 both ended SIGNOFF PASS (7 and 5 checks passed, the
+rest not applicable). The release run of ``godar.toml`` on revision fed3d33 failed its spec check, with 27 of 31
+items passed. threshold_error and flow_setup_slack are missed, which the release bars do not allow even when pending,
+and the two pending rows of the flow's hold and routing, which the run met, were still listed and were then removed.
+That run was stopped 17 minutes into its planted-fault stage, which was simulating the benches again on a clean
+copy, to leave the machine to a CI run, so it printed no last line. Its spec check took 77 minutes (4617 s)
+on 8 cores, with a CI run sharing the machine from its 47th minute on, and its simulations split by bench as below,
+with the wall time of each run added up.
 
 =============  ====  ================  =========================================================================
 Bench          Runs  Run seconds       Note
 =============  ====  ================  =========================================================================
-model          13    9127              about 715 CPU s a mismatch sample, 274 s without one
-slicer         48    7995              about 167 s a run, against about 60 s on the schematic CTLE
-lane           3     2966              815 to 920 CPU s a corner, the transistor deck 590 to 690 s of it
-margin         1     1399              2226 CPU s, two 272-symbol lanes at once
-slicer_demux   3     598
-startup        3     226
-logic          1     78
-rl             3     9
+flow           1     3789              four threads, 47 minutes of it in detailed routing
+model          13    3625              about 280 s a run
+slicer         48    1669              about 35 s a run
+lane           3     1476              404 to 452 CPU s a corner, the transistor deck 312 to 345 s of it
+margin         1     672               1078 CPU s, two 272-symbol lanes at once
+slicer_demux   3     385
+logic          1     55
+startup        3     17
+rl             3     2
 =============  ====  ================  =========================================================================
 
-That run ended SIGNOFF FAIL on godar.toml: the drift row was not yet listed as missed, and the phase-clock fault
-stopped the model bench instead of failing its row (design failure 7.9). Both were mended, and ``.ci/run`` on a
-fresh clone of e5903e9, on the same idle machine, gave the same lane and margin figures within 0.02 mV.
-
-The CPU time alone, 389 minutes, needs 49 minutes on 8 cores even if packed perfectly, so this revision cannot meet
-the aim by ordering. Two changes of this revision account for most of the rise from the previous revision's 144 CPU
-minutes. The extracted CTLE holds 423 devices and 199 wiring capacitors where the schematic holds 37 devices, so every deck
-that holds rx_ctle became slower: the slicer bench's 48 runs by about 2.7 times and the model's slicer decks with
-them. The sampling decks add about 96 CPU seconds to each of the 16 model and lane runs. These are the levers for the
-aim: a merged extraction of the CTLE for the decks that only need its outputs, and one set of block runs a corner
-shared by the model's samples. Neither has been tried, so the CI time is recorded here as missed.
+The flow bench runs on four threads beside the other benches. It started 15 minutes into the run, after the
+simulations queued before it, and took 63 minutes, while every other simulation had ended after 31 minutes, so the
+flow sets the time of the run and of CI, about two and a half times CI's aim of 30 minutes. Detailed routing takes
+most of it. A lower utilisation, which should shorten it, has not been tried. CPU time per lane bit fell by about half against the previous
+revision, which ran the finger-by-finger CTLE extraction on another machine, so the share of each cause is not known.
 
 11.1 Benches
 ------------
@@ -952,7 +995,8 @@ The benches of the sign-off configurations are listed below.
 Bench          Kind      What it runs
 =============  ========  ============================================================================================
 lane           command   model block runs with the sampling decks, the RTL trained on the model, the transistor lane
-                         through channel and pads, the RTL receive path, and the model eye against the transistor eye
+                         through channel and pads, the RTL receive path, and the model and AMI model eyes against
+                         the transistor eye
 margin         command   ss_100C_1v71 only: the lane's block runs and training once, then two 272-symbol transistor
                          lanes with both clocks moved early and late by 0.4 of the model's jitter-free window
 model          command   model block runs, statistical eye and jitter-free window, and in each mismatch sample the
@@ -963,7 +1007,9 @@ slicer_demux   deck      each phase's slicer at 1 mV and 10 mV into its capture 
 startup        deck      pad common mode from discharged 100 nF coupling capacitors
 rl             deck      differential return loss from 10 MHz to 1 GHz at the pad, extracted rx_term and rx_ctle
 logic          command   the RTL closed around the model in Verilator, ten cases, and the Icarus reset test
+flow           command   no corner: the logic through the stock OpenROAD flow, timed at the slow and fast Liberty
 term_z         deck      rx_term.toml: differential resistance and capacitance a side of the drawn termination
+ibis           command   rx_term.toml, no row: the IBIS data of ``make ibis``, not run by ``signoff run``
 ctle_gain      deck      rx_ctle.toml: gain, boost, common mode and headroom of the drawn CTLE at the top code
 margin_scan    command   no row: the phase scan of ``make margin`` (section 5.1), outside CI
 =============  ========  ============================================================================================
@@ -971,23 +1017,23 @@ margin_scan    command   no row: the phase scan of ``make margin`` (section 5.1)
 11.2 Slicer bench
 -----------------
 
-The slicer bench's figures over 16 mismatch samples a corner, from the CI run (schematic slicers and DACs, with the
-extracted termination and CTLE in front of them), are listed below. A mismatch draw follows the order of the devices
-in the deck, and the extracted CTLE holds more devices than its schematic, so these 16 samples are other draws of
-the slicers than in the previous revision, which read 17.26, 18.37 and 21.86 mV worst with 6.5 to 7.0 mV raw sigma.
-The threshold row is missed in 2 samples at tt and ff and met at ss. Which pair's gain sets the new worst samples
+The slicer bench's figures over 16 mismatch samples a corner, from the release run (schematic slicers and DACs, with
+the extracted termination and the merged CTLE extraction in front of them), are listed below. A mismatch draw follows
+the order of the devices in the deck, so the merged CTLE extraction, which holds far fewer devices than the
+finger-by-finger one, brings other draws of the slicers than the previous revision, which read 16.88, 10.71 and
+16.84 mV worst. The threshold row is missed in 2, 2 and 4 of 16 samples. Which pair's gain sets the new worst samples
 was not looked into.
 
 ================================================  ================  ================  ================  ==============
 Figure                                            tt_27C_1v80       ss_100C_1v71      ff_0C_1v89        Limit
 ================================================  ================  ================  ================  ==============
-Raw offset, sigma over the samples (mV)           8.94              9.25              8.40              architecture: 8
-Threshold error, worst sample (mV)                16.88             10.71             16.84             at most 12
-Threshold error, second worst sample (mV)         12.81             9.73              13.08
-Samples with the threshold error above 12 mV      2 of 16           0 of 16           2 of 16
-DAC step over the samples (mV)                    3.97 to 4.04      3.98 to 4.03      3.98 to 4.04      4
-Reference minus signal common mode (mV)           -11.2 to 18.4     -9.7 to 16.6      -12.6 to 18.6     architecture: 10
-DAC reach left above a 210 mV outer level (mV)    6.5               5.0               10.6              at least 0
+Raw offset, sigma over the samples (mV)           6.36              6.75              5.89              architecture: 8
+Threshold error, worst sample (mV)                21.56             15.32             24.03             at most 12
+Threshold error, second worst sample (mV)         12.44             12.24             14.29
+Samples with the threshold error above 12 mV      2 of 16           2 of 16           4 of 16
+DAC step over the samples (mV)                    3.94 to 4.04      3.94 to 4.04      3.95 to 4.05      4
+Reference minus signal common mode (mV)           -12.7 to 20.0     -11.0 to 18.2     -13.9 to 20.2     architecture: 10
+DAC reach left above a 210 mV outer level (mV)    20.4              17.3              24.9              at least 0
 ================================================  ================  ================  ================  ==============
 
 11.3 Planted faults
@@ -1045,14 +1091,14 @@ and lane benches are not run at them.
 11.5 Not run or not met
 -----------------------
 
-The threshold row is missed in 2 of 16 samples at tt and ff (worst 16.9 mV) after three recorded attempts, by the
-spread of the slicers' own reference-to-signal pair gain (design failures 2.17 and 2.18). The drift row, met in the
-previous revision, is missed in this one at tt and ss (worst 11.9 mV) with the decisions seen through the sampling
-function and the extracted CTLE, and its cause is not found yet (design failure 7.8). The sampling function's fit is
-not accepted on the early edge of the phase scan, where the model claims 24 to 28 ps more than the transistors give
-(section 5.1). The slicer resolves 1 mV in 666 ps at ss_100C_1v71, above the architecture's 450 ps. The slicer bench
-puts 40 fF in place of the other phase's four slicers. The AMI model, the IBIS file and the flow script are not
-built, so ami_agreement and the flow rows stand open. Mismatch and wire resistance were not simulated on the drawn
-cells, and the block sweeps of Table 6.1 and the crossed corners of section 11.4 ran on the schematics before the
-layouts were switched in. The pad is an estimate. The open rows and items stand in ``signoff/pending`` with their
-reasons.
+The threshold row is missed in 2, 2 and 4 of 16 samples at tt, ss and ff (worst 24.0 mV at ff_0C_1v89) after three
+recorded attempts, by the spread of the slicers' own reference-to-signal pair gain (design failures 2.17 and 2.18).
+The logic's setup slack after routing misses by 19 ps at the slow corner on one
+path after three recorded attempts (section 7.5, design failure 9.6). The sampling function's fit is not accepted on the early edge of the phase scan, where the model claims 24
+to 28 ps more than the transistors give (section 5.1). The slicer resolves 1 mV in 666 ps at ss_100C_1v71, above the
+architecture's 450 ps. The slicer bench puts 40 fF in place of the other phase's four slicers. The logic is timed at
+the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty only. The AMI model was run only through pyibis-ami on the project's
+own channel, and its IBIS clamp tables reach amperes past 0.9 V of forward bias (design failure 9.1). Mismatch and
+wire resistance were not simulated on the drawn cells, and the block sweeps of Table 6.1 and the crossed corners of
+section 11.4 ran on the schematics before the layouts were switched in. The pad is an estimate. The open rows and
+items stand in ``signoff/pending`` with their reasons.

@@ -463,6 +463,6 @@ Each entry gives what failed, its cause and the fix now in the design.
    the held distance. With the code kept in its own register the synthesis slack rose to +0.86 ns. The flow run of
    that revision reached -0.02 ns after the repair on the clock tree and -0.18 ns after the repair on the global
    route (slow corner, global-route parasitics), in the estimate tracking and in the sweep verdict that starts the
-   alignment. Hold was met at the fast corner, with 31998 cells, 234485 um2 and 49 % utilisation. Its detail routing
-   began with 19088 violations and still had 12718 after two iterations, where the run was stopped, so setup at the
-   slow corner is not closed yet and this revision has no routed figures.
+   alignment. The routed run of that revision, in the release run, ended 19 ps short at the slow corner on one path
+   of the level estimate loop, with hold met (+0.10 ns at the fast corner) and no routing violation, so the row stays
+   open with that figure. Its detailed routing began with 19088 violations and took 47 of the run's 63 minutes.
