@@ -57,7 +57,7 @@ signoff/pending.
      - The 1e-12 statistical eye and the noiseless 127-symbol transistor eye differ by construction.
      - high
      - Agreement rows compare eyes on the same PRBS7 sequence, noise and random jitter off, at the lane's phase.
-     - stat_eye_agreement in the lane bench. ami_agreement waits for the AMI model, not built.
+     - stat_eye_agreement and ami_agreement in the lane bench.
    * - R7
      - The jitter budget ignored vertical noise, leaving 14 to 45 ps at the 1e-12 contour.
      - high
@@ -324,7 +324,7 @@ led to a revised plan. The table below gives each finding, the fix in this revis
      - high
      - eye_height and stat_eye_agreement read the raw slicer-input waveform, for the transistors and the model, at
        the clock crossing plus the fitted decision delay.
-     - lane bench, eye_read_after_clock_ps printed beside both figures. ami_agreement waits for the AMI model.
+     - lane bench, eye_read_after_clock_ps printed beside both figures. ami_agreement reads the AMI eye at the same instant.
    * - W3
      - A fixed 100 ps gate tests the model's centring more than the design, and 127 symbols bring only 63 or 64
        PRBS7 positions to each phase.
