@@ -980,11 +980,19 @@ startup        3     17
 rl             3     2
 =============  ====  ================  =========================================================================
 
-The flow bench runs on four threads beside the other benches. It started 15 minutes into the run, after the
+``.ci/run`` on a fresh clone of revision 28d9ed5, with an empty HOME, passed in 84 minutes on 8 cores (325 CPU
+minutes). It ran 326 tests, and rx_term.toml and rx_ctle.toml ended SIGNOFF PASS. godar.toml ended SIGNOFF OPEN
+with 27 of 29 spec items passed and threshold_error and flow_setup_slack open, as ``signoff/pending`` lists them,
+and with every planted fault caught (4 of 4, and the layout fault in rx_term.toml). Its spec stage took 78 minutes
+(4679 s) and its faults 4 minutes (245 s). Later revisions change only documents and the wording of a pending
+reason.
+
+The flow bench runs on four threads beside the other benches. In the release run it started 15 minutes in, after the
 simulations queued before it, and took 63 minutes, while every other simulation had ended after 31 minutes, so the
-flow sets the time of the run and of CI, about two and a half times CI's aim of 30 minutes. Detailed routing takes
-most of it. A lower utilisation, which should shorten it, has not been tried. CPU time per lane bit fell by about half against the previous
-revision, which ran the finger-by-finger CTLE extraction on another machine, so the share of each cause is not known.
+flow sets the time of the run and of CI, nearly three times CI's aim of 30 minutes. Detailed routing takes most of
+it. A lower utilisation, which should shorten it, has not been tried. CPU time per lane bit fell by about half
+against the previous revision, which ran the finger-by-finger CTLE extraction on another machine, so the share of
+each cause is not known.
 
 11.1 Benches
 ------------

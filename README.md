@@ -73,6 +73,10 @@ DRC clean in Magic's full rules and the kit's KLayout deck, LVS match, and their
 Their release runs end SIGNOFF PASS. The release run of `godar.toml` fails, because its bars allow no open row and
 the threshold and logic setup rows are missed (datasheet, section 11). The datasheet, `doc/datasheet.rst`, gives the figures with their runs.
 
+`.ci/run` on a fresh clone of revision 28d9ed5 with an empty HOME passed in 84 minutes on 8 cores: SIGNOFF PASS on
+both drawn cells and SIGNOFF OPEN on `godar.toml`, with every planted fault caught. The flow's detailed routing sets
+that time, well above CI's aim of 30 minutes.
+
 Rows that are not yet met are listed in `signoff/pending` with their reasons and best figures, and CI prints them.
 The list also holds the project's own open items: the sampling function's early edge, the slicer's resolve time at
 the slow corner and the slicer bench's stand-in load for the other phase.
