@@ -433,10 +433,10 @@ Each entry gives what failed, its cause and the fix now in the design.
 
 
 9.6 rx_train at 125 MHz at the slow corner
-   The flow runs on the routed layout missed setup at the slow corner (ss_100C_1v60) by about 8.5 ns at first, and
-   by about 3.7 ns after the register stages added to rx_train, with some 880 failing endpoints in rx_train. ABC maps
-   with the typical Liberty, so it built the adders and magnitude compares as ripple chains of maj3 cells, which take
-   about 0.85 ns a stage at the slow corner. A 16-bit compare of the level occupancy against OCCUPANCY_MIN alone took
+   The flow missed setup at the slow corner (ss_100C_1v60) by about 8.5 ns at first, read before routing because
+   that run timed out in detailed routing, and by about 3.7 ns after routing once register stages were added to
+   rx_train, with some 880 failing endpoints in rx_train. ABC maps with the typical Liberty, so it built the adders
+   and magnitude compares as ripple chains of maj3 cells, which take about 0.85 ns a stage at the slow corner. A 16-bit compare of the level occupancy against OCCUPANCY_MIN alone took
    about 11 ns.
 
    The maj3 cells, the wide OR and NOR cells and the four-input AOI and OAI cells are now kept out of synthesis,
