@@ -66,3 +66,9 @@ export SETUP_SLACK_MARGIN  = 0.3
 # worst path always, to bound the run time. At 100 % the repair after the
 # tree alone took about ten minutes.
 export TNS_END_PERCENT     = 10
+
+# ----------------------------------------------------------------------------
+# Routing
+# ----------------------------------------------------------------------------
+
+export FASTROUTE_TCL       = $(RUN_HOME)/fastroute.tcl

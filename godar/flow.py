@@ -17,9 +17,9 @@ DESIGN   = "rx_logic"
 PLATFORM = "sky130hd"
 CORNERS  = ("slow", "fast")
 SEED     = 1
-CORES    = 4        # the detailed router takes most of the run, and scales with threads
+CORES    = os.cpu_count() or 1   # the detailed router takes most of the run and scales with threads; it starts about when the simulations queued before it end
 
-FLOW_FILES = ("config.mk", "rx_logic.sdc", "post_cts.tcl")
+FLOW_FILES = ("config.mk", "rx_logic.sdc", "post_cts.tcl", "fastroute.tcl")
 STAGES     = ("results", "logs", "reports", "objects")
 
 # Metrics of the finish stage, as the flow names them

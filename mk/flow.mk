@@ -2,7 +2,7 @@
 # flow.mk    rx_logic through the stock OpenROAD flow
 # ============================================================================
 
-FLOW_CORES ?= 4
+FLOW_CORES ?= $(shell nproc)
 
 .PHONY: flow
 

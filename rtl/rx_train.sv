@@ -177,10 +177,10 @@ module rx_train (
     logic [2:0]  own_slot;
     logic [1:0]  settle_level;
     logic [1:0]  align_slicer;
-    logic        align_side;
     logic [1:0]  align_level;
     logic        align_last;      // last cycle of a data slicer slot
     logic [5:0]  pair_hot;        // distance of slicer k, level k + s at 2 k + s
+    logic [5:0]  pair_hot_next;
     logic        collecting;
     logic [111:0] target;         // midpoint or eye position of slicer j at 14 j
     logic [111:0] target_next;
@@ -192,6 +192,9 @@ module rx_train (
     assign align_sample = align_open && valid;
     assign pair_gain    = pair_coarse ? 5'(PAIR_GAIN) : 5'(FINE_GAIN);
     assign own_slot     = 3'(align_slot - 4'd4);
+    always @(*) begin
+        for (int i = 0; i < 6; i++) pair_hot_next[i] = (own_slot == 3'(i));
+    end
 
     // The alignment schedule is decoded into registers, so every alignment
     // step runs one cycle behind align_slot and align_cycle. The decoded
@@ -205,7 +208,6 @@ module rx_train (
             pair_coarse  <= 1'b0;
             settle_level <= '0;
             align_slicer <= '0;
-            align_side   <= 1'b0;
             align_level  <= '0;
             align_last   <= 1'b0;
             pair_hot     <= '0;
@@ -217,10 +219,9 @@ module rx_train (
             pair_coarse  <= align_cycle < 8'(PAIR_END);
             settle_level <= align_slot[1:0];
             align_slicer <= 2'(own_slot >> 1);
-            align_side   <= own_slot[0];
             align_level  <= 2'(own_slot >> 1) + 2'(own_slot[0]);
             align_last   <= aligning && (align_slot >= 4'd4) && (align_cycle == 8'(ALIGN_CYCLES - 1));
-            for (int i = 0; i < 6; i++) pair_hot[i] <= (own_slot == 3'(i));
+            pair_hot     <= pair_hot_next;
             collecting   <= aligning && (align_slot >= 4'd4) && (align_cycle >= 8'(AVERAGE_FROM - 1))
                             && (align_cycle != 8'(ALIGN_CYCLES - 1));
         end
@@ -360,7 +361,7 @@ module rx_train (
     logic        eye_slot;
     logic [1:0]  eye_midpoint;
     logic        eye_below;
-    logic [3:0]  gain;
+    logic [59:0] steps;            // net step v - 2 at 12 v
     logic [27:0] estimate_low;     // phase p at 14 p
     logic [27:0] estimate_high;
     logic [95:0] estimate_next;
@@ -382,8 +383,10 @@ module rx_train (
 
     // The state and the alignment decode reach the estimate adds through
     // registers, so tracking follows a state change one cycle late. The
-    // bounds less each of the five steps are registered with the gain.
+    // five net steps, and the bounds less each of them, are registered with
+    // the gain, so the estimate add takes two registers and no negation.
     logic [3:0]   gain_next;
+    logic [59:0]  steps_next;
     logic [139:0] low_bounds_next;     // phase p, step v - 2 at 14 (5 p + v)
     logic [139:0] high_bounds_next;
     logic [139:0] low_bounds;
@@ -398,6 +401,7 @@ module rx_train (
         for (int p = 0; p < 2; p++) begin
             for (int v = 0; v < 5; v++) begin
                 change = step_of(3'(v - 2), {1'b0, gain_next});
+                steps_next[12 * v +: 12] = change[11:0];
                 low_bounds_next[14 * (5 * p + v) +: 14]  = $signed(estimate_low[14 * p +: 14]) - change;
                 high_bounds_next[14 * (5 * p + v) +: 14] = $signed(estimate_high[14 * p +: 14]) - change;
             end
@@ -407,7 +411,7 @@ module rx_train (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             tracking_state <= 1'b0;
-            gain           <= '0;
+            steps          <= '0;
             low_bounds     <= '0;
             high_bounds    <= '0;
             eye_seen       <= '0;
@@ -416,7 +420,7 @@ module rx_train (
         end else begin
             tracking_state <= ((state == ACQUIRE) || (state == MISSION) || (state == REACQUIRE && !searching))
                               && !aligning;
-            gain           <= gain_next;
+            steps          <= steps_next;
             low_bounds     <= low_bounds_next;
             high_bounds    <= high_bounds_next;
             eye_seen       <= eye_hits;
@@ -432,7 +436,6 @@ module rx_train (
     always @(*) begin
         logic signed [2:0]  votes;
         logic signed [13:0] value;
-        logic signed [13:0] change;
         logic signed [11:0] moved;
         logic signed [13:0] low;
         logic signed [13:0] high;
@@ -465,8 +468,7 @@ module rx_train (
                 // every net step at once, then the vote picks one
                 value = widen(estimate[12 * (4 * p + k) +: 12]);
                 for (int v = 0; v < 5; v++) begin
-                    change = step_of(3'(v - 2), {1'b0, gain});
-                    moved  = 12'(value + change);
+                    moved  = 12'(value[11:0] + steps[12 * v +: 12]);
                     below  = value < $signed(low_bounds[14 * (5 * p + v) +: 14]);
                     above  = value > $signed(high_bounds[14 * (5 * p + v) +: 14]);
                     rails[v] = below || above;
@@ -576,6 +578,14 @@ module rx_train (
     // with the registered schedule).
     logic [7:0]   pair_wait;      // phase p at 4 p
     logic [7:0]   pair_wait_next;
+    logic [1:0]   pair_ready;     // phase p's wait is zero, registered with it
+
+    // The distance of the pair aligned is kept in its own register beside
+    // the distances, so the distance step needs no selection. It follows the
+    // distance written, and takes the next pair's distance when the pair
+    // changes.
+    logic [17:0]  own_pair;       // phase p at 9 p
+    logic [17:0]  own_pair_next;
 
     always @(*) begin
         logic [8:0]         paired;
@@ -585,6 +595,7 @@ module rx_train (
         logic signed [13:0] moved;
         logic [7:0]         code_step;
         logic [44:0]        candidates;
+        logic [8:0]         written;
 
         delta_next     = delta;
         held_sum_next  = held_sum;
@@ -594,9 +605,7 @@ module rx_train (
                 correction[14 * (3 * p + k) +: 14] = (widen_delta(delta[9 * (6 * p + 2 * k) +: 9])
                                                      + widen_delta(delta[9 * (6 * p + 2 * k + 1) +: 9])) >>> 1;
 
-            paired = '0;
-            for (int i = 0; i < 6; i++)
-                if (pair_hot[i]) paired = paired | delta[9 * (6 * p + i) +: 9];
+            paired = own_pair[9 * p +: 9];
             slicer     = 3'(4 * p) + 3'(align_slicer);
             level      = widen(estimate[12 * (4 * p + int'(align_level)) +: 12]);
             own_level_next[14 * p +: 14]  = level;
@@ -616,7 +625,7 @@ module rx_train (
             // After a move the decisions on the old code are still on their
             // way, so none is taken for PAIR_WAIT cycles to avoid overshoot.
             votes = '0;
-            if (pair_wait[4 * p +: 4] != '0)
+            if (!pair_ready[p])
                 pair_wait_next[4 * p +: 4] = pair_wait[4 * p +: 4] - 4'd1;
             else for (int w = 0; w < 2; w++) begin
                 if (owning && align_sample
@@ -641,9 +650,18 @@ module rx_train (
             moved = 14'($signed(held_sum[17 * p +: 17]) >>> AVERAGE_BITS);
             if (moved > 14'sd255)       moved = 14'sd255;
             else if (moved < -14'sd255) moved = -14'sd255;
-            for (int i = 0; i < 6; i++) begin
-                if (pair_hot[i] && align_last) delta_next[9 * (6 * p + i) +: 9] = moved[8:0];
-                else if (pair_hot[i])          delta_next[9 * (6 * p + i) +: 9] = candidates[9 * (3'(votes + 3'sd2)) +: 9];
+            written = align_last ? moved[8:0] : candidates[9 * (3'(votes + 3'sd2)) +: 9];
+            for (int i = 0; i < 6; i++)
+                if (pair_hot[i]) delta_next[9 * (6 * p + i) +: 9] = written;
+
+            // A pair's distance is not written in the cycle before it
+            // becomes the pair aligned, so it is taken from the register.
+            own_pair_next[9 * p +: 9] = '0;
+            if (pair_hot_next == pair_hot) begin
+                if (pair_hot != '0) own_pair_next[9 * p +: 9] = written;
+            end else begin
+                for (int i = 0; i < 6; i++)
+                    if (pair_hot_next[i]) own_pair_next[9 * p +: 9] = own_pair_next[9 * p +: 9] | delta[9 * (6 * p + i) +: 9];
             end
         end
     end
@@ -871,6 +889,7 @@ module rx_train (
             align_slot   <= '0;
             align_cycle  <= '0;
             delta        <= '0;
+            own_pair     <= '0;
             held         <= '0;
             held_sum     <= {17'sd64, 17'sd64};
             target       <= '0;
@@ -889,6 +908,7 @@ module rx_train (
             estimate_low  <= '0;
             estimate_high <= '0;
             pair_wait    <= '0;
+            pair_ready   <= 2'b11;
         end else begin
             codes    <= codes_next;
             flag_set <= '0;
@@ -912,7 +932,10 @@ module rx_train (
 
             // tracking, monitor windows and sweeps
             delta     <= delta_next;
+            own_pair  <= own_pair_next;
             pair_wait <= owning ? pair_wait_next : '0;
+            for (int p = 0; p < 2; p++)
+                pair_ready[p] <= !owning || (pair_wait_next[4 * p +: 4] == '0);
             held     <= held_next;
             held_sum <= collecting ? held_sum_next : {17'sd64, 17'sd64};
             target   <= target_next;

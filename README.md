@@ -107,7 +107,7 @@ in Magic into `build/layout/`, and `make layout-plots` draws `doc/rx_term_layout
 from their GDS with `layout/plot.py`.
 
 `make flow` runs the training logic through the stock OpenROAD flow on sky130hd into `build/flow` (`FLOW_CORES`
-threads, 4 by default) and prints its slack, violations, cells and area, as the sign-off bench `flow` does. `make ibis`
+threads, one a core by default) and prints its slack, violations, cells and area, as the sign-off bench `flow` does. `make ibis`
 writes the IBIS file from transistor runs of the extracted rx_term into `build/ibis/`, and `make ibis-update` copies it
 to `ibis/godar_rx.ibs`, which sign-off compares with a fresh build. `make ami` builds the AMI model library with g++,
 `make ami-data` writes the AMI model's corner data in `ami/data/` from lane runs (training on the model included), and
