@@ -540,23 +540,29 @@ the sign-off bench flow, or ``make flow``), from ``flow/config.mk``, ``flow/rx_l
 The flow repairs at two corners, slow (ss_100C_1v60) and fast (ff_n40C_1v95), because the kit has no Liberty at
 1.71 V and 100 °C, so the slow corner is the 1.60 V view below it. Cell and net delays carry a 5 % derate, clk250
 (4 ns) and clk125 (8 ns) are timed as one synchronous pair from the divider, and the timing is repaired once the
-clock tree is built, with 50 ps of setup and hold margin. The routed database is then timed again with the flow's
-extracted parasitics, one corner a session. The results are listed below, from the flow bench of the release run of
-section 11 (revision fed3d33, four threads).
+clock tree is built, aiming at 0.3 ns of setup and 50 ps of hold slack on the placement estimate. The global router
+has less room on met1 and met2 than the kit gives it (``flow/fastroute.tcl``), which moves longer nets to met3 and
+met4 and shortens detailed routing. The flow runs on one thread a core. The routed database is then timed again with
+the flow's extracted parasitics, one corner a session. The results are listed below, from the flow bench of the CI
+run of section 11 (revision 3101146, eight threads). They are from the routed layout with the flow's own extraction.
 
 =========================================  ==============  ==============
 Figure                                     slow            fast
 =========================================  ==============  ==============
-Worst setup slack (ns)                     -0.019          +2.162
-Worst hold slack (ns)                      +0.306          +0.102
+Worst setup slack (ns)                     +0.040          +2.166
+Worst hold slack (ns)                      +0.415          +0.133
 =========================================  ==============  ==============
 
-The routed block holds 32052 standard cells with 234620 um2 of cell area on a die of 489000 um2 (about 699 um a
-side), a utilisation of 49.3 %, and the detailed router left no violation. Setup misses by 19 ps at the slow corner
-on one path, in the one-cycle loop that steps a level estimate, so flow_setup_slack stays open after three recorded
-attempts (design failure 9.6). Every other path meets it, and hold is met at both corners. The run took 3789 s
-while the release run's other benches shared the machine, 47 minutes of it in detailed routing, which began with
-19088 violations and repaired antennas twice.
+The routed block holds 32233 standard cells with 233033 um2 of cell area on a die of 495313 um2 (about 704 um a
+side), a utilisation of 48.3 %, and the detailed router left no violation, so flow_setup_slack, flow_hold_slack and
+flow_route_violations are met. Setup is met by only 40 ps at the slow corner, in the one-cycle loop that steps a level
+estimate against its bounds, after four recorded attempts (design failure 9.6); a change to rx_train or to the flow
+settings can lose it. The run took 3424 s. It started 26 minutes into the spec stage and shared the machine with
+the other simulations for its first 9 minutes. Detailed routing began with 12460 violations, cleared them
+in eight passes (1235 s on eight threads), and then routed twice more after repairing antennas (52 violations, then 1);
+the routing stage took 32 minutes in all.
+A flow run of the same sources outside CI, on the same eight threads but sharing the machine with another flow run,
+gave the same figures.
 
 8. Model
 ========
@@ -964,7 +970,8 @@ and the two pending rows of the flow's hold and routing, which the run met, were
 That run was stopped 17 minutes into its planted-fault stage, which was simulating the benches again on a clean
 copy, to leave the machine to a CI run, so it printed no last line. Its spec check took 77 minutes (4617 s)
 on 8 cores, with a CI run sharing the machine from its 47th minute on, and its simulations split by bench as below,
-with the wall time of each run added up.
+with the wall time of each run added up. No release run was made of revision 3101146, where the flow rows are met:
+threshold_error is still open there, so its release bars would fail again.
 
 =============  ====  ================  =========================================================================
 Bench          Runs  Run seconds       Note
@@ -980,17 +987,22 @@ startup        3     17
 rl             3     2
 =============  ====  ================  =========================================================================
 
-``.ci/run`` on a fresh clone of revision 28d9ed5, with an empty HOME, passed in 84 minutes on 8 cores (325 CPU
+``.ci/run`` on a fresh clone of revision 3101146, with an empty HOME, passed in 93 minutes on 8 cores (560 CPU
 minutes). It ran 326 tests, and rx_term.toml and rx_ctle.toml ended SIGNOFF PASS. godar.toml ended SIGNOFF OPEN
-with 27 of 29 spec items passed and threshold_error and flow_setup_slack open, as ``signoff/pending`` lists them,
-and with every planted fault caught (4 of 4, and the layout fault in rx_term.toml). Its spec stage took 78 minutes
-(4679 s) and its faults 4 minutes (245 s). Later revisions change only documents and the wording of a pending
-reason.
+with 28 of 29 spec items passed and threshold_error open, as ``signoff/pending`` lists it, and with every planted
+fault caught (4 of 4, and the layout fault in rx_term.toml). Its spec stage took 84 minutes (5069 s) and its faults
+5 minutes (320 s). The CI run before it, of revision 28d9ed5, passed in 84 minutes with flow_setup_slack still open.
+Later revisions change only documents and comments.
 
-The flow bench runs on four threads beside the other benches. In the release run it started 15 minutes in, after the
-simulations queued before it, and took 63 minutes, while every other simulation had ended after 31 minutes, so the
-flow sets the time of the run and of CI, nearly three times CI's aim of 30 minutes. Detailed routing takes most of
-it. A lower utilisation, which should shorten it, has not been tried. CPU time per lane bit fell by about half
+The flow bench runs on one thread a core beside the other benches. In this CI run it started 26 minutes into the
+spec stage, after the simulations queued before it, and took 57 minutes, while every other simulation had ended
+after 36 minutes, so the flow sets the time of the run and of CI, about three times CI's aim of 30 minutes. In the
+CI run before, on four threads and with the kit's routing layers, it started 15 minutes in and took 63 minutes, 47 of
+them in detailed routing; here the routing stage took 32 minutes, 21 of them in the first detailed routing pass and
+the rest in pin access and the two passes after antenna repair, global placement 7 minutes and the global route
+with its repair 8 minutes. A lower utilisation and placement density (32 %, 0.45) lost about 0.25 ns of setup slack
+before routing (design failure 9.6), so it was not taken.
+CPU time per lane bit fell by about half
 against the previous revision, which ran the finger-by-finger CTLE extraction on another machine, so the share of
 each cause is not known.
 
@@ -1101,8 +1113,8 @@ and lane benches are not run at them.
 
 The threshold row is missed in 2, 2 and 4 of 16 samples at tt, ss and ff (worst 24.0 mV at ff_0C_1v89) after three
 recorded attempts, by the spread of the slicers' own reference-to-signal pair gain (design failures 2.17 and 2.18).
-The logic's setup slack after routing misses by 19 ps at the slow corner on one
-path after three recorded attempts (section 7.5, design failure 9.6). The sampling function's fit is not accepted on the early edge of the phase scan, where the model claims 24
+The logic's setup slack after routing is met by only 40 ps at the slow corner (section 7.5, design failure 9.6).
+The sampling function's fit is not accepted on the early edge of the phase scan, where the model claims 24
 to 28 ps more than the transistors give (section 5.1). The slicer resolves 1 mV in 666 ps at ss_100C_1v71, above the
 architecture's 450 ps. The slicer bench puts 40 fF in place of the other phase's four slicers. The logic is timed at
 the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty only. The AMI model was run only through pyibis-ami on the project's

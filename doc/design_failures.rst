@@ -466,3 +466,26 @@ Each entry gives what failed, its cause and the fix now in the design.
    alignment. The routed run of that revision, in the release run, ended 19 ps short at the slow corner on one path
    of the level estimate loop, with hold met (+0.10 ns at the fast corner) and no routing violation, so the row stays
    open with that figure. Its detailed routing began with 19088 violations and took 47 of the run's 63 minutes.
+
+   A fourth attempt (revision 3101146) took three more selections out of the loops, each kept in a register that
+   holds the same value as the logic it replaces:
+
+   - The five net steps of the level estimate are registered with the gain, so the estimate add takes two
+     registers and no negation.
+   - Whether each phase's pair wait has run out is registered beside the wait. The worst path after the global route
+     of the run before had run from the wait's register through its zero test into the distance vote.
+   - The distance of the pair aligned is kept in its own register, which follows the distance written and takes the
+     next pair's distance when the pair changes, so the distance step needs no six-way selection.
+
+   The logic bench gave the same states, flags, first MISSION symbols, final codes and thresholds in all eleven
+   cases, and the planted tracking fault was still caught (36 failed checks). Two flow runs on the sources of that
+   revision shared the 8 cores, eight threads each. With the kit's routing layers, setup after the repair on the
+   global route was -0.08 ns at the slow corner; its detailed router began with 19922 violations and cleared them
+   in nine passes (3117 s), and the run was stopped in its third routing pass after the antenna repair, so it has no
+   routed slack. With the global routing room moved off met1 and met2 (flow/fastroute.tcl) it was -0.07 ns there;
+   the detailed router began with 12460 violations and cleared them in eight passes (2226 s), and the routed block
+   met setup by +0.040 ns at the slow corner and hold by +0.133 ns at the fast corner, with no routing violation.
+   That run took 5407 s, and the flow bench of CI's run of the revision gave the same figures in 3424 s. Before it, a run with only the registered steps (the first change) reported -0.14 ns after
+   its global route, one of the same sources with a lower utilisation and density (32 %, 0.45) ended the repair on
+   the global route at -0.35 ns, and one with the first two changes reported -0.10 ns after its global route; all
+   three were stopped there.

@@ -56,8 +56,8 @@ itself does, and "samples" where only the mismatch samples of the model bench ra
 | Pad common mode settled within 10 mV (us) | 337 | 378 | 305 | at most 960 (startup_settle_us, own row) | extracted |
 | Capture and demux errors, least setup margin (ps) | 0, 270 | 0, 212 | 0, 321 | 0, 0 (capture rows, own) | schematic |
 | Logic bench failed checks, cases | 0, 11 (no corner) | | | 0, at least 4 (logic_failures, logic_cases) | RTL |
-| Logic setup slack after routing (ns) | not timed | -0.019 (slow Liberty) | +2.162 (fast Liberty) | at least 0 (flow_setup_slack, missed) | routed logic |
-| Logic hold slack after routing (ns) | not timed | +0.306 (slow Liberty) | +0.102 (fast Liberty) | at least 0 (flow_hold_slack) | routed logic |
+| Logic setup slack after routing (ns) | not timed | +0.040 (slow Liberty) | +2.166 (fast Liberty) | at least 0 (flow_setup_slack) | routed logic |
+| Logic hold slack after routing (ns) | not timed | +0.415 (slow Liberty) | +0.133 (fast Liberty) | at least 0 (flow_hold_slack) | routed logic |
 | Detailed router violations | 0 (no corner) | | | 0 (flow_route_violations) | routed logic |
 | Outer level at the slicer inputs (mV) | 183 | 196 | 164 | architecture: 140 to 210 | extracted |
 | Boost code chosen by the model | 6 | 4 | 10 | | model |
@@ -65,17 +65,20 @@ itself does, and "samples" where only the mismatch samples of the model bench ra
 | Trained data codes, phase 0 (low, middle, high) | 32, 64, 95 | 31, 64, 96 | 35, 64, 91 | | RTL on the model |
 | CPU seconds per simulated bit, lane deck | 0.88 | 0.83 | 0.92 | | |
 
-The logic's slow and fast timing uses the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty, because the kit has no view
-at 1.71 V and 100 °C, and the flow does not time the typical corner.
+The three rows of the routed logic come from the flow bench of the CI run of revision 3101146 below, the rest from
+the release run. The logic's slow and fast timing uses the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty, because the
+kit has no view at 1.71 V and 100 °C, and the flow does not time the typical corner. Setup is met by only 40 ps.
 
 The drawn cells are also signed off on their own (`signoff run signoff/rx_term.toml` and `signoff/rx_ctle.toml`):
 DRC clean in Magic's full rules and the kit's KLayout deck, LVS match, and their own rows met at the three corners.
-Their release runs end SIGNOFF PASS. The release run of `godar.toml` fails, because its bars allow no open row and
-the threshold and logic setup rows are missed (datasheet, section 11). The datasheet, `doc/datasheet.rst`, gives the figures with their runs.
+Their release runs end SIGNOFF PASS. The release run of `godar.toml` (revision fed3d33) failed, because its bars
+allow no open row and the threshold and logic setup rows were missed; the logic setup row has been met since
+revision 3101146, and the threshold row is still missed (datasheet, section 11). The datasheet, `doc/datasheet.rst`, gives the figures with their runs.
 
-`.ci/run` on a fresh clone of revision 28d9ed5 with an empty HOME passed in 84 minutes on 8 cores: SIGNOFF PASS on
-both drawn cells and SIGNOFF OPEN on `godar.toml`, with every planted fault caught. The flow's detailed routing sets
-that time, well above CI's aim of 30 minutes.
+`.ci/run` on a fresh clone of revision 3101146 with an empty HOME passed in 93 minutes on 8 cores: SIGNOFF PASS on
+both drawn cells and SIGNOFF OPEN on `godar.toml` (28 of 29 spec items, threshold_error open as listed), with every
+planted fault caught. The flow bench, which starts after the simulations queued before it and takes about an hour,
+sets that time, about three times CI's aim of 30 minutes.
 
 Rows that are not yet met are listed in `signoff/pending` with their reasons and best figures, and CI prints them.
 The list also holds the project's own open items: the sampling function's early edge, the slicer's resolve time at
