@@ -17,7 +17,7 @@ DESIGN   = "rx_logic"
 PLATFORM = "sky130hd"
 CORNERS  = ("slow", "fast")
 SEED     = 1
-CORES    = os.cpu_count() or 1   # the detailed router takes most of the run and scales with threads; it starts about when the simulations queued before it end
+CORES    = os.cpu_count() or 1   # routing takes most of the run; the other benches have mostly ended by then
 
 FLOW_FILES = ("config.mk", "rx_logic.sdc", "post_cts.tcl", "fastroute.tcl")
 STAGES     = ("results", "logs", "reports", "objects")

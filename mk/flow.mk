@@ -2,10 +2,9 @@
 # flow.mk    rx_logic through the stock OpenROAD flow
 # ============================================================================
 
-FLOW_CORES ?= $(shell nproc)
-
 .PHONY: flow
 
-# The script copies flow/ and rtl/ into build/flow and runs ORFS there.
+# The script copies flow/ and rtl/ into build/flow and runs ORFS there, on
+# one thread a core unless FLOW_CORES names another count.
 flow:
-	NUM_CORES=$(FLOW_CORES) $(PYTHON) -m godar.flow
+	$(if $(FLOW_CORES),NUM_CORES=$(FLOW_CORES)) $(PYTHON) -m godar.flow
