@@ -992,7 +992,7 @@ minutes). It ran 326 tests, and rx_term.toml and rx_ctle.toml ended SIGNOFF PASS
 with 28 of 29 spec items passed and threshold_error open, as ``signoff/pending`` lists it, and with every planted
 fault caught (4 of 4, and the layout fault in rx_term.toml). Its spec stage took 84 minutes (5069 s) and its faults
 5 minutes (320 s). The CI run before it, of revision 28d9ed5, passed in 84 minutes with flow_setup_slack still open.
-Later revisions change only documents and comments.
+Later revisions change only documents, comments and the ``make flow`` target, which CI does not run.
 
 The flow bench runs on one thread a core beside the other benches. In this CI run it started 26 minutes into the
 spec stage, after the simulations queued before it, and took 57 minutes, while every other simulation had ended
