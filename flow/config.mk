@@ -57,10 +57,13 @@ export PLACE_DENSITY       = 0.55
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL        = $(RUN_HOME)/post_cts.tcl
 export RX_LOGIC_SDC        = $(SDC_FILE)
-# Setup is repaired to 0.3 ns on the placement estimate, because the routed
-# wiring took about that much more at the slow corner.
+# Setup is repaired to 0.3 ns on the placement estimate after the tree
+# alone, because the routed wiring took about that much more at the slow
+# corner. The flow's own margin drives the floorplan and global-route
+# repairs too, where it only added buffers, so it stays at zero.
 export HOLD_SLACK_MARGIN   = 0.05
-export SETUP_SLACK_MARGIN  = 0.3
+export SETUP_SLACK_MARGIN  = 0
+export CTS_SETUP_MARGIN    = 0.3
 
 # Setup repair covers the worst tenth of the failing endpoints, and the
 # worst path always, to bound the run time. At 100 % the repair after the

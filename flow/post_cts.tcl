@@ -7,6 +7,8 @@ set ::clock_tree_built 1
 source $::env(RX_LOGIC_SDC)
 estimate_parasitics -placement
 
+# The setup margin applies to this repair only
+set ::env(SETUP_SLACK_MARGIN) $::env(CTS_SETUP_MARGIN)
 repair_timing_helper
 
 set_placement_padding -global \

@@ -55,31 +55,28 @@ module rx_train (
     localparam int LOCK_LOST           = 4;
     localparam int TRIM_RAIL           = 5;
 
-    // The first BLANK cycles after any move of a slicer are not used, because
-    // decisions made on the old code are still on their way through the
+    // A slicer's decisions are used only from CODE_LATENCY cycles after the
+    // code pipeline flags the code that it wrote. The flag comes up to ten
+    // cycles after a move, and the decisions on it take two more through the
     // demultiplexers and the 2:1 stage.
-    localparam int BLANK        = 8;
+    localparam int CODE_LATENCY = 3;
     localparam int SLOT         = 64;     // error slicer dwell
     localparam int SLOTS        = 10;     // four levels, then six eye positions
     localparam int DATA_CYCLES  = 32;     // 256 data slicer samples
     localparam int ERROR_CYCLES = 128;    // 256 error slicer samples
-    localparam int COUNT_END    = BLANK + ERROR_CYCLES;
     localparam int WINDOW       = 4096;   // 65536 symbols
     localparam int EYE_OFFSET   = 32;     // 8 mV in sixteenths of a code
-    localparam int TRIM_STEPS   = 9;      // seven bits, then codes c and c + 1
-    localparam int DIVIDE_STEPS = 5;      // quotient bits of the trim fraction
     localparam int SWING_STEPS  = 7;
-    localparam int SEED_STAGES  = 6;      // registers from the found code to the seeds
+    localparam int SEED_CYCLES  = 11;     // seed sequence of one phase
     localparam int ALIGN_CYCLES = 176;    // alignment slot
     localparam int ALIGN_SLOTS  = 10;     // four levels, then three data slicers at two levels
     localparam int COARSE_END   = 80;     // level slots at the coarse step
     localparam int COARSE_GAIN  = 4;      // 1/4 code
-    localparam int PAIR_END     = 40;     // data slicer slots at a step of one code
+    localparam int PAIR_END     = 80;     // data slicer slots at a step of one code
     localparam int PAIR_GAIN    = 16;
-    localparam int PAIR_WAIT    = 3;      // cycles from a code to its decisions
     localparam int FINE_GAIN    = 4;      // 1/4 code
-    localparam int AVERAGE_FROM = 48;     // the held code averaged over the rest of the slot
-    localparam int AVERAGE_BITS = 7;      // 128 cycles
+    localparam int AVERAGE_FROM = 112;    // the held code averaged over the rest of the slot
+    localparam int AVERAGE_BITS = 6;      // 64 cycles
     localparam logic signed [13:0] CODE_TOP = 14'sd2032;   // code 127 in sixteenths
 
     // ------------------------------------------------------------------------
@@ -94,7 +91,9 @@ module rx_train (
 
     // The fraction and the rounding half enter below the binary point as one
     // bias of 0 to 16, so every code is rounded once
-    function automatic logic [13:0] offset_of(input logic [6:0] whole, input logic [4:0] bias);
+    function automatic logic [13:0] offset_of(input logic [6:0] whole, input logic [4:0] part);
+        logic [4:0] bias;
+        bias      = part + 5'd8;
         offset_of = {3'b0, whole, 4'b0} + {9'b0, bias};
     endfunction
 
@@ -107,11 +106,6 @@ module rx_train (
         ones16 = '0;
         for (int k = 0; k < 16; k++) ones16 += 5'(bits[k]);
     endfunction
-
-    function automatic logic [8:0] distance(input logic [8:0] count, input logic [8:0] centre);
-        distance = (count > centre) ? count - centre : centre - count;
-    endfunction
-
 
     function automatic logic signed [13:0] step_of(input logic signed [2:0] votes, input logic [4:0] gain);
         logic signed [13:0] size;
@@ -138,42 +132,92 @@ module rx_train (
         widen_delta = {{5{value[8]}}, value};
     endfunction
 
+    function automatic logic signed [13:0] limit_delta(input logic signed [13:0] value);
+        if (value > 14'sd255)       limit_delta = 14'sd255;
+        else if (value < -14'sd255) limit_delta = -14'sd255;
+        else                        limit_delta = value;
+    endfunction
+
+    // Fields selected by a register, as plain multiplexers
+    function automatic logic [11:0] level_at(input logic [95:0] all, input logic [2:0] index);
+        level_at = '0;
+        for (int i = 0; i < 8; i++) if (index == 3'(i)) level_at = all[12 * i +: 12];
+    endfunction
+
+    function automatic logic [8:0] distance_at(input logic [107:0] all, input logic [3:0] index);
+        distance_at = '0;
+        for (int i = 0; i < 12; i++) if (index == 4'(i)) distance_at = all[9 * i +: 9];
+    endfunction
+
+    function automatic logic [8:0] count_at(input logic [71:0] all, input logic [2:0] index);
+        count_at = '0;
+        for (int i = 0; i < 8; i++) if (index == 3'(i)) count_at = all[9 * i +: 9];
+    endfunction
+
+    function automatic logic [6:0] code_at(input logic [55:0] all, input logic [2:0] index);
+        code_at = '0;
+        for (int i = 0; i < 8; i++) if (index == 3'(i)) code_at = all[7 * i +: 7];
+    endfunction
+
+    function automatic logic [4:0] part_at(input logic [39:0] all, input logic [2:0] index);
+        part_at = '0;
+        for (int i = 0; i < 8; i++) if (index == 3'(i)) part_at = all[5 * i +: 5];
+    endfunction
+
     // ------------------------------------------------------------------------
     // Registers
     // ------------------------------------------------------------------------
 
     // Per-slicer fields are packed side by side, slicer j at [width * j],
-    // and level estimates at [12 * (4 * phase + level)].
-    logic [17:0] timer;
-    logic [17:0] limit_now;
-    logic [17:0] timer_next;
-    logic        expired;
-    logic [7:0]  step_cycle;
-    logic [3:0]  step;
-    logic        searching;
-    logic [55:0] trial;
-    logic [71:0] ones;
-    logic [71:0] ones_low;
-    logic [55:0] trim;
-    logic [39:0] fraction;
-    logic [95:0] estimate;
-    logic [3:0]  slot;
-    logic [5:0]  slot_cycle;
-    logic        sweep_locked;
-    logic [11:0] sweep_eye;
-    logic [11:0] window_cycle;
-    logic [11:0] window_eye;
-    logic        window_rail;
-    logic [71:0] shortfall;       // level l at 18 l
-    logic        aligning;
-    logic [3:0]  align_slot;
-    logic [7:0]  align_cycle;
+    // level estimates at [12 * (4 * phase + level)] and alignment distances
+    // at [9 * (6 * phase + 2 * slicer + side)].
+    logic [17:0]  timer;
+    logic [17:0]  limit_now;
+    logic [17:0]  timer_next;
+    logic         expired;
+    logic [3:0]   step;
+    logic         searching;
+    logic [55:0]  trial;
+    logic [71:0]  ones;
+    logic [71:0]  ones_low;
+    logic [55:0]  trim;
+    logic [39:0]  fraction;
+    logic [95:0]  estimate;
+    logic [107:0] delta;
+    logic [3:0]   slot;
+    logic [5:0]   slot_cycle;
+    logic         sweep_locked;
+    logic [11:0]  sweep_eye;
+    logic [11:0]  window_cycle;
+    logic [11:0]  window_eye;
+    logic         window_rail;
+    logic [71:0]  shortfall;       // level l at 18 l
+    logic         aligning;
+    logic [3:0]   align_slot;
+    logic [7:0]   align_cycle;
+    logic [27:0]  zero;            // error slicer's zero, phase p at 14 p
+    logic [27:0]  estimate_low;
+    logic [27:0]  estimate_high;
+    logic [17:0]  own_pair;        // distance of the pair aligned, phase p at 9 p
+    logic         counted;         // every search window of the step closed
+    logic         trim_start;
+    logic         trim_step;       // a search step of every slicer, or the division
+    logic         search_start;
+    logic         search_step;
+    logic         seeding;
+
+    assign trims     = trim;
+    assign fractions = fraction;
+
+    // ------------------------------------------------------------------------
+    // Alignment schedule
+    // ------------------------------------------------------------------------
+
+    // The schedule is decoded into registers, so every alignment step runs
+    // one cycle behind align_slot and align_cycle.
     logic        settling;        // error slicer on the levels
     logic        owning;          // data slicer on its own levels
-    logic        align_open;      // past the blank of the slot
-    logic        align_sample;
     logic        pair_coarse;
-    logic [4:0]  pair_gain;
     logic [2:0]  own_slot;
     logic [1:0]  settle_level;
     logic [1:0]  align_slicer;
@@ -182,29 +226,16 @@ module rx_train (
     logic [5:0]  pair_hot;        // distance of slicer k, level k + s at 2 k + s
     logic [5:0]  pair_hot_next;
     logic        collecting;
-    logic [111:0] target;         // midpoint or eye position of slicer j at 14 j
-    logic [111:0] target_next;
-    logic [111:0] offset;         // integer trim and bias, slicer j at 14 j
-    logic [111:0] offset_step;    // error slicer's offset less slicer j's, at 14 j
-    logic [119:0] step_parts;     // its lower 7 bits with the borrow, then the upper 7, at 15 j
 
-    assign trims        = trim;
-    assign align_sample = align_open && valid;
-    assign pair_gain    = pair_coarse ? 5'(PAIR_GAIN) : 5'(FINE_GAIN);
-    assign own_slot     = 3'(align_slot - 4'd4);
+    assign own_slot = 3'(align_slot - 4'd4);
     always @(*) begin
-        for (int i = 0; i < 6; i++) pair_hot_next[i] = (own_slot == 3'(i));
+        for (int i = 0; i < 6; i++) pair_hot_next[i] = aligning && (align_slot >= 4'd4) && (own_slot == 3'(i));
     end
 
-    // The alignment schedule is decoded into registers, so every alignment
-    // step runs one cycle behind align_slot and align_cycle. The decoded
-    // slot and slicer feed the code and distance adds of the fast loops,
-    // which missed 125 MHz at the slow corner behind the decode.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             settling     <= 1'b0;
             owning       <= 1'b0;
-            align_open   <= 1'b0;
             pair_coarse  <= 1'b0;
             settle_level <= '0;
             align_slicer <= '0;
@@ -215,7 +246,6 @@ module rx_train (
         end else begin
             settling     <= aligning && (align_slot < 4'd4);
             owning       <= aligning && (align_slot >= 4'd4);
-            align_open   <= aligning && (align_cycle >= 8'(BLANK));
             pair_coarse  <= align_cycle < 8'(PAIR_END);
             settle_level <= align_slot[1:0];
             align_slicer <= 2'(own_slot >> 1);
@@ -226,7 +256,6 @@ module rx_train (
                             && (align_cycle != 8'(ALIGN_CYCLES - 1));
         end
     end
-    assign fractions    = fraction;
 
     // The next timer value is compared with the limit of the state into a
     // register, so a state ends when its timer reaches the limit. Every state
@@ -243,78 +272,6 @@ module rx_train (
             REACQUIRE: limit_now = reacquire_timeout;
             default:   limit_now = 18'h3FFFF;
         endcase
-    end
-
-    // ------------------------------------------------------------------------
-    // Trim fraction and slicer zeros
-    // ------------------------------------------------------------------------
-
-    // The last two search steps leave the counts at codes c and c + 1 in
-    // ones_low and ones. The code at which the count would cross 128 is
-    // interpolated between them by a restoring division, one quotient bit a
-    // cycle, with ones_low holding the remainder and ones the divisor. Counts
-    // that do not bracket 128 are loaded as 0 / 1 or 1 / 1, which divide to c
-    // and c + 1 exactly, and counts that do not fall with the code (or c at
-    // 127) leave the integer trim as it is. The count at c + 1 is nearer to
-    // 128 when it lies strictly between the registered bounds taken from the
-    // count at c, which is held through the last step.
-    logic         dividing;
-    logic [7:0]   closer;            // c + 1 nearer to 128 ones than c
-    logic [79:0]  near_low;          // 128 less and plus the distance of ones_low, at 10 j
-    logic [79:0]  near_high;
-    logic [71:0]  remainder_start;
-    logic [71:0]  divisor_start;
-    logic [71:0]  remainder_next;
-    logic [39:0]  quotient_next;
-    logic [39:0]  fraction_done;
-    logic [39:0]  bias;              // fraction plus 8, slicer j at 5 j
-    logic [27:0]  error_zero;        // phase p at 14 p
-
-    assign dividing = (state == TRIM) && (step == 4'(TRIM_STEPS));
-
-    always @(*) begin
-        logic signed [9:0] falling;
-        logic              upper;
-        logic [10:0]       difference;
-        logic              taken;
-        logic [5:0]        rounded;
-
-        for (int j = 0; j < 8; j++) begin
-            closer[j] = (trim[7 * j +: 7] != 7'd127)
-                        && ({1'b0, ones[9 * j +: 9]} > near_low[10 * j +: 10])
-                        && ({1'b0, ones[9 * j +: 9]} < near_high[10 * j +: 10]);
-
-            // division set-up, at the end of the last count
-            falling = $signed({1'b0, ones_low[9 * j +: 9]}) - $signed({1'b0, ones[9 * j +: 9]});
-            upper   = closer[j] || (trial[7 * j +: 7] == trim[7 * j +: 7]);
-            remainder_start[9 * j +: 9] = ones_low[9 * j +: 9] - 9'd128;
-            divisor_start[9 * j +: 9]   = 9'(falling);
-            if (trial[7 * j +: 7] == trim[7 * j +: 7] || falling <= 10'sd0) begin
-                remainder_start[9 * j +: 9] = 9'(upper);
-                divisor_start[9 * j +: 9]   = 9'd1;
-            end else if (ones_low[9 * j +: 9] <= 9'd128) begin
-                remainder_start[9 * j +: 9] = 9'd0;
-                divisor_start[9 * j +: 9]   = 9'd1;
-            end else if (ones[9 * j +: 9] >= 9'd128) begin
-                remainder_start[9 * j +: 9] = 9'd1;
-                divisor_start[9 * j +: 9]   = 9'd1;
-            end
-
-            // restoring step, the remainder below the divisor throughout
-            difference = {1'b0, ones_low[9 * j +: 9], 1'b0} - {2'b0, ones[9 * j +: 9]};
-            taken      = !difference[10];
-            remainder_next[9 * j +: 9] = taken ? difference[8:0] : {ones_low[9 * j +: 8], 1'b0};
-            quotient_next[5 * j +: 5]  = {fraction[5 * j +: 4], taken};
-
-            // 32nds rounded to 16ths, then taken relative to the integer trim
-            rounded = (6'(quotient_next[5 * j +: 5]) + 6'd1) >> 1;
-            if (trim[7 * j +: 7] == trial[7 * j +: 7]) rounded = rounded - 6'd16;
-            fraction_done[5 * j +: 5] = rounded[4:0];
-
-            bias[5 * j +: 5] = fraction[5 * j +: 5] + 5'd8;
-        end
-        for (int p = 0; p < 2; p++)
-            error_zero[14 * p +: 14] = zero_of(trim[7 * (4 * p + 3) +: 7], fraction[5 * (4 * p + 3) +: 5]);
     end
 
     // ------------------------------------------------------------------------
@@ -352,143 +309,378 @@ module rx_train (
     end
 
     // ------------------------------------------------------------------------
+    // Code pipeline
+    // ------------------------------------------------------------------------
+
+    // One slicer's code a cycle, in turn, in three stages: its two levels
+    // (a level twice, or two for a midpoint), two distances (a distance
+    // twice, the slicer's pair of distances, or the eye offset twice) and its
+    // trim are selected; the four are added and the trim made an offset; half
+    // the sum and the offset are added, rounded and saturated into the code.
+    // A code taken straight from the search enters as a level of that code.
+    logic [2:0]  turn;
+    logic [2:0]  read;             // slicer read this cycle
+    logic [11:0] first_next;
+    logic [11:0] second_next;
+    logic [8:0]  near_next;
+    logic [8:0]  far_next;
+    logic [6:0]  whole_next;
+    logic [4:0]  part_next;
+    logic        valid_next;
+    logic [1:0]  eye_midpoint;
+    logic        eye_below;
+
+    // stage registers: selected fields, then the sum and the offset
+    logic        pick_valid;
+    logic        pick_tag;         // first code after a move of the slicer
+    logic [2:0]  pick_slicer;
+    logic [11:0] pick_first;
+    logic [11:0] pick_second;
+    logic [8:0]  pick_near;
+    logic [8:0]  pick_far;
+    logic [6:0]  pick_whole;
+    logic [4:0]  pick_part;
+    logic        sum_valid;
+    logic        sum_tag;
+    logic [2:0]  sum_slicer;
+    logic [13:0] sum_total;        // twice the target in sixteenths
+    logic [13:0] sum_offset;
+
+    assign eye_midpoint = 2'((slot - 4'd4) >> 1);
+    assign eye_below    = slot[0];
+
+    always @(*) begin
+        logic       p;
+        logic [1:0] k;
+        logic [1:0] first;
+        logic [1:0] second;
+        logic       direct;
+        logic [6:0] code;
+
+        // The phases take turns. The aligned data slicer of a phase is also
+        // served in the turns of the two that hold still, so its distance
+        // moves sooner after a vote.
+        read = {turn[0], turn[2:1]};
+        if (owning && read[1:0] != 2'd3 && read[1:0] != align_slicer) read[1:0] = align_slicer;
+        p = read[2];
+        k = read[1:0];
+        if (k != 2'd3) begin
+            if (owning && align_slicer == k) begin
+                first     = align_level;
+                second    = align_level;
+                near_next = p ? own_pair[17:9] : own_pair[8:0];
+                far_next  = near_next;
+            end else begin
+                first     = k;
+                second    = k + 2'd1;
+                near_next = distance_at(delta, 4'(6 * p) + 4'(2 * k));
+                far_next  = distance_at(delta, 4'(6 * p) + 4'(2 * k) + 4'd1);
+            end
+        end else begin
+            near_next = '0;
+            far_next  = '0;
+            if (settling)         first = settle_level;
+            else if (owning)      first = align_level;
+            else if (slot < 4'd4) first = slot[1:0];
+            else begin
+                first     = (eye_midpoint == 2'd3) ? 2'd2 : eye_midpoint;
+                near_next = eye_below ? -9'(EYE_OFFSET) : 9'(EYE_OFFSET);
+                far_next  = near_next;
+            end
+            second = (settling || owning || slot < 4'd4) ? first : first + 2'd1;
+        end
+        first_next  = level_at(estimate, {p, first});
+        second_next = level_at(estimate, {p, second});
+        whole_next  = code_at(trim, read);
+        part_next   = part_at(fraction, read);
+
+        // codes from the search: the code as both levels, with no offset
+        code = code_at(trial, read);
+        case (state)
+            RESET, WAIT_CM: begin direct = 1'b1; code = '0; end
+            TRIM:           direct = 1'b1;
+            REACQUIRE:      direct = searching && k == 2'd3;
+            default:        direct = 1'b0;
+        endcase
+        if (direct) begin
+            first_next  = {1'b0, code, 4'b0};
+            second_next = {1'b0, code, 4'b0};
+            near_next   = '0;
+            far_next    = '0;
+            whole_next  = '0;
+            part_next   = -5'sd8;
+        end
+        valid_next = state != FAIL;
+    end
+
+    always_ff @(posedge clk) begin
+        pick_first  <= first_next;
+        pick_second <= second_next;
+        pick_near   <= near_next;
+        pick_far    <= far_next;
+        pick_whole  <= whole_next;
+        pick_part   <= part_next;
+        sum_total   <= widen(pick_first) + widen(pick_second) + widen_delta(pick_near) + widen_delta(pick_far);
+        sum_offset  <= offset_of(pick_whole, pick_part);
+    end
+
+    // ------------------------------------------------------------------------
+    // Moves and counting windows
+    // ------------------------------------------------------------------------
+
+    // A move of slicer j marks it stale. The first code that the pipeline
+    // reads for it after that is tagged, and the flag of the written code
+    // reaches the windows CODE_LATENCY cycles later, when the slicer opens.
+    // A move while a tagged code is on its way drops that code's claim, so
+    // a window never opens on a code read before the latest move.
+    logic [7:0]  move;
+    logic [7:0]  stale;
+    logic [7:0]  pending;
+    logic [7:0]  open;
+    logic [3:0]  flag_line [CODE_LATENCY];   // tagged, slicer
+    logic [3:0]  arrived;
+    logic [63:0] left;                       // search window cycles left, slicer j at 8 j
+    logic [7:0]  left_zero;
+
+    assign arrived = flag_line[CODE_LATENCY - 1];
+    always @(*) begin
+        for (int j = 0; j < 8; j++) left_zero[j] = (left[8 * j +: 8] == '0);
+    end
+
+    // ------------------------------------------------------------------------
+    // Trim fraction
+    // ------------------------------------------------------------------------
+
+    // The last two search steps leave the counts at codes c and c + 1 in
+    // ones_low and ones. Each slicer in turn takes sixteen cycles of one
+    // divider: its counts are selected, their distances from 128 found, the
+    // nearer code chosen and the division set up, five quotient bits found
+    // by restoring division, and the 32nds rounded to a fraction relative to
+    // the integer trim. Counts that do not bracket 128 are loaded as 0 / 1 or
+    // 1 / 1, which divide to c and c + 1 exactly, and counts that do not fall
+    // with the code (or c at 127) leave the integer trim as it is.
+    logic        dividing;
+    logic [6:0]  divide_count;    // slicer at [6:4], sub-step at [3:0]
+    logic [2:0]  divide_slicer;
+    logic [3:0]  divide_step;
+    logic [8:0]  count_high;      // count at c + 1
+    logic [8:0]  count_low;       // count at c
+    logic        at_top;          // c at 127
+    logic [9:0]  near_low;        // 128 less and plus the distance of the count at c
+    logic [9:0]  near_high;
+    logic signed [9:0] falling;
+    logic        closer;          // c + 1 nearer to 128 ones than c
+    logic        upper;           // trim moved to c + 1, or held at 127
+    logic [8:0]  remainder;
+    logic [8:0]  divisor;
+    logic [4:0]  quotient;
+    logic [4:0]  fraction_done;
+
+    assign divide_slicer = divide_count[6:4];
+    assign divide_step   = divide_count[3:0];
+
+    always @(*) begin
+        logic [5:0] rounded;
+
+        closer = !at_top && ({1'b0, count_high} > near_low) && ({1'b0, count_high} < near_high);
+
+        // 32nds rounded to 16ths, then taken relative to the integer trim
+        rounded = (6'(quotient) + 6'd1) >> 1;
+        if (upper) rounded = rounded - 6'd16;
+        fraction_done = rounded[4:0];
+    end
+
+    always_ff @(posedge clk) begin
+        logic [8:0]  spread;
+        logic [10:0] difference;
+        logic        taken;
+
+        spread     = (count_low > 9'd128) ? count_low - 9'd128 : 9'd128 - count_low;
+        difference = {1'b0, remainder, 1'b0} - {2'b0, divisor};
+        taken      = !difference[10];
+
+        case (divide_step)
+            4'd0: begin
+                count_high <= count_at(ones, divide_slicer);
+                count_low  <= count_at(ones_low, divide_slicer);
+                at_top     <= code_at(trim, divide_slicer) == 7'd127;
+            end
+
+            4'd1: begin
+                near_low  <= 10'd128 - {1'b0, spread};
+                near_high <= 10'd128 + {1'b0, spread};
+                falling   <= $signed({1'b0, count_low}) - $signed({1'b0, count_high});
+            end
+
+            // division set-up
+            4'd2: begin
+                upper    <= closer || at_top;
+                quotient <= '0;
+                if (at_top || falling <= 10'sd0) begin
+                    remainder <= 9'(closer || at_top);
+                    divisor   <= 9'd1;
+                end else if (count_low <= 9'd128) begin
+                    remainder <= 9'd0;
+                    divisor   <= 9'd1;
+                end else if (count_high >= 9'd128) begin
+                    remainder <= 9'd1;
+                    divisor   <= 9'd1;
+                end else begin
+                    remainder <= count_low - 9'd128;
+                    divisor   <= 9'(falling);
+                end
+            end
+
+            // restoring steps, the remainder below the divisor throughout
+            4'd3, 4'd4, 4'd5, 4'd6, 4'd7: begin
+                remainder <= taken ? difference[8:0] : {remainder[7:0], 1'b0};
+                quotient  <= {quotient[3:0], taken};
+            end
+
+            default: ;
+        endcase
+    end
+
+    // ------------------------------------------------------------------------
     // Level tracking and eye counts
     // ------------------------------------------------------------------------
 
     logic        tracking_state;
-    logic        settled_slot;
-    logic        tracking;
-    logic        eye_slot;
-    logic [1:0]  eye_midpoint;
-    logic        eye_below;
-    logic [59:0] steps;            // net step v - 2 at 12 v
-    logic [27:0] estimate_low;     // phase p at 14 p
-    logic [27:0] estimate_high;
-    logic [95:0] estimate_next;
-    logic [7:0]  rail_hit;
+    logic [1:0]  tracking;
+    logic [1:0]  eye_slot;
+    logic [1:0]  align_sample;
+    logic [1:0]  eye_data;         // the data slicer on the eye's midpoint
     logic [2:0]  eye_hits;
     logic [2:0]  eye_seen;         // eye hits of the cycle before
-    logic [7:0]  rail_hits;        // bound hits of the cycle before
+    logic [1:0]  rail_hit;
+    logic [1:0]  rail_hits;        // bound hits of the cycle before
     logic        rail_tracked;     // and the estimates moving then
     logic        rail_seen;
-    logic [83:0] midpoint;         // phase p, midpoint m at 14 (3 p + m)
-    logic [83:0] midpoint_held;
+    logic [1:0]  pair_voted;       // a pair vote waits for its step
 
-    assign rail_seen      = rail_hits != '0;
-    assign settled_slot   = valid && tracking_state && (slot_cycle >= 6'(BLANK));
-    assign tracking       = settled_slot && (slot < 4'd4);
-    assign eye_slot       = settled_slot && (slot >= 4'd4);
-    assign eye_midpoint   = 2'((slot - 4'd4) >> 1);
-    assign eye_below      = slot[0];
-
-    // The state and the alignment decode reach the estimate adds through
-    // registers, so tracking follows a state change one cycle late. The
-    // five net steps, and the bounds less each of them, are registered with
-    // the gain, so the estimate add takes two registers and no negation.
-    logic [3:0]   gain_next;
-    logic [59:0]  steps_next;
-    logic [139:0] low_bounds_next;     // phase p, step v - 2 at 14 (5 p + v)
-    logic [139:0] high_bounds_next;
-    logic [139:0] low_bounds;
-    logic [139:0] high_bounds;
+    assign rail_seen = rail_hits != '0;
 
     always @(*) begin
-        logic signed [13:0] change;
-
-        gain_next = (aligning && (align_slot < 4'd4))
-                    ? ((align_cycle < 8'(COARSE_END)) ? 4'(COARSE_GAIN) : gain_acquire)
-                    : (state == MISSION) ? gain_mission : gain_acquire;
         for (int p = 0; p < 2; p++) begin
-            for (int v = 0; v < 5; v++) begin
-                change = step_of(3'(v - 2), {1'b0, gain_next});
-                steps_next[12 * v +: 12] = change[11:0];
-                low_bounds_next[14 * (5 * p + v) +: 14]  = $signed(estimate_low[14 * p +: 14]) - change;
-                high_bounds_next[14 * (5 * p + v) +: 14] = $signed(estimate_high[14 * p +: 14]) - change;
-            end
+            eye_data[p]     = open[4 * p + ((eye_midpoint == 2'd3) ? 2 : int'(eye_midpoint))];
+            tracking[p]     = valid && tracking_state && open[4 * p + 3] && (slot < 4'd4);
+            eye_slot[p]     = valid && tracking_state && open[4 * p + 3] && (slot >= 4'd4) && eye_data[p];
+            align_sample[p] = aligning && valid && open[4 * p + 3]
+                              && (settling || (owning && open[4 * p + int'(align_slicer)] && !pair_voted[p]));
         end
     end
+
+    // The vote of a phase picks one level, the slot's or the alignment's. It
+    // is registered with its gain, then its step and the bounds less the
+    // step are registered, and the third cycle adds the step to that level
+    // alone and checks the bounds.
+    logic [1:0]  vote_active;
+    logic [3:0]  vote_level;       // phase p at 2 p
+    logic [5:0]  vote_count;       // phase p at 3 p
+    logic [3:0]  vote_gain;
+    logic [1:0]  step_active;
+    logic [3:0]  step_level;
+    logic [11:0] step_change;      // phase p at 6 p
+    logic [27:0] step_low;
+    logic [27:0] step_high;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            tracking_state <= 1'b0;
-            steps          <= '0;
-            low_bounds     <= '0;
-            high_bounds    <= '0;
-            eye_seen       <= '0;
-            rail_hits      <= '0;
-            rail_tracked   <= 1'b0;
+            vote_active <= '0;
+            step_active <= '0;
         end else begin
-            tracking_state <= ((state == ACQUIRE) || (state == MISSION) || (state == REACQUIRE && !searching))
-                              && !aligning;
-            steps          <= steps_next;
-            low_bounds     <= low_bounds_next;
-            high_bounds    <= high_bounds_next;
-            eye_seen       <= eye_hits;
-            rail_hits      <= rail_hit;
-            rail_tracked   <= tracking_state || settling;
+            for (int p = 0; p < 2; p++)
+                vote_active[p] <= tracking[p] || (settling && align_sample[p]);
+            step_active <= vote_active;
         end
     end
 
-    // Both words of the pair vote, and the estimate takes the net step in
-    // one add. The five possible steps are added and checked against the
-    // bounds ahead of the vote, which only selects the result. A step is
-    // checked as the estimate against the bound less the step.
-    always @(*) begin
+    always_ff @(posedge clk) begin
+        logic [1:0]         level;
         logic signed [2:0]  votes;
-        logic signed [13:0] value;
-        logic signed [11:0] moved;
-        logic signed [13:0] low;
-        logic signed [13:0] high;
-        logic               below;
-        logic               above;
-        logic               between;
-        logic [59:0]        candidates;
-        logic [4:0]         rails;
-        logic [2:0]         pick;
+        logic signed [13:0] change;
 
-        rail_hit = '0;
+        vote_gain <= (aligning && (align_slot < 4'd4))
+                     ? ((align_cycle < 8'(COARSE_END)) ? 4'(COARSE_GAIN) : gain_acquire)
+                     : (state == MISSION) ? gain_mission : gain_acquire;
+        step_level <= vote_level;
+        for (int p = 0; p < 2; p++) begin
+            level = settling ? settle_level : slot[1:0];
+            votes = '0;
+            for (int w = 0; w < 2; w++) begin
+                if (decided[2 * (2 * w + p) +: 2] == level) begin
+                    if (error_bit[2 * w + p]) votes = votes + 3'sd1;
+                    else                      votes = votes - 3'sd1;
+                end
+            end
+            vote_level[2 * p +: 2] <= level;
+            vote_count[3 * p +: 3] <= votes;
+
+            change = vote_active[p] ? step_of(vote_count[3 * p +: 3], {1'b0, vote_gain}) : 14'sd0;
+            step_change[6 * p +: 6]   <= change[5:0];
+            step_low[14 * p +: 14]    <= $signed(estimate_low[14 * p +: 14]) - change;
+            step_high[14 * p +: 14]   <= $signed(estimate_high[14 * p +: 14]) - change;
+        end
+    end
+
+    // A sample lies between the data slicer on the midpoint and the error
+    // slicer 8 mV beside it
+    always @(*) begin
+        logic between;
+
         eye_hits = '0;
         for (int p = 0; p < 2; p++) begin
-            low  = $signed(estimate_low[14 * p +: 14]);
-            high = $signed(estimate_high[14 * p +: 14]);
-            for (int m = 0; m < 3; m++)
-                midpoint[14 * (3 * p + m) +: 14] = (widen(estimate[12 * (4 * p + m) +: 12])
-                                                   + widen(estimate[12 * (4 * p + m + 1) +: 12])) >>> 1;
-
-            for (int k = 0; k < 4; k++) begin
-                votes = '0;
-                for (int w = 0; w < 2; w++) begin
-                    if (((tracking && slot[1:0] == 2'(k)) || (settling && align_sample && settle_level == 2'(k)))
-                        && decided[2 * (2 * w + p) +: 2] == 2'(k)) begin
-                        if (error_bit[2 * w + p]) votes = votes + 3'sd1;
-                        else                      votes = votes - 3'sd1;
-                    end
-                end
-
-                // every net step at once, then the vote picks one
-                value = widen(estimate[12 * (4 * p + k) +: 12]);
-                for (int v = 0; v < 5; v++) begin
-                    moved  = 12'(value[11:0] + steps[12 * v +: 12]);
-                    below  = value < $signed(low_bounds[14 * (5 * p + v) +: 14]);
-                    above  = value > $signed(high_bounds[14 * (5 * p + v) +: 14]);
-                    rails[v] = below || above;
-                    if (below)      candidates[12 * v +: 12] = low[11:0];
-                    else if (above) candidates[12 * v +: 12] = high[11:0];
-                    else            candidates[12 * v +: 12] = moved;
-                end
-                pick = 3'(votes + 3'sd2);
-                rail_hit[4 * p + k] = rails[pick];
-                estimate_next[12 * (4 * p + k) +: 12] = candidates[12 * pick +: 12];
-            end
-
-            // A sample lies between the data slicer on the midpoint and the
-            // error slicer 8 mV beside it
             for (int w = 0; w < 2; w++) begin
                 between = eye_below ? (!newest[3 * (2 * w + p) + int'(eye_midpoint)] && error_bit[2 * w + p])
-                                   : (newest[3 * (2 * w + p) + int'(eye_midpoint)] && !error_bit[2 * w + p]);
-                if (eye_slot && between) eye_hits = eye_hits + 3'd1;
+                                    : (newest[3 * (2 * w + p) + int'(eye_midpoint)] && !error_bit[2 * w + p]);
+                if (eye_slot[p] && between) eye_hits = eye_hits + 3'd1;
             end
         end
+    end
+
+    // ------------------------------------------------------------------------
+    // Seeds of the level estimates
+    // ------------------------------------------------------------------------
+
+    // From the swing register after trim, and in REACQUIRE from the code
+    // that each error slicer found, taken as the present top level. One
+    // phase after the other: the level found, the outer level, its third as
+    // 85 / 256 of it in four shifted adds, then the four seeds in turn, each
+    // registered and then written within the bounds by the update stage of
+    // the level step, which holds still while the seeds are made.
+    logic        seed_found;       // seeds from the search
+    logic        seed_phase;
+    logic [3:0]  seed_step;
+    logic [11:0] seed_outer;
+    logic [17:0] seed_sum;
+    logic [13:0] seed_value;
+    logic        seed_write;
+    logic [1:0]  seed_level;
+    logic        seed_last;
+
+    assign seed_write = seeding && (seed_step >= 4'd7);
+    assign seed_level = 2'(4'd10 - seed_step);
+    assign seed_last  = seeding && seed_phase && (seed_step == 4'(SEED_CYCLES - 1));
+
+    always_ff @(posedge clk) begin
+        logic [11:0] third;
+
+        third = 12'(seed_sum >> 8);
+        case (seed_step)
+            4'd0: seed_value <= $signed({3'b0, seed_phase ? trial[7 * 7 +: 7] : trial[7 * 3 +: 7], 4'b0})
+                                - $signed(seed_phase ? zero[27:14] : zero[13:0]);
+            4'd1: if (!seed_found)                        seed_outer <= {1'b0, swing, 4'b0};
+                  else if ($signed(seed_value) < 14'sd16) seed_outer <= 12'd16;
+                  else                                    seed_outer <= seed_value[11:0];
+            4'd2: seed_sum <= 18'(seed_outer) << 6;
+            4'd3: seed_sum <= seed_sum + (18'(seed_outer) << 4);
+            4'd4: seed_sum <= seed_sum + (18'(seed_outer) << 2);
+            4'd5: seed_sum <= seed_sum + 18'(seed_outer);
+            4'd6: seed_value <= {2'b0, seed_outer};
+            4'd7: seed_value <= {2'b0, third};
+            4'd8: seed_value <= -$signed({2'b0, third});
+            default: seed_value <= -$signed({2'b0, seed_outer});
+        endcase
     end
 
     // ------------------------------------------------------------------------
@@ -498,9 +690,7 @@ module rx_train (
     // Level counts are registered before they are taken off, and each
     // level's verdict is registered too, so a window is judged on the 4094
     // cycles (65504 symbols) that end three cycles before it. The count runs
-    // down from OCCUPANCY_MIN and stops once it is spent, because a 16-bit
-    // magnitude compare against the register missed 125 MHz at the slow
-    // corner.
+    // down from OCCUPANCY_MIN and stops once it is spent.
     logic [19:0] level_hits_now;   // level l at 5 l
     logic [19:0] level_hits;
     logic [71:0] shortfall_next;
@@ -550,304 +740,188 @@ module rx_train (
     // each level estimate beside a data slicer's midpoint in turn, and the
     // data slicer on the same estimate plus its own distance. Only a sample
     // that falls between the two moves the distance, towards the error
-    // slicer, so the spread of the level drops out. The codes toggle once the
-    // two meet, and the held code is averaged over the rest of the slot to
-    // keep the fraction of a code between them. Half the sum of the slicer's
-    // two distances is added to its midpoint from then on.
-    logic [107:0] delta;          // phase p, slicer k, level k + s at 9 (6 p + 2 k + s)
-    logic [107:0] delta_next;
-    logic [83:0]  correction;     // phase p, slicer k at 14 (3 p + k)
-    logic [83:0]  correction_held;
-    logic [27:0]  own_level_next; // phase p at 14 p
-    logic [27:0]  own_offset_next;
-    logic [27:0]  own_level;      // level estimate of the slicer aligned
-    logic [27:0]  own_offset;     // and its offset
-    logic [27:0]  own_base;       // their sum
-    logic [13:0]  own_code_next;  // its code, phase p at 7 p
-    logic [13:0]  own_code;
-    logic [27:0]  own_step_next;
-    logic [27:0]  own_step;       // its offset step
-    logic [27:0]  own_delta;
-    logic [27:0]  held;           // phase p at 14 p
-    logic [27:0]  held_next;
-    logic [33:0]  held_sum;       // phase p at 17 p
-    logic [33:0]  held_sum_next;
-
-    // The distance is registered from the codes held, so the sum collects
-    // the 128 distances held from cycle AVERAGE_FROM - 2 on (one cycle later
-    // with the registered schedule).
-    logic [7:0]   pair_wait;      // phase p at 4 p
-    logic [7:0]   pair_wait_next;
-    logic [1:0]   pair_ready;     // phase p's wait is zero, registered with it
-
-    // The distance of the pair aligned is kept in its own register beside
-    // the distances, so the distance step needs no selection. It follows the
-    // distance written, and takes the next pair's distance when the pair
-    // changes.
-    logic [17:0]  own_pair;       // phase p at 9 p
-    logic [17:0]  own_pair_next;
+    // slicer, so the spread of the level drops out. A step that changes the
+    // slicer's code waits for the code. The codes toggle once the two meet,
+    // and the held code is averaged over the rest of the slot to keep the
+    // fraction of a code between them. Half the sum of the slicer's two
+    // distances is added to its midpoint from then on.
+    logic [5:0]  pair_votes;      // phase p at 3 p
+    logic [23:0] own_level;       // level, trim, fraction and code of the slicer aligned,
+    logic [13:0] own_whole;       // taken from the code pipeline as it serves that slicer,
+    logic [9:0]  own_part;        // phase p at 12 p, 7 p, 5 p and 7 p
+    logic [13:0] own_code;
+    logic [7:0]  own_low;         // sixteenths of its level and offset, phase p at 4 p
+    logic [17:0] code_step;       // codes and trims of the two slicers apart, phase p at 9 p
+    logic [11:0] part_step;       // their fractions apart, phase p at 6 p
+    logic [27:0] held;            // phase p at 14 p
+    logic [33:0] held_sum;        // phase p at 17 p
+    logic [1:0]  pair_move;
+    logic [17:0] pair_written;    // phase p at 9 p
 
     always @(*) begin
-        logic [8:0]         paired;
-        logic [2:0]         slicer;
-        logic signed [13:0] level;
-        logic signed [2:0]  votes;
+        logic signed [13:0] pair_step;
+        logic signed [5:0]  fraction_moved;
         logic signed [13:0] moved;
-        logic [7:0]         code_step;
-        logic [44:0]        candidates;
-        logic [8:0]         written;
+        logic [4:0]         gain;
 
-        delta_next     = delta;
-        held_sum_next  = held_sum;
-        pair_wait_next = pair_wait;
+        gain = pair_coarse ? 5'(PAIR_GAIN) : 5'(FINE_GAIN);
         for (int p = 0; p < 2; p++) begin
-            for (int k = 0; k < 3; k++)
-                correction[14 * (3 * p + k) +: 14] = (widen_delta(delta[9 * (6 * p + 2 * k) +: 9])
-                                                     + widen_delta(delta[9 * (6 * p + 2 * k + 1) +: 9])) >>> 1;
+            pair_step = step_of(pair_votes[3 * p +: 3], gain);
 
-            paired = own_pair[9 * p +: 9];
-            slicer     = 3'(4 * p) + 3'(align_slicer);
-            level      = widen(estimate[12 * (4 * p + int'(align_level)) +: 12]);
-            own_level_next[14 * p +: 14]  = level;
-            own_offset_next[14 * p +: 14] = offset[14 * slicer +: 14];
-            own_delta[14 * p +: 14] = widen_delta(paired);
+            // A step that keeps the sixteenths below the code within one
+            // code leaves the code as it is, and its slicer need not wait
+            fraction_moved = $signed({2'b0, 4'(own_low[4 * p +: 4] + own_pair[9 * p +: 4])}) + pair_step[5:0];
+            pair_move[p]   = pair_votes[3 * p +: 3] != '0
+                             && (pair_coarse || fraction_moved < 6'sd0 || fraction_moved > 6'sd15);
 
-            // Distance between the codes held now, each with its own trim
-            // fraction. Measured from the error slicer's code, not from the
-            // estimate, so a pair that meets on one code keeps no rounding.
-            // The aligned slicer's code is kept in its own register beside
-            // the codes, so the distance needs no selection.
-            code_step = {1'b0, own_code[7 * p +: 7]} - {1'b0, codes[7 * (4 * p + 3) +: 7]};
-            held_next[14 * p +: 14] = $signed({{2{code_step[7]}}, code_step, 4'b0})
-                                    + $signed(own_step[14 * p +: 14]);
-            own_step_next[14 * p +: 14] = offset_step[14 * slicer +: 14];
-
-            // After a move the decisions on the old code are still on their
-            // way, so none is taken for PAIR_WAIT cycles to avoid overshoot.
-            votes = '0;
-            if (!pair_ready[p])
-                pair_wait_next[4 * p +: 4] = pair_wait[4 * p +: 4] - 4'd1;
-            else for (int w = 0; w < 2; w++) begin
-                if (owning && align_sample
-                    && newest[3 * (2 * w + p) + int'(align_slicer)] != error_bit[2 * w + p]) begin
-                    if (newest[3 * (2 * w + p) + int'(align_slicer)]) votes = votes + 3'sd1;
-                    else                                              votes = votes - 3'sd1;
-                    pair_wait_next[4 * p +: 4] = 4'(PAIR_WAIT);
-                end
-            end
-
-            // every step at once, then the vote picks one
-            for (int v = 0; v < 5; v++) begin
-                moved = widen_delta(paired) + step_of(3'(v - 2), pair_gain);
-                if (moved > 14'sd255)       moved = 14'sd255;
-                else if (moved < -14'sd255) moved = -14'sd255;
-                candidates[9 * v +: 9] = moved[8:0];
-            end
-
-            // The sum starts from half a step, so the shift rounds
-            held_sum_next[17 * p +: 17] = $signed(held_sum[17 * p +: 17])
-                                        + $signed({{3{held[14 * p + 13]}}, held[14 * p +: 14]});
-            moved = 14'($signed(held_sum[17 * p +: 17]) >>> AVERAGE_BITS);
-            if (moved > 14'sd255)       moved = 14'sd255;
-            else if (moved < -14'sd255) moved = -14'sd255;
-            written = align_last ? moved[8:0] : candidates[9 * (3'(votes + 3'sd2)) +: 9];
-            for (int i = 0; i < 6; i++)
-                if (pair_hot[i]) delta_next[9 * (6 * p + i) +: 9] = written;
-
-            // A pair's distance is not written in the cycle before it
-            // becomes the pair aligned, so it is taken from the register.
-            own_pair_next[9 * p +: 9] = '0;
-            if (pair_hot_next == pair_hot) begin
-                if (pair_hot != '0) own_pair_next[9 * p +: 9] = written;
-            end else begin
-                for (int i = 0; i < 6; i++)
-                    if (pair_hot_next[i]) own_pair_next[9 * p +: 9] = own_pair_next[9 * p +: 9] | delta[9 * (6 * p + i) +: 9];
-            end
-        end
-    end
-
-    // ------------------------------------------------------------------------
-    // Codes
-    // ------------------------------------------------------------------------
-
-    // The midpoints and corrections are registered, then the midpoint
-    // targets of the data slicers and the eye positions of the error slicer,
-    // and their codes are formed a cycle after that.
-    // The codes on a level estimate and on an alignment pair close the fast
-    // loops, so they are still formed in the same cycle as before. The level
-    // estimate and offset of the slicer aligned are taken and added two
-    // cycles ahead, and its offset step a cycle ahead, because the estimates
-    // hold still through the data slicer slots and the offsets after trim.
-    logic [55:0] codes_next;
-    logic [55:0] tracked;
-
-    always @(*) begin
-        logic signed [13:0] eye;
-        logic               direct;
-        logic [1:0]         chosen;
-        logic [27:0]        level_codes;
-
-        for (int p = 0; p < 2; p++) begin
-            for (int k = 0; k < 3; k++)
-                target_next[14 * (4 * p + k) +: 14] = midpoint_held[14 * (3 * p + k) +: 14]
-                                                    + correction_held[14 * (3 * p + k) +: 14];
-            // In the level slots the eye index runs past the last midpoint,
-            // and the target is not used.
-            eye = midpoint_held[14 * (3 * p + ((eye_midpoint == 2'd3) ? 2 : int'(eye_midpoint))) +: 14];
-            if (eye_below) target_next[14 * (4 * p + 3) +: 14] = eye - 14'(EYE_OFFSET);
-            else           target_next[14 * (4 * p + 3) +: 14] = eye + 14'(EYE_OFFSET);
-
-            // data slicers on their targets, or the one aligned on its level
-            own_code_next[7 * p +: 7] = code_of($signed(own_base[14 * p +: 14]) + $signed(own_delta[14 * p +: 14]));
-            for (int k = 0; k < 3; k++) begin
-                if (owning && align_slicer == 2'(k))
-                    tracked[7 * (4 * p + k) +: 7] = own_code_next[7 * p +: 7];
-                else
-                    tracked[7 * (4 * p + k) +: 7] = code_of($signed(target[14 * (4 * p + k) +: 14])
-                                                            + $signed(offset[14 * (4 * p + k) +: 14]));
-            end
-
-            // Error slicer on a level estimate, or on the registered eye
-            // position. The code of every level is formed before the choice.
-            for (int l = 0; l < 4; l++)
-                level_codes[7 * l +: 7] = code_of(widen(estimate[12 * (4 * p + l) +: 12])
-                                                  + $signed(offset[14 * (4 * p + 3) +: 14]));
-            if (settling)    chosen = settle_level;
-            else if (owning) chosen = align_level;
-            else             chosen = slot[1:0];
-            direct = settling || owning || (slot < 4'd4);
-            if (direct) tracked[7 * (4 * p + 3) +: 7] = level_codes[7 * chosen +: 7];
-            else        tracked[7 * (4 * p + 3) +: 7] = code_of($signed(target[14 * (4 * p + 3) +: 14])
-                                                                + $signed(offset[14 * (4 * p + 3) +: 14]));
-            if (state == REACQUIRE && searching) tracked[7 * (4 * p + 3) +: 7] = trial[7 * (4 * p + 3) +: 7];
-        end
-
-        case (state)
-            RESET, WAIT_CM: codes_next = '0;
-            TRIM:           codes_next = trial;
-            FAIL:           codes_next = codes;
-            default:        codes_next = tracked;
-        endcase
-    end
-
-    // ------------------------------------------------------------------------
-    // Seeds of the level estimates
-    // ------------------------------------------------------------------------
-
-    // From the swing register after trim, and in REACQUIRE from the code
-    // that each error slicer found, taken as the present top level. The
-    // level found, the outer level, its third (in two adds), the bound
-    // checks and the limited seeds are registered in turn, so REACQUIRE
-    // loads them SEED_STAGES cycles after its search, within the blank of
-    // the first slot. A negated seed is checked against the negated bounds.
-    logic [27:0] found_next;      // phase p at 14 p
-    logic [27:0] found_held;
-    logic        reacquiring;
-    logic [27:0] outer_next;
-    logic [27:0] outer;
-    logic [87:0] third_parts_next;
-    logic [87:0] third_parts;     // phase p, 80 and 5 times the outer level at 44 p
-    logic [27:0] third_next;
-    logic [27:0] outer_held;
-    logic [27:0] outer_kept;
-    logic [27:0] third_held;
-    logic [27:0] outer_late;
-    logic [27:0] third_late;
-    logic [7:0]  below_next;      // phase p, seed s at 4 p + s (outer, inner, -inner, -outer)
-    logic [7:0]  above_next;
-    logic [7:0]  seed_below;
-    logic [7:0]  seed_above;
-    logic [27:0] zero_low;        // lower bound negated, phase p at 14 p
-    logic [27:0] zero_high;       // upper bound negated
-    logic [95:0] seeded;
-    logic [95:0] seed;
-
-    always @(*) begin
-        logic signed [13:0] found;
-        logic signed [21:0] level;
-        logic signed [13:0] low;
-        logic signed [13:0] high;
-        logic signed [13:0] outer_value;
-        logic signed [13:0] inner_value;
-        logic signed [13:0] value;
-
-        for (int p = 0; p < 2; p++) begin
-            found_next[14 * p +: 14] = $signed({3'b0, trial[7 * (4 * p + 3) +: 7], 4'b0}) - $signed(zero_low[14 * p +: 14]);
-            found = $signed(found_held[14 * p +: 14]);
-            if (reacquiring)
-                outer_next[14 * p +: 14] = (found < 14'sd16) ? 14'sd16 : found;
-            else
-                outer_next[14 * p +: 14] = $signed({3'b0, swing, 4'b0});
-
-            // a third as 85 / 256 of the outer level
-            level = 22'($signed(outer[14 * p +: 14]));
-            third_parts_next[44 * p +: 22]      = (level <<< 6) + (level <<< 4);
-            third_parts_next[44 * p + 22 +: 22] = (level <<< 2) + level;
-            third_next[14 * p +: 14] = 14'((third_parts[44 * p +: 22] + third_parts[44 * p + 22 +: 22]) >> 8);
-
-            // bound checks
-            low         = $signed(estimate_low[14 * p +: 14]);
-            high        = $signed(estimate_high[14 * p +: 14]);
-            outer_value = $signed(outer_kept[14 * p +: 14]);
-            inner_value = $signed(third_held[14 * p +: 14]);
-            below_next[4 * p]     = outer_value < low;
-            above_next[4 * p]     = outer_value > high;
-            below_next[4 * p + 1] = inner_value < low;
-            above_next[4 * p + 1] = inner_value > high;
-            below_next[4 * p + 2] = inner_value > $signed(zero_low[14 * p +: 14]);
-            above_next[4 * p + 2] = inner_value < $signed(zero_high[14 * p +: 14]);
-            below_next[4 * p + 3] = outer_value > $signed(zero_low[14 * p +: 14]);
-            above_next[4 * p + 3] = outer_value < $signed(zero_high[14 * p +: 14]);
-
-            // limited seeds, the outer level in the top field
-            for (int k = 0; k < 4; k++) begin
-                case (k)
-                    0:       value = $signed(outer_late[14 * p +: 14]);
-                    1:       value = $signed(third_late[14 * p +: 14]);
-                    2:       value = -$signed(third_late[14 * p +: 14]);
-                    default: value = -$signed(outer_late[14 * p +: 14]);
-                endcase
-                if (seed_below[4 * p + k])      seeded[48 * p + 12 * (3 - k) +: 12] = low[11:0];
-                else if (seed_above[4 * p + k]) seeded[48 * p + 12 * (3 - k) +: 12] = high[11:0];
-                else                            seeded[48 * p + 12 * (3 - k) +: 12] = value[11:0];
-            end
+            if (align_last) moved = limit_delta(14'($signed(held_sum[17 * p +: 17]) >>> AVERAGE_BITS));
+            else            moved = limit_delta(widen_delta(own_pair[9 * p +: 9]) + pair_step);
+            pair_written[9 * p +: 9] = moved[8:0];
         end
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            found_held  <= '0;
-            reacquiring <= 1'b0;
-            outer       <= '0;
-            third_parts <= '0;
-            outer_held  <= '0;
-            outer_kept  <= '0;
-            third_held  <= '0;
-            outer_late  <= '0;
-            third_late  <= '0;
-            seed_below  <= '0;
-            seed_above  <= '0;
-            zero_low    <= '0;
-            zero_high   <= '0;
-            seed        <= '0;
-        end else begin
-            found_held  <= found_next;
-            reacquiring <= state == REACQUIRE;
-            outer       <= outer_next;
-            third_parts <= third_parts_next;
-            outer_held  <= outer;
-            outer_kept  <= outer_held;
-            third_held  <= third_next;
-            outer_late  <= outer_kept;
-            third_late  <= third_held;
-            seed_below  <= below_next;
-            seed_above  <= above_next;
-            seed        <= seeded;
-            for (int p = 0; p < 2; p++) begin
-                zero_low[14 * p +: 14]  <= error_zero[14 * p +: 14];
-                zero_high[14 * p +: 14] <= $signed(error_zero[14 * p +: 14]) - CODE_TOP;
+        if (!rst_n) pair_voted <= '0;
+        else for (int p = 0; p < 2; p++)
+            pair_voted[p] <= align_sample[p] && owning
+                             && (newest[3 * p + int'(align_slicer)] != error_bit[p]
+                                 || newest[3 * (2 + p) + int'(align_slicer)] != error_bit[2 + p]);
+    end
+
+    // The distance is registered from the codes held, so the sum collects
+    // the 64 distances held from cycle AVERAGE_FROM - 2 on (one cycle later
+    // with the registered schedule). The sum starts from half a step, so the
+    // shift rounds.
+    always_ff @(posedge clk) begin
+        logic [2:0]         slicer;
+        logic signed [2:0]  votes;
+        logic [4:0]         bias;
+
+        for (int p = 0; p < 2; p++) begin
+            slicer = 3'(4 * p) + 3'(align_slicer);
+            votes  = '0;
+            for (int w = 0; w < 2; w++) begin
+                if (align_sample[p] && owning
+                    && newest[3 * (2 * w + p) + int'(align_slicer)] != error_bit[2 * w + p]) begin
+                    if (newest[3 * (2 * w + p) + int'(align_slicer)]) votes = votes + 3'sd1;
+                    else                                              votes = votes - 3'sd1;
+                end
+            end
+            pair_votes[3 * p +: 3] <= votes;
+
+            if (pick_slicer == slicer) begin
+                own_level[12 * p +: 12] <= pick_first;
+                own_whole[7 * p +: 7]   <= pick_whole;
+                own_part[5 * p +: 5]    <= pick_part;
+            end
+            if (sum_slicer == slicer) own_code[7 * p +: 7] <= code_of(($signed(sum_total) >>> 1) + $signed(sum_offset));
+
+            // distance between the codes held, each with its own trim
+            bias = own_part[5 * p +: 5] + 5'd8;
+            own_low[4 * p +: 4]    <= own_level[12 * p +: 4] + bias[3:0];
+            code_step[9 * p +: 9]  <= {2'b0, own_code[7 * p +: 7]} - {2'b0, codes[7 * (4 * p + 3) +: 7]}
+                                      + {2'b0, trim[7 * (4 * p + 3) +: 7]} - {2'b0, own_whole[7 * p +: 7]};
+            part_step[6 * p +: 6]  <= {fraction[5 * (4 * p + 3) + 4], fraction[5 * (4 * p + 3) +: 5]}
+                                      - {own_part[5 * p + 4], own_part[5 * p +: 5]};
+            held[14 * p +: 14]     <= $signed({{1{code_step[9 * p + 8]}}, code_step[9 * p +: 9], 4'b0})
+                                      + $signed({{8{part_step[6 * p + 5]}}, part_step[6 * p +: 6]});
+            held_sum[17 * p +: 17]     <= collecting ? $signed(held_sum[17 * p +: 17])
+                                                       + $signed({{3{held[14 * p + 13]}}, held[14 * p +: 14]})
+                                                     : 17'sd32;
+
+            // the pair aligned, taken from the distances when it changes
+            if (pair_hot_next != pair_hot) begin
+                for (int i = 0; i < 6; i++)
+                    if (pair_hot_next[i]) own_pair[9 * p +: 9] <= delta[9 * (6 * p + i) +: 9];
+            end else if (owning) begin
+                own_pair[9 * p +: 9] <= pair_written[9 * p +: 9];
             end
         end
+    end
+
+    // ------------------------------------------------------------------------
+    // Estimates, distances and bounds
+    // ------------------------------------------------------------------------
+
+    // Datapath registers without reset. The estimates and distances are
+    // cleared in RESET, and the bounds follow the trims of the error slicers.
+    logic [23:0] level_moved;      // phase p at 12 p
+    logic [1:0]  level_below;
+    logic [1:0]  level_above;
+
+    logic [1:0]  update_active;
+    logic [3:0]  update_level;
+
+    always @(*) begin
+        logic signed [13:0] value;
+
+        for (int p = 0; p < 2; p++) begin
+            update_active[p]         = seed_write ? seed_phase == 1'(p) : step_active[p];
+            update_level[2 * p +: 2] = seed_write ? seed_level : step_level[2 * p +: 2];
+            value = seed_write ? $signed(seed_value)
+                               : widen(level_at(estimate, {1'(p), step_level[2 * p +: 2]}));
+            level_below[p] = value < $signed(step_low[14 * p +: 14]);
+            level_above[p] = value > $signed(step_high[14 * p +: 14]);
+            if (level_below[p])      level_moved[12 * p +: 12] = estimate_low[14 * p +: 12];
+            else if (level_above[p]) level_moved[12 * p +: 12] = estimate_high[14 * p +: 12];
+            else                     level_moved[12 * p +: 12] = value[11:0] + {{6{step_change[6 * p + 5]}}, step_change[6 * p +: 6]};
+            rail_hit[p] = step_active[p] && !seed_write && (level_below[p] || level_above[p]);
+        end
+    end
+
+    always_ff @(posedge clk) begin
+        for (int p = 0; p < 2; p++) begin
+            zero[14 * p +: 14]          <= zero_of(trim[7 * (4 * p + 3) +: 7], fraction[5 * (4 * p + 3) +: 5]);
+            estimate_low[14 * p +: 14]  <= -$signed(zero[14 * p +: 14]);
+            estimate_high[14 * p +: 14] <= CODE_TOP - $signed(zero[14 * p +: 14]);
+        end
+
+        if (state == RESET) begin
+            estimate <= '0;
+            delta    <= '0;
+        end else begin
+            for (int p = 0; p < 2; p++) begin
+                for (int k = 0; k < 4; k++)
+                    if (update_active[p] && update_level[2 * p +: 2] == 2'(k))
+                        estimate[12 * (4 * p + k) +: 12] <= level_moved[12 * p +: 12];
+                if (align_last)
+                    for (int i = 0; i < 6; i++)
+                        if (pair_hot[i]) delta[9 * (6 * p + i) +: 9] <= pair_written[9 * p +: 9];
+            end
+        end
+
+        if (trim_step && step == 4'd7) ones_low <= ones;
+    end
+
+    // ------------------------------------------------------------------------
+    // Sequencer events and moves
+    // ------------------------------------------------------------------------
+
+    // Every event that loads a search window moves its slicers in the same
+    // cycle, and so do slot changes and pair steps. A change of the state or
+    // the alignment slot is seen a cycle late, with the decode that follows
+    // it, so a window never counts a sample of the selection before.
+    logic [10:0] selector;
+    logic [10:0] selector_seen;
+
+    always @(*) begin
+        trim_start   = !aligning && (state == WAIT_CM) && expired;
+        trim_step    = !aligning && (state == TRIM) && !expired && !dividing && counted;
+        search_step  = !aligning && (state == REACQUIRE) && !expired && searching && counted;
+        search_start = !aligning && (((state == MISSION) && window_closed && !window_passed)
+                                     || ((state == REACQUIRE) && (expired || (!searching && !seeding
+                                                                             && window_closed && !window_passed))));
+    end
+
+    assign selector = {state, aligning, searching, seeding, dividing, align_slot};
+
+    always @(*) begin
+        move = '0;
+        if (selector != selector_seen || trim_start || (trim_step && step < 4'd8)) move = 8'hFF;
+        if (search_start || (search_step && step != 4'(SWING_STEPS - 1)) || (slot_cycle == 6'(SLOT - 1)))
+            move = move | 8'h88;
+        for (int p = 0; p < 2; p++)
+            if (pair_move[p]) move[4 * p + int'(align_slicer)] = 1'b1;
     end
 
     // ------------------------------------------------------------------------
@@ -856,62 +930,102 @@ module rx_train (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state        <= RESET;
-            trained      <= 1'b0;
-            ctle_off     <= 1'b1;
-            codes        <= '0;
-            timer        <= '0;
-            expired      <= 1'b0;
-            step_cycle   <= '0;
-            step         <= '0;
-            searching    <= 1'b0;
-            trial        <= '0;
-            ones         <= '0;
-            ones_low     <= '0;
-            trim         <= '0;
-            fraction     <= '0;
-            estimate     <= '0;
-            slot         <= '0;
-            slot_cycle   <= '0;
-            sweep_locked <= 1'b0;
-            sweep_eye    <= '0;
-            window_cycle  <= '0;
-            window_closed <= 1'b0;
-            window_passed <= 1'b0;
-            window_eye   <= '0;
-            window_rail  <= 1'b0;
-            shortfall    <= {4{18'h0FFFF}};
-            level_hits   <= '0;
-            reached      <= '0;
-            eye_count    <= '0;
-            flag_set     <= '0;
-            aligning     <= 1'b0;
-            align_slot   <= '0;
-            align_cycle  <= '0;
-            delta        <= '0;
-            own_pair     <= '0;
-            held         <= '0;
-            held_sum     <= {17'sd64, 17'sd64};
-            target       <= '0;
-            near_low     <= '0;
-            near_high    <= '0;
-            midpoint_held   <= '0;
-            own_level       <= '0;
-            own_offset      <= '0;
-            own_code        <= '0;
-            own_base        <= '0;
-            own_step        <= '0;
-            correction_held <= '0;
-            offset       <= '0;
-            offset_step  <= '0;
-            step_parts   <= '0;
-            estimate_low  <= '0;
-            estimate_high <= '0;
-            pair_wait    <= '0;
-            pair_ready   <= 2'b11;
+            state          <= RESET;
+            trained        <= 1'b0;
+            ctle_off       <= 1'b1;
+            codes          <= '0;
+            timer          <= '0;
+            expired        <= 1'b0;
+            step           <= '0;
+            searching      <= 1'b0;
+            dividing       <= 1'b0;
+            divide_count   <= '0;
+            trial          <= '0;
+            ones           <= '0;
+            trim           <= '0;
+            fraction       <= '0;
+            slot           <= '0;
+            slot_cycle     <= '0;
+            sweep_locked   <= 1'b0;
+            sweep_eye      <= '0;
+            window_cycle   <= '0;
+            window_closed  <= 1'b0;
+            window_passed  <= 1'b0;
+            window_eye     <= '0;
+            window_rail    <= 1'b0;
+            shortfall      <= {4{18'h0FFFF}};
+            level_hits     <= '0;
+            reached        <= '0;
+            eye_count      <= '0;
+            flag_set       <= '0;
+            aligning       <= 1'b0;
+            align_slot     <= '0;
+            align_cycle    <= '0;
+            tracking_state <= 1'b0;
+            eye_seen       <= '0;
+            rail_hits      <= '0;
+            rail_tracked   <= 1'b0;
+            seeding        <= 1'b0;
+            seed_found     <= 1'b0;
+            seed_phase     <= 1'b0;
+            seed_step      <= '0;
+            turn           <= '0;
+            pick_valid     <= 1'b0;
+            pick_tag       <= 1'b0;
+            pick_slicer    <= '0;
+            sum_valid      <= 1'b0;
+            sum_tag        <= 1'b0;
+            sum_slicer     <= '0;
+            stale          <= '0;
+            pending        <= '0;
+            open           <= '0;
+            selector_seen  <= '0;
+            counted        <= 1'b0;
+            for (int i = 0; i < CODE_LATENCY; i++) flag_line[i] <= '0;
+            left           <= '0;
         end else begin
-            codes    <= codes_next;
             flag_set <= '0;
+
+            // code pipeline and its flags
+            turn        <= turn + 3'd1;
+            pick_valid  <= valid_next;
+            pick_tag    <= stale[read];
+            pick_slicer <= read;
+            sum_valid   <= pick_valid;
+            sum_tag     <= pick_tag;
+            sum_slicer  <= pick_slicer;
+            for (int j = 0; j < 8; j++)
+                if (sum_valid && sum_slicer == 3'(j))
+                    codes[7 * j +: 7] <= code_of(($signed(sum_total) >>> 1) + $signed(sum_offset));
+            flag_line[0] <= {sum_valid && sum_tag, sum_slicer};
+            for (int i = 1; i < CODE_LATENCY; i++) flag_line[i] <= flag_line[i - 1];
+            selector_seen <= selector;
+            for (int j = 0; j < 8; j++) begin
+                if (move[j]) begin
+                    stale[j]   <= 1'b1;
+                    pending[j] <= 1'b0;
+                    open[j]    <= 1'b0;
+                end else begin
+                    if (read == 3'(j) && valid_next && stale[j]) begin
+                        stale[j]   <= 1'b0;
+                        pending[j] <= 1'b1;
+                    end
+                    if (arrived[3] && arrived[2:0] == 3'(j) && pending[j]) begin
+                        open[j]    <= 1'b1;
+                        pending[j] <= 1'b0;
+                    end
+                end
+            end
+
+            // search counts, 256 samples a slicer from its opening
+            for (int j = 0; j < 8; j++) begin
+                if (open[j] && !left_zero[j]) begin
+                    left[8 * j +: 8] <= left[8 * j +: 8] - 8'd1;
+                    if (valid) ones[9 * j +: 9] <= ones[9 * j +: 9] + 9'(ones_now[4 * j +: 4]);
+                end
+            end
+            counted <= (&left_zero) && !(trim_start || trim_step || search_start || search_step);
+
             if (timer != 18'h3FFFF) timer <= timer_next;
             expired <= (timer_next >= limit_now);
 
@@ -920,62 +1034,31 @@ module rx_train (
             if (slot_cycle == 6'(SLOT - 1))
                 slot <= (slot == 4'(SLOTS - 1)) ? 4'd0 : slot + 4'd1;
 
-            // search steps, each counting 256 samples a slicer after the blank
-            step_cycle <= (step_cycle == 8'(COUNT_END)) ? 8'd0 : step_cycle + 8'd1;
-            for (int j = 0; j < 8; j++) begin
-                if (step_cycle == 8'(COUNT_END))
-                    ones[9 * j +: 9] <= '0;
-                else if (valid && !dividing && step_cycle >= 8'(BLANK)
-                         && step_cycle < 8'(BLANK + ((j % 4 == 3) ? ERROR_CYCLES : DATA_CYCLES)))
-                    ones[9 * j +: 9] <= ones[9 * j +: 9] + 9'(ones_now[4 * j +: 4]);
+            // seed sequence
+            if (seeding) begin
+                seed_step <= (seed_step == 4'(SEED_CYCLES - 1)) ? 4'd0 : seed_step + 4'd1;
+                if (seed_step == 4'(SEED_CYCLES - 1)) seed_phase <= 1'b1;
+                if (seed_last) seeding <= 1'b0;
             end
 
             // tracking, monitor windows and sweeps
-            delta     <= delta_next;
-            own_pair  <= own_pair_next;
-            pair_wait <= owning ? pair_wait_next : '0;
-            for (int p = 0; p < 2; p++)
-                pair_ready[p] <= !owning || (pair_wait_next[4 * p +: 4] == '0);
-            held     <= held_next;
-            held_sum <= collecting ? held_sum_next : {17'sd64, 17'sd64};
-            target   <= target_next;
-            for (int j = 0; j < 8; j++) begin
-                near_low[10 * j +: 10]  <= 10'd128 - 10'(distance(ones_low[9 * j +: 9], 9'd128));
-                near_high[10 * j +: 10] <= 10'd128 + 10'(distance(ones_low[9 * j +: 9], 9'd128));
-            end
-            midpoint_held   <= midpoint;
-            own_level       <= own_level_next;
-            own_offset      <= own_offset_next;
-            own_code        <= own_code_next;
-            own_base        <= own_level + own_offset;
-            own_step        <= own_step_next;
-            correction_held <= correction;
-            for (int j = 0; j < 8; j++) begin
-                offset[14 * j +: 14]        <= offset_of(trim[7 * j +: 7], bias[5 * j +: 5]);
-
-                // offset step by halves over two cycles
-                step_parts[15 * j +: 8]     <= {1'b0, offset[14 * (4 * (j / 4) + 3) +: 7]} - {1'b0, offset[14 * j +: 7]};
-                step_parts[15 * j + 8 +: 7] <= offset[14 * (4 * (j / 4) + 3) + 7 +: 7] - offset[14 * j + 7 +: 7];
-                offset_step[14 * j +: 14]   <= {step_parts[15 * j + 8 +: 7] - 7'(step_parts[15 * j + 7]),
-                                                step_parts[15 * j +: 7]};
-            end
-            for (int p = 0; p < 2; p++) begin
-                estimate_low[14 * p +: 14]  <= -error_zero[14 * p +: 14];
-                estimate_high[14 * p +: 14] <= CODE_TOP - $signed(error_zero[14 * p +: 14]);
-            end
-            if (tracking_state || settling) estimate <= estimate_next;
+            tracking_state <= ((state == ACQUIRE) || (state == MISSION) || (state == REACQUIRE && !searching))
+                              && !aligning && !seeding;
+            eye_seen      <= eye_hits;
+            rail_hits     <= rail_hit;
+            rail_tracked  <= tracking_state || settling;
             if (rail_tracked && rail_seen) flag_set[RAIL] <= 1'b1;
             window_cycle  <= window_cycle + 12'd1;
             window_closed <= window_end;
             window_passed <= window_pass;
-            window_eye   <= window_eye_next;
-            window_rail  <= window_rail || rail_seen;
-            shortfall    <= shortfall_next;
-            level_hits   <= level_hits_now;
+            window_eye    <= window_eye_next;
+            window_rail   <= window_rail || rail_seen;
+            shortfall     <= shortfall_next;
+            level_hits    <= level_hits_now;
             for (int level = 0; level < 4; level++)
                 reached[level] <= shortfall[18 * level + 17] || (shortfall[18 * level +: 18] == '0);
-            sweep_eye    <= sweep_eye_next;
-            sweep_locked <= sweep_locked && (checker_locked || !valid);
+            sweep_eye     <= sweep_eye_next;
+            sweep_locked  <= sweep_locked && (checker_locked || !valid);
             if (window_end) begin
                 window_eye  <= '0;
                 window_rail <= 1'b0;
@@ -988,21 +1071,35 @@ module rx_train (
                 sweep_locked <= 1'b1;
             end
 
+            // search windows of the error slicers
+            if (search_start || (search_step && step != 4'(SWING_STEPS - 1))) begin
+                left[8 * 3 +: 8] <= 8'(ERROR_CYCLES);
+                left[8 * 7 +: 8] <= 8'(ERROR_CYCLES);
+                ones[9 * 3 +: 9] <= '0;
+                ones[9 * 7 +: 9] <= '0;
+            end
+            if (search_start) begin
+                searching         <= 1'b1;
+                step              <= '0;
+                trial[7 * 3 +: 7] <= 7'h40;
+                trial[7 * 7 +: 7] <= 7'h40;
+            end
+
             // alignment before MISSION, with no time-out as it has a fixed length
             if (aligning) begin
                 align_cycle <= (align_cycle == 8'(ALIGN_CYCLES - 1)) ? 8'd0 : align_cycle + 8'd1;
                 if (align_cycle == 8'(ALIGN_CYCLES - 1)) begin
                     align_slot <= align_slot + 4'd1;
                     if (align_slot == 4'(ALIGN_SLOTS - 1)) begin
-                        aligning     <= 1'b0;
-                        state        <= MISSION;
+                        aligning      <= 1'b0;
+                        state         <= MISSION;
                         trained       <= 1'b1;
                         window_cycle  <= '0;
                         window_closed <= 1'b0;
-                        window_eye   <= '0;
-                        window_rail  <= 1'b0;
-                        shortfall    <= {4{2'b0, occupancy_min}};
-                        reached      <= '0;
+                        window_eye    <= '0;
+                        window_rail   <= 1'b0;
+                        shortfall     <= {4{2'b0, occupancy_min}};
+                        reached       <= '0;
                     end
                 end
             end else case (state)
@@ -1015,14 +1112,16 @@ module rx_train (
                 end
 
                 WAIT_CM: begin
-                    if (expired) begin
-                        state      <= TRIM;
-                        timer      <= '0;
-                        expired    <= 1'b0;
-                        step       <= '0;
-                        step_cycle <= '0;
-                        ones       <= '0;
-                        for (int j = 0; j < 8; j++) trial[7 * j +: 7] <= 7'h40;
+                    if (trim_start) begin
+                        state    <= TRIM;
+                        timer    <= '0;
+                        expired  <= 1'b0;
+                        step     <= '0;
+                        ones     <= '0;
+                        for (int j = 0; j < 8; j++) begin
+                            trial[7 * j +: 7] <= 7'h40;
+                            left[8 * j +: 8]  <= 8'((j % 4 == 3) ? ERROR_CYCLES : DATA_CYCLES);
+                        end
                     end
                 end
 
@@ -1034,38 +1133,50 @@ module rx_train (
                         state                    <= FAIL;
                         flag_set[TRIM_TIMED_OUT] <= 1'b1;
                     end else if (dividing) begin
-                        ones_low <= remainder_next;
-                        fraction <= (step_cycle == 8'(DIVIDE_STEPS - 1)) ? fraction_done : quotient_next;
-                        if (step_cycle == 8'(DIVIDE_STEPS - 1)) begin
-                            state   <= SETTLE;
-                            timer   <= '0;
-                            expired <= 1'b0;
+                        divide_count <= divide_count + 7'd1;
+                        for (int j = 0; j < 8; j++) begin
+                            if (divide_count == {3'(j), 4'd2} && closer) trim[7 * j +: 7] <= trial[7 * j +: 7];
+                            if (divide_count == {3'(j), 4'd8})           fraction[5 * j +: 5] <= fraction_done;
                         end
-                    end else if (step_cycle == 8'(COUNT_END)) begin
+                        if (divide_count == {3'd7, 4'd8}) begin
+                            dividing   <= 1'b0;
+                            state      <= SETTLE;
+                            timer      <= '0;
+                            expired    <= 1'b0;
+                            seeding    <= 1'b1;
+                            seed_found <= 1'b0;
+                            seed_phase <= 1'b0;
+                            seed_step  <= '0;
+                        end
+                    end else if (trim_step) begin
                         step <= step + 4'd1;
                         for (int j = 0; j < 8; j++) begin
                             if (step < 4'd7) begin
-                                if (ones[9 * j +: 9] <= 9'd128) trial[7 * j + 6 - int'(step)] <= 1'b0;
-                                if (step < 4'd6)                trial[7 * j + 5 - int'(step)] <= 1'b1;
+                                for (int b = 0; b < 7; b++) begin
+                                    if (step == 4'(6 - b) && ones[9 * j +: 9] <= 9'd128) trial[7 * j + b] <= 1'b0;
+                                    if (step == 4'(5 - b))                               trial[7 * j + b] <= 1'b1;
+                                end
                             end else if (step == 4'd7) begin
-                                trim[7 * j +: 7]     <= trial[7 * j +: 7];
-                                ones_low[9 * j +: 9] <= ones[9 * j +: 9];
+                                trim[7 * j +: 7] <= trial[7 * j +: 7];
                                 if (trial[7 * j +: 7] != 7'd127) trial[7 * j +: 7] <= trial[7 * j +: 7] + 7'd1;
-                            end else begin
-                                if (closer[j]) trim[7 * j +: 7] <= trial[7 * j +: 7];
-                                ones_low[9 * j +: 9] <= remainder_start[9 * j +: 9];
-                                ones[9 * j +: 9]     <= divisor_start[9 * j +: 9];
                             end
+                            if (step < 4'd8) begin
+                                ones[9 * j +: 9] <= '0;
+                                left[8 * j +: 8] <= 8'((j % 4 == 3) ? ERROR_CYCLES : DATA_CYCLES);
+                            end
+                        end
+                        if (step == 4'd8) begin
+                            dividing     <= 1'b1;
+                            divide_count <= '0;
                         end
                     end
                 end
 
                 SETTLE: begin
                     ctle_off <= 1'b0;
-                    estimate <= seed;
                     for (int j = 0; j < 8; j++)
                         if (trim[7 * j +: 7] == 7'd0 || trim[7 * j +: 7] == 7'd127) flag_set[TRIM_RAIL] <= 1'b1;
-                    if (expired) begin
+                    if (expired && !seeding) begin
                         state        <= ACQUIRE;
                         timer        <= '0;
                         expired      <= 1'b0;
@@ -1094,17 +1205,11 @@ module rx_train (
 
                 // The checker is not consulted, because live traffic is not PRBS7
                 MISSION: begin
-                    if (window_closed && !window_passed) begin
+                    if (search_start) begin
                         state               <= REACQUIRE;
                         trained             <= 1'b0;
                         timer               <= '0;
                         expired             <= 1'b0;
-                        searching           <= 1'b1;
-                        step                <= '0;
-                        step_cycle          <= '0;
-                        ones                <= '0;
-                        trial[7 * 3 +: 7]   <= 7'h40;
-                        trial[7 * 7 +: 7]   <= 7'h40;
                         flag_set[LOCK_LOST] <= 1'b1;
                     end
                 end
@@ -1119,23 +1224,23 @@ module rx_train (
                         flag_set[REACQUIRE_TIMED_OUT] <= 1'b1;
                         timer                         <= '0;
                         expired                       <= 1'b0;
-                        searching                     <= 1'b1;
-                        step                          <= '0;
-                        step_cycle                    <= '0;
-                        ones                          <= '0;
-                        trial[7 * 3 +: 7]             <= 7'h40;
-                        trial[7 * 7 +: 7]             <= 7'h40;
-                    end else if (searching) begin
-                        if (step_cycle == 8'(COUNT_END)) begin
-                            step <= step + 4'd1;
-                            for (int p = 0; p < 2; p++) begin
-                                if (ones[9 * (4 * p + 3) +: 9] <= 9'd32) trial[7 * (4 * p + 3) + 6 - int'(step)] <= 1'b0;
-                                if (step < 4'd6)                         trial[7 * (4 * p + 3) + 5 - int'(step)] <= 1'b1;
+                    end else if (search_step) begin
+                        step <= step + 4'd1;
+                        for (int p = 0; p < 2; p++) begin
+                            for (int b = 0; b < 7; b++) begin
+                                if (step == 4'(6 - b) && ones[9 * (4 * p + 3) +: 9] <= 9'd32) trial[7 * (4 * p + 3) + b] <= 1'b0;
+                                if (step == 4'(5 - b))                                    trial[7 * (4 * p + 3) + b] <= 1'b1;
                             end
-                            if (step == 4'(SWING_STEPS - 1)) searching <= 1'b0;
                         end
-                    end else if (step == 4'(SWING_STEPS)) begin
-                        step          <= step + 4'd1;
+                        if (step == 4'(SWING_STEPS - 1)) begin
+                            searching  <= 1'b0;
+                            seeding    <= 1'b1;
+                            seed_found <= 1'b1;
+                            seed_phase <= 1'b0;
+                            seed_step  <= '0;
+                        end
+                    end else if (seed_last) begin
+                        step          <= '0;
                         slot          <= '0;
                         slot_cycle    <= '0;
                         window_cycle  <= '0;
@@ -1144,24 +1249,10 @@ module rx_train (
                         window_rail   <= 1'b0;
                         shortfall     <= {4{2'b0, occupancy_min}};
                         reached       <= '0;
-                    end else if (step == 4'(SWING_STEPS + SEED_STAGES)) begin
-                        estimate <= seed;
-                        step     <= '0;
-                    end else if (step > 4'(SWING_STEPS)) begin
-                        step <= step + 4'd1;
-                    end else if (window_closed) begin
-                        if (window_passed) begin
-                            aligning    <= 1'b1;
-                            align_slot  <= '0;
-                            align_cycle <= '0;
-                        end else begin
-                            searching         <= 1'b1;
-                            step              <= '0;
-                            step_cycle        <= '0;
-                            ones              <= '0;
-                            trial[7 * 3 +: 7] <= 7'h40;
-                            trial[7 * 7 +: 7] <= 7'h40;
-                        end
+                    end else if (!searching && !seeding && window_closed && window_passed) begin
+                        aligning    <= 1'b1;
+                        align_slot  <= '0;
+                        align_cycle <= '0;
                     end
                 end
 
@@ -1171,9 +1262,12 @@ module rx_train (
             endcase
 
             if (restart) begin
-                state    <= RESET;
-                trained  <= 1'b0;
-                aligning <= 1'b0;
+                state     <= RESET;
+                trained   <= 1'b0;
+                aligning  <= 1'b0;
+                searching <= 1'b0;
+                dividing  <= 1'b0;
+                seeding   <= 1'b0;
             end
         end
     end
