@@ -851,6 +851,9 @@ module rx_train (
 
     logic [1:0]  update_active;
     logic [3:0]  update_level;
+    logic [23:0] work;             // the level being stepped, phase p at 12 p
+    logic [3:0]  work_level;
+    logic [1:0]  work_ready;
 
     always @(*) begin
         logic signed [13:0] value;
@@ -858,14 +861,34 @@ module rx_train (
         for (int p = 0; p < 2; p++) begin
             update_active[p]         = seed_write ? seed_phase == 1'(p) : step_active[p];
             update_level[2 * p +: 2] = seed_write ? seed_level : step_level[2 * p +: 2];
-            value = seed_write ? $signed(seed_value)
-                               : widen(level_at(estimate, {1'(p), step_level[2 * p +: 2]}));
+            value = seed_write ? $signed(seed_value) : widen(work[12 * p +: 12]);
             level_below[p] = value < $signed(step_low[14 * p +: 14]);
             level_above[p] = value > $signed(step_high[14 * p +: 14]);
             if (level_below[p])      level_moved[12 * p +: 12] = estimate_low[14 * p +: 12];
             else if (level_above[p]) level_moved[12 * p +: 12] = estimate_high[14 * p +: 12];
             else                     level_moved[12 * p +: 12] = value[11:0] + {{6{step_change[6 * p + 5]}}, step_change[6 * p +: 6]};
             rail_hit[p] = step_active[p] && !seed_write && (level_below[p] || level_above[p]);
+        end
+    end
+
+    // The level being stepped is kept in its own register beside the
+    // estimates, so the update adds to it with no selection. It is taken from
+    // the estimates when the vote turns to another level, and again after
+    // seeds are written.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) work_ready <= '0;
+        else for (int p = 0; p < 2; p++)
+            work_ready[p] <= !seeding && (state != RESET);
+    end
+
+    always_ff @(posedge clk) begin
+        for (int p = 0; p < 2; p++) begin
+            if (!work_ready[p] || vote_level[2 * p +: 2] != work_level[2 * p +: 2]) begin
+                work[12 * p +: 12]      <= level_at(estimate, {1'(p), vote_level[2 * p +: 2]});
+                work_level[2 * p +: 2]  <= vote_level[2 * p +: 2];
+            end else if (update_active[p]) begin
+                work[12 * p +: 12] <= level_moved[12 * p +: 12];
+            end
         end
     end
 
