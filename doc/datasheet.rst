@@ -429,7 +429,7 @@ State      Code  ctle_off  Leaves when                                          
 =========  ====  ========  =========================================================================  =================
 RESET      0     1         one cycle after reset release or a restart                                 none
 WAIT_CM    1     1         WAIT_CM cycles have passed (pad common mode settled)                       none
-TRIM       2     1         all eight trims found, 9 steps of 137 cycles and 5 cycles of division      TRIM_TIMEOUT
+TRIM       2     1         all eight trims found, 9 steps of 140 to 150 cycles, 128 of division       TRIM_TIMEOUT
 SETTLE     3     0         SETTLE cycles have passed (CTLE settling only)                             none
 ACQUIRE    4     0         a 640-cycle sweep with the checker locked and the inner-eye count within   ACQUIRE_TIMEOUT
                            EYE_LIMIT, followed by the 1760-cycle alignment
@@ -441,9 +441,21 @@ FAIL       7     held      restart or reset                                     
 =========  ====  ========  =========================================================================  =================
 
 The trim is a binary search of each slicer's trim code for 50 % ones over 256 samples a step, with all eight
-slicers in parallel and the CTLE pair off, ending on the nearer of the last two codes. The counts at those two
-codes are then interpolated to the code of 50 % ones, to a sixteenth of a code, by a five-cycle restoring division,
-so a slicer's zero is its trim plus a fraction of -8 to +8 sixteenths and each mission code is rounded only once.
+slicers counting in parallel and the CTLE pair off, ending on the nearer of the last two codes. The counts at those
+two codes are then interpolated to the code of 50 % ones, to a sixteenth of a code, by one restoring divider that
+takes each slicer in turn for 16 cycles, so a slicer's zero is its trim plus a fraction of -8 to +8 sixteenths and
+each mission code is rounded only once.
+
+The training logic is one shared datapath. Only the sample counters, the trim counts and the window counters are
+kept for each slicer. One code pipeline writes one slicer's code a cycle, the two phases in turn, so every code is
+refreshed every eight cycles: its levels, distances and trim are selected, then added, then rounded and saturated to
+7 bits. Each phase has one level step, one divider serves the eight trim fractions, and the seeds of the level
+estimates pass through the level step. A code takes effect up to ten cycles after the change that causes it, and
+its decisions reach the logic three cycles after it is written. The pipeline therefore flags each code as it writes
+it, and after any move of a slicer (a search step, a slot change, a state change, an alignment step that changes its
+code) that slicer's counting window opens three cycles after the flag of its first new code. The datapath registers
+carry no reset. The estimates and distances are cleared in RESET, and the sequencer, timers, flags, valid bits and
+every register that reaches a port keep their reset.
 
 Level tracking places each phase's error slicer at its estimate of level k in turn. On each retimed sample whose
 data decision is k, the estimate steps by GAIN sixteenths of a code towards the sample (sign-sign). The estimates
@@ -452,11 +464,12 @@ error slicer's by 4 % would sit about 5 mV off a 126 mV midpoint. An alignment o
 this before every entry into MISSION. In the first four slots the error slicer settles each level estimate, at a
 step of 4 sixteenths for 80 cycles and then at the ACQUIRE step. In the other six it is placed on the level estimate
 on one side of a data slicer's midpoint, and the data slicer on the same estimate plus its own distance. Only a
-sample that falls between the two moves the distance, towards the error slicer, by one code for the first 40
-cycles and by a quarter code after them, and no sample is taken for three cycles after a move while the decisions
-on the old code are still on their way. The spread of the level around the estimate therefore drops out, and the
+sample that falls between the two moves the distance, towards the error slicer, by one code for the first 80
+cycles and by a quarter code after them. A step that changes the data slicer's code closes its window until the new
+code has been written and its decisions have arrived, and the pipeline serves the aligned slicer in the turns of
+the two data slicers that hold still. The spread of the level around the estimate therefore drops out, and the
 two slicers end on the same threshold. The codes then toggle about their meeting point, so the distance between
-the two codes held, each with its own trim fraction, is averaged over the last 128 cycles of the slot. Half the sum
+the two codes held, each with its own trim fraction, is averaged over the last 64 cycles of the slot. Half the sum
 of the data slicer's two distances is kept as its correction, and its threshold is the midpoint of the adjacent
 level estimates plus its correction from then on. Decisions made during the alignment are not valid data.
 
@@ -514,23 +527,29 @@ case is given.
 ===============  ===================================================================  ==============================================
 Case             Stimulus                                                             Result
 ===============  ===================================================================  ==============================================
-nominal          25 cm channel, 209 mV outer level                                    MISSION at symbol 90704, thresholds within 4.4 mV
+nominal          25 cm channel, 209 mV outer level                                    MISSION at symbol 97392, thresholds within 3.6 mV
 lossy            1 m channel, 49 mV outer level                                       acquire_timeout, FAIL, never MISSION
 marginal         65.5 cm channel, about 1.2e-2 symbol error rate                      acquire_timeout, FAIL, never MISSION
 rail             300 mV outer level                                                   rail flag raised
-interruption     traffic that is not PRBS7 after training, 20 us gap                  lock lost, REACQUIRE, back in MISSION, 5.6 mV
-amplitude_step   traffic 40 % smaller after training                                  lock lost, REACQUIRE, back in MISSION, 3.4 mV
-cold_start       WAIT_CM at its reset value, input settling with 137 us               TRIM after 120000 cycles, MISSION at 997 us,
-                                                                                      2.6 mV
+interruption     traffic that is not PRBS7 after training, 20 us gap                  lock lost, REACQUIRE, back in MISSION, 5.3 mV
+amplitude_step   traffic 40 % smaller after training                                  lock lost, REACQUIRE, back in MISSION, 4.2 mV
+cold_start       WAIT_CM at its reset value, input settling with 137 us               TRIM after 120000 cycles, MISSION at 1001 us,
+                                                                                      2.7 mV
 drift            levels -10 %, offsets 2 mV, steps +1 %                               MISSION throughout, thresholds within 7.5 mV
-gain_spread      slicer threshold gains spread by 3 % sigma                           MISSION, thresholds within 4.1 mV
-wide_levels      levels spread by about 20 mV rms of ISI (boost code 14), slicer      MISSION, thresholds within 5.7 mV
+gain_spread      slicer threshold gains spread by 3 % sigma                           MISSION, thresholds within 4.2 mV
+wide_levels      levels spread by about 20 mV rms of ISI (boost code 14), slicer      MISSION, thresholds within 8.0 mV
                  threshold gains spread by 4 % sigma
+stale_codes      nominal channel, SETTLE set so that every slot change meets the      MISSION, no inner-eye count, 5.1 mV
+                 code pipeline just after its read of the phase 180 error slicer,
+                 EYE_LIMIT 0
 reset            Icarus, every output checked for unknown values                      outputs known, register reset values correct
 ===============  ===================================================================  ==============================================
 
-The figures come from the logic bench of the release run of section 11. A threshold is read once the case has
-settled (after symbol 100000, or 800000 and 2050000 in the cases that lose lock or wait for the common mode).
+The figures come from a run of the logic bench (``python3 -m godar.logic_bench``) on the RTL of section 7.5. A
+threshold is read once the case has settled (after symbol 100000, or 800000 and 2050000 in the cases that lose lock
+or wait for the common mode). With the windows opened two cycles after the flag instead of three, nominal lost its
+lock (eight inner-eye counts in its first MISSION window), and so did the same channel at the SETTLE and EYE_LIMIT
+of stale_codes. The tracking-sign fault applied to a copy fails FAULTCHECKS checks.
 
 7.5 Implementation
 ------------------

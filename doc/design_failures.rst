@@ -489,3 +489,23 @@ Each entry gives what failed, its cause and the fix now in the design.
    its global route, one of the same sources with a lower utilisation and density (32 %, 0.45) ended the repair on
    the global route at -0.35 ns, and one with the first two changes reported -0.10 ns after its global route; all
    three were stopped there.
+
+9.7 Training logic three times its size
+---------------------------------------
+
+   The first training logic built every function of every slicer in parallel: all five candidate steps of all eight
+   level estimates every cycle (twenty bound subtractions held in 280 flip-flops), eight restoring dividers used for
+   five cycles a training, sixteen trim bound compares, eighteen saturating code adders, and offset adders whose
+   results were constant after the trim. Closing 125 MHz at the slow corner then added about 1,500 flip-flops of
+   copies and pipeline stages, all on one asynchronous reset net. Synthesis gave 23,111 cells, 21,167 of them in
+   rx_train, and the routed block had 32,233 cells on a die about 704 um a side, met setup by 40 ps, and took about an
+   hour to place and route, which set CI's time at 84 to 93 minutes.
+
+   Cause: the loops were written as if every slicer needed a new result every cycle, while a vote reaches one level a
+   phase and a code needs refreshing only as fast as the loops move. Fix: one shared datapath served in turn, with no
+   reset on its registers. Its first cut still spent about 2,400 cells on barrel
+   shifters, because a field selected by a register through a multiplied part-select index was synthesised as a
+   shift of the whole packed vector; the selections are written as plain multiplexers. Its second cut failed setup by
+   2.2 ns at the slow corner with the seed arithmetic, an add, a negation and a bound compare, in one cycle; the
+   pipeline and every loop were split so that no cycle holds more than one add and one compare.
+

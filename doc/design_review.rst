@@ -342,3 +342,36 @@ led to a revised plan. The table below gives each finding, the fix in this revis
      - medium
      - None in this revision: the 0.5 % target belongs to the slicer redesign of T2.
      - slicer bench threshold_error, listed in signoff/pending.
+
+5. Review of the complete specification
+=======================================
+
+Held once every part of the specification had been built, on a clean clone's CI run. The rows below are those that
+the training logic answers. The slicer and IBIS-AMI findings of the same review are answered with the preamp slicer
+and the IBIS-AMI package.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 7 30 19
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - R1
+     - The training logic built every step of all eight level estimates, eight dividers, eighteen saturating code
+       adders and the seed arithmetic in parallel, with some 1,500 flip-flops of copies and pipeline stages. It came
+       to 32,233 cells after the flow, met setup by 40 ps at the slow corner, and its place and route set CI's time.
+     - high
+     - One shared datapath served in turn: one code pipeline writes one slicer's code a cycle, one level step a
+       phase, one divider, seeds through the level step. Datapath registers carry no reset. The setup margin applies
+       to the repair after the clock tree only.
+     - flow bench (cells, slack, run time) and logic bench, datasheet sections 7.5 and 11.
+   * - X3
+     - With codes refreshed one slicer a cycle, a code takes effect up to eight cycles after its change plus the
+       signal path, so a window opened at the change counts samples decided on the old code.
+     - medium
+     - Every code is flagged as the pipeline writes it, and a slicer's window opens a fixed latency after the flag of
+       its first code after a move.
+     - logic bench case stale_codes, at the worst slot timing with no inner-eye count allowed.
