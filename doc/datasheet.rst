@@ -549,7 +549,7 @@ The figures come from a run of the logic bench (``python3 -m godar.logic_bench``
 threshold is read once the case has settled (after symbol 100000, or 800000 and 2050000 in the cases that lose lock
 or wait for the common mode). With the windows opened two cycles after the flag instead of three, nominal lost its
 lock (eight inner-eye counts in its first MISSION window), and so did the same channel at the SETTLE and EYE_LIMIT
-of stale_codes. The tracking-sign fault applied to a copy fails FAULTCHECKS checks.
+of stale_codes. The tracking-sign fault applied to a copy fails 41 checks.
 
 7.5 Implementation
 ------------------
@@ -1045,7 +1045,7 @@ slicer_demux   deck      each phase's slicer at 1 mV and 10 mV into its capture 
                          real buffered clocks, setup and hold margins
 startup        deck      pad common mode from discharged 100 nF coupling capacitors
 rl             deck      differential return loss from 10 MHz to 1 GHz at the pad, extracted rx_term and rx_ctle
-logic          command   the RTL closed around the model in Verilator, ten cases, and the Icarus reset test
+logic          command   the RTL closed around the model in Verilator, eleven cases, and the Icarus reset test
 flow           command   no corner: the logic through the stock OpenROAD flow, timed at the slow and fast Liberty
 term_z         deck      rx_term.toml: differential resistance and capacitance a side of the drawn termination
 ibis           command   rx_term.toml, no row: the IBIS data of ``make ibis``, not run by ``signoff run``
