@@ -65,10 +65,10 @@ export HOLD_SLACK_MARGIN   = 0.05
 export SETUP_SLACK_MARGIN  = 0
 export CTS_SETUP_MARGIN    = 0.3
 
-# Setup repair covers the worst tenth of the failing endpoints, and the
-# worst path always, to bound the run time. At 100 % the repair after the
-# tree alone took about ten minutes.
-export TNS_END_PERCENT     = 10
+# Setup repair covers every failing endpoint. With a tenth of them the
+# repair on the global route left the register port's read paths 0.29 ns
+# short, which a repair of all of them closed by resizing four cells.
+export TNS_END_PERCENT     = 100
 
 # ----------------------------------------------------------------------------
 # Routing
