@@ -448,14 +448,15 @@ each mission code is rounded only once.
 
 The training logic is one shared datapath. Only the sample counters, the trim counts and the window counters are
 kept for each slicer. One code pipeline writes one slicer's code a cycle, the two phases in turn, so every code is
-refreshed every eight cycles: its levels, distances and trim are selected, then added, then rounded and saturated to
-7 bits. Each phase has one level step, one divider serves the eight trim fractions, and the seeds of the level
-estimates pass through the level step. A code takes effect up to ten cycles after the change that causes it, and
-its decisions reach the logic three cycles after it is written. The pipeline therefore flags each code as it writes
-it, and after any move of a slicer (a search step, a slot change, a state change, an alignment step that changes its
-code) that slicer's counting window opens three cycles after the flag of its first new code. The datapath registers
-carry no reset. The estimates and distances are cleared in RESET, and the sequencer, timers, flags, valid bits and
-every register that reaches a port keep their reset.
+refreshed every eight cycles, except that in an alignment slot the aligned data slicer takes the turns of the two
+that hold still. A code's levels, distances and trim are selected, then added, then rounded and saturated to 7 bits.
+Each phase has one level step, one divider serves the eight trim fractions, and the seeds of the level estimates
+pass through the level step. A code takes effect up to eleven cycles after the change that causes it, and decisions
+on the old code keep reaching the logic until two cycles after it is written. The pipeline therefore flags each code
+as it writes it, and after any move of a slicer (a search step, a slot change, a state change, an alignment step
+that changes its code) that slicer's counting window opens three cycles after the flag of its first new code. The
+datapath registers carry no reset. The estimates and distances are cleared in RESET, and the sequencer, timers,
+flags, valid bits and every register that reaches a port keep their reset.
 
 Level tracking places each phase's error slicer at its estimate of level k in turn. On each retimed sample whose
 data decision is k, the estimate steps by GAIN sixteenths of a code towards the sample (sign-sign). The estimates
@@ -558,30 +559,39 @@ of stale_codes. The tracking-sign fault applied to a copy fails 41 checks.
 the sign-off bench flow, or ``make flow``), from ``flow/config.mk``, ``flow/rx_logic.sdc`` and ``flow/post_cts.tcl``.
 The flow repairs at two corners, slow (ss_100C_1v60) and fast (ff_n40C_1v95), because the kit has no Liberty at
 1.71 V and 100 °C, so the slow corner is the 1.60 V view below it. Cell and net delays carry a 5 % derate, clk250
-(4 ns) and clk125 (8 ns) are timed as one synchronous pair from the divider, and the timing is repaired once the
-clock tree is built, aiming at 0.3 ns of setup and 50 ps of hold slack on the placement estimate. The global router
-has less room on met1 and met2 than the kit gives it (``flow/fastroute.tcl``), which moves longer nets to met3 and
-met4 and shortens detailed routing. The flow runs on one thread a core. The routed database is then timed again with
-the flow's extracted parasitics, one corner a session. The results are listed below, from the flow bench of the CI
-run of section 11 (revision 3101146, eight threads). They are from the routed layout with the flow's own extraction.
+(4 ns) and clk125 (8 ns) are timed as one synchronous pair from the divider. Setup is repaired to 0.3 ns on the
+placement estimate once the clock tree is built, and to zero in the floorplan and global-route repairs, hold to
+50 ps, and every failing endpoint is repaired. The global router has less room on met1 and met2 than the kit gives
+it (``flow/fastroute.tcl``). The flow runs on one thread a core. The routed database is then timed again with the
+flow's extracted parasitics, one corner a session. The figures below come from the flow bench of the CI run of
+section 11 (revision a2f2872). They are from the routed layout with the flow's own extraction.
 
 =========================================  ==============  ==============
 Figure                                     slow            fast
 =========================================  ==============  ==============
-Worst setup slack (ns)                     +0.040          +2.166
-Worst hold slack (ns)                      +0.415          +0.133
+Worst setup slack (ns)                     +0.221          +2.297
+Worst hold slack (ns)                      +0.326          +0.110
 =========================================  ==============  ==============
 
-The routed block holds 32233 standard cells with 233033 um2 of cell area on a die of 495313 um2 (about 704 um a
-side), a utilisation of 48.3 %, and the detailed router left no violation, so flow_setup_slack, flow_hold_slack and
-flow_route_violations are met. Setup is met by only 40 ps at the slow corner, in the one-cycle loop that steps a level
-estimate against its bounds, after four recorded attempts (design failure 9.6); a change to rx_train or to the flow
-settings can lose it. The run took 3424 s. It started 26 minutes into the spec stage and shared the machine with
-the other simulations for its first 9 minutes. Detailed routing began with 12460 violations, cleared them
-in eight passes (1235 s on eight threads), and then routed twice more after repairing antennas (52 violations, then 1);
-the routing stage took 32 minutes in all.
-A flow run of the same sources outside CI, on the same eight threads but sharing the machine with another flow run,
-gave the same figures.
+A synthesis of ``rx_logic`` in yosys (read_slang, the flow's DONT_USE list, the typical Liberty, no flow scripts)
+gives 9944 cells, 8389 of them in ``rx_train`` with 1467 flip-flops, against 23111 and 21167 for the first training
+logic. The flow's own synthesis, with its ABC script and buffering, gives 11757 cells. The routed block holds 16102
+standard cells, taps and the repair's buffers included, with 125209 um2 of cell area on a die of 277581 um2 (about
+527 um a side), a utilisation of 46.7 %, and the detailed router left no violation, so flow_setup_slack,
+flow_hold_slack and flow_route_violations are met. The run took 2282 s (110 CPU minutes) on eight threads while the
+other benches shared the machine: global placement 3.4 minutes, the global route with its repair 4.7 and detailed
+routing 23.5 (80 CPU minutes), which began with 5995 violations and cleared them in six passes, and again in four
+after the antenna repair.
+
+The plan's targets for this logic are not all reached. The synthesis count is under 10,000 by the yosys measure
+above but not by the flow's own synthesis, and not near the aim of 8,000. The routed block is above 14,000 cells.
+Setup is met by +0.221 ns at the slow corner, against an aim of 0.5 to 1 ns. Every path that the repairs touch
+ends near zero on the global-route estimate, because the repairs there run with no margin, and the register port's
+read path (a 3.0 ns input budget, the address decode and the 24-way read multiplexer) is among them. With a tenth of
+the failing endpoints repaired, that path was left 0.29 ns short on the global route, and repairing all of them
+closed it by resizing four cells. At the slow corner an add of 12 to 18 bits with its compare or multiplexer takes
+most of a cycle, so more slack needs every such loop split over two cycles. A run with a lower utilisation and
+placement density (35 %, 0.45) routed with 0.12 ns of setup slack and 16740 cells, so it was not taken.
 
 8. Model
 ========
@@ -984,46 +994,39 @@ their reason and best figure.
 ``signoff run --release`` was run on each configuration, as the release bars require nothing open.
 ``rx_term.toml`` and ``rx_ctle.toml`` on revision 3a7ce60 both ended SIGNOFF PASS (7 and 5 checks passed, the
 rest not applicable). The release run of ``godar.toml`` on revision fed3d33 failed its spec check, with 27 of 31
-items passed. threshold_error and flow_setup_slack are missed, which the release bars do not allow even when pending,
-and the two pending rows of the flow's hold and routing, which the run met, were still listed and were then removed.
-That run was stopped 17 minutes into its planted-fault stage, which was simulating the benches again on a clean
-copy, to leave the machine to a CI run, so it printed no last line. Its spec check took 77 minutes (4617 s)
-on 8 cores, with a CI run sharing the machine from its 47th minute on, and its simulations split by bench as below,
-with the wall time of each run added up. No release run was made of revision 3101146, where the flow rows are met:
-threshold_error is still open there, so its release bars would fail again.
+items passed, because threshold_error and flow_setup_slack were missed, which the release bars do not allow even when
+pending. It was stopped in its planted-fault stage to leave the machine to a CI run, so it printed no last line. No
+release run was made of the shared-datapath logic, because threshold_error is still open.
+
+``.ci/run`` on a fresh clone of revision a2f2872, with an empty HOME, passed in 54 minutes on 8 cores with no other
+work on the machine (370 CPU minutes). It ran 326 tests, and rx_term.toml and rx_ctle.toml ended SIGNOFF PASS.
+godar.toml ended SIGNOFF OPEN with 28 of 29 spec items passed and threshold_error open, as ``signoff/pending`` lists
+it, and with every planted fault caught (4 of 4 in 359 s, and the layout fault in rx_term.toml). Its spec stage took
+46 minutes (2747 s). The flow bench started first and ended after 38 minutes, and the last model runs ended after
+45. The runs of each bench are listed below with their wall times added up, from the run folders' file times. The
+simulation benches run one thread each, so their CPU time is at most their wall time, and the flow's CPU time is
+taken from its own logs.
 
 =============  ====  ================  =========================================================================
 Bench          Runs  Run seconds       Note
 =============  ====  ================  =========================================================================
-flow           1     3789              four threads, 47 minutes of it in detailed routing
-model          13    3625              about 280 s a run
-slicer         48    1669              about 35 s a run
-lane           3     1476              404 to 452 CPU s a corner, the transistor deck 312 to 345 s of it
-margin         1     672               1078 CPU s, two 272-symbol lanes at once
-slicer_demux   3     385
-logic          1     55
-startup        3     17
-rl             3     2
+model          13    8749              about 670 s a run, sharing the 8 cores with the flow's threads
+flow           1     2305              110 CPU minutes on eight threads, detailed routing 80 of them
+slicer         48    4881              about 100 s a run
+lane           3     3041              about 1000 s a corner
+margin         1     1472              two 272-symbol lanes at once
+slicer_demux   3     567
+logic          1     80
+startup        3     18
+rl             3     3
 =============  ====  ================  =========================================================================
 
-``.ci/run`` on a fresh clone of revision 3101146, with an empty HOME, passed in 93 minutes on 8 cores (560 CPU
-minutes). It ran 326 tests, and rx_term.toml and rx_ctle.toml ended SIGNOFF PASS. godar.toml ended SIGNOFF OPEN
-with 28 of 29 spec items passed and threshold_error open, as ``signoff/pending`` lists it, and with every planted
-fault caught (4 of 4, and the layout fault in rx_term.toml). Its spec stage took 84 minutes (5069 s) and its faults
-5 minutes (320 s). The CI run before it, of revision 28d9ed5, passed in 84 minutes with flow_setup_slack still open.
-Later revisions change only documents, comments and the ``make flow`` target, which CI does not run.
-
-The flow bench runs on one thread a core beside the other benches. In this CI run it started 26 minutes into the
-spec stage, after the simulations queued before it, and took 57 minutes, while every other simulation had ended
-after 36 minutes, so the flow sets the time of the run and of CI, about three times CI's aim of 30 minutes. In the
-CI run before, on four threads and with the kit's routing layers, it started 15 minutes in and took 63 minutes, 47 of
-them in detailed routing; here the routing stage took 32 minutes, 21 of them in the first detailed routing pass and
-the rest in pin access and the two passes after antenna repair, global placement 7 minutes and the global route
-with its repair 8 minutes. A lower utilisation and placement density (32 %, 0.45) lost about 0.25 ns of setup slack
-before routing (design failure 9.6), so it was not taken.
-CPU time per lane bit fell by about half
-against the previous revision, which ran the finger-by-finger CTLE extraction on another machine, so the share of
-each cause is not known.
+CI's aims for the shared-datapath logic are not met in this run. The flow bench took 38 minutes and 110 CPU minutes
+against 15 and 30, and the whole run 54 minutes and 370 CPU minutes against 50 and 150. The flow now starts at the
+head of the run and ends before the model runs, so it no longer sets CI's time alone, but it still runs its eight
+threads beside the eight other workers, and its detailed routing took ten passes. The model runs, which repeat each
+corner's block simulations, take the largest share of the CPU time. On a 2-core machine this run would take about
+three hours and miss CI's 120-minute limit.
 
 11.1 Benches
 ------------

@@ -509,3 +509,8 @@ Each entry gives what failed, its cause and the fix now in the design.
    2.2 ns at the slow corner with the seed arithmetic, an add, a negation and a bound compare, in one cycle; the
    pipeline and every loop were split so that no cycle holds more than one add and one compare.
 
+   With every loop split, the flow's repairs with no margin on the global route and a tenth of the failing
+   endpoints left the register port's read path 0.29 ns short there (revision a5ce190, a run stopped in detailed
+   routing). Repairing every failing endpoint closed it, and the routed block met setup by +0.221 ns at the slow
+   corner, short of the 0.5 ns aim, and held 16102 cells, above the 14,000 aim (section 7.5 of the datasheet).
+

@@ -56,9 +56,9 @@ module rx_train (
     localparam int TRIM_RAIL           = 5;
 
     // A slicer's decisions are used only from CODE_LATENCY cycles after the
-    // code pipeline flags the code that it wrote. The flag comes up to ten
-    // cycles after a move, and the decisions on it take two more through the
-    // demultiplexers and the 2:1 stage.
+    // code pipeline flags the code that it wrote. The flag comes up to eleven
+    // cycles after a move, and the last decisions on the old code reach the
+    // logic two cycles after it, through the demultiplexers and the 2:1 stage.
     localparam int CODE_LATENCY = 3;
     localparam int SLOT         = 64;     // error slicer dwell
     localparam int SLOTS        = 10;     // four levels, then six eye positions

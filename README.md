@@ -50,24 +50,27 @@ itself does, and "samples" where only the mismatch samples of the model bench ra
 | Slicer threshold error, worst of 16 samples (mV) | 21.56 | 15.32 | 24.03 | at most 12 (threshold_error, missed) | schematic |
 | Raw slicer offset before trim, largest of 16 samples and sigma (mV) | 16.3, 6.36 | 16.6, 6.75 | 15.6, 5.89 | reported (raw_offset, stretch) | schematic |
 | DAC reach left above a 210 mV outer level (mV) | 20.4 | 17.3 | 24.9 | at least 0 (dac_range_left, own row) | schematic |
-| Drift error, worst of 4 samples (mV) | 7.4 | 5.0 | 5.4 | at most 10 (drift_tracking) | model |
+| Drift error, worst of 4 samples (mV) | 5.5 | 4.8 | 6.2 | at most 10 (drift_tracking) | model |
 | Jitter-free window at an estimated 1e-12 SER (UI) | 0.556 to 0.584 (samples) | 0.408 | 0.364 to 0.652 (samples) | at least 0.12 at ss (jitter_free_window) | model |
 | CTLE boost at code 15 (dB) | 9.38 to 9.41 (samples) | 9.58 | 8.24 to 8.29 (samples) | 9 at ss (ctle_boost, stretch) | model, extracted CTLE |
 | Pad common mode settled within 10 mV (us) | 337 | 378 | 305 | at most 960 (startup_settle_us, own row) | extracted |
 | Capture and demux errors, least setup margin (ps) | 0, 270 | 0, 212 | 0, 321 | 0, 0 (capture rows, own) | schematic |
-| Logic bench failed checks, cases | 0, 11 (no corner) | | | 0, at least 4 (logic_failures, logic_cases) | RTL |
-| Logic setup slack after routing (ns) | not timed | +0.040 (slow Liberty) | +2.166 (fast Liberty) | at least 0 (flow_setup_slack) | routed logic |
-| Logic hold slack after routing (ns) | not timed | +0.415 (slow Liberty) | +0.133 (fast Liberty) | at least 0 (flow_hold_slack) | routed logic |
+| Logic bench failed checks, cases | 0, 12 (no corner) | | | 0, at least 4 (logic_failures, logic_cases) | RTL |
+| Logic setup slack after routing (ns) | not timed | +0.221 (slow Liberty) | +2.297 (fast Liberty) | at least 0 (flow_setup_slack) | routed logic |
+| Logic hold slack after routing (ns) | not timed | +0.326 (slow Liberty) | +0.110 (fast Liberty) | at least 0 (flow_hold_slack) | routed logic |
 | Detailed router violations | 0 (no corner) | | | 0 (flow_route_violations) | routed logic |
 | Outer level at the slicer inputs (mV) | 183 | 196 | 164 | architecture: 140 to 210 | extracted |
 | Boost code chosen by the model | 6 | 4 | 10 | | model |
 | Decision delay and aperture of the slicer (ps) | 106.6, 124.2 | 121.7, 224.0 | 86.1, 85.8 | | model, schematic slicer |
-| Trained data codes, phase 0 (low, middle, high) | 32, 64, 95 | 31, 64, 96 | 35, 64, 91 | | RTL on the model |
+| Trained data codes, phase 0 (low, middle, high) | 32, 64, 95 | 31, 64, 96 | 36, 64, 92 | | RTL on the model |
 | CPU seconds per simulated bit, lane deck | 0.88 | 0.83 | 0.92 | | |
 
-The three rows of the routed logic come from the flow bench of the CI run of revision 3101146 below, the rest from
-the release run. The logic's slow and fast timing uses the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty, because the
-kit has no view at 1.71 V and 100 °C, and the flow does not time the typical corner. Setup is met by only 40 ps.
+The training logic is one shared datapath since revision a2f2872. The rows that it sets (drift error, logic bench,
+routed logic and trained codes) come from the CI run of that revision below, the rest from the release run of
+revision fed3d33; the lanes of that CI run gave the same symbol errors, eyes and agreement figures. The logic's slow
+and fast timing uses the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty, because the kit has no view at 1.71 V and
+100 °C, and the flow does not time the typical corner. The routed block holds 16102 cells; setup is met by 0.22 ns,
+short of the 0.5 ns that the plan aims at (datasheet, section 7.5).
 
 The drawn cells are also signed off on their own (`signoff run signoff/rx_term.toml` and `signoff/rx_ctle.toml`):
 DRC clean in Magic's full rules and the kit's KLayout deck, LVS match, and their own rows met at the three corners.
@@ -75,10 +78,10 @@ Their release runs end SIGNOFF PASS. The release run of `godar.toml` (revision f
 allow no open row and the threshold and logic setup rows were missed; the logic setup row has been met since
 revision 3101146, and the threshold row is still missed (datasheet, section 11). The datasheet, `doc/datasheet.rst`, gives the figures with their runs.
 
-`.ci/run` on a fresh clone of revision 3101146 with an empty HOME passed in 93 minutes on 8 cores: SIGNOFF PASS on
-both drawn cells and SIGNOFF OPEN on `godar.toml` (28 of 29 spec items, threshold_error open as listed), with every
-planted fault caught. The flow bench, which starts after the simulations queued before it and takes about an hour,
-sets that time, about three times CI's aim of 30 minutes.
+`.ci/run` on a fresh clone of revision a2f2872 with an empty HOME passed in 54 minutes on 8 cores (370 CPU
+minutes): SIGNOFF PASS on both drawn cells and SIGNOFF OPEN on `godar.toml` (28 of 29 spec items, threshold_error
+open as listed), with every planted fault caught. The flow bench starts first and took 38 minutes, and the model
+runs ended after 45; both are above CI's aims (datasheet, section 11).
 
 Rows that are not yet met are listed in `signoff/pending` with their reasons and best figures, and CI prints them.
 The list also holds the project's own open items: the sampling function's early edge, the slicer's resolve time at
