@@ -722,9 +722,10 @@ Largest offset drift to a ramp end, sample 1                2.7 mV
 Step of the eight slicers, sample 1                         3.84 to 4.07 mV
 ==========================================================  ========================  ==============================
 
-The drift row is met at every corner. Its four samples read 4.9, 4.9, 5.1 and 7.4 mV at tt_27C_1v80, 4.4 to 5.0 mV
-at ss_100C_1v71 and 4.3 to 5.4 mV at ff_0C_1v89, against 11.9 mV worst before the data slicers were aligned on the
-error slicer's own level (design failure 7.8). Samples 2 and 4 carry more duty-cycle distortion than the
+The drift row is met at every corner. With the shared-datapath logic (CI run of revision a2f2872) its four samples
+read 5.5, 5.4, 4.6 and 5.4 mV at tt_27C_1v80, 4.1 to 4.8 mV at ss_100C_1v71 and 4.4 to 6.2 mV at ff_0C_1v89, against
+4.9 to 7.4, 4.4 to 5.0 and 4.3 to 5.4 mV with the first logic, and 11.9 mV worst before the data slicers were aligned
+on the error slicer's own level (design failure 7.8). Samples 2 and 4 carry more duty-cycle distortion than the
 architecture's 10 ps at ss_100C_1v71. At ff_0C_1v89 the windows of samples 1 and 2 are 0.376 and 0.364 UI, with 148
 and 160 ps charged to noise, against 0.65 UI in the other two. That row is not judged at ff, and the cause has not
 been looked into.

@@ -346,9 +346,9 @@ led to a revised plan. The table below gives each finding, the fix in this revis
 5. Review of the complete specification
 =======================================
 
-Held once every part of the specification had been built, on a clean clone's CI run. The rows below are those that
-the training logic answers. The slicer and IBIS-AMI findings of the same review are answered with the preamp slicer
-and the IBIS-AMI package.
+Held once every part of the specification had been built, on a clean clone's CI run. R1 and X3 are answered by the
+shared-datapath training logic. The slicer findings (R2, R3, R10, X1, X2, X6) wait for the preamp slicer and the
+IBIS-AMI findings (R4 to R9, X4, X5) for the revised package, and stand open below with the fix that the plan gives.
 
 .. list-table::
    :header-rows: 1
@@ -368,6 +368,64 @@ and the IBIS-AMI package.
        phase, one divider, seeds through the level step. Datapath registers carry no reset. The setup margin applies
        to the repair after the clock tree only.
      - flow bench (cells, slack, run time) and logic bench, datasheet sections 7.5 and 11.
+   * - R2
+     - The slicer's delayed strong tails come on 232 ps after its clock at ss_100C_1v71, so the pairs integrate on
+       the weak tails (224 ps aperture, 1 mV resolved in 666 ps) and the strong tails fight the precharge.
+     - high
+     - Open. Plan: a four-input degenerated CML preamp and a plain StrongARM with one tail on the slicer clock.
+     - slicer-resolve-time in signoff/pending.
+   * - R3
+     - Measured threshold terms at tt explain 8 to 10 mV of the worst of 16 samples, not the 16.9 to 21.6 mV signed
+       off.
+     - high
+     - Open. Plan: the preamp slicer, with each sample's gains and common modes printed.
+     - threshold_error in signoff/pending.
+   * - R4
+     - AMI_Init returns an all-zero impulse at any sample interval but 7.8125 ps, because an unsigned index wraps.
+     - high
+     - Open. Plan: resampling that holds at any interval.
+     - none yet.
+   * - R5
+     - The AMI library needs glibc 2.38 and opens its data file from the simulator's working folder.
+     - high
+     - Open. Plan: data opened from the library's folder, glibc 2.17 floor checked on the built library.
+     - none yet.
+   * - R6
+     - The AMI clock sits at an absolute phase that fits only the project's channel.
+     - high
+     - Open. Plan: the lane's phase rule on the given channel.
+     - none yet.
+   * - R7
+     - The AMI model gives no PAM4 thresholds and a raw waveform that overstates the slicer's eye.
+     - medium
+     - Open. Plan: thresholds as outputs and a filtered output by default.
+     - none yet.
+   * - R8
+     - AMI_Init scales the impulse at twice the IBIS-AMI outer level on a DC curve held flat past its end.
+     - medium
+     - Open. Plan: compression at the outer level on a curve swept to the largest CTLE output.
+     - none yet.
+   * - R9
+     - The IBIS clamp tables are bare junction exponentials.
+     - low
+     - Open. Plan: series resistance of the drawn junctions.
+     - none yet.
+   * - R10
+     - The trained phase is not centred in the slicer's window at ss_100C_1v71, and the early margin row passes by
+       less than one scan step.
+     - medium
+     - Open. Plan: the preamp slicer, its window at least 0.6 UI and the phase centred within 20 ps.
+     - sampling-fit in signoff/pending.
+   * - X1
+     - Preamp gain on constant I x R tails falls 6 to 8 % at 100 °C.
+     - medium
+     - Open. Plan: tails from a constant-gm reference.
+     - none yet.
+   * - X2
+     - The slicer_demux and noise benches would leave out the preamp, DAC and StrongARM noise.
+     - medium
+     - Open. Plan: those blocks in both benches, the StrongARM's noise computed from its integration phase.
+     - slicer-bench-other-phase in signoff/pending.
    * - X3
      - With codes refreshed one slicer a cycle, a code takes effect up to eight cycles after its change plus the
        signal path, so a window opened at the change counts samples decided on the old code.
@@ -375,3 +433,18 @@ and the IBIS-AMI package.
      - Every code is flagged as the pipeline writes it, and a slicer's window opens a fixed latency after the flag of
        its first code after a move.
      - logic bench case stale_codes, at the worst slot timing with no inner-eye count allowed.
+   * - X4
+     - A bang-bang or main-cursor AMI clock differs from the lane's phase rule.
+     - medium
+     - Open. Plan: the lane's rule in AMI_Init and GetWave, with a raw output for the agreement row.
+     - none yet.
+   * - X5
+     - Linking libstdc++ and libgcc statically does not meet a glibc 2.28 floor.
+     - medium
+     - Open. Plan: a glibc 2.17 floor, nothing taken from the C++ runtime that needs newer symbols.
+     - none yet.
+   * - X6
+     - The DAC's own limits allowed a worst threshold stack of 11.8 mV against 12.
+     - low
+     - Open. Plan: DAC limits of 0.5 % gain error and 1 mV INL.
+     - none yet.
