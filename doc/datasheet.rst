@@ -733,7 +733,8 @@ been looked into.
 The drift run trains at 27 °C and 1.80 V for 400000 symbols, then ramps over 1 ms to 100 °C at 1.71 V, and
 separately to 0 °C at 1.89 V, with the RTL in Verilator deciding every symbol from the model's samples, the
 slicers of sample 1 and the codes it holds. The codes of that run are shown below, from ``make figures`` (the model
-bench at ss_100C_1v71 with two samples, run before the CTLE's layout was switched in, with rx_term extracted).
+bench at ss_100C_1v71 with two samples, run on revision 67fefa4 with the shared-datapath logic and both drawn cells
+extracted).
 
 .. image:: training_trace.png
 
