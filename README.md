@@ -75,8 +75,8 @@ short of the 0.5 ns that the plan aims at (datasheet, section 7.5).
 The drawn cells are also signed off on their own (`signoff run signoff/rx_term.toml` and `signoff/rx_ctle.toml`):
 DRC clean in Magic's full rules and the kit's KLayout deck, LVS match, and their own rows met at the three corners.
 Their release runs end SIGNOFF PASS. The release run of `godar.toml` (revision fed3d33) failed, because its bars
-allow no open row and the threshold and logic setup rows were missed; the logic setup row has been met since
-revision 3101146, and the threshold row is still missed (datasheet, section 11). The datasheet, `doc/datasheet.rst`, gives the figures with their runs.
+allow no open row and the threshold and logic setup rows were missed; the logic setup row has been met since, and
+the threshold row is still missed (datasheet, section 11). The datasheet, `doc/datasheet.rst`, gives the figures with their runs.
 
 `.ci/run` on a fresh clone of revision a2f2872 with an empty HOME passed in 54 minutes on 8 cores (370 CPU
 minutes): SIGNOFF PASS on both drawn cells and SIGNOFF OPEN on `godar.toml` (28 of 29 spec items, threshold_error
