@@ -60,7 +60,7 @@ export RX_LOGIC_SDC        = $(SDC_FILE)
 # Setup is repaired to 0.3 ns on the placement estimate after the tree
 # alone, because the routed wiring took about that much more at the slow
 # corner. The flow's own margin drives the floorplan and global-route
-# repairs too, where it only added buffers, so it stays at zero.
+# repairs too, so it stays at zero and post_cts.tcl sets it for that repair.
 export HOLD_SLACK_MARGIN   = 0.05
 export SETUP_SLACK_MARGIN  = 0
 export CTS_SETUP_MARGIN    = 0.3
