@@ -204,7 +204,8 @@ The bench took 1078 CPU seconds, with the two 272-symbol lanes run at once.
 edge until errors appear on each side, 272 symbols a point, with rx_term and rx_ctle extracted. ``runs/margin.txt``
 records every point beside the model's predicted edges, where the model's decisions through the sampling function
 first fail on PRBS7 with noise and jitter off. The model edges there are recomputed from the scan's own block runs
-with the fit of this revision. The edges are listed below.
+with the fit of that revision. The scan and its plot were made on revision d1ed4ac and have not been rerun on
+the later circuit and model changes. The edges are listed below.
 
 =============  =====  ======================  ===============  ==================  ==============
 Corner         Edge   Transistor pass / fail  Model edge (ps)  Model against fail  Fit
@@ -251,7 +252,8 @@ Total                                                 20.98       19.6
 
 Table 6.1 gives block bench figures, each from ``signoff sim`` of the bench named at the three corners, simulated
 from the schematics before the layouts were switched in, except the return loss, which comes from the rl bench of
-the release run on the extracted termination and CTLE. ``make sweeps`` runs the block benches into ``runs/blocks.txt``.
+the release run on the extracted termination and CTLE. ``make sweeps`` runs the block benches into ``runs/blocks.txt``,
+whose present record was made on revision c09bb33 and has not been rerun on the later circuit and model changes.
 Its ctle_tran runs, which step every boost code through the lane's channel, did not finish within their 30-minute
 limit while the machine ran other simulations, and are recorded as such. The start-up and slicer_demux figures come
 from the sign-off run.
@@ -1133,7 +1135,8 @@ layout_term_leg_order.patch          last active termination segment wired to th
 ``make crossings`` runs each block's shortest bench once, outside CI, on the schematics at four crossings that the
 specification's ranges allow: slow and cold (ss_0C_1v71), fast and hot at low supply (ff_100C_1v71), high resistors
 and capacitors against fast transistors (ff_rchigh_0C_1v89) and low ones against slow transistors
-(ss_rclow_100C_1v71). ``runs/crossings.txt`` records every result of the last run; the figures below come from it.
+(ss_rclow_100C_1v71). ``runs/crossings.txt`` records every result of the last run, made on revision fa68dc3 and
+not rerun on the later circuit and model changes. The figures below come from it.
 
 =====================================  ============  ============  =================  ==================
 Figure (bench)                         ss_0C_1v71    ff_100C_1v71  ff_rchigh_0C_1v89  ss_rclow_100C_1v71
