@@ -336,7 +336,7 @@ from the sign-off run.
      - 0 of 64
      - 0 of 64
      - 0
-   * - Pad common mode settled within 10 mV, us (startup)
+   * - Pad common mode settled within 10 mV from discharged coupling capacitors, transmitter idling at 0.9 V, us (startup)
      - 337
      - 378
      - 305
@@ -518,7 +518,9 @@ Address    Name               Access  Width  Reset   Meaning
 =========  =================  ======  =====  ======  =====================================================================
 
 WAIT_CM's reset value covers seven time constants of the pad common mode charging from discharged 100 nF coupling
-capacitors at ss_100C_1v71, which must therefore be at most 137 us.
+capacitors at ss_100C_1v71, which must therefore be at most 137 us. A transmitter that idles at 0 V starts the pad
+further from its final level, so the pad common mode takes longer to settle, within the seven time constants that
+WAIT_CM's reset value covers.
 
 7.4 Logic bench
 ---------------
@@ -1184,7 +1186,7 @@ model          command   the corner's shared block runs, statistical eye and jit
 slicer         deck      trim with the logic's search, thresholds at -200, 0 and +200 mV, 16 samples a corner
 slicer_demux   deck      each phase's slicer at 1 mV and 10 mV into its capture flop and the demultiplexer on the
                          real buffered clocks, setup and hold margins
-startup        deck      pad common mode from discharged 100 nF coupling capacitors
+startup        deck      pad common mode from discharged 100 nF coupling capacitors, transmitter idling at 0.9 V
 rl             deck      differential return loss from 10 MHz to 1 GHz at the pad, extracted rx_term and rx_ctle
 logic          command   the RTL closed around the model in Verilator, eleven cases, and the Icarus reset test
 flow           command   no corner: the logic through the stock OpenROAD flow, timed at the slow and fast Liberty
@@ -1244,23 +1246,23 @@ and capacitors against fast transistors (ff_rchigh_0C_1v89) and low ones against
 (ss_rclow_100C_1v71). ``runs/crossings.txt`` records every result of the last run, made on revision fa68dc3 and
 not rerun on the later circuit and model changes. The figures below come from it.
 
-=====================================  ============  ============  =================  ==================
-Figure (bench)                         ss_0C_1v71    ff_100C_1v71  ff_rchigh_0C_1v89  ss_rclow_100C_1v71
-=====================================  ============  ============  =================  ==================
-Return loss (term_ac, dB)              20.6          23.0          20.6               22.5
-Termination (term_ac, ohm)             113.3         89.6          113.8              89.3
-vcm_ref error (bias_op, mV)            2.8           1.1           -3.3               3.2
-DC outer level (ctle_ac, mV)           224           182           216                190
-CTLE tail headroom (ctle_ac, mV)       101           201           333                85
-Common-mode settling (startup, us)     344           307           394                294
-1 mV decisions wrong (slicer_tran)     0 of 12       0 of 12       0 of 12            1 of 12
-Wrong before 200 mV (slicer_tran)      0 of 10       0 of 10       0 of 10            7 of 10
-1 mV resolve time (slicer_tran, ps)    654           529           398                720
-DAC gain error (thdac_dc, %)           -0.41         -0.02         0.03               -0.03
-DAC source headroom (thdac_dc, mV)     84            80            111                68
-Clock duty-cycle distortion (ps)       4.0           1.2           2.2                5.7
-Capture and demux errors               0             0             0                  0
-=====================================  ============  ============  =================  ==================
+===============================================================  ============  ============  =================  ==================
+Figure (bench)                                                   ss_0C_1v71    ff_100C_1v71  ff_rchigh_0C_1v89  ss_rclow_100C_1v71
+===============================================================  ============  ============  =================  ==================
+Return loss (term_ac, dB)                                        20.6          23.0          20.6               22.5
+Termination (term_ac, ohm)                                       113.3         89.6          113.8              89.3
+vcm_ref error (bias_op, mV)                                      2.8           1.1           -3.3               3.2
+DC outer level (ctle_ac, mV)                                     224           182           216                190
+CTLE tail headroom (ctle_ac, mV)                                 101           201           333                85
+Common-mode settling, transmitter idling at 0.9 V (startup, us)  344           307           394                294
+1 mV decisions wrong (slicer_tran)                               0 of 12       0 of 12       0 of 12            1 of 12
+Wrong before 200 mV (slicer_tran)                                0 of 10       0 of 10       0 of 10            7 of 10
+1 mV resolve time (slicer_tran, ps)                              654           529           398                720
+DAC gain error (thdac_dc, %)                                     -0.41         -0.02         0.03               -0.03
+DAC source headroom (thdac_dc, mV)                               84            80            111                68
+Clock duty-cycle distortion (ps)                                 4.0           1.2           2.2                5.7
+Capture and demux errors                                         0             0             0                  0
+===============================================================  ============  ============  =================  ==================
 
 Only slicer_tran fails, at ss_rclow_100C_1v71, with the slow resolution that it also shows at ss_100C_1v71: one held
 1 mV decision is wrong, and 7 of the 10 decisions that a 200 mV symbol of the opposite sign follows 250 ps later

@@ -53,7 +53,7 @@ itself does, and "samples" where only the mismatch samples of the model bench ra
 | Drift error, worst of 4 samples (mV) | 5.5 | 4.8 | 6.2 | at most 10 (drift_tracking) | model |
 | Jitter-free window at an estimated 1e-12 SER (UI) | 0.556 to 0.584 (samples) | 0.408 | 0.364 to 0.652 (samples) | at least 0.12 at ss (jitter_free_window) | model |
 | CTLE boost at code 15 (dB) | 9.38 to 9.41 (samples) | 9.58 | 8.24 to 8.29 (samples) | 9 at ss (ctle_boost, stretch) | model, extracted CTLE |
-| Pad common mode settled within 10 mV (us) | 337 | 378 | 305 | at most 960 (startup_settle_us, own row) | extracted |
+| Pad common mode settled within 10 mV from discharged coupling capacitors, transmitter idling at 0.9 V (us) | 337 | 378 | 305 | at most 960 (startup_settle_us, own row) | extracted |
 | Capture and demux errors, least setup margin (ps) | 0, 270 | 0, 212 | 0, 321 | 0, 0 (capture rows, own) | schematic |
 | Logic bench failed checks, cases | 0, 12 (no corner) | | | 0, at least 4 (logic_failures, logic_cases) | RTL |
 | Logic setup slack after routing (ns) | not timed | +0.221 (slow Liberty) | +2.297 (fast Liberty) | at least 0 (flow_setup_slack) | routed logic |
